@@ -1,0 +1,26 @@
+# gyrotrack: make targets.
+#   make run      the main job: the whole generator at typical (clock bench), prints the ratio and
+#                 writes build/plots/wake_tt.png (VCTRL and fVCO after wake)
+#   make test     the project's own tests (measurement code, trim search logic, sweep parsing)
+#   make signoff  signoff run on every configuration in signoff/ (minutes; CI does this)
+#   make tables   the gm/ID and delay sweeps the blocks are sized from (doc/plots/sizing_*.png)
+CONFIG := signoff/gyrotrack.toml
+PY ?= python3
+
+.PHONY: run test signoff tables clean
+
+run:
+	signoff sim $(CONFIG) clock --corner tt
+	$(PY) tools/plot_wake.py build/signoff/gyrotrack.sim.clock/spec/clock/tt/clock.dat build/plots/wake_tt.png
+
+test:
+	$(PY) -m pytest -q tests
+
+signoff:
+	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+
+-include tools/tables.mk
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+wake: the whole generator from sleep, then a canary step from 1 MHz to 500 kHz
+* Starts asleep, raises WAKE at 1 us with a 1 MHz canary; at 61 us IREF steps to the value that
+* gives 500 kHz. benches/wake_post.py takes fVCO averaged over each canary cycle and prints the
+* settling time after the wake edge (within 10% of the final value) and the overshoot after the
+* step.
+.param iref0=150n twake=1u
+* default trim code 5 = 0101
+.param b0=1 b1=0 b2=1 b3=0
+.include $ROOT/benches/fixture.inc
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* IREF calibration at 1 MHz, then at 500 kHz: frequency close to proportional to IREF
+let ir = 150e-9
+let irs = vector(2)
+let j = 0
+while j < 2
+  let ftarget = 1e6/(1 + j)
+  let k = 0
+  while k < 3
+    alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
+    let tc = 9e-6*(1 + j)
+    tran 10n $&tc 0 2n
+    let vh = v(vdd)[0]/2
+    meas tran cal_t1 when v(xdut.osc)=$&vh rise=3
+    meas tran cal_t2 when v(xdut.osc)=$&vh rise=6
+    let fm = 3/(cal_t2-cal_t1)
+    let ir = ir*ftarget/fm
+    let k = k + 1
+  end
+  let irs[j] = ir
+  let j = j + 1
+end
+let ir1 = irs[0]
+let ir2 = irs[1]
+alter @iref[pwl] = [ 0 $&ir1 61u $&ir1 61.001u $&ir2 1 $&ir2 ]
+tran 10n 115u 0 2n
+wrdata wake.dat v(xdut.osc) v(clk) v(wake)
+.endc
+.end

@@ -1,0 +1,54 @@
+"""Tests of the trim search's decisions (benches/trim.py): no simulation."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import trim  # noqa: E402
+
+
+def test_next_code_exact_point():
+    # a ratio already at 7.5 at the mid code asks for the mid code
+    assert trim.next_code(7, 7.5) == 7
+
+
+def test_next_code_direction_and_size():
+    # too low a ratio asks for more C_UP (a higher code), too high for less
+    assert trim.next_code(7, 6.0) > 7
+    assert trim.next_code(7, 9.0) < 7
+    # R ~ k^0.9: at code 7 (k = 17/6) a ratio of 7.5/1.2 needs k = 17/6 * 1.2^(1/0.9)
+    k = 17 / 6 * 1.2 ** (1 / 0.9)
+    assert trim.next_code(7, 7.5 / 1.2) == round(6 * k - 10)
+    # a factor of 2 off gives an unclamped code outside 0..15
+    assert trim.next_code(7, 15.0) < 0
+    assert trim.next_code(7, 3.75) > 15
+
+
+def test_choose_nearest_in_both_orders():
+    assert trim.choose({4: 7.2, 5: 7.9}) == 4
+    assert trim.choose({5: 7.9, 4: 7.2}) == 4
+    assert trim.choose({4: 7.0, 5: 7.6}) == 5
+    assert trim.choose({5: 7.6, 4: 7.0}) == 5
+
+
+def test_k_of_span():
+    assert trim.k_of(0) == pytest.approx(10 / 6)
+    assert trim.k_of(15) == pytest.approx(25 / 6)
+    assert trim.k_of(15) / trim.k_of(0) == pytest.approx(2.5)
+
+
+def test_deck_carries_code_bits(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    text = trim.deck(11, False)
+    assert "b0=1 b1=1 b2=0 b3=1" in text
+    assert "$ROOT" not in text
+    low = trim.deck(2, True)
+    assert "b0=0 b1=1 b2=0 b3=0" in low and "ir2" in low
+
+
+def test_run_without_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(KeyError):
+        trim.deck(5, False)
