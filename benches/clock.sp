@@ -16,7 +16,7 @@ let k = 0
 * IREF calibration: the canary's frequency is close to proportional to IREF
 while k < 3
   alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
-  tran 10n 9u 0 2n
+  tran 10n 10u 0 2n
   let vh = v(vdd)[0]/2
   meas tran cal_t1 when v(xdut.osc)=$&vh rise=3
   meas tran cal_t2 when v(xdut.osc)=$&vh rise=6

@@ -20,6 +20,12 @@ vt2 t2s 0 {vdd*b2}
 rt2 t2s trim2 1k
 vt3 t3s 0 {vdd*b3}
 rt3 t3s trim3 1k
-xdut vdd 0 wake iref iupref trim0 trim1 trim2 trim3 clk gyrotrack
+* Test mode off: TEST low through 1 kOhm; OSCT loaded as by the test-mode input and its wire
+vtst tsts 0 0
+rtst tsts test 1k
+xdut vdd 0 wake iref iupref trim0 trim1 trim2 trim3 clk test osct gyrotrack
+cosct osct 0 50f
 * The converter's switch-driver input
 cload clk 0 150f
+* Asleep at the start: the VCO's enable latch holds 0 (its defined sleep state)
+.ic v(xdut.xcore.xvco.en)=0

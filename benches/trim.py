@@ -1,14 +1,21 @@
 #!/usr/bin/env python3
 """trim: the production trim search, as a signoff command bench.
 
-At a 1 MHz canary it runs the whole generator at the mid code (7), computes the code that the
-balance needs from the ratio's slope (R proportional to k^0.9, k = C_UP/C_DN = (10 + code)/6),
-clamps it to 0..15, runs it and its neighbour towards 7.5, and keeps the code whose ratio is
-nearest 7.5. At tt it then runs a 100 kHz canary with that code (after waking at 1 MHz, the canary
-steps to 100 kHz at 40 us; the ratio is the mean of the last 5 canary cycles).
-Prints: code, clamped (1 if the computed code lay outside 0..15), ratio, and at tt ratio_100k
-and rise_pct = 100 (ratio_100k / ratio - 1). Each run includes $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, works in $SIGNOFF_DIR, and any failed simulation or measurement exits non-zero.
+One ngspice run of the whole generator, woken from sleep with a 1 MHz canary at the mid code (7).
+At 55 us the run pauses; the ratio of the last 10 canary cycles is estimated in ngspice from the
+count of CLK edges, the code the balance needs is computed from the ratio's slope (R
+proportional to k^0.9, k = C_UP/C_DN = (10 + code)/6) and clamped to 0..15, and the run goes on
+at that code; at 80 us it pauses again and goes on at the neighbour towards 7.5 (or stays, at an
+end of the range). At tt the code whose estimate lay nearest 7.5 is then set and the canary steps
+to 100 kHz (IREF calibrated for it beforehand) for 19 canary cycles.
+This script then measures the waveform itself: the code in force at each time is read from the
+TRIM pins, the ratio of each code is the mean over the last 10 whole canary cycles it was in
+force, and the code kept is the one whose ratio lies nearest 7.5.
+Prints: ratio_codeN for each code run, code, clamped (1 if the code computed from the mid code's
+ratio lay outside 0..15), ratio; at tt ratio_100k (mean of the last 5 canary cycles) and rise_pct
+= 100 (ratio_100k / ratio at 1 MHz of the code run at 100 kHz - 1). The run includes
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; any failed simulation or
+measurement exits non-zero.
 """
 import math
 import os
@@ -22,7 +29,8 @@ import measure as m  # noqa: E402
 
 MID = 7
 TARGET = 7.5
-T_STEP = 40e-6
+T1, T2, T3 = 55e-6, 80e-6, 105e-6     # ends of the three 1 MHz segments
+T_LOW = 190e-6                        # the 100 kHz segment at tt (14 cycles to settle, 5 measured)
 
 CALIBRATE = """\
 let ir = {ir0}
@@ -40,59 +48,38 @@ end
 let {name} = ir
 """
 
+# Estimate of the ratio over the 10 canary cycles before time {t} from the count of CLK rising
+# edges (+-1 edge: +-1.3%, enough to choose the next code; the figures come from this script).
+ESTIMATE = """\
+let tw = {t} - 10.6e-6
+meas tran est_a when v(xdut.osc)=$&vh rise=1 td=$&tw
+meas tran est_b when v(xdut.osc)=$&vh rise=11 td=$&tw
+let hi = v(clk) gt vh
+let n = length(hi)
+let up = (hi[1,n-1] - hi[0,n-2]) gt 0.5
+let tn = time[1,n-1]
+let inwin = (tn gt est_a)*(tn lt est_b)
+let rr = mean(up*inwin)*(n-1)/10
+"""
+
+SETCODE = """\
+let b0 = cn - 2*floor(cn/2)
+let b1 = floor(cn/2) - 2*floor(cn/4)
+let b2 = floor(cn/4) - 2*floor(cn/8)
+let b3 = floor(cn/8)
+let v0 = vd*b0
+let v1 = vd*b1
+let v2 = vd*b2
+let v3 = vd*b3
+alter vt0 dc = $&v0
+alter vt1 dc = $&v1
+alter vt2 dc = $&v2
+alter vt3 dc = $&v3
+"""
+
 
 def k_of(code):
     return (10 + code) / 6
-
-
-def deck(code, low):
-    """The deck text for one run at `code`; `low` adds the step to a 100 kHz canary."""
-    hdr = os.environ["SIGNOFF_HEADER"]
-    net = os.environ["SIGNOFF_NETLIST"]
-    with open(os.path.join(HERE, "fixture.inc")) as fh:
-        fixture = fh.read().replace("$ROOT", ROOT)
-    bits = " ".join(f"b{i}={(code >> i) & 1}" for i in range(4))
-    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-           CALIBRATE.format(ir0="150e-9", tcal="9u", f="1e6", name="ir1", r1=3, r2=6, nper=3)]
-    if low:
-        ctl.append(CALIBRATE.format(ir0="ir1/10", tcal="45u", f="1e5", name="ir2", r1=2, r2=4, nper=2))
-        ctl.append("alter @iref[pwl] = [ 0 $&ir1 40u $&ir1 40.001u $&ir2 1 $&ir2 ]")
-        ctl.append("tran 10n 240u 0 2n")
-    else:
-        ctl.append("alter @iref[pwl] = [ 0 $&ir1 1 $&ir1 ]")
-        ctl.append("tran 10n 75u 0 2n")
-    ctl.append("wrdata trim.dat v(xdut.osc) v(clk)")
-    return (f"trim run, code {code}{', 100 kHz' if low else ''}\n"
-            f".include {hdr}\n.include {net}\n"
-            f".param iref0=150n twake=1u {bits}\n{fixture}\n"
-            ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-
-
-def run(code, low=False):
-    """Simulate one code and return its ratio (last 10 cycles at 1 MHz, last 5 at 100 kHz)."""
-    wd = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"code{code}{'_100k' if low else ''}")
-    os.makedirs(wd, exist_ok=True)
-    with open(os.path.join(wd, "run.sp"), "w") as fh:
-        fh.write(deck(code, low))
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=wd, capture_output=True, text=True)
-    with open(os.path.join(wd, "run.log"), "w") as fh:
-        fh.write(p.stdout + p.stderr)
-    bad = [ln for ln in (p.stdout + p.stderr).splitlines()
-           if "failed" in ln.lower() or ln.lower().startswith("error")]
-    if p.returncode != 0 or bad:
-        raise m.MeasureError(f"ngspice failed for code {code}: {bad[:3]} (see {wd}/run.log)")
-    d = m.read_wrdata(os.path.join(wd, "trim.dat"), ["v(xdut.osc)", "v(clk)"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    oe = m.crossings(d["time"], d["v(xdut.osc)"], vdd / 2, "rise")
-    ce = m.crossings(d["time"], d["v(clk)"], vdd / 2, "rise")
-    ftarget = 1e5 if low else 1e6
-    ncyc = 5 if low else 10
-    fosc = m.frequency(oe, ncyc)
-    if abs(fosc / ftarget - 1) > 0.01:
-        raise m.MeasureError(f"code {code}: canary at {fosc:.4g} Hz, not {ftarget:.4g} within 1%")
-    if low and m.mean_ratio(oe, ce, ncyc)[1] < T_STEP:
-        raise m.MeasureError("100 kHz window starts before the step")
-    return m.mean_ratio(oe, ce, ncyc)[0]
 
 
 def next_code(code, ratio):
@@ -106,26 +93,144 @@ def choose(results):
     return min(sorted(results), key=lambda c: abs(math.log(results[c] / TARGET)))
 
 
+def control(low):
+    c = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+         CALIBRATE.format(ir0="150e-9", tcal="10u", f="1e6", name="ir1", r1=3, r2=6, nper=3)]
+    if low:
+        c.append(CALIBRATE.format(ir0="ir1/10", tcal="45u", f="1e5", name="ir2", r1=2, r2=4, nper=2))
+    t_end = T3 + (T_LOW if low else 0)
+    c += ["alter @iref[pwl] = [ 0 $&ir1 1 $&ir1 ]",
+          "let vd = v(vdd)[0]",
+          "let vh = vd/2",
+          f"stop when time > {T1:.4g}",
+          f"tran 10n {t_end:.4g} 0 2n",
+          "delete all",
+          # mid code segment: estimate, compute the code, clamp it, set it
+          ESTIMATE.format(t=f"{T1:.4g}"),
+          "let r7 = rr",
+          f"let cn = floor(6*({k_of(MID)})*({TARGET}/rr)^(1/0.9) - 10 + 0.5)",
+          "if cn < 0\n  let cn = 0\nend",
+          "if cn > 15\n  let cn = 15\nend",
+          "let c2 = cn",
+          SETCODE,
+          f"stop when time > {T2:.4g}",
+          "resume",
+          "delete all",
+          ESTIMATE.format(t=f"{T2:.4g}"),
+          "let r2 = rr",
+          # the neighbour towards the target, kept inside 0..15
+          "if rr < 7.5\n  let cn = c2 + 1\nelse\n  let cn = c2 - 1\nend",
+          "if cn < 0\n  let cn = 0\nend",
+          "if cn > 15\n  let cn = 15\nend",
+          "let c3 = cn",
+          SETCODE]
+    if low:
+        c += [f"stop when time > {T3:.4g}",
+              "resume",
+              "delete all",
+              ESTIMATE.format(t=f"{T3:.4g}"),
+              "let r3 = rr",
+              # the code nearest the target by the estimates, then the step to 100 kHz
+              "let cn = 7",
+              "let best = abs(ln(r7/7.5))",
+              "if abs(ln(r2/7.5)) < best\n  let cn = c2\n  let best = abs(ln(r2/7.5))\nend",
+              "if abs(ln(r3/7.5)) < best\n  let cn = c3\nend",
+              SETCODE,
+              "let ts = time[length(time)-1] + 1n",
+              "let ts2 = ts + 1n",
+              "alter @iref[pwl] = [ 0 $&ir1 $&ts $&ir1 $&ts2 $&ir2 1 $&ir2 ]"]
+    c += ["resume",
+          "wrdata trim.dat v(xdut.osc) v(clk) v(trim0) v(trim1) v(trim2) v(trim3)"]
+    return "\n".join(c)
+
+
+def deck(low):
+    """The deck text; `low` (tt only) adds the 100 kHz segment."""
+    hdr = os.environ["SIGNOFF_HEADER"]
+    net = os.environ["SIGNOFF_NETLIST"]
+    with open(os.path.join(HERE, "fixture.inc")) as fh:
+        fixture = fh.read().replace("$ROOT", ROOT)
+    bits = " ".join(f"b{i}={(MID >> i) & 1}" for i in range(4))
+    return (f"trim search{', then 100 kHz' if low else ''}\n"
+            f".include {hdr}\n.include {net}\n"
+            f".param iref0=150n twake=1u {bits}\n{fixture}\n"
+            ".control\n" + control(low) + "\n.endc\n.end\n")
+
+
+def segments(t, pins, vdd):
+    """(code, t_start, t_end) for each stretch of constant code on the TRIM pins."""
+    codes = [sum((1 << i) for i in range(4) if pins[i][k] > vdd / 2) for k in range(len(t))]
+    out = []
+    start = 0
+    for k in range(1, len(t) + 1):
+        if k == len(t) or codes[k] != codes[start]:
+            out.append((codes[start], t[start], t[k - 1]))
+            start = k
+    return out
+
+
+def analyse(d, vdd, low):
+    """Figures from the waveform: {code: ratio at 1 MHz}, and at tt (code, ratio at 100 kHz)."""
+    t = d["time"]
+    oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise")
+    ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise")
+    segs = segments(t, [d[f"v(trim{i})"] for i in range(4)], vdd)
+    t_fast_end = T3 if low else t[-1]
+    results = {}
+    for code, a, b in segs:
+        a_eff, b_eff = a, min(b, t_fast_end)
+        edges = [e for e in oe if a_eff <= e <= b_eff]
+        if b_eff - a_eff < 20e-6:
+            continue   # a switching glitch or the 100 kHz segment
+        fosc = m.frequency(edges, 10)
+        if abs(fosc / 1e6 - 1) > 0.01:
+            raise m.MeasureError(f"code {code}: canary at {fosc:.4g} Hz, not 1 MHz within 1%")
+        results[code] = m.mean_ratio(edges, ce, 10)[0]
+    if len(results) < 2 and not (len(results) == 1 and MID in results):
+        raise m.MeasureError(f"codes measured: {sorted(results)}")
+    low_result = None
+    if low:
+        edges = [e for e in oe if e > T3]
+        fosc = m.frequency(edges, 5)
+        if abs(fosc / 1e5 - 1) > 0.01:
+            raise m.MeasureError(f"100 kHz segment: canary at {fosc:.4g} Hz, not 100 kHz within 1%")
+        code_low = segs[-1][0]
+        low_result = (code_low, m.mean_ratio(edges, ce, 5)[0])
+    return results, low_result
+
+
 def main():
-    results = {MID: run(MID)}
+    low = os.environ.get("SIGNOFF_CORNER") == "tt"
+    wd = os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.path.join(wd, "trim.sp"), "w") as fh:
+        fh.write(deck(low))
+    p = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=wd, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(wd, "trim.log"), "w") as fh:
+        fh.write(log)
+    bad = [ln for ln in log.splitlines() if "failed" in ln.lower() or ln.lower().startswith("error")]
+    if p.returncode != 0 or bad:
+        raise m.MeasureError(f"ngspice failed: {bad[:3]} (see {wd}/trim.log)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(os.path.join(wd, "trim.dat"),
+                      ["v(xdut.osc)", "v(clk)"] + [f"v(trim{i})" for i in range(4)])
+    results, low_result = analyse(d, vdd, low)
+    if MID not in results:
+        raise m.MeasureError("no ratio at the mid code")
     want = next_code(MID, results[MID])
-    clamped = int(want < 0 or want > 15)
-    code = min(15, max(0, want))
-    if code not in results:
-        results[code] = run(code)
-    nb = code + 1 if results[code] < TARGET else code - 1
-    if 0 <= nb <= 15 and nb not in results:
-        results[nb] = run(nb)
     best = choose(results)
     for c in sorted(results):
         print(f"ratio_code{c} = {results[c]:.5f}")
     print(f"code = {best}")
-    print(f"clamped = {clamped}")
+    print(f"clamped = {int(want < 0 or want > 15)}")
     print(f"ratio = {results[best]:.5f}")
-    if os.environ.get("SIGNOFF_CORNER") == "tt":
-        r100 = run(best, low=True)
+    if low_result:
+        code_low, r100 = low_result
+        if code_low not in results:
+            raise m.MeasureError(f"the 100 kHz code {code_low} has no 1 MHz ratio")
+        print(f"code_100k = {code_low}")
         print(f"ratio_100k = {r100:.5f}")
-        print(f"rise_pct = {100 * (r100 / results[best] - 1):.3f}")
+        print(f"rise_pct = {100 * (r100 / results[code_low] - 1):.3f}")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ while j < 2
   let k = 0
   while k < 3
     alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
-    let tc = 9e-6*(1 + j)
+    let tc = 10e-6*(1 + j)
     tran 10n $&tc 0 2n
     let vh = v(vdd)[0]/2
     meas tran cal_t1 when v(xdut.osc)=$&vh rise=3

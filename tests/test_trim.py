@@ -38,17 +38,25 @@ def test_k_of_span():
     assert trim.k_of(15) / trim.k_of(0) == pytest.approx(2.5)
 
 
-def test_deck_carries_code_bits(monkeypatch, tmp_path):
+def test_deck_starts_at_mid_code(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
-    text = trim.deck(11, False)
-    assert "b0=1 b1=1 b2=0 b3=1" in text
-    assert "$ROOT" not in text
-    low = trim.deck(2, True)
-    assert "b0=0 b1=1 b2=0 b3=0" in low and "ir2" in low
+    text = trim.deck(False)
+    assert "b0=1 b1=1 b2=1 b3=0" in text      # code 7
+    assert "$ROOT" not in text and "ir2" not in text
+    low = trim.deck(True)
+    assert "ir2" in low and "100 kHz" in low
 
 
 def test_run_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(KeyError):
-        trim.deck(5, False)
+        trim.deck(False)
+
+
+def test_segments_decode_codes():
+    t = [0, 1, 2, 3, 4, 5]
+    hi, lo = 1.8, 0.0
+    # code 7 (0111) for t 0..2, then code 10 (1010) for t 3..5
+    pins = [[hi, hi, hi, lo, lo, lo], [hi, hi, hi, hi, hi, hi], [hi, hi, hi, lo, lo, lo], [lo, lo, lo, hi, hi, hi]]
+    assert trim.segments(t, pins, 1.8) == [(7, 0, 2), (10, 3, 5)]

@@ -1,0 +1,110 @@
+gyrotrack: design review table
+==============================
+
+The plan was reviewed before any design work (one round, by reading and hand calculation), and a
+second set of cases came from a later reading of the plan and the specification. Each finding is
+kept here with its failing case, its severity, the fix taken, the test or run that covers it, and
+its result so far. Results name the run that made them; "schematic" means the leaf blocks'
+hand-written netlists with estimated wire loads (no block is drawn yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 15 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result so far
+   * - R1
+     - Trim range: a C_DN that is not a whole number of units cannot close both ends; 7 or 8
+       units leave the slow, cold corner short of 7.5 even at code 15, or without the two spare
+       codes mismatch needs.
+     - serious
+     - C_DN = 6 units; C_UP = 10 + binary 1, 2, 4, 8 units (k = 1.67 .. 4.17). The VCO is sized
+       so that V(7.5 MHz) <= 0.515 V at ss_cold and >= 0.36 V at ff_hot; the vco bench prints
+       that voltage and the code it needs.
+     - vco bench (vctrl_7m5_v, code_needed, every corner); trim bench (ratio, code, clamped,
+       every corner)
+     - RESULT_R1
+   * - R2
+     - I_UP at 5% of the 1 MHz boost charge would be about half the boost charge at 100 kHz and
+       push the 100 kHz ratio 72..83% above the 1 MHz one (limit 60%).
+     - serious
+     - I_UP = IUPREF/5 = 2 nA, about 1% of the typical 1 MHz boost rate; cut while VRUN is low.
+     - trim bench at tt (rise_pct)
+     - RESULT_R2
+   * - R3
+     - A ring starved on the NMOS side only has slow falls and fast rises: duty 61..73%.
+     - serious
+     - The VCO's PMOS starvers are biased from a mirror of a VCTRL-gated NMOS, so rise and fall
+       currents match.
+     - vco bench (duty_pct at every corner); clock bench (clock_duty)
+     - RESULT_R3
+   * - R4
+     - Sleep entry race: resetting VCTRL on the raw WAKE while the clock is high freezes the
+       starved ring mid-swing, leaves CLK high asleep and draws crowbar current.
+     - serious
+     - The VCO's enable latch is transparent only while its clock is low; VRUN (enable OR clock)
+       falls only after the clock has stopped low, and the VCTRL reset and I_UP act on VRUN.
+     - sleep bench: WAKE falls once in each CLK phase (stop_ns), then idle current (idd_na)
+     - RESULT_R4
+   * - R5
+     - Loop gain: with 15 pF on VCTRL the per-cycle gain reaches 0.52..0.56 at the slow corner.
+     - minor
+     - C_CTRL = 10 MIM plates of 31 x 31 um, 19.4 pF at typical (17.3 pF at low cap).
+     - wake bench (overshoot_pct after a 1 MHz to 500 kHz canary step)
+     - RESULT_R5
+   * - R6
+     - CPU: the first budget left out several runs; the real total is about 200 CPU-minutes.
+     - minor
+     - Each bench's CPU is measured and kept in the README; faults aim at the cheapest row.
+     - CI wall time; README CPU table
+     - RESULT_R6
+   * - R7
+     - A PMOS reference diode on the IP's VDD pin would put the bench's reference current into
+       the measured supply current.
+     - minor
+     - IREF and IUPREF are pushed by the bench into NMOS diodes inside the IP; every mirror branch
+       from VDD is the IP's own and is counted.
+     - clock bench (idd_ua at the VDD pin)
+     - RESULT_R7
+   * - R8
+     - Test mode: DONE timed in the OSC domain alone lets LOAD copy a moving or stale count when
+       the VCO is slow or stopped.
+     - minor
+     - DONE needs the OSC-side timer and an acknowledge from the VCO domain; START clears the
+       count; VALID and OVERFLOW are shifted out with it.
+     - logic_tb cases: slow VCO, stopped VCO, START right after wake, saturation
+     - not built yet (test mode is a later step; listed in signoff/pending)
+   * - R9
+     - Wake runts: as VCTRL ramps from 0 the first VCO edges are microseconds long; a plain
+       restore could cross twice under noise.
+     - minor
+     - Schmitt restores in the VCO and the canary.
+     - wake bench from sleep; the noiseless transient cannot show a double crossing, so the
+       Schmitt trip levels are the evidence
+     - RESULT_R9
+   * - R10
+     - Benches that start awake start rings and latches from a DC point and may give no edge.
+     - minor
+     - Every whole-generator bench starts asleep (the VCO's enable latch set to 0) and raises
+       WAKE through 1 kOhm with a 1 ns edge; a measurement that finds no edge fails the run.
+     - clock, wake, sleep, trim benches; measurement tests (tests/test_measure.py)
+     - RESULT_R10
+   * - S1
+     - The test mode needs OSC, but the top cell had no OSC output: on the built part nothing
+       could clock the 64-cycle window.
+     - serious
+     - RESULT_S1_FIX
+     - RESULT_S1_TEST
+     - RESULT_S1
+   * - S2
+     - After a second START, a LOAD before the new window ends could copy the previous code's
+       count still marked VALID, and the tester would pick the wrong code.
+     - serious
+     - Rule for the test mode: START clears VALID asynchronously in the SCK domain, and only the
+       new window's completion sets it again.
+     - logic_tb case: LOAD straight after a second START (when the test mode is built)
+     - not built yet (listed in signoff/pending)
