@@ -10,6 +10,9 @@ clock: the whole generator at its default code with a 1 MHz canary, in steady st
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* vectors that outlive a run are made here, in the const plot, before the first run
+let vd = @vdd[dc]
+let vh = vd/2
 let ftarget = 1e6
 let ir = 150e-9
 let k = 0
@@ -17,7 +20,6 @@ let k = 0
 while k < 3
   alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
   tran 10n 10u 0 2n
-  let vh = v(vdd)[0]/2
   meas tran cal_t1 when v(xdut.osc)=$&vh rise=3
   meas tran cal_t2 when v(xdut.osc)=$&vh rise=6
   let fm = 3/(cal_t2-cal_t1)

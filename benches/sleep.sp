@@ -1,10 +1,10 @@
 sleep: WAKE falls while the clock runs, once in each CLK phase; then the idle current
-* Starts asleep and wakes at 1 us with a 1 MHz canary. At 30 us (clock running) the run pauses at
-* the next CLK rising edge and WAKE falls 10 ns later (CLK high). At 34 us WAKE rises again; at
-* 50 us the run pauses at the next CLK falling edge and WAKE falls 10 ns later (CLK low). Then it
-* runs 10 us asleep. benches/sleep_post.py prints stop_ns (the longer of the two times from the
-* WAKE fall until CLK, VCTRL, OSC and the VCO output are all within 5% of VDD of their rail and
-* stay there) and idd_na (mean VDD-pin current 5..10 us after the second fall).
+* Starts asleep and wakes at 1 us with a 1 MHz canary. After 60 us (the loop settled) the run
+* pauses at the next CLK rising edge and WAKE falls 10 ns later (CLK high). 3 us later WAKE rises
+* again; 60 us after that the run pauses at the next CLK falling edge and WAKE falls 10 ns later
+* (CLK low). Then it runs about 10 us asleep. benches/sleep_post.py prints stop_ns (the longer of
+* the two times from a WAKE fall until CLK, the VCO output, OSC and VCTRL are all within 5% of
+* VDD of ground and stay there) and idd_na (mean VDD-pin current 5..10 us after the second fall).
 .param iref0=150n twake=1u
 * default trim code 5 = 0101
 .param b0=1 b1=0 b2=1 b3=0
@@ -13,12 +13,21 @@ sleep: WAKE falls while the clock runs, once in each CLK phase; then the idle cu
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* vectors that outlive a run are made here, in the const plot, before the first run
+let vd = @vdd[dc]
+let vh = vd/2
+let tf1 = 0
+let tf1e = 0
+let tw2 = 0
+let tw2e = 0
+let tp2 = 0
+let tf2 = 0
+let tf2e = 0
 let ir = 150e-9
 let k = 0
 while k < 3
   alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
   tran 10n 10u 0 2n
-  let vh = v(vdd)[0]/2
   meas tran cal_t1 when v(xdut.osc)=$&vh rise=3
   meas tran cal_t2 when v(xdut.osc)=$&vh rise=6
   let fm = 3/(cal_t2-cal_t1)
@@ -26,18 +35,19 @@ while k < 3
   let k = k + 1
 end
 alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
-let vd = v(vdd)[0]
-let vh = vd/2
-stop when time > 30u
-tran 10n 62u 0 2n
+stop when time > 60u
+tran 10n 135u 0 2n
 delete all
 stop when clk > $&vh
 resume
 delete all
 let tf1 = time[length(time)-1] + 10n
 let tf1e = tf1 + 1n
-alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd $&tf1 $&vd $&tf1e 0 34u 0 34.001u $&vd ]
-stop when time > 50u
+let tw2 = tf1 + 3u
+let tw2e = tw2 + 1n
+let tp2 = tw2 + 60u
+alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd $&tf1 $&vd $&tf1e 0 $&tw2 0 $&tw2e $&vd ]
+stop when time > $&tp2
 resume
 delete all
 stop when clk < $&vh
@@ -45,7 +55,7 @@ resume
 delete all
 let tf2 = time[length(time)-1] + 10n
 let tf2e = tf2 + 1n
-alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd $&tf1 $&vd $&tf1e 0 34u 0 34.001u $&vd $&tf2 $&vd $&tf2e 0 ]
+alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd $&tf1 $&vd $&tf1e 0 $&tw2 0 $&tw2e $&vd $&tf2 $&vd $&tf2e 0 ]
 resume
 wrdata sleep.dat v(wake) v(clk) v(xdut.osc) v(xdut.vctrl) v(xdut.vco) i(vdd)
 .endc

@@ -18,8 +18,8 @@ def time_to_rest(t, d, t_fall, t_end, band):
     """Time after t_fall from which every node stays below `band` until t_end."""
     last = t_fall
     idx = [k for k, tk in enumerate(t) if t_fall <= tk <= t_end]
-    if not idx or t[idx[-1]] < t_end - 1e-12 and t_end < t[-1]:
-        raise m.MeasureError("no samples in the sleep window")
+    if not idx or t[idx[-1]] < t_end - 100e-9:
+        raise m.MeasureError("the waveform does not cover the sleep window")
     for n in NODES:
         for k in idx:
             if d[n][k] > band:

@@ -2,12 +2,13 @@
 """trim: the production trim search, as a signoff command bench.
 
 One ngspice run of the whole generator, woken from sleep with a 1 MHz canary at the mid code (7).
-At 55 us the run pauses; the ratio of the last 10 canary cycles is estimated in ngspice from the
-count of CLK edges, the code the balance needs is computed from the ratio's slope (R
-proportional to k^0.9, k = C_UP/C_DN = (10 + code)/6) and clamped to 0..15, and the run goes on
-at that code; at 80 us it pauses again and goes on at the neighbour towards 7.5 (or stays, at an
-end of the range). At tt the code whose estimate lay nearest 7.5 is then set and the canary steps
-to 100 kHz (IREF calibrated for it beforehand) for 19 canary cycles.
+At 70 us (the loop settles in up to about 55 us) the run pauses; the ratio of the last 10 canary
+cycles is estimated in ngspice from the count of CLK edges, the code the balance needs is
+computed from the ratio's slope (R proportional to k^0.9, k = C_UP/C_DN = (10 + code)/6) and
+clamped to 0..15, and the run goes on at that code; 25 us later it pauses again and goes on at
+the neighbour towards 7.5 (or stays, at an end of the range). At tt the code whose estimate lay
+nearest 7.5 is then set and the canary steps to 100 kHz (IREF calibrated for it beforehand) for
+19 canary cycles.
 This script then measures the waveform itself: the code in force at each time is read from the
 TRIM pins, the ratio of each code is the mean over the last 10 whole canary cycles it was in
 force, and the code kept is the one whose ratio lies nearest 7.5.
@@ -29,7 +30,7 @@ import measure as m  # noqa: E402
 
 MID = 7
 TARGET = 7.5
-T1, T2, T3 = 55e-6, 80e-6, 105e-6     # ends of the three 1 MHz segments
+T1, T2, T3 = 70e-6, 95e-6, 120e-6     # ends of the three 1 MHz segments
 T_LOW = 190e-6                        # the 100 kHz segment at tt (14 cycles to settle, 5 measured)
 
 CALIBRATE = """\
@@ -38,7 +39,6 @@ let k = 0
 while k < 3
   alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
   tran 10n {tcal} 0 2n
-  let vh = v(vdd)[0]/2
   meas tran cal_t1 when v(xdut.osc)=$&vh rise={r1}
   meas tran cal_t2 when v(xdut.osc)=$&vh rise={r2}
   let fm = {nper}/(cal_t2-cal_t1)
@@ -51,7 +51,7 @@ let {name} = ir
 # Estimate of the ratio over the 10 canary cycles before time {t} from the count of CLK rising
 # edges (+-1 edge: +-1.3%, enough to choose the next code; the figures come from this script).
 ESTIMATE = """\
-let tw = {t} - 10.6e-6
+let tw = {t} - 11.2e-6
 meas tran est_a when v(xdut.osc)=$&vh rise=1 td=$&tw
 meas tran est_b when v(xdut.osc)=$&vh rise=11 td=$&tw
 let hi = v(clk) gt vh
@@ -95,6 +95,15 @@ def choose(results):
 
 def control(low):
     c = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+         # every vector that outlives a run is made here, in the const plot, before the first
+         # run: a vector first made after a run belongs to that run's plot and is gone after
+         # the next one
+         "let vd = @vdd[dc]", "let vh = vd/2",
+         "let ir = 0", "let ir1 = 0", "let ir2 = 0", "let rr = 0", "let r7 = 0", "let r2 = 0",
+         "let r3 = 0", "let cn = 0", "let c2 = 0", "let c3 = 0", "let best = 0",
+         "let b0 = 0", "let b1 = 0", "let b2 = 0", "let b3 = 0",
+         "let v0 = 0", "let v1 = 0", "let v2 = 0", "let v3 = 0", "let ts = 0", "let ts2 = 0",
+         "let tw = 0",
          CALIBRATE.format(ir0="150e-9", tcal="10u", f="1e6", name="ir1", r1=3, r2=6, nper=3)]
     if low:
         c.append(CALIBRATE.format(ir0="ir1/10", tcal="45u", f="1e5", name="ir2", r1=2, r2=4, nper=2))

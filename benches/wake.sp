@@ -11,6 +11,9 @@ wake: the whole generator from sleep, then a canary step from 1 MHz to 500 kHz
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* vectors that outlive a run are made here, in the const plot, before the first run
+let vd = @vdd[dc]
+let vh = vd/2
 * IREF calibration at 1 MHz, then at 500 kHz: frequency close to proportional to IREF
 let ir = 150e-9
 let irs = vector(2)
@@ -22,7 +25,6 @@ while j < 2
     alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
     let tc = 10e-6*(1 + j)
     tran 10n $&tc 0 2n
-    let vh = v(vdd)[0]/2
     meas tran cal_t1 when v(xdut.osc)=$&vh rise=3
     meas tran cal_t2 when v(xdut.osc)=$&vh rise=6
     let fm = 3/(cal_t2-cal_t1)

@@ -43,9 +43,9 @@ def test_deck_starts_at_mid_code(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
     text = trim.deck(False)
     assert "b0=1 b1=1 b2=1 b3=0" in text      # code 7
-    assert "$ROOT" not in text and "ir2" not in text
+    assert "$ROOT" not in text and "$&ir2" not in text
     low = trim.deck(True)
-    assert "ir2" in low and "100 kHz" in low
+    assert "$&ir2" in low and "100 kHz" in low
 
 
 def test_run_without_environment_fails(monkeypatch):
