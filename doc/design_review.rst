@@ -27,21 +27,21 @@ hand-written netlists with estimated wire loads (no block is drawn yet).
        that voltage and the code it needs.
      - vco bench (vctrl_7m5_v, code_needed, every corner); trim bench (ratio, code, clamped,
        every corner)
-     - RESULT_R1
+     - signoff run at 3e9a595 (schematic): V(7.5 MHz) 0.489 V at ss_cold (code 11.8 needed), 0.401 V at ff_hot (code 1.4); trim chose code 11 (7.39) at ss_cold, 1 (7.66) at ff_hot, none clamped; code 0 gives 6.97 at ff_hot. Met.
    * - R2
      - I_UP at 5% of the 1 MHz boost charge would be about half the boost charge at 100 kHz and
        push the 100 kHz ratio 72..83% above the 1 MHz one (limit 60%).
      - serious
      - I_UP = IUPREF/5 = 2 nA, about 1% of the typical 1 MHz boost rate; cut while VRUN is low.
      - trim bench at tt (rise_pct)
-     - RESULT_R2
+     - same run: rise_pct 36.4% at tt (code 5: 7.727 at 1 MHz, 10.54 at 100 kHz). Met.
    * - R3
      - A ring starved on the NMOS side only has slow falls and fast rises: duty 61..73%.
      - serious
      - The VCO's PMOS starvers are biased from a mirror of a VCTRL-gated NMOS, so rise and fall
        currents match.
      - vco bench (duty_pct at every corner); clock bench (clock_duty)
-     - RESULT_R3
+     - same run: duty at the buffer output 51.1 / 51.1 / 47.7% (vco bench), 52.2 / 54.5 / 47.8% (clock bench) at tt / ss_cold / ff_hot. Met.
    * - R4
      - Sleep entry race: resetting VCTRL on the raw WAKE while the clock is high freezes the
        starved ring mid-swing, leaves CLK high asleep and draws crowbar current.
@@ -49,19 +49,19 @@ hand-written netlists with estimated wire loads (no block is drawn yet).
      - The VCO's enable latch is transparent only while its clock is low; VRUN (enable OR clock)
        falls only after the clock has stopped low, and the VCTRL reset and I_UP act on VRUN.
      - sleep bench: WAKE falls once in each CLK phase (stop_ns), then idle current (idd_na)
-     - RESULT_R4
+     - same run at tt: the clock stops low and the rails settle 427 ns (fall in the high phase) and 453 ns (low phase) after WAKE falls; idle current 6.5 nA. The project's row sleep_stop (<= 1000 ns) now runs the bench at every corner. WAKE falling during the VCTRL ramp is not simulated yet (listed).
    * - R5
      - Loop gain: with 15 pF on VCTRL the per-cycle gain reaches 0.52..0.56 at the slow corner.
      - minor
      - C_CTRL = 10 MIM plates of 31 x 31 um, 19.4 pF at typical (17.3 pF at low cap).
      - wake bench (overshoot_pct after a 1 MHz to 500 kHz canary step)
-     - RESULT_R5
+     - same run: overshoot 0.54 / 0.18 / 0.18% after the step; settling after wake 46 / 54 / 41 us. Met.
    * - R6
      - CPU: the first budget left out several runs; the real total is about 200 CPU-minutes.
      - minor
      - Each bench's CPU is measured and kept in the README; faults aim at the cheapest row.
      - CI wall time; README CPU table
-     - RESULT_R6
+     - measured per bench and corner in the README; the whole-generator runs cost about 3 CPU-s a simulated us (2 ns step), over the plan's budget; the spec group took 23 min of wall time.
    * - R7
      - A PMOS reference diode on the IP's VDD pin would put the bench's reference current into
        the measured supply current.
@@ -69,7 +69,7 @@ hand-written netlists with estimated wire loads (no block is drawn yet).
      - IREF and IUPREF are pushed by the bench into NMOS diodes inside the IP; every mirror branch
        from VDD is the IP's own and is counted.
      - clock bench (idd_ua at the VDD pin)
-     - RESULT_R7
+     - same run: 7.28 uA at the VDD pin at tt with IREF and IUPREF from the bench's own sources. Met.
    * - R8
      - Test mode: DONE timed in the OSC domain alone lets LOAD copy a moving or stale count when
        the VCO is slow or stopped.
@@ -85,21 +85,21 @@ hand-written netlists with estimated wire loads (no block is drawn yet).
      - Schmitt restores in the VCO and the canary.
      - wake bench from sleep; the noiseless transient cannot show a double crossing, so the
        Schmitt trip levels are the evidence
-     - RESULT_R9
+     - Schmitt restores in gt_canary and gt_vco (block benches: canary trip levels 1.27 / 0.61 V at tt); the wake bench's transient shows no runt, but a noiseless transient cannot show a double crossing.
    * - R10
      - Benches that start awake start rings and latches from a DC point and may give no edge.
      - minor
      - Every whole-generator bench starts asleep (the VCO's enable latch set to 0) and raises
        WAKE through 1 kOhm with a 1 ns edge; a measurement that finds no edge fails the run.
      - clock, wake, sleep, trim benches; measurement tests (tests/test_measure.py)
-     - RESULT_R10
+     - signoff run at 3e9a595 (schematic): V(7.5 MHz) 0.489 V at ss_cold (code 11.8 needed), 0.401 V at ff_hot (code 1.4); trim chose code 11 (7.39) at ss_cold, 1 (7.66) at ff_hot, none clamped; code 0 gives 6.97 at ff_hot. Met.0
    * - S1
      - The test mode needs OSC, but the top cell had no OSC output: on the built part nothing
        could clock the 64-cycle window.
      - serious
-     - RESULT_S1_FIX
-     - RESULT_S1_TEST
-     - RESULT_S1
+     - A buffered OSC output: the leaf block gt_oscout gives OSCT = OSC AND TEST, and the top cell gains the ports TEST and OSCT; the whole-generator benches hold TEST low and load OSCT with 50 fF, so OSC carries the gate's input load in every run. The test mode (a later step) takes OSCT and CLK.
+     - clock, wake, sleep and trim benches (OSC loaded by gt_oscout); the test mode's own bench when it is built
+     - fixed in the circuit (the same run includes gt_oscout in every whole-generator bench); its use by the test mode is not built yet.
    * - S2
      - After a second START, a LOAD before the new window ends could copy the previous code's
        count still marked VALID, and the tester would pick the wrong code.

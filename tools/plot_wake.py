@@ -26,7 +26,7 @@ def main(src, out, title):
     ax2.step([b * 1e6 for a, b, f in per], [f / 1e6 for a, b, f in per], where="pre",
              color="tab:red", lw=1)
     ax2.set_ylabel("fVCO per canary cycle (MHz)", color="tab:red")
-    ax1.set_title(title, fontsize=9)
+    ax1.set_title(title, fontsize=8, wrap=True)
     fig.tight_layout()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     fig.savefig(out)
@@ -39,6 +39,6 @@ if __name__ == "__main__":
         raise SystemExit(__doc__)
     try:
         main(sys.argv[1], sys.argv[2],
-             sys.argv[3] if len(sys.argv) > 3 else "gyrotrack at tt, code 5, 1 MHz canary (clock bench, schematic)")
+             sys.argv[3] if len(sys.argv) > 3 else "gyrotrack at tt, code 5, 1 MHz canary: clock bench, schematic (tools/plot_wake.py)")
     except m.MeasureError as e:
         raise SystemExit(f"plot_wake: {e}")

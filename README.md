@@ -33,7 +33,37 @@ C_DN is 6 units: C_UP/C_DN spans 1.67 to 4.17.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/gyrotrack.toml` on this machine at commit
+3e9a595 (benches and cells as committed since), on the **schematic**: the leaf blocks'
+hand-written netlists with estimated wire loads. No block is drawn or extracted yet, so the
+rows that the specification holds on the extracted core (ratio_1mhz) are met on the schematic
+only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C), ff_hot (ff, 1.98 V, 70 C).
+
+| row (specification) | limit | tt | ss_cold | ff_hot | bench | status |
+|---|---|---|---|---|---|---|
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.727 (code 5) | 7.390 (code 11) | 7.658 (code 1) | trim | met (schematic) |
+| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 36.4 % | - | - | trim | met |
+| wake_settle: within 10% of final after wake | <= 100 us | 46.0 us | 54.1 us | 40.8 us | wake | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.54 % | 0.18 % | 0.18 % | wake | met |
+| vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz (bound: no edge in 100 us) | <= 10 kHz | <= 10 kHz | vco | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 236 MHz | 105 MHz | 339 MHz | vco | met |
+| supply_current: VDD pin, 1 MHz canary | <= 12 uA | 7.28 uA | (3.96) | (13.4) | clock | met at tt (the row's corner) |
+| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.721 | (5.459) | (9.974) | clock | met at tt (the row's corner) |
+| clock_duty: CLK duty into 150 fF | 40 .. 60 % | 52.2 % | 54.5 % | 47.8 % | clock | met |
+| mismatch_yield, untrimmed_spread | >= 39/40 | - | not built | - | mismatch | pending (step 3) |
+| model_agreement, jitter | <= 5 % | not built | | | model | pending (step 3) |
+| logic and flow rows | | not built | | | logic_tb, logic_reset, flow | pending (step 3) |
+| sleep_current (stretch) | <= 50 nA | 6.53 nA | - | - | sleep | met |
+| core_area (stretch) | reported | no layout yet | | | | pending (step 2) |
+| sleep_stop (the project's own row, R4) | <= 1000 ns | 452.5 ns | (added after this run) | | sleep | met at tt |
+
+Figures in brackets are printed by a bench at a corner where the row does not apply. Other
+figures the benches print (same run): VCTRL for 7.5 MHz in the VCO alone 0.450 / 0.489 / 0.401 V,
+needing code 5.0 / 11.8 / 1.4 (vco bench, without I_UP or parasitics); ratio at code 0 at ff_hot
+6.97; CLK 10-90% rise 1.23 / 1.55 / 1.61 ns; VCO supply at 7.5 MHz 1.64 / 1.14 / 3.02 uA. The
+verdict of that run was SIGNOFF OPEN: every failure stands on signoff/pending.
+
+![VCTRL and fVCO after wake](doc/plots/wake_tt.png)
 
 ## Use
 
@@ -66,4 +96,19 @@ with numpy, matplotlib and pytest (`.ci/run` installs the Python packages).
 | tests/ | pytest tests of the project's own code; tests/cases/ inputs written here |
 | doc/ | design_review.rst (review findings and their tests), design_notes.md (failures met), plots/ |
 
-CPU_TABLE
+## CPU time of each bench
+
+Wall time of each run in the same signoff run, one ngspice thread each with up to eight runs at
+once on eight cores (about the CPU time of each run), against the plan's budget:
+
+| bench | tt | ss_cold | ff_hot | budget (CPU-min a corner) |
+|---|---|---|---|---|
+| vco | 22 s | 17 s | 19 s | 0.5 |
+| clock (3 calibration runs + 75 us) | 5.6 min | 5.2 min | 6.7 min | 3 |
+| wake (6 calibration runs + 115 us) | 11.4 min | 9.8 min | 12.0 min | 6 |
+| sleep (3 calibration runs + 135 us) | 8.9 min | SLEEP_SS | SLEEP_FF | 2 |
+| trim (search, 3 codes; at tt + 100 kHz) | 22.9 min | 8.9 min | 10.6 min | 10 |
+
+The whole spec group took 23 minutes of wall time (trim at tt is the longest single run). The
+whole-generator runs need a 2 ns maximum time step (doc/design_notes.md, set-up 1); that sets
+their cost, about 3 CPU-s a simulated us, over the plan's budget of 2 CPU-min per 100 us.

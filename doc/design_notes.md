@@ -23,3 +23,70 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    Fix: every vector that outlives a run is made in the const plot before the first run.
 4. **Whole-generator runs need about 25 Newton iterations a time point at a 50 ns step**, against
    about 5 at 2..10 ns; the smaller step is also the faster one.
+
+## gt_canary (block bench)
+
+1. **Upper Schmitt trip within 20 mV of VDD.** A feedback device fed from a rail sits one VGS
+   below it while the stack is current-limited; at ss_cold the trip fell on the slow tail of the
+   ring edge. Fix: the feedback devices have their own, weaker starving units.
+2. **PMOS bias line stuck at VSS at ss_cold.** A plain PMOS pass switch could not pass the
+   0.5 V bias at 1.5 V, so the ring ran unstarved. Fix: no pass switches in the bias lines; the
+   lines are clamped to their off rails asleep instead.
+3. **Short OSC pulses at wake.** Starving devices held fully on asleep gave two ~27 ns OSC cycles
+   before the bias settled. Fix: the bias is off asleep and pull devices hold the ring at rails.
+4. **Cut-short OSC pulse at sleep entry.** WAKE cut a high phase at once. Fix: the block sleeps on
+   NOR(WAKE, OSC), so a high phase always ends at its own edge.
+5. **47 nA asleep at ff_hot.** A minimum-length PMOS leaks about 2 nA per 0.42 um at 1.98 V and
+   70 C. Fix: L = 0.5 in the output PMOS and the sleep-gate inverter.
+
+## gt_vco (block bench and the vco bench)
+
+1. **Reduced swing with a starver in each stage.** At VCTRL = 0.45 V the L = 1 nfet gives about
+   12 nA per um of width for about 0.7 fF per um of drain, about 50 ns per edge for the starver's
+   own drain; the ring oscillated with a swing the Schmitt never crossed. Fix: one shared
+   VCTRL-gated starver (XMNS, W = 48, L = 1) under a virtual ground vg, and a small limiter in each
+   stage biased so that vg stays 0.15..0.24 V up and XMNS saturated.
+2. **Schmitt crowbar of 2.4 uA** with minimum-length feedback devices. Fix: feedback L = 4, outer
+   devices L = 0.5 (0.29 uA with 27 ns ramps).
+3. **Falls three times slower than rises** when the fall current followed the total charge.
+   Fix: the PMOS starvers are biased from a replica of the stage limiter (review finding R3).
+4. **Limiters on the rail side** made rises much faster than falls through charge sharing. Fix:
+   limiters at the stage output.
+5. **vg at 0.05..0.10 V with XMNS in triode.** Fix: a weaker vb diode.
+6. **A single W = 0.42, L = 20 nfet fails the model's parameter check at ss** (negative Pclm).
+   Fix: three L = 8 devices in series.
+7. **Stopped-ring nodes froze between the rails, and vg went to -0.16 V** after the VCTRL reset.
+   Fix: keepers on the stopped ring and a vg clamp.
+8. **Runts of 0.9 and 2.6 ns at ss_cold** when WAKE fell about 3 ns before a clock rise, with the
+   latch gated by the clock alone. Fix: the latch also closes on an unstarved copy of the NAND
+   stage (s1e), before s1 starts to fall.
+9. **Duty 45..53% over 6 mismatch samples** with a single-unit replica. Fix: 2 x 2 composites of
+   the stage device (49..53% over 8 samples).
+10. **At VCTRL = 0 V the ring stops** (no edge in 2 ms at tt or ff_hot), so no period exists. The
+    vco bench prints f_low_hz as a bound: (rising edges + 1) over a 100 us window, the highest
+    frequency consistent with the count (10 kHz when no edge comes). It is never printed as 0.
+
+## Whole generator (project benches)
+
+1. **Trim search chose code 14 (8.30, out of the window) at ss_cold** in the first whole signoff
+   run. Cause: the search read the mid code's ratio at 55 us, but at ss_cold the loop takes about
+   54 us to come within 10% (wake bench), so the mid-code ratio (4.86) was still rising and the
+   computed code was clamped at 15; 15 and its neighbour 14 were then tried. Fix: the first pause
+   is at 70 us.
+2. **Sleep bench: the stop took longer than the window when WAKE fell during the VCTRL ramp.** At
+   30 us VCTRL was 0.35 V and the VCO's high phase lasted over 1 us; at 16 us after a second wake
+   (VCTRL 0.2 V) the latch waited for a clock edge that took longer than the run. The latch does
+   what it should (it waits for the clock's next low); the bench now drops WAKE from the settled
+   loop, 60 us after each wake. Not simulated yet, and listed: WAKE falling early in the ramp,
+   where the stop waits for a VCO half period of microseconds.
+
+## Sizing sweeps (make tables)
+
+1. Long-pfet currents below about 1e-15 A came out as rounding noise and broke the monotonic check:
+   currents below 1e-14 A count as unresolved and get no gm/ID.
+2. Supply and gate currents rang by nA from step to step after each edge (trapezoidal
+   integration), spoiling the energy integrals: the sweep decks use Gear integration.
+3. The energy per transition changed with the pulse period through a 0.24 nA leak of the off
+   minimum-length PMOS switch: the settled leakage is subtracted and reported apart.
+4. Undecoupled shared bias nodes were kicked by the edges and made low-current delays about 15%
+   short: the stage table holds both bias nodes with 10 pF (a stage under a steady bias).
