@@ -55,9 +55,13 @@ only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C), ff_hot (ff, 1.98 V, 7
 | logic and flow rows | | not built | | | logic_tb, logic_reset, flow | pending (step 3) |
 | sleep_current (stretch) | <= 50 nA | 6.53 nA | - | - | sleep | met |
 | core_area (stretch) | reported | no layout yet | | | | pending (step 2) |
-| sleep_stop (the project's own row, R4) | <= 1000 ns | 452.5 ns | (added after this run) | | sleep | met at tt |
+| sleep_stop (the project's own row, R4) | <= 1000 ns | 452.5 ns | 716.8 ns * | 344.6 ns * | sleep | met |
 
-Figures in brackets are printed by a bench at a corner where the row does not apply. Other
+Figures in brackets are printed by a bench at a corner where the row does not apply. The row
+sleep_stop was added after that run; the figures marked * come from `signoff sim ... sleep` at
+those corners on the same files. The same runs gave an idle current of 0.31 nA at ss_cold and
+1031 nA at ff_hot (the sleep_current row is set at 27 C only); a block-by-block run asleep at
+ff_hot put 767 nA of that in the output buffer's wide minimum-length devices. Other
 figures the benches print (same run): VCTRL for 7.5 MHz in the VCO alone 0.450 / 0.489 / 0.401 V,
 needing code 5.0 / 11.8 / 1.4 (vco bench, without I_UP or parasitics); ratio at code 0 at ff_hot
 6.97; CLK 10-90% rise 1.23 / 1.55 / 1.61 ns; VCO supply at 7.5 MHz 1.64 / 1.14 / 3.02 uA. The
@@ -106,7 +110,7 @@ once on eight cores (about the CPU time of each run), against the plan's budget:
 | vco | 22 s | 17 s | 19 s | 0.5 |
 | clock (3 calibration runs + 75 us) | 5.6 min | 5.2 min | 6.7 min | 3 |
 | wake (6 calibration runs + 115 us) | 11.4 min | 9.8 min | 12.0 min | 6 |
-| sleep (3 calibration runs + 135 us) | 8.9 min | SLEEP_SS | SLEEP_FF | 2 |
+| sleep (3 calibration runs + 135 us) | 8.9 min | 6.4 min (signoff sim) | 8.4 min (signoff sim) | 2 |
 | trim (search, 3 codes; at tt + 100 kHz) | 22.9 min | 8.9 min | 10.6 min | 10 |
 
 The whole spec group took 23 minutes of wall time (trim at tt is the longest single run). The

@@ -31,7 +31,7 @@ row and corner.
 | CLK 10-90% rise into 150 fF | 1.23 ns | 1.55 ns | 1.61 ns |
 | supply current at the VDD pin (code 5) | 7.28 uA | 3.96 uA | 13.4 uA |
 | VCO range, VCTRL 0 .. VDD | <= 10 kHz .. 236 MHz | <= 10 kHz .. 105 MHz | <= 10 kHz .. 339 MHz |
-| sleep: stop after WAKE falls, idle current | 453 ns, 6.5 nA | | |
+| sleep: stop after WAKE falls, idle current | 453 ns, 6.5 nA | 717 ns, 0.31 nA | 345 ns, 1031 nA |
 
 The ratio carries the technique's own ripple: each boost moves VCTRL by about 10 mV, so fVCO
 within one canary cycle swings by some +-15..20%; every ratio above is averaged over whole canary

@@ -90,3 +90,12 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    minimum-length PMOS switch: the settled leakage is subtracted and reported apart.
 4. Undecoupled shared bias nodes were kicked by the edges and made low-current delays about 15%
    short: the stage table holds both bias nodes with 10 pF (a stage under a steady bias).
+
+## Open observations
+
+1. **Idle current at ff_hot is about 1 uA** (sleep bench by `signoff sim` at ff_hot: 1031 nA;
+   6.5 nA at tt, where the specification sets its stretch row). A scratch run of each block
+   asleep on its own supply at ff_hot gave 767 nA in gt_buffer (its W = 30 and W = 10 um
+   minimum-length devices leak at 1.98 V and 70 C), 107 nA in gt_boost, 61 nA in gt_vco and 42 nA
+   in gt_discharge. Not fixed yet: longer channels or a supply switch on the buffer's last stages
+   would cut it, at some cost in edge time.
