@@ -33,8 +33,9 @@ C_DN is 6 units: C_UP/C_DN spans 1.67 to 4.17.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/gyrotrack.toml` on this machine at commit
-3e9a595 (benches and cells as committed since), on the **schematic**: the leaf blocks'
+Every figure below is from `signoff run signoff/gyrotrack.toml` on this machine, first at commit
+3e9a595 and again, with the same figures to the last digit printed, by `.ci/run` on a fresh clone
+at commit 1faff19 (benches and cells unchanged between them), on the **schematic**: the leaf blocks'
 hand-written netlists with estimated wire loads. No block is drawn or extracted yet, so the
 rows that the specification holds on the extracted core (ratio_1mhz) are met on the schematic
 only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C), ff_hot (ff, 1.98 V, 70 C).
@@ -58,14 +59,15 @@ only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C), ff_hot (ff, 1.98 V, 7
 | sleep_stop (the project's own row, R4) | <= 1000 ns | 452.5 ns | 716.8 ns * | 344.6 ns * | sleep | met |
 
 Figures in brackets are printed by a bench at a corner where the row does not apply. The row
-sleep_stop was added after that run; the figures marked * come from `signoff sim ... sleep` at
-those corners on the same files. The same runs gave an idle current of 0.31 nA at ss_cold and
+sleep_stop was added after the first run; the figures marked * come from `signoff sim ... sleep`
+at those corners and again from the CI run at 1faff19. The same runs gave an idle current of 0.31 nA at ss_cold and
 1031 nA at ff_hot (the sleep_current row is set at 27 C only); a block-by-block run asleep at
 ff_hot put 767 nA of that in the output buffer's wide minimum-length devices. Other
 figures the benches print (same run): VCTRL for 7.5 MHz in the VCO alone 0.450 / 0.489 / 0.401 V,
 needing code 5.0 / 11.8 / 1.4 (vco bench, without I_UP or parasitics); ratio at code 0 at ff_hot
 6.97; CLK 10-90% rise 1.23 / 1.55 / 1.61 ns; VCO supply at 7.5 MHz 1.64 / 1.14 / 3.02 uA. The
-verdict of that run was SIGNOFF OPEN: every failure stands on signoff/pending.
+verdict of both runs was SIGNOFF OPEN: every failure stands on signoff/pending. The planted
+fault (the VCO's starving NMOS at a tenth of its width) was caught: clock_tt 6.155.
 
 ![VCTRL and fVCO after wake](doc/plots/wake_tt.png)
 

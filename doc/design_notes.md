@@ -99,3 +99,6 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    minimum-length devices leak at 1.98 V and 70 C), 107 nA in gt_boost, 61 nA in gt_vco and 42 nA
    in gt_discharge. Not fixed yet: longer channels or a supply switch on the buffer's last stages
    would cut it, at some cost in edge time.
+2. **The first CI run on a fresh clone ended non-zero on a SIGNOFF OPEN verdict.** .ci/run
+   compared signoff's last line with "SIGNOFF OPEN" exactly, but the line goes on with the
+   design's name and a summary. Fix: the verdict is matched by its first two words.
