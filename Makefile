@@ -7,13 +7,17 @@
 CONFIG := signoff/gyrotrack.toml
 PY ?= python3
 
-.PHONY: run test signoff tables clean
+.PHONY: run test signoff tables clean pydeps
 
-run:
+# The Python packages that the project's scripts import (from PyPI).
+pydeps:
+	$(PY) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+
+run: pydeps
 	signoff sim $(CONFIG) clock --corner tt
 	$(PY) tools/plot_wake.py build/signoff/gyrotrack.sim.clock/spec/clock/tt/clock.dat build/plots/wake_tt.png
 
-test:
+test: pydeps
 	$(PY) -m pytest -q tests
 
 signoff:
@@ -21,6 +25,7 @@ signoff:
 	  echo "== signoff run $$c"; signoff run $$c; done
 
 -include tools/tables.mk
+tables: pydeps
 
 clean:
 	rm -rf build

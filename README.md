@@ -88,8 +88,9 @@ gm/ID and delay sweeps the blocks are sized from, doc/plots/sizing_*.png).
 signed off. `SIGNOFF OPEN` means every failure stands on signoff/pending, the list of what is not
 met or not built yet, which CI prints.
 
-Tools: `signoff`, ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make, Python 3
-with numpy, matplotlib and pytest (`.ci/run` installs the Python packages).
+Tools: `signoff`, ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make, Python 3;
+both commands install the Python packages the project imports (numpy, matplotlib, pytest) with
+pip first.
 
 ## Layout of the repository
 
