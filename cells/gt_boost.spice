@@ -8,7 +8,8 @@
 * I_UP (about 2 nA, 1% of the boost charge rate at 1 MHz) is a PMOS mirror from IUPREF: the bench
 * pushes IUPREF (10 nA) into the NMOS diode MNR; MNM copies it 1:1 from the PMOS diode MPD (five
 * units), and MPO (one unit) gives one fifth of it. VRUN low (asleep) resets VCTRL to 0 and cuts
-* the I_UP branch, so no node floats and the block draws leakage only.
+* the I_UP branch, so asleep the block draws leakage only (an off trim bit's plate floats, as it
+* does awake).
 * With WAKE low, phase 2 is held off and the cell rests in phase 1 (X at VDD, share switch open).
 .subckt gt_boost VDD VSS WAKE VRUN OSC TRIM0 TRIM1 TRIM2 TRIM3 IUPREF VCTRL
 * --- phase generator: r2 = OSC AND WAKE (phase-2 request), r1 = its inverse ---
@@ -39,8 +40,8 @@ XMp2h p2d p2b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 * p1b (phase 1, active low) drives MP1; p2d and its inverse p2x drive the share gate
 XMX1 p2x p2d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMX2 p2x p2d VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* MP1: precharge X to VDD in phase 1; 1 um gives well under 10 ns for 231 fF in a 500 ns phase,
-* kept small so its drain adds little fixed capacitance to X (budget 3.8 fF in all)
+* MP1: precharge X to VDD in phase 1; minimum width: X has a 500 ns phase to come back to VDD,
+* and a small drain adds little fixed capacitance to X (budget 3.8 fF in all)
 XMP1 X p1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * share transmission gate X -> VCTRL in phase 2 (p2d high): NMOS carries X down to VCTRL,
 * PMOS the start near VDD; minimum size for least junction capacitance and channel charge
@@ -91,7 +92,8 @@ XCB3_5 B3 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB3_6 B3 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB3_7 B3 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * --- C_CTRL: 10 MIM plates of 31 x 31 um, 19.4 pF at typical (17.3 pF at low cap), so the loop
-* gain per canary cycle stays under 0.5 and the boost ripple is about 10 mV ---
+* gain per canary cycle stays under 0.5 (overshoot 0.2..0.5% in the wake bench) and the boost
+* ripple is about 10 mV ---
 XCC0 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 XCC1 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 XCC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
@@ -105,8 +107,8 @@ XCC9 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 * --- VRUN: its inverse drives the VCTRL reset ---
 XMV1 vrunb VRUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMV2 vrunb VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* reset: empties 19 pF from 0.5 V in well under 1 us; L = 1 keeps its off-leakage to tens of pA
-* at ff_hot, against I_UP's 2 nA
+* reset: brings VCTRL to within 5% of VDD of ground in under 1 us (sleep bench); L = 1 rather than
+* 0.15 for less off-leakage against I_UP's 2 nA
 XMRST VCTRL vrunb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- I_UP mirror. Long L (4 um) for matching and output resistance at nA levels ---
 * MNR: NMOS diode that takes the bench's IUPREF (10 nA)

@@ -2,9 +2,9 @@
 * charged to VCTRL (phase A, MN3 Y-VCTRL) and then emptied to VSS (phase B, MN4 Y-VSS), taking
 * C_DN*VCTRL from C_CTRL per VCO cycle. The phases come from a NOR-latch non-overlap generator,
 * so VCTRL is never connected to VSS.
-* Timing: at 7.5 MHz a phase lasts about 65 ns; the switches settle C_DN (56 fF) in well under
-* 1 ns (MN3 on-resistance about 5 kOhm with VCTRL near 0.45 V), so the charge is complete up to
-* well above 50 MHz. Non-overlap: two inverter delays at L = 0.15 (about 0.2 ns each at 1.8 V,
+* Timing: at 7.5 MHz a phase lasts about 65 ns; the switches settle C_DN (56 fF) with a time
+* constant of about 0.3 ns (estimate: MN3 about 5 kOhm with VCTRL near 0.45 V), so the charge is
+* complete up to well above 50 MHz. Non-overlap: two inverter delays at L = 0.15 (about 0.2 ns each at 1.8 V,
 * under 1 ns at ss_cold), enough that MN3 is off before MN4 turns on.
 .subckt gt_discharge VDD VSS VCO VCTRL
 * input inverter: the VCO output sees one minimum gate here
