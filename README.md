@@ -77,7 +77,7 @@ Two commands do all the set-up and the work (needs the tools below):
 
     make run     # the main job: the whole generator at typical (clock bench), prints the ratio
                  # and writes build/plots/wake_tt.png (VCTRL and fVCO after wake)
-    make test    # the project's own tests (measurement code, trim search, sweep parsing)
+    make test    # the project's own tests (measurement code, sleep stop time, trim search, sweep parsing)
 
 Other targets: `make signoff` (every configuration in signoff/, as CI does), `make tables` (the
 gm/ID and delay sweeps the blocks are sized from, doc/plots/sizing_*.png).
