@@ -1,7 +1,4 @@
 clock: the whole generator at its default code with a 1 MHz canary, in steady state
-* Starts asleep, raises WAKE at 1 us, calibrates IREF so that the canary runs at 1 MHz (within
-* 1%), then runs 75 us: the loop settles in about 40 us and the last 10 canary cycles are
-* measured by benches/clock_post.py (ratio, duty, supply current at the VDD pin, CLK edge time).
 .param iref0=150n twake=1u
 * default trim code 5 = 0101
 .param b0=1 b1=0 b2=1 b3=0
@@ -16,7 +13,7 @@ let vh = vd/2
 let ftarget = 1e6
 let ir = 150e-9
 let k = 0
-* IREF calibration: the canary's frequency is close to proportional to IREF
+* IREF calibration; the canary's frequency is close to proportional to IREF
 while k < 3
   alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
   tran 10n 10u 0 2n

@@ -1,10 +1,4 @@
-"""Figures of the clock bench from its waveform (run by signoff after benches/clock.sp).
-
-Prints: ratio (fVCO/fOSC at CLK over the last 10 whole canary cycles), duty_pct (CLK), idd_ua
-(mean current into the VDD pin over the same cycles), edge_ns (CLK 10-90% rise time, the mean of
-the last 10 rises). Exits non-zero if a figure cannot be made or the canary is not at 1 MHz
-within 1%.
-"""
+"""clock bench figures: ratio, duty_pct, idd_ua, edge_ns over the last 10 canary cycles."""
 import os
 import sys
 

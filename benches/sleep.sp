@@ -1,10 +1,4 @@
-sleep: WAKE falls while the clock runs, once in each CLK phase; then the idle current
-* Starts asleep and wakes at 1 us with a 1 MHz canary. After 60 us (the loop settled) the run
-* pauses at the next CLK rising edge and WAKE falls 10 ns later (CLK high). 3 us later WAKE rises
-* again; 60 us after that the run pauses at the next CLK falling edge and WAKE falls 10 ns later
-* (CLK low). Then it runs about 10 us asleep. benches/sleep_post.py prints stop_ns (the longer of
-* the two times from a WAKE fall until CLK, the VCO output, OSC and VCTRL are all within 5% of
-* VDD of ground and stay there) and idd_na (mean VDD-pin current 5..10 us after the second fall).
+sleep: WAKE falls from the settled loop once with CLK high and once with CLK low; then idle current
 .param iref0=150n twake=1u
 * default trim code 5 = 0101
 .param b0=1 b1=0 b2=1 b3=0
@@ -35,6 +29,7 @@ while k < 3
   let k = k + 1
 end
 alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
+* first fall 10 ns after a CLK rise, 60 us after wake; wake again 3 us later
 stop when time > 60u
 tran 10n 135u 0 2n
 delete all
@@ -50,6 +45,7 @@ alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd $&tf1 $&vd $&tf1e 0 $&tw2 0 $&tw2e $&vd
 stop when time > $&tp2
 resume
 delete all
+* second fall 10 ns after a CLK fall, then about 10 us asleep
 stop when clk < $&vh
 resume
 delete all

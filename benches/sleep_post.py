@@ -1,10 +1,4 @@
-"""Figures of the sleep bench from its waveform (run by signoff after benches/sleep.sp).
-
-stop_ns: for each WAKE fall (one in each CLK phase), the time from the fall until CLK, the VCO
-output, OSC and VCTRL are all within 5% of VDD of ground and stay there until the next wake or the
-end; the longer of the two. idd_na: the mean current into the VDD pin 5..10 us after the second
-fall. Exits non-zero when a figure cannot be made (a node that never comes to its rail).
-"""
+"""sleep bench figures: stop_ns (the longer of the two stops) and idd_na asleep."""
 import os
 import sys
 

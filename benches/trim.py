@@ -1,22 +1,8 @@
 #!/usr/bin/env python3
-"""trim: the production trim search, as a signoff command bench.
+"""trim search at 1 MHz in one run (mid code, computed code, its neighbour), then 100 kHz at tt.
 
-One ngspice run of the whole generator, woken from sleep with a 1 MHz canary at the mid code (7).
-At 70 us (the loop settles in up to about 55 us) the run pauses; the ratio of the last 10 canary
-cycles is estimated in ngspice from the count of CLK edges, the code the balance needs is
-computed from the ratio's slope (R proportional to k^0.9, k = C_UP/C_DN = (10 + code)/6) and
-clamped to 0..15, and the run goes on at that code; 25 us later it pauses again and goes on at
-the neighbour towards 7.5 (or stays, at an end of the range). At tt the code whose estimate lay
-nearest 7.5 is then set and the canary steps to 100 kHz (IREF calibrated for it beforehand) for
-19 canary cycles.
-This script then measures the waveform itself: the code in force at each time is read from the
-TRIM pins, the ratio of each code is the mean over the last 10 whole canary cycles it was in
-force, and the code kept is the one whose ratio lies nearest 7.5.
-Prints: ratio_codeN for each code run, code, clamped (1 if the code computed from the mid code's
-ratio lay outside 0..15), ratio; at tt ratio_100k (mean of the last 5 canary cycles) and rise_pct
-= 100 (ratio_100k / ratio at 1 MHz of the code run at 100 kHz - 1). The run includes
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; any failed simulation or
-measurement exits non-zero.
+The run pauses after each code's segment to set the next code; the figures come from the
+waveform: each code's ratio over the last 10 canary cycles it was in force, read from the TRIM pins.
 """
 import math
 import os

@@ -1,25 +1,4 @@
-vco: gt_vco alone -- range, the VCTRL of 7.5 MHz with the trim code it needs, and duty
-* gt_vco loaded by its real next stages: gt_discharge (its VCTRL on the same node) and gt_buffer
-* into 150 fF, plus the estimated wire load of the VCO net. VCTRL comes from a source through
-* 10 kOhm. Every run starts asleep (latch node en at 0) and raises WAKE through 1 kOhm with a
-* 1 ns edge at 100 ns.
-* Prints:
-*   f_low_hz     VCTRL = 0 V. The ring stops there (no edge in 2 ms at ff_hot), so no window
-*                gives a period: the figure is the bound (rising edges + 1) / window over a
-*                100 us window from 5 us, the highest frequency consistent with the count.
-*   f_high_hz    VCTRL source at vdd, mean over the whole periods in 0.13..0.2 us (the pin sits
-*                lower by the discharge cell's current through 10 kOhm).
-*   vctrl_7m5_v  VCTRL (mean at the pin) for 7.5 MHz: three runs; the second at the V that an
-*                assumed 35 mV per e-fold gives from the first, then each V from the log-f
-*                secant of the last two runs.
-*   code_needed  45*V/(vdd - V) - 10 at that V.
-*   duty_pct     high share at the buffer output in the last search run (within a few % of
-*                7.5 MHz), mean over 10 periods.
-*   idd_7m5_ua   gt_vco's own supply current in that run (its VDD pin; loads on their own pin).
-* Near 7.5 MHz a frequency is 10 whole periods from the 3rd VCO rising edge after WAKE; elsewhere
-* the whole periods of a window after start-up. A measure that finds no edge is an ngspice error
-* and voids the run; nothing is printed in its place.
-
+vco: gt_vco loaded by the discharge cell and the buffer into 150 fF, VCTRL through 10 kOhm
 vddv vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vc vcs 0 dc 0.47
@@ -43,7 +22,7 @@ let vd = @vddv[dc]
 let vh = vd/2
 save v(vco) v(out) v(vctrl) i(vddv)
 
-* ---- f_low: VCTRL = 0, rising VCO edges counted over 5..105 us ----
+* f_low: the ring stops at VCTRL = 0, so the figure is a bound, (rising edges + 1) over 100 us
 alter vc dc = 0
 tran 0.5u 105u 5u
 let hi = v(vco) gt vh
@@ -53,8 +32,7 @@ let nrise = mean(edges gt 0.5)*(nlow-1)
 let flow = (nrise + 1)/100e-6
 echo "f_low_hz = $&flow"
 
-* ---- f_high: VCTRL = vdd (source), whole periods between the first and last rising edge in
-* 0.13..0.2 us
+* f_high: VCTRL source at vdd, whole periods in 0.13..0.2 us
 alter vc dc = $&vd
 tran 0.1n 0.2u
 let hh = (v(vco) gt vh)*(time gt 0.13e-6)
@@ -66,8 +44,7 @@ meas tran hi_t2 when v(vco)=vh rise=last
 let fhigh = (nhr - 1)/(hi_t2 - hi_t1)
 echo "f_high_hz = $&fhigh"
 
-* ---- VCTRL for 7.5 MHz ----
-* run 0 at 0.46 V: whole periods in 0.6..1.4 us (the frequency there differs by corner)
+* VCTRL for 7.5 MHz: run 0 at 0.46 V, run 1 from an assumed 35 mV per e-fold, run 2 by secant
 alter vc dc = 0.46
 tran 1n 1.4u
 let h0 = (v(vco) gt vh)*(time gt 0.6e-6)
@@ -85,7 +62,7 @@ echo "search run 0: source $vs V, pin $vb V, $fb Hz"
 let vnext = $vb + 0.035*ln(7.5e6/$fb)
 let vsn = $vs + vnext - $vb
 set vs = "$&vsn"
-* runs 1 and 2 near 7.5 MHz: 10 periods from the 3rd rising edge; each next V from the secant
+* near 7.5 MHz: 10 periods from the 3rd rising edge
 set k = 1
 set tstop = 2.7u
 while $k < 3
@@ -114,7 +91,7 @@ echo "vctrl_7m5_v = $&v7"
 let code = 45*v7/(vd - v7) - 10
 echo "code_needed = $&code"
 
-* ---- duty at the buffer output and the block's supply current, last search run ----
+* duty at the buffer output and the block's own supply current, last search run
 let tsum = 0
 let j = 3
 while j < 13

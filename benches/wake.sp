@@ -1,8 +1,4 @@
-wake: the whole generator from sleep, then a canary step from 1 MHz to 500 kHz
-* Starts asleep, raises WAKE at 1 us with a 1 MHz canary; at 61 us IREF steps to the value that
-* gives 500 kHz. benches/wake_post.py takes fVCO averaged over each canary cycle and prints the
-* settling time after the wake edge (within 10% of the final value) and the overshoot after the
-* step.
+wake: the whole generator from sleep, then a canary step from 1 MHz to 500 kHz at 61 us
 .param iref0=150n twake=1u
 * default trim code 5 = 0101
 .param b0=1 b1=0 b2=1 b3=0

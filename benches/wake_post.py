@@ -1,11 +1,4 @@
-"""Figures of the wake bench from its waveform (run by signoff after benches/wake.sp).
-
-fVCO (at CLK) is averaged over each canary cycle. settle_us: from the WAKE edge until fVCO stays
-within 10% of its final value at 1 MHz (the mean of the 5 cycles before the step). overshoot_pct:
-after the canary steps to 500 kHz (IREF steps at 61 us), how far fVCO passes its new final value
-(the mean of the last 5 cycles), as a share of the step. Exits non-zero when a figure cannot be
-made.
-"""
+"""wake bench figures: settle_us after the wake edge, overshoot_pct after the canary step."""
 import os
 import sys
 

@@ -1,26 +1,14 @@
-* gt_boost: the canary-synchronized V_CTRL boost, the charge source of the loop.
-* On each canary cycle, phase 1 (OSC low) precharges X, the top plate of C_UP, to VDD through MP1;
-* phase 2 (OSC high) shares X onto VCTRL through a transmission gate. C_UP = 10 base units plus
-* a binary 1, 2, 4, 8 array of the same 2 x 2 um cap_mim_m3_1 unit, each bit switched onto X by
-* TRIM0..3, so C_UP/C_DN (C_DN = 6 units) spans 1.67 to 4.17 (2.5 : 1).
-* The share switch is a transmission gate: a PMOS alone with its gate at 0 V stops near |Vtp|
-* (0.5 to 0.8 V with body effect) and cannot bring X down to a subthreshold VCTRL of 0.36..0.52 V.
-* I_UP (about 2 nA, 1% of the boost charge rate at 1 MHz) is a PMOS mirror from IUPREF: the bench
-* pushes IUPREF (10 nA) into the NMOS diode MNR; MNM copies it 1:1 from the PMOS diode MPD (five
-* units), and MPO (one unit) gives one fifth of it. VRUN low (asleep) resets VCTRL to 0 and cuts
-* the I_UP branch, so asleep the block draws leakage only (an off trim bit's plate floats, as it
-* does awake).
-* With WAKE low, phase 2 is held off and the cell rests in phase 1 (X at VDD, share switch open).
+* gt_boost: canary-synchronized V_CTRL boost; phase 1 (OSC low) precharges X to VDD, phase 2
+* (OSC high) shares X onto VCTRL. Rests in phase 1 while WAKE is low.
 .subckt gt_boost VDD VSS WAKE VRUN OSC TRIM0 TRIM1 TRIM2 TRIM3 IUPREF VCTRL
-* --- phase generator: r2 = OSC AND WAKE (phase-2 request), r1 = its inverse ---
-* NAND(OSC, WAKE) -> r1; minimum devices (1 MHz, a few fF of load)
+* phase request r2 = OSC and WAKE; minimum devices, 1 MHz into a few fF
 XMG1 r1 OSC g1m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG2 g1m WAKE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3 r1 OSC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG4 r1 WAKE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG5 r2 r1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG6 r2 r1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* non-overlap: p1 = NOR(r2, p2d), p2 = NOR(r1, p1d); p1d, p2d two inverter delays later
+* non-overlap: p1 = nor(r2, p2d), p2 = nor(r1, p1d); nor pmos stacks 4x for even edges
 XMp1a p1 r2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp1b p1 p2d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp1c p1m r2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -37,17 +25,16 @@ XMp2e p2b p2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XMp2f p2b p2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp2g p2d p2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp2h p2d p2b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* p1b (phase 1, active low) drives MP1; p2d and its inverse p2x drive the share gate
+* p2x: complement for the share gate's pmos
 XMX1 p2x p2d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMX2 p2x p2d VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* MP1: precharge X to VDD in phase 1; minimum width: X has a 500 ns phase to come back to VDD,
-* and a small drain adds little fixed capacitance to X (budget 3.8 fF in all)
+* precharge; minimum: 500 ns to settle, and its drain counts against X's 3.8 fF budget
 XMP1 X p1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* share transmission gate X -> VCTRL in phase 2 (p2d high): NMOS carries X down to VCTRL,
-* PMOS the start near VDD; minimum size for least junction capacitance and channel charge
+* share switch: a transmission gate, since a lone pmos stops near |Vtp| and cannot bring X down
+* to a subthreshold VCTRL; minimum for least junction and channel charge
 XMSN X p2d VCTRL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSP X p2x VCTRL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- C_UP: 10 base units on X, always connected ---
+* C_UP base: 10 units of 2 x 2 um, one instance each for their own mismatch draw
 XCU0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCU1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCU2 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -58,8 +45,7 @@ XCU6 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCU7 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCU8 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCU9 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* --- trim bits: bit k switches 2^k units onto X through a minimum transmission gate; the
-* TRIMk inverter makes its complement. The off gate adds only its junction to X. ---
+* trim bit k: 2^k units onto X through a minimum transmission gate (off, it adds one junction)
 XMT0i tb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT0j tb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMT0n X TRIM0 B0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,9 +77,7 @@ XCB3_4 B3 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB3_5 B3 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB3_6 B3 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB3_7 B3 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* --- C_CTRL: 10 MIM plates of 31 x 31 um, 19.4 pF at typical (17.3 pF at low cap), so the loop
-* gain per canary cycle stays under 0.5 (overshoot 0.2..0.5% in the wake bench) and the boost
-* ripple is about 10 mV ---
+* C_CTRL: 19.4 pF (17.3 at low cap) keeps the loop gain per canary cycle under 0.5 (review R5)
 XCC0 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 XCC1 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 XCC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
@@ -104,26 +88,26 @@ XCC6 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 XCC7 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 XCC8 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 XCC9 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
-* --- VRUN: its inverse drives the VCTRL reset ---
+* VCTRL reset while VRUN is low (review R4)
 XMV1 vrunb VRUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMV2 vrunb VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* reset: brings VCTRL to within 5% of VDD of ground in under 1 us (sleep bench); L = 1 rather than
-* 0.15 for less off-leakage against I_UP's 2 nA
+* L = 1: little off-leakage against I_UP's 2 nA, still empties 18 pF well inside 1 us
 XMRST VCTRL vrunb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- I_UP mirror. Long L (4 um) for matching and output resistance at nA levels ---
-* MNR: NMOS diode that takes the bench's IUPREF (10 nA)
+* I_UP = IUPREF/5, about 2 nA (1% of the 1 MHz boost rate, review R2); L = 4 for matching and
+* output resistance at nA
+* bench reference diode (IUPREF from the bench's own source, review R7)
 XMNR IUPREF IUPREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNM: 1:1 copy, switched by VRUN through MNE so the PMOS diode draws nothing asleep
+* 1:1 copy, cut by VRUN so the pmos diode draws nothing asleep
 XMNM upm IUPREF upe VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNE upe VRUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MPD: PMOS diode of five units, each 1 x 4 um, one instance each
+* pmos diode: five units, one instance each
 XMPD0 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD1 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD2 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD3 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD4 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MPH: holds the diode's gate at VDD while asleep (the mirror branch is cut)
+* holds the diode's gate at VDD asleep
 XMPH upm VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MPO: output unit, 1/5 of the diode: I_UP = IUPREF/5 = 2 nA into VCTRL
+* output: one unit against the diode's five
 XMPO VCTRL upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gt_boost

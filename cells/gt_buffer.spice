@@ -1,20 +1,16 @@
-* gt_buffer: tapered inverter chain from the VCO output to the converter's switch-driver input.
-* Load: 150 fF. Four inverting stages (even, so a clock stopped low stays low at OUT), input cap
-* of each stage about 3.5x the one before, last stage about 1/3 of the load (about 50 fF at its
-* gate), so every edge is a few ns and the first stage loads the VCO with a minimum gate.
-* PMOS twice the NMOS width (SKY130 hole mobility about 1/2.5 of electrons at L = 0.15).
-* Devices at L = 0.15 (the speed is set by the load, not by matching).
+* gt_buffer: four inverters, taper about 3.4, VCO output to 150 fF; even, so a stopped clock
+* stays low. pmos 2x nmos; L = 0.15, since the load sets the speed.
 .subckt gt_buffer VDD VSS IN OUT
-* stage 1: minimum inverter, about 1.7 fF of input load on the VCO
+* minimum: about 1.7 fF on the VCO
 XMN1 n1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1 n1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* stage 2: 3.5x
+* 3.5x
 XMN2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* stage 3: 3.3x
+* 3.3x
 XMN3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP3 n3 n2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* stage 4: 3x, about 50 fF of gate driving 150 fF (fan-out 3)
+* 3x: about 50 fF of gate into 150 fF
 XMN4 OUT n3 VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMP4 OUT n3 VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends gt_buffer

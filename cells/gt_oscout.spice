@@ -1,14 +1,11 @@
-* gt_oscout: the canary clock brought out for production test. OSCT = OSC AND TEST, so the
-* tester (or the test-mode logic) can time the 64-canary-cycle window and read the ratio; with
-* TEST low OSCT rests low and nothing switches. OSC sees one minimum NAND input (about 1.7 fF).
-* Driver sized for about 50 fF (the test-mode input and its wire) with edges of a few ns.
+* gt_oscout: OSCT = OSC and TEST, the canary clock for production test; low while TEST is low.
 .subckt gt_oscout VDD VSS TEST OSC OSCT
-* NAND(OSC, TEST): minimum devices
+* nand: minimum, about 1.7 fF on OSC
 XMN1 nb OSC nm VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 nm TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1 nb OSC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 nb TEST VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output inverter: fan-out about 8 into 50 fF
+* fan-out about 8 into 50 fF of test-mode input and wire
 XMN3 OSCT nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3 OSCT nb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gt_oscout

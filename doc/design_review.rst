@@ -92,7 +92,7 @@ hand-written netlists with estimated wire loads (no block is drawn yet).
      - Every whole-generator bench starts asleep (the VCO's enable latch set to 0) and raises
        WAKE through 1 kOhm with a 1 ns edge; a measurement that finds no edge fails the run.
      - clock, wake, sleep, trim benches; measurement tests (tests/test_measure.py)
-     - signoff run at 3e9a595 (schematic): V(7.5 MHz) 0.489 V at ss_cold (code 11.8 needed), 0.401 V at ff_hot (code 1.4); trim chose code 11 (7.39) at ss_cold, 1 (7.66) at ff_hot, none clamped; code 0 gives 6.97 at ff_hot. Met.0
+     - signoff run at 3e9a595 (schematic): the clock, wake, sleep and trim benches each started asleep with the latch at 0, woke through 1 kOhm and found every edge they measure at tt, ss_cold and ff_hot (every figure printed); the measurement tests include inputs with no edge, which must raise and print nothing. Met.
    * - S1
      - The test mode needs OSC, but the top cell had no OSC output: on the built part nothing
        could clock the 64-cycle window.
