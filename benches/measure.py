@@ -18,25 +18,26 @@ class MeasureError(Exception):
     """A measurement could not be made (missing or garbled data, or too few edges)."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict name -> list of floats for 'time' and each of `names` (matched
-    case-insensitively against the header). Raises MeasureError if the file is missing, has no
-    header, lacks a requested vector, has a row of the wrong length or a non-number, or has fewer
-    than two rows.
+    Returns a dict name -> list of floats for the scale (first column, `scale`, 'time' or a DC
+    sweep's 'v-sweep') and each of `names`, matched case-insensitively against the header. Raises
+    MeasureError if the file is missing, has no header, lacks a requested vector, has a row of the
+    wrong length, a non-number or a non-finite value, has fewer than two rows, or (time) runs
+    backwards.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
-    with open(path) as fh:
+    with open(path, errors="replace") as fh:
         lines = [ln for ln in fh.read().splitlines() if ln.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty")
     header = lines[0].split()
-    if not header or header[0].lower() != "time":
-        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    if not header or header[0].lower() != scale:
+        raise MeasureError(f"{path}: first line is not a header starting with {scale!r}")
     index = {h.lower(): i for i, h in enumerate(header)}
-    want = ["time"] + list(names)
+    want = [scale] + [n for n in names if n.lower() != scale]
     cols = {}
     for n in want:
         if n.lower() not in index:
@@ -56,12 +57,13 @@ def read_wrdata(path, names):
             if not math.isfinite(v):
                 raise MeasureError(f"{path}:{k}: non-finite value for {n}")
             out[n].append(v)
-    if len(out["time"]) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    t = out["time"]
-    for a, b in zip(t, t[1:]):
-        if b < a:
-            raise MeasureError(f"{path}: time runs backwards")
+    if len(out[scale]) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    if scale == "time":
+        t = out["time"]
+        for a, b in zip(t, t[1:]):
+            if b < a:
+                raise MeasureError(f"{path}: time runs backwards")
     return out
 
 

@@ -32,25 +32,31 @@ def test_known_text_parses_to_known_numbers(tmp_path):
 
 
 def test_missing_file_raises(tmp_path):
-    with pytest.raises(sd.SweepError, match="missing"):
-        sd.read_wrdata(tmp_path / "none.dat")
+    with pytest.raises(sd.SweepError, match="no waveform file"):
+        sd.read_wrdata(tmp_path / "none.dat", ["v-sweep"])
 
 
 @pytest.mark.parametrize("text, why", [
-    ("", "lines"),
-    (WRDATA.replace("3.6934551771e-11", "3.69345#1771e-11"), "non-numeric"),
+    ("", "empty"),
+    (WRDATA.replace("3.6934551771e-11", "3.69345#1771e-11"), "not a number"),
     (WRDATA.rsplit("\n", 2)[0] + "\n 1.0e-02  4.1e-11\n", "fields"),              # a cut row
     (WRDATA.replace("3.6934551771e-11", "nan"), "non-finite"),
-    ("\n".join(WRDATA.splitlines()[1:]) + "\n", "names"),                         # no name line
+    ("\n".join(WRDATA.splitlines()[1:]) + "\n", "header"),                        # no name line
+    ("\n".join(WRDATA.splitlines()[:2]) + "\n", "fewer than two rows"),
 ])
 def test_garbled_file_raises(tmp_path, text, why):
     with pytest.raises(sd.SweepError, match=why):
-        sd.read_wrdata(write(tmp_path, text))
+        sd.read_wrdata(write(tmp_path, text), ["v-sweep", "i(vs0)"])
 
 
 def test_missing_vector_raises(tmp_path):
-    with pytest.raises(sd.SweepError, match="missing"):
+    with pytest.raises(sd.SweepError, match="no vector"):
         sd.read_wrdata(write(tmp_path, WRDATA), ["v-sweep", "i(vs4)"])
+
+
+def test_wrong_scale_raises(tmp_path):
+    with pytest.raises(sd.SweepError, match="header starting with 'time'"):
+        sd.read_wrdata(write(tmp_path, WRDATA), ["time", "i(vs0)"])
 
 
 def test_crossing_and_integral():

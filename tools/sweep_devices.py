@@ -38,6 +38,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from header import header  # noqa: E402  (the signoff model header of each corner)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -66,53 +68,16 @@ class SweepError(RuntimeError):
     """A run failed, or its result file is missing or garbled."""
 
 
-# ---------------------------------------------------------------- wrdata parsing
-
-def read_wrdata(path, expect=()):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns {lower-case vector name: numpy array}, the scale first.  Raises SweepError when the
-    file is missing or empty, has no name line, a non-numeric or non-finite entry, a row of the
-    wrong length, fewer than two rows, or lacks a name given in expect.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: result file missing")
-    lines = [ln.split() for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
-    if len(lines) < 3:
-        raise SweepError(f"{path}: {len(lines)} lines, expected a name line and at least two rows")
-    names = [n.lower() for n in lines[0]]
-    if any(_is_number(n) for n in names):
-        raise SweepError(f"{path}: first line is not a line of vector names (wr_vecnames unset?)")
-    if len(set(names)) != len(names):
-        raise SweepError(f"{path}: repeated vector name in {names}")
-    rows = []
-    for k, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise SweepError(f"{path}:{k}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(f) for f in fields])
-        except ValueError:
-            raise SweepError(f"{path}:{k}: non-numeric field in {' '.join(fields)!r}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SweepError(f"{path}: non-finite value")
-    out = {n: data[:, i] for i, n in enumerate(names)}
-    missing = [e for e in expect if e.lower() not in out]
-    if missing:
-        raise SweepError(f"{path}: vectors {missing} missing (has {names})")
-    return out
-
-
-def _is_number(text):
+def read_wrdata(path, names):
+    """The waveform reader of benches/measure.py, its vectors as numpy arrays (scale first)."""
     try:
-        float(text)
-        return True
-    except ValueError:
-        return False
+        d = measure.read_wrdata(str(path), names[1:], scale=names[0].lower())
+    except measure.MeasureError as e:
+        raise SweepError(str(e)) from None
+    return {n.lower(): np.array(v) for n, v in d.items()}
 
 
-# ---------------------------------------------------------------- waveform measures
+# waveform measures
 
 def crossing(t, v, level, after, rising):
     """Time of the first crossing of level after time `after`, rising or falling, interpolated."""
@@ -147,7 +112,7 @@ def gm_over_id(vgs, ids):
     return g
 
 
-# ---------------------------------------------------------------- deck writing
+# deck writing
 
 def mos(name, d, g, s, b, kind, w, l):
     """One MOS instance with its junction areas (diffusion extension 0.29 um)."""
@@ -277,7 +242,7 @@ def deck_fo4(corner):
     return name, "\n".join(body), out
 
 
-# ---------------------------------------------------------------- running
+# running
 
 def run_decks(outdir, decks):
     """Write and run every deck in outdir (at most MAX_JOBS at once); fail on any error."""
@@ -311,7 +276,7 @@ def run_decks(outdir, decks):
         raise SweepError("\n".join(failures))
 
 
-# ---------------------------------------------------------------- tables
+# tables
 
 def dc_tables(outdir):
     rows, curves = [], {}
@@ -451,7 +416,7 @@ def write_csv(path, head, rows):
         w.writerows(rows)
 
 
-# ---------------------------------------------------------------- plots
+# plots
 
 def plots(plotdir, curves, sub, starved, fo4):
     import matplotlib
@@ -538,7 +503,7 @@ def plots(plotdir, curves, sub, starved, fo4):
     save(fig, "sizing_inverter.png")
 
 
-# ---------------------------------------------------------------- main
+# main
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
