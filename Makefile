@@ -11,7 +11,7 @@ PY ?= python3
 
 # The Python packages that the project's scripts import (from PyPI).
 pydeps:
-	$(PY) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+	$(PY) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk
 
 run: pydeps
 	signoff sim $(CONFIG) clock --corner tt
@@ -25,6 +25,8 @@ signoff:
 	  echo "== signoff run $$c"; signoff run $$c; done
 
 -include tools/tables.mk
+-include layout/layout.mk
+-include tools/crossings.mk
 tables: pydeps
 
 clean:

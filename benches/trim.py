@@ -19,14 +19,43 @@ TARGET = 7.5
 T1, T2, T3 = 70e-6, 95e-6, 120e-6     # ends of the three 1 MHz segments
 T_LOW = 190e-6                        # the 100 kHz segment at tt (14 cycles to settle, 5 measured)
 
+# IREF calibration on the canary alone (the frequency is close to proportional to IREF); the
+# whole generator would cost a 2 ns step over every calibration run
+CANARY = """\
+canary calibration
+.include {hdr}
+.include {net}
+vdd vdd 0 {{vdd}}
+iref 0 iref pwl(0 150n 1 150n)
+vwk wks 0 pwl(0 0 1u 0 1.001u {{vdd}})
+rwk wks wake 1k
+xcan vdd 0 wake iref osc gt_canary
+* osc's loads in the generator: two minimum nand inputs (boost, test output) and 10 fF of wire
+vtst tst 0 0
+xl1 vdd 0 tst osc l1 gt_oscout
+xl2 vdd 0 tst osc l2 gt_oscout
+cw osc 0 10f
+.control
+set num_threads=1
+let vh = @vdd[dc]/2
+let ir = 150e-9
+let ir1 = 0
+let ir2 = 0
+{cal1}
+{cal2}
+echo "cal_ir1 = $&ir1"
+echo "cal_ir2 = $&ir2"
+.endc
+.end
+"""
+
 CALIBRATE = """\
-let ir = {ir0}
 let k = 0
 while k < 3
   alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
   tran 10n {tcal} 0 2n
-  meas tran cal_t1 when v(xdut.osc)=$&vh rise={r1}
-  meas tran cal_t2 when v(xdut.osc)=$&vh rise={r2}
+  meas tran cal_t1 when v(osc)=$&vh rise={r1}
+  meas tran cal_t2 when v(osc)=$&vh rise={r2}
   let fm = {nper}/(cal_t2-cal_t1)
   let ir = ir*{f}/fm
   let k = k + 1
@@ -79,7 +108,7 @@ def choose(results):
     return min(sorted(results), key=lambda c: abs(math.log(results[c] / TARGET)))
 
 
-def control(low):
+def control(low, ir1, ir2):
     c = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
          # every vector that outlives a run is made here, in the const plot, before the first
          # run: a vector first made after a run belongs to that run's plot and is gone after
@@ -90,13 +119,9 @@ def control(low):
          "let b0 = 0", "let b1 = 0", "let b2 = 0", "let b3 = 0",
          "let v0 = 0", "let v1 = 0", "let v2 = 0", "let v3 = 0", "let ts = 0", "let ts2 = 0",
          "let tw = 0",
-         CALIBRATE.format(ir0="150e-9", tcal="10u", f="1e6", name="ir1", r1=3, r2=6, nper=3)]
-    if low:
-        c.append(CALIBRATE.format(ir0="ir1/10", tcal="45u", f="1e5", name="ir2", r1=2, r2=4, nper=2))
+         f"let ir1 = {ir1:.6g}", f"let ir2 = {ir2:.6g}"]
     t_end = T3 + (T_LOW if low else 0)
     c += ["alter @iref[pwl] = [ 0 $&ir1 1 $&ir1 ]",
-          "let vd = v(vdd)[0]",
-          "let vh = vd/2",
           f"stop when time > {T1:.4g}",
           f"tran 10n {t_end:.4g} 0 2n",
           "delete all",
@@ -139,7 +164,15 @@ def control(low):
     return "\n".join(c)
 
 
-def deck(low):
+def canary_deck(low):
+    cal1 = CALIBRATE.format(tcal="18u", f="1e6", name="ir1", r1=5, r2=15, nper=10)
+    cal2 = (CALIBRATE.format(tcal="75u", f="1e5", name="ir2", r1=3, r2=6, nper=3)
+            .replace("let k = 0", "let ir = ir1/10\nlet k = 0", 1)) if low else ""
+    return CANARY.format(hdr=os.environ["SIGNOFF_HEADER"], net=os.environ["SIGNOFF_NETLIST"],
+                         cal1=cal1, cal2=cal2)
+
+
+def deck(low, ir1, ir2):
     """The deck text; `low` (tt only) adds the 100 kHz segment."""
     hdr = os.environ["SIGNOFF_HEADER"]
     net = os.environ["SIGNOFF_NETLIST"]
@@ -148,8 +181,37 @@ def deck(low):
     bits = " ".join(f"b{i}={(MID >> i) & 1}" for i in range(4))
     return (f"trim search{', then 100 kHz' if low else ''}\n"
             f".include {hdr}\n.include {net}\n"
-            f".param iref0=150n twake=1u {bits}\n{fixture}\n"
-            ".control\n" + control(low) + "\n.endc\n.end\n")
+            f".param iref0={ir1:.6g} twake=1u {bits}\n{fixture}\n"
+            ".control\n" + control(low, ir1, ir2) + "\n.endc\n.end\n")
+
+
+def ngspice(wd, name, text):
+    """Run one deck in wd; its log text, or MeasureError if ngspice failed."""
+    with open(os.path.join(wd, f"{name}.sp"), "w") as fh:
+        fh.write(text)
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(wd, f"{name}.log"), "w") as fh:
+        fh.write(log)
+    bad = [ln for ln in log.splitlines() if "failed" in ln.lower() or ln.lower().startswith("error")]
+    if p.returncode != 0 or bad:
+        raise m.MeasureError(f"ngspice failed: {bad[:3]} (see {wd}/{name}.log)")
+    return log
+
+
+def calibrated(log, name):
+    """The IREF value the canary deck printed as `name = value`; MeasureError if absent or bad."""
+    vals = [ln.split("=", 1)[1].strip() for ln in log.splitlines()
+            if ln.strip().startswith(name + " =")]
+    if len(vals) != 1:
+        raise m.MeasureError(f"canary calibration printed {name} {len(vals)} times")
+    try:
+        v = float(vals[0])
+    except ValueError:
+        raise m.MeasureError(f"canary calibration: {name} = {vals[0]!r}") from None
+    if not 1e-9 < v < 1e-5:
+        raise m.MeasureError(f"canary calibration: {name} = {v:g} A is not a bias current")
+    return v
 
 
 def segments(t, pins, vdd):
@@ -197,15 +259,10 @@ def analyse(d, vdd, low):
 def main():
     low = os.environ.get("SIGNOFF_CORNER") == "tt"
     wd = os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(wd, "trim.sp"), "w") as fh:
-        fh.write(deck(low))
-    p = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=wd, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.join(wd, "trim.log"), "w") as fh:
-        fh.write(log)
-    bad = [ln for ln in log.splitlines() if "failed" in ln.lower() or ln.lower().startswith("error")]
-    if p.returncode != 0 or bad:
-        raise m.MeasureError(f"ngspice failed: {bad[:3]} (see {wd}/trim.log)")
+    log = ngspice(wd, "canary", canary_deck(low))
+    ir1 = calibrated(log, "cal_ir1")
+    ir2 = calibrated(log, "cal_ir2") if low else ir1 / 10
+    ngspice(wd, "trim", deck(low, ir1, ir2))
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = m.read_wrdata(os.path.join(wd, "trim.dat"),
                       ["v(xdut.osc)", "v(clk)"] + [f"v(trim{i})" for i in range(4)])

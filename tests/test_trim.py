@@ -41,17 +41,23 @@ def test_k_of_span():
 def test_deck_starts_at_mid_code(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
-    text = trim.deck(False)
+    text = trim.deck(False, 1.47e-7, 1.47e-8)
     assert "b0=1 b1=1 b2=1 b3=0" in text      # code 7
+    assert "iref0=1.47e-07" in text           # the calibrated current from the start
     assert "$ROOT" not in text and "$&ir2" not in text
-    low = trim.deck(True)
-    assert "$&ir2" in low and "100 kHz" in low
+    low = trim.deck(True, 1.47e-7, 1.49e-8)
+    assert "$&ir2" in low and "let ir2 = 1.49e-08" in low and "100 kHz" in low
+    cal = trim.canary_deck(True)
+    assert "gt_canary" in cal and "cal_ir2" in cal and "ir1/10" in cal
+    assert "ir1/10" not in trim.canary_deck(False)
 
 
 def test_run_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(KeyError):
-        trim.deck(False)
+        trim.deck(False, 1.47e-7, 1.47e-8)
+    with pytest.raises(KeyError):
+        trim.canary_deck(False)
 
 
 def test_segments_decode_codes():
@@ -60,3 +66,21 @@ def test_segments_decode_codes():
     # code 7 (0111) for t 0..2, then code 10 (1010) for t 3..5
     pins = [[hi, hi, hi, lo, lo, lo], [hi, hi, hi, hi, hi, hi], [hi, hi, hi, lo, lo, lo], [lo, lo, lo, hi, hi, hi]]
     assert trim.segments(t, pins, 1.8) == [(7, 0, 2), (10, 3, 5)]
+
+
+def test_calibrated_reads_the_printed_current():
+    log = "Note: something\ncal_ir1 = 1.472e-07\ncal_ir2 = 1.49e-08\n"
+    assert trim.calibrated(log, "cal_ir1") == pytest.approx(1.472e-07)
+    assert trim.calibrated(log, "cal_ir2") == pytest.approx(1.49e-08)
+
+
+@pytest.mark.parametrize("log", [
+    "",                                    # nothing printed
+    "cal_ir1 = abc\n",                     # garbled
+    "cal_ir1 = 1e-7\ncal_ir1 = 2e-7\n",    # printed twice
+    "cal_ir1 = 0\n",                       # a calibration that never ran leaves 0
+    "cal_ir1 = -1.5e-07\n",                # wrong sign
+])
+def test_calibrated_refuses_a_missing_or_bad_value(log):
+    with pytest.raises(trim.m.MeasureError):
+        trim.calibrated(log, "cal_ir1")

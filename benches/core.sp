@@ -1,0 +1,32 @@
+core: gt_core alone, OSC from a 1 MHz source through 1 kOhm, the corner's trim code
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+vdd vdd 0 {vdd}
+* canary-like clock: 2 ns edges, 50% duty
+vosc oscs 0 pulse(0 {vdd} 2u 2n 2n 498n 1u)
+rosc oscs osc 1k
+iup 0 iupref dc 10n
+vwk wks 0 pwl(0 0 1u 0 1.001u {vdd})
+rwk wks wake 1k
+vt0 t0s 0 {vdd*b0}
+rt0 t0s trim0 1k
+vt1 t1s 0 {vdd*b1}
+rt1 t1s trim1 1k
+vt2 t2s 0 {vdd*b2}
+rt2 t2s trim2 1k
+vt3 t3s 0 {vdd*b3}
+rt3 t3s trim3 1k
+xdut vdd 0 wake osc trim0 trim1 trim2 trim3 iupref vctrl vco vrun gt_core
+* next stage: the buffer into 150 fF
+xbuf vdd 0 vco clk gt_buffer
+.include $ROOT/cells/gt_buffer.spice
+cload clk 0 150f
+.ic v(xdut.xvco_en)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(osc) v(vco) v(vctrl) i(vdd)
+tran 10n 75u 0 2n
+wrdata core.dat v(osc) v(vco) v(vctrl) i(vdd)
+.endc
+.end

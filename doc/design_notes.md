@@ -24,6 +24,19 @@ name the run that showed them; "block bench" means a block simulated alone in a 
 4. **Whole-generator runs need about 25 Newton iterations a time point at a 50 ns step**, against
    about 5 at 2..10 ns; the smaller step is also the faster one.
 
+5. **A larger maximum step with tighter tolerances was slower, not faster** (issue: try a larger
+   step against the 2 ns figure at tt, ratio within 0.3%). The clock bench's own deck at tt
+   (schematic, 105 us simulated with its three calibration runs, one thread, the machine shared
+   with other runs), rerun by ngspice with only the step and tolerances changed: 2 ns and the
+   default tolerances 135 s, ratio 7.7210, idd 7.28 uA, CLK edge 1.23 ns; 5 ns with reltol 1e-4
+   190 s, ratio 7.7146 (-0.08%), idd 6.79 uA, edge 0.07 ns; 5 ns and 10 ns with reltol 1e-4 and
+   chgtol 1e-16 had not finished after 9 CPU-minutes; 3 ns default 130 s, ratio 7.7051 (-0.21%),
+   idd 9.75 uA; 4 ns default 116 s, ratio 7.6627 (-0.76%). The ratio holds to 0.3% up to 3 ns,
+   but the supply current and the edge time, read from the simulator's own time points, do not,
+   and the gain is 4 to 14%. Kept: 2 ns with the default tolerances. What was cut instead: the
+   trim bench calibrates IREF on the canary alone (its own short deck) rather than on the whole
+   generator.
+
 ## gt_canary (block bench)
 
 1. **Upper Schmitt trip within 20 mV of VDD.** A feedback device fed from a rail sits one VGS
