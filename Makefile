@@ -4,23 +4,28 @@
 #   make test     the project's own tests (measurement code, trim search logic, sweep parsing)
 #   make signoff  signoff run on every configuration in signoff/ (minutes; CI does this)
 #   make tables   the gm/ID and delay sweeps the blocks are sized from (doc/plots/sizing_*.png)
+#   make layout   the drawn core, build/gds/gt_core.gds; make extract matches it and writes
+#                 build/extracted/gt_core.spice, the netlist every whole-generator bench simulates
 CONFIG := signoff/gyrotrack.toml
 PY ?= python3
 
-.PHONY: run test signoff tables clean pydeps
+.PHONY: run test signoff tables clean pydeps extract
 
 # The Python packages that the project's scripts import (from PyPI).
 pydeps:
 	$(PY) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk
 
-run: pydeps
+run: pydeps extract
 	signoff sim $(CONFIG) clock --corner tt
 	$(PY) tools/plot_wake.py build/signoff/gyrotrack.sim.clock/spec/clock/tt/clock.dat build/plots/wake_tt.png
 
 test: pydeps
 	$(PY) -m pytest -q tests
 
-signoff:
+extract: layout
+	signoff extract signoff/gt_core.toml gt_core
+
+signoff: extract
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 

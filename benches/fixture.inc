@@ -1,5 +1,4 @@
 * whole-generator fixture; the deck sets iref0, twake and the code bits b0..b3
-.include $ROOT/cells/gt_core.spice
 .include $ROOT/cells/gyrotrack.spice
 vdd vdd 0 {vdd}
 * bench references from their own sources, not the VDD pin (review R7); the deck calibrates IREF
@@ -25,4 +24,4 @@ cosct osct 0 50f
 * the converter's switch-driver input
 cload clk 0 150f
 * start asleep, the VCO's enable latch at 0 (review R10)
-.ic v(xdut.xcore.xvco.en)=0
+.ic v(xdut.xcore.xvco_en)=0

@@ -33,6 +33,10 @@ alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
 stop when time > 60u
 tran 10n 135u 0 2n
 delete all
+* each pause waits for an edge: first the opposite level, then the crossing
+stop when clk < $&vh
+resume
+delete all
 stop when clk > $&vh
 resume
 delete all
@@ -46,6 +50,9 @@ stop when time > $&tp2
 resume
 delete all
 * second fall 10 ns after a CLK fall, then about 10 us asleep
+stop when clk > $&vh
+resume
+delete all
 stop when clk < $&vh
 resume
 delete all

@@ -5,6 +5,9 @@ vc vcs 0 dc 0.47
 rc vcs vctrl 10k
 vwk wks 0 pwl(0 0 100n 0 101n {vdd})
 rwk wks wake 1k
+* the drawn core's children, from their own files (the core's cell hides them)
+.include $ROOT/cells/gt_vco.spice
+.include $ROOT/cells/gt_discharge.spice
 xdut vdd 0 wake vctrl vco vrun gt_vco
 xdis vddl 0 vco vctrl gt_discharge
 xbuf vddl 0 vco out gt_buffer

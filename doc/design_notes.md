@@ -93,6 +93,42 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    loop, 60 us after each wake. Not simulated yet, and listed: WAKE falling early in the ramp,
    where the stop waits for a VCO half period of microseconds.
 
+3. **WAKE falling during the VCTRL ramp left the loop awake for 1.1 ms.** The issue's case: WAKE
+   fell 5 us after a wake at tt, VCTRL at 0.065 V, before the VCO's first edge. A scratch run of
+   the clock bench's deck at tt (schematic, 3 ms, 5 ns step) showed the cause: the stalled ring's
+   s1 falls so slowly that s1e has closed the latch (en stays high, as it must while s1 falls),
+   so VRUN stays high and only I_UP lifts VCTRL, 0.10 mV/us; the ring's first edge came at 764 us,
+   CLK stayed high 337 us, and VRUN fell at 1.10 ms. The supply drew 19.4 nA while stalled and
+   768 nA during that slow CLK pulse. Fix: a weak pull-up on VCTRL (pfet W = 0.42, L = 4, about
+   3 uA) while WAKE is low and VRUN still high, in gt_boost. The same scratch run with it: VCTRL
+   rose 0.145 V/us, one CLK pulse of 102 ns at 8.6 us, VRUN fell at 8.71 us (2.7 us after the
+   fall). The bench sleep_early keeps the case (project row sleep_early_stop); its first runs
+   (`signoff sim ... sleep_early`, schematic): 3.09 / 9.22 / 1.64 us at tt / ss_cold / ff_hot,
+   one CLK pulse each.
+
+## Layout of the core (layout/gt_core.py)
+
+1. **C_CTRL's VSS drop** started 0.2 um from a 31 um met4 plate (wide-metal spacing 0.4 um) and had
+   no via3 to the sheet. Fix: a via3 on the sheet's top margin, the drop 0.8 um above the plate.
+2. **nwell ended flush with the ntap strip** at the row ends (Magic's 0.18 um enclosure). Fix: the
+   nwell runs 0.2 um past both ends.
+3. **The unit array's sheet floated in LVS** ("port VSS lacks 6 cap_mim_m3_1 bottom plate"): its
+   met4 VSS drop stopped 0.1 um short of the piece leading down. Fix: the pieces overlap.
+4. **X coupled 36 fF, 9.4 fF of it to B2,** their array tracks 0.3 um apart. Fix: 1.24 um track
+   spacing and X and Y on their own tracks with empty neighbours (30 fF left).
+5. **The first cut's extracted core ran at a 13% lower ratio.** `signoff sim signoff/gt_core.toml
+   core` (core alone, OSC from a 1 MHz source): schematic at tt, code 5, 7.723 at VCTRL 0.452 V and
+   6.49 uA; extracted 6.707 at 0.513 V and 10.75 uA (ss_cold code 11: 6.668; ff_hot code 1: 6.616).
+   Cause: one 333 um strip in which no nfet and pfet share an x position and every block shares one
+   channel, so the VCO's ring and bias nodes carry 10..44 fF of wire each against a few fF of
+   devices, and the ring needs about 60 mV more VCTRL (about 5x the starving current) for the same
+   frequency. Fix: each block in its own compact region (second cut).
+6. **The latch's start state did not reach the extracted core.** `signoff sim` extracts the layout
+   itself and names inner nets net_*, so the benches' `.ic` of the VCO's enable latch was ignored
+   ("IC on non-existent node"). Fix: the core's cell in signoff/gyrotrack.toml takes
+   `extracted = "build/extracted/gt_core.spice"`, the netlist that `signoff extract` writes after its
+   match, whose inner nets carry the schematic's names (xvco_en); CI and `make layout` write it.
+
 ## Sizing sweeps (make tables)
 
 1. Long-pfet currents below about 1e-15 A came out as rounding noise and broke the monotonic check:
