@@ -31,8 +31,9 @@ XMX2 p2x p2d VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2
 * precharge; minimum: 500 ns to settle, and its drain counts against X's 3.8 fF budget
 XMP1 X p1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * share switch: a transmission gate, since a lone pmos stops near |Vtp| and cannot bring X down
-* to a subthreshold VCTRL; minimum for least junction and channel charge
-XMSN X p2d VCTRL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* to a subthreshold VCTRL. nmos W = 1: at ss_cold, 1.5 V, its source near 0.5 V with body effect,
+* a minimum device left the share short by 3% at 0.51 V (mismatch bench); pmos minimum
+XMSN X p2d VCTRL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP X p2x VCTRL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * C_UP base: 10 units of 2 x 2 um, one instance each for their own mismatch draw
 XCU0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2

@@ -1,6 +1,7 @@
-# gt_core layout: nfets and pfets in two rows about one met2 channel, the C_UP/C_DN unit array
-# above the switches, C_CTRL below. Devices and nets are read from the schematic; placement and
-# tracks are fixed here. Run from the project's root: python3 layout/gt_core.py
+# gt_core layout: the blocks in regions side by side, each with an nfet row, a met2 channel and a
+# pfet row of its own height; the C_UP/C_DN unit array over the switches, C_CTRL under the n row.
+# Devices and nets are read from the schematic; placement and tracks are fixed here.
+# Run from the project's root: python3 layout/gt_core.py
 import sys
 import gdstk
 
@@ -17,9 +18,9 @@ TEXT = dict(m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
 # rule-driven pitches (um)
 SD = 0.29          # end source/drain strip (ad = W * 0.29, as the schematic's)
 SDI = 0.58         # inner strip shared by two fingers (0.29 to each)
-GAP = 0.70         # diffusion to diffusion between devices: columns stay 0.53 apart
+GAP = 0.12         # a device's last column to the next one's gate column: 0.45
 PADX = -0.315      # gate contact column, left of the diffusion
-TRK = 0.44         # met2 track pitch (0.30 wide, 0.14 apart)
+TRK = 0.46         # met2 track pitch (0.30 wide, 0.16 apart)
 CU = 2.0           # MIM unit
 CU_GAP = 0.84      # capm to capm
 M3_SEP = 1.2       # bottom plate to other met3 (capm.2b)
@@ -49,8 +50,6 @@ class Layout:
         l, d = TEXT[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=l, texttype=d))
 
-
-# ---- schematic: flatten gt_core into devices with global net names ----
 
 def read_subckts(files):
     subs, cur = {}, None
@@ -87,8 +86,6 @@ def flatten(subs, name, nets, prefix=""):
             sys.exit(f"{name}: line not read: {' '.join(t)}")
     return out
 
-
-# ---- devices ----
 
 def mos(lay, x, yc, d, W, L, strips, gate, rail):
     """One diffusion of len(strips)-1 fingers, W each, L long, diffusion left edge at x.
@@ -168,7 +165,33 @@ def mim_unit(lay, x, y, w=CU, pitch=None):
             lay.box("via3", x + 0.4 + i * p, y + 0.4 + j * p, x + 0.6 + i * p, y + 0.6 + j * p)
 
 
-# ---- the core ----
+# placement: regions left to right, each a list of (prefix, entries) with its own channel. An
+# entry is "nfet|pfet" (either may be empty); "~" puts the drain first, "tie:NET" is a column
+# from that row's rail, "=" lines both rows up. Each row keeps its own x cursor, so a lone
+# device shares x with the other row; a pair starts both rows at one x.
+M = ["XMNR|XMPD0", "XMNM|XMPD1", "XMNE|XMPH", "|XMPD2", "|XMPD3", "|XMPD4", "|XMPO"]
+V0 = ["starver|", "|XMPC1", "|XMPM", "|XMPB", "XMNB3|", "XMNB2|", "XMNB1|", "XMNCG|", "XMNC0|XMPC2",
+      "XMNR2|XMPD2", "XMNR1|XMPD1", "XMNR3|XMPD3", "XMNR4|XMPD4"]
+V1 = ["XMN3|XMP3", "XMNC3~|XMPS3~", "XMK2|XMK3", "XMN4|XMP4", "XMNC4~|XMPS4~",
+      "XMN2|XMP2", "XMNC2~|XMPS2~", "XMK4|XMK5", "XMN5|XMP5", "XMNC5~|XMPS5~",
+      "XMF2N|XMF2P", "XMF1N|XMF1P", "XMNE1|XMPE1", "XMN1|XMP1", "XMNC1~|XMPS1~",
+      "XMT4|XMT1", "XMT5|XMT2", "XMT6|XMT3", "tie:VSS|tie:VDD", "XMB1N|XMB1P"]
+V2 = ["XMF3N|XMF3P", "XMW1N|XMW1P", "XMG1N|XMG1P", "XMG2N|XMG4P", "XMG4N|XMG2P",
+      "XMG3N|", "=", "|XMG3P",
+      "XML2N|XML2P", "XML3N|XML3P", "XMR1N|XMR1P", "XMR2N|XMR2P", "XMR3N|XMR3P", "XMB2N|XMB2P"]
+D = ["XMNI|XMPI", "XMA1|XMA3", "XMA2|XMA4", "XMA5|XMA6", "XMA7|XMA8",
+     "XMB1|XMB3", "XMB2|XMB4", "XMB5|XMB6", "XMB7|XMB8", "XMN4|", "XMN3|"]
+S = ["XMT0i|XMT0j", "XMT1i|XMT1j", "XMT0n|XMT0p", "XMT1n|XMT1p",
+     "XMSN|XMSP", "|XMP1", "XMT2n|XMT2p", "XMT3n|XMT3p", "XMT2i|XMT2j", "XMT3i|XMT3j"]
+B = ["XMG1|XMG3", "XMG2|XMG4", "XMG5|XMG6", "XMp1a|XMp1c", "XMp1b|XMp1d", "XMp1e|XMp1f",
+     "XMp1g|XMp1h", "XMp2a|XMp2c", "XMp2b|XMp2d", "XMp2e|XMp2f", "XMp2g|XMp2h", "XMX1|XMX2",
+     "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK"]
+REGIONS = [[("xboost/", M), ("xvco/", V0)], [("xvco/", V1)], [("xvco/", V2)], [("xdis/", D), ("xboost/", S)],
+           [("xboost/", B)]]
+ARRAY_OVER = 3                             # the unit array sits over this region's switches
+QUIET = ["xboost/X", "xdis/Y"]             # top tracks of that region, an empty one below each
+STARVER = ("xvco/XMNS", "xvco/XMNM")
+
 
 def core():
     subs = read_subckts(FILES)
@@ -178,143 +201,245 @@ def core():
     for t in mos_.values():
         assert t["pins"][3] == ("VSS" if t["model"] == "nfet_01v8" else "VDD"), t["name"]
 
-    # order along x: VCO (starver block first), discharge, the switches, the rest of the boost
-    V, D, Bo = "xvco/", "xdis/", "xboost/"
-    switches = [D + "XMN3", D + "XMN4", Bo + "XMSN", Bo + "XMSP", Bo + "XMP1"] + \
-        [Bo + f"XMT{k}{s}" for k in range(4) for s in "np"]
-    merged = (V + "XMNS", V + "XMNM")     # drawn as one block, "starver"
-    vco = [n for n in mos_ if n.startswith(V) and n not in merged and not n.startswith(V + "XMNR")]
-    for k in range(4):                     # each replica limiter beside the stage limiter it copies
-        vco.insert(vco.index(V + f"XMNC{k + 2}") + 1, V + f"XMNR{k + 1}")
-    groups = [["starver"] + vco + [n for n in mos_ if n.startswith(D) and n not in switches],
-              switches, [n for n in mos_ if n.startswith(Bo) and n not in switches]]
-    assert sorted(sum(groups, [])) == sorted(["starver"] + [n for n in mos_ if n not in merged])
-
     # XMNS (W=48) and its mirror XMNM (W=12): 20 fingers of 3 um, L=1, in one diffusion; pairs of
     # fingers share a drain, XMNM's two pairs at places 3 and 8 of 10 (common centroid)
     pairs = ["vg", "vg", "vbm", "vg", "vg", "vg", "vg", "vbm", "vg", "vg"]
-    assert [mos_[V + n][k] for n in ("XMNS", "XMNM") for k in ("W", "L")] == [48, 1, 12, 1]
-    assert mos_[V + "XMNS"]["pins"][:3] == [V + "vg", "VCTRL", "VSS"]
-    assert mos_[V + "XMNM"]["pins"][:3] == [V + "vbm", "VCTRL", "VSS"]
-    starver = [s for p in pairs for s in ("VSS", V + p)] + ["VSS"]
+    assert [mos_[n][k] for n in STARVER for k in ("W", "L")] == [48, 1, 12, 1]
+    assert mos_["xvco/XMNS"]["pins"][:3] == ["xvco/vg", "VCTRL", "VSS"]
+    assert mos_["xvco/XMNM"]["pins"][:3] == ["xvco/vbm", "VCTRL", "VSS"]
+    starver = [s for p in pairs for s in ("VSS", "xvco/" + p)] + ["VSS"]
 
-    placed, x, span = [], 2.2, []          # ties to the rails take x < 2.2
-    for g in groups:
-        span.append(x)
-        for name in g:
-            x += -PADX + 0.185
-            if name == "starver":
-                placed.append((x, 1, 3.0, 1.0, starver, "VCTRL"))
-            else:
-                t = mos_[name]
-                placed.append((x, 1 if t["model"] == "nfet_01v8" else -1, t["W"], t["L"],
-                               [t["pins"][2], t["pins"][0]], t["pins"][1]))
-            x += width(placed[-1][3], len(placed[-1][4]) - 1) + GAP - (-PADX + 0.185)
-    xend = x + 0.5
-    sw0, sw1 = span[1], span[2]
+    regions = [[(p, s) for p, slots in r for s in slots] for r in REGIONS]
+    full = lambda p, s: s.rstrip("~") if "/" in s else p + s.rstrip("~")
+    listed = {full(p, s) for r in regions for p, slot in r for s in slot.split("|") if s and s != "="}
+    rest = [n for n in mos_ if n not in listed and n not in STARVER]
+    if rest:                               # a device the lists do not name yet: a slot of its own
+        print("not placed by hand:", " ".join(rest))
+        regions[-1] += [("", n + "|" if mos_[n]["model"] == "nfet_01v8" else "|" + n) for n in rest]
+    home = {}                              # the regions each net has pins in
+    for ri, r in enumerate(regions):
+        for p, slot in r:
+            for s in slot.split("|"):
+                if s.startswith("tie:"):
+                    home.setdefault(s[4:] + f"@{ri}", set()).add(ri)
+                elif s == "starver":
+                    for n in set(starver) | {"VCTRL"}:
+                        home.setdefault(n, set()).add(ri)
+                elif s and s != "=":
+                    for n in mos_[full(p, s)]["pins"][:3]:
+                        home.setdefault(n, set()).add(ri)
+    for n in ("xboost/X", "xdis/Y") + tuple(f"xboost/B{k}" for k in range(4)):
+        home[n].add(ARRAY_OVER)
+    home["VCTRL"] |= {ARRAY_OVER}          # C_CTRL's drop
+    cross = lambda b: sorted(n for n, h in home.items()
+                             if n not in ("VDD", "VSS") and min(h) <= b < max(h))
+
+    placed, ties, used, bounds, gaps = [], [], [], [], []
+    x = 1.0
+    for ri, r in enumerate(regions):
+        if ri:                             # the gap: two jog columns for each net crossing it
+            nets = cross(ri - 1)
+            gaps.append((x + 0.7, nets))
+            x += max(2.0, 1.4 + (2 * len(nets) + 1) * TRK)
+        bounds.append([x, None])
+        cur = {1: x, -1: x}
+        for p, slot in r:
+            if slot == "=":
+                cur = {1: max(cur.values()), -1: max(cur.values())}
+                continue
+            devs_ = [(d, s) for d, s in zip((1, -1), slot.split("|")) if s]
+            x = max(cur[d] for d, _ in devs_)
+            for d, s in devs_:
+                if s.startswith("tie:"):
+                    ties.append((x + (0.3 if d == 1 else 0.75), s[4:], d, ri))
+                    cur[d] = x + 1.15
+                    continue
+                x0 = x - PADX + 0.185
+                if s == "starver":
+                    placed.append((x0, 1, 3.0, 1.0, starver, "VCTRL", ri))
+                else:
+                    t = mos_[full(p, s)]
+                    assert t["model"] == ("nfet_01v8" if d == 1 else "pfet_01v8"), s
+                    sd = [t["pins"][0], t["pins"][2]] if s.endswith("~") else [t["pins"][2], t["pins"][0]]
+                    placed.append((x0, d, t["W"], t["L"], sd, t["pins"][1], ri))
+                    used.append(full(p, s))
+                cur[d] = x0 + width(placed[-1][3], len(placed[-1][4]) - 1) + GAP
+        x = max(cur.values()) + 0.3
+        if ri == ARRAY_OVER:               # the array centred on the switches, its drops in here
+            sw = [p[0] for p in placed if p[6] == ri and any(n in QUIET for n in p[4])]
+            ax = snap(max((min(sw) + max(sw)) / 2 - (5 * CP + CU) / 2, bounds[-1][0] - 3.3))
+            x = max(x, ax + 4 * CP + CU + 0.5 + M3_SEP + AT + 1.0)
+        bounds[-1][1] = x
+    assert sorted(used) == sorted(n for n in mos_ if n not in STARVER)
+    xend = x
 
     lay = Layout("gt_core")
     lay.wmax = {d: max(p[2] for p in placed if p[1] == d) for d in (1, -1)}
     scratch = Layout("scratch")
     scratch.wmax = lay.wmax
-    cols = []                              # (x, y from the row's edge, net, row)
-    for (x0, d, W, L, strips, gate) in placed:
+    key = lambda net, ri: f"{net}@{ri}" if net in ("VDD", "VSS") else net
+    cols = []                              # (x, net key, row, region)
+    for (x0, d, W, L, strips, gate, ri) in placed:
         for (cx, cy, net) in mos(scratch, x0, 0, d, W, L, strips, gate, "VSS" if d == 1 else "VDD"):
-            cols.append((cx, cy, net, d))
-    ties = [(1.0, "VSS", 1), (1.6, "VDD", -1)]
+            cols.append((cx, key(net, ri), d, ri))
+    cols += [(tx, key(net, ri), d, ri) for (tx, net, d, ri) in ties]
 
     # the unit array over the switches, C_CTRL below the rows
     arr = array_plan(caps)
-    ax = snap((sw0 + sw1) / 2 - (5 * CP + CU) / 2)
-    drops = []                             # (net, x, 1 from above / -1 from below, layer)
+    b0, b1 = bounds[ARRAY_OVER]
+    drops = []                             # (net, x, layer): from the array down to a track
     for c, nets in enumerate(arr["channels"]):
         for k, net in enumerate(nets):
-            drops.append((net, ax + c * CP + CU + 0.5 + M3_SEP + 0.18 + k * AT, 1, "m3"))
-    drops.append(("VSS", ax + SHEET_VSS, 1, "m4"))
+            drops.append((net, ax + c * CP + CU + 0.5 + M3_SEP + 0.18 + k * AT, "m3"))
+    assert all(b0 + 0.3 < x < b1 - 0.3 for (_, x, _) in drops), "array drops beyond the switch region"
     cc = dict(n=sum(1 for t in caps if t["pins"][0] == "VCTRL"), x=2.0)
     assert all(t["W"] == 31 and t["L"] == 31 for t in caps if t["pins"][0] == "VCTRL")
     cc["cols"] = (cc["n"] + 1) // 2 if xend < cc["n"] * 31.84 else cc["n"]
-    xv = ax - 6.0
-    pitch = 31.84
-    while not any(cc["x"] + k * pitch + 1.0 < xv < cc["x"] + k * pitch + 30.0 for k in range(cc["cols"])):
-        xv -= 1.0
-    drops += [("VCTRL", xv, -1, "m4"), ("VSS", xv - 2.0, -1, "m4")]
+    cc["x"] = snap(max(2.0, (xend - cc["cols"] * 31.84) / 2))
+    xv = ax + 1.0                          # VCTRL's drop: onto a plate, under the array
+    while not any(cc["x"] + k * 31.84 + 3.0 < xv < cc["x"] + k * 31.84 + 30.0 for k in range(cc["cols"])):
+        xv += 1.0
+        assert xv < ax + 30, "no C_CTRL plate under the switch region"
+    assert b0 + 0.3 < xv < b1 - 0.3, "C_CTRL's drop beyond the switch region"
+    rail_drops = [(ax + SHEET_VSS, 1), (xv - 2.0, -1)]   # VSS from the array's and C_CTRL's sheets
 
-    # tracks: each net's pins on one met2 segment, segments packed left to right
-    pins = {}
-    for (cx, cy, net, d) in cols:
-        pins.setdefault(net, []).append(cx)
-    for (tx, net, d) in ties:
-        pins.setdefault(net, []).append(tx)
-    for (net, dx, d, layer) in drops:
-        pins.setdefault(net, []).append(dx)
-    xs = sorted([c[0] for c in cols] + [t[0] for t in ties])
-    assert all(b - a > 0.399 for a, b in zip(xs, xs[1:])), "met1 columns closer than 0.4"
-    dx = sorted((x, layer) for (_, x, _, layer) in drops)
+    # tracks, region by region: each net one met2 segment; where an nfet and a pfet column meet
+    # in x, the nfet's net takes a lower track (a pitch of 0.46 keeps the column ends 0.14 apart)
+    pins = {}                              # (region, net) -> x
+    for (cx, net, d, ri) in cols:
+        pins.setdefault((ri, net), []).append(cx)
+    for b, (gx, nets) in enumerate(gaps):  # jogs: at the gap's middle until placed below
+        for n in nets:
+            pins.setdefault((b, n), []).append(gx + len(nets) * TRK)
+            pins.setdefault((b + 1, n), []).append(gx + len(nets) * TRK)
+    for (net, dx, layer) in drops + [("VCTRL", xv, "m4")]:
+        pins.setdefault((ARRAY_OVER, net), []).append(dx)
+    for d in (1, -1):
+        xs = sorted(c[0] for c in cols if c[2] == d)
+        assert all(b - a > 0.399 for a, b in zip(xs, xs[1:])), "met1 columns closer than 0.4"
+    dx = sorted([(x, l) for (_, x, l) in drops] + [(xv, "m4")] + [(x, "m4") for x, _ in rail_drops])
     assert all(b[0] - a[0] > (0.659 if a[1] == b[1] == "m3" else 0.9) for a, b in zip(dx, dx[1:])), dx
-    track, ends = {}, []
-    quiet = ["xboost/X", "xdis/Y"]         # own tracks, empty ones beside, nearest the array
-    for net in sorted((n for n in pins if n not in quiet), key=lambda n: min(pins[n])):
-        lo, hi = min(pins[net]) - 0.25, max(pins[net]) + 0.25
-        for k, e in enumerate(ends):
-            if e + 0.3 < lo:
-                break
-        else:
-            k = len(ends)
-            ends.append(None)
-        ends[k] = hi
-        track[net] = (k, lo, hi)
-    for i, net in enumerate(quiet):
-        track[net] = (len(ends) + 1 + 2 * i, min(pins[net]) - 0.25, max(pins[net]) + 0.25)
-    ntrk = len(ends) + 2 * len(quiet)
-    ytrk = lambda net: 1.0 + track[net][0] * TRK
-    yp = snap(1.0 + (ntrk - 1) * TRK + 0.15 + 0.9)       # p-row diffusion edge
+    span = {k: (min(v) - 0.25, max(v) + 0.25) for k, v in pins.items()}
+    own = {(ri, n) for (_, n, _, ri) in cols}
+    own |= {(ARRAY_OVER, n) for (n, _, _) in drops + [("VCTRL", 0, 0)]}
+    track, yp = {}, []
+    for ri in range(len(regions)):
+        below = {(a, b) for (xn, a, dn, rn) in cols for (xq, b, dq, rq) in cols
+                 if rn == rq == ri and dn == 1 and dq == -1 and abs(xn - xq) < 0.4 and a != b}
+        assert not any(a in QUIET or b in QUIET for a, b in below), below
+        left, t = {n for (r, n) in span if r == ri and n not in QUIET}, 0
+        through = sorted(n for n in left if (ri, n) not in own)   # nets that only pass:
+        through = through[:int((lay.wmax[1] - 0.4) / TRK)]        # lanes over the n row
+        for k, n in enumerate(through):
+            track[(ri, n)] = (-0.6 - k * TRK - 0.5) / TRK
+        left -= set(through)
+        while left:
+            ready = sorted((n for n in left if all(track.get((ri, a), t) < t
+                                                   for (a, b) in below if b == n)),
+                           key=lambda n: (span[(ri, n)][0], n))
+            if not ready and (any(b in left for (a, b) in below if a in left) or t > 200):
+                sys.exit(f"region {ri}: track order has a cycle among " + " ".join(sorted(left)))
+            end = -1e9
+            for n in ready:
+                if span[(ri, n)][0] > end + 0.3:
+                    track[(ri, n)], end = t, span[(ri, n)][1]
+            left -= {n for (r, n) in track if r == ri}
+            t += 1
+        for i, n in enumerate(q for q in QUIET if (ri, q) in span):
+            t += 1
+            track[(ri, n)] = t
+            t += 1
+        yp.append(snap(max(1.9, 0.5 + (t - 1) * TRK + 0.5)))   # p-row diffusion edge
+    ytrk = lambda ri, net: 0.5 + track[(ri, net)] * TRK
+    rail = lambda ri: yp[ri] + lay.wmax[-1] + 0.7           # p rail's centre
 
-    # rows
-    for d, yc, kind in ((1, 0.0, "n"), (-1, yp, "p")):
-        row_frame(lay, d, yc, 0.5, xend, kind)
-    for (x0, d, W, L, strips, gate) in placed:
-        yc = 0.0 if d == 1 else yp
+    # a gap: each crossing net leaves its left segment at a jog of the first group, runs at a
+    # height that no crossing net's segment has on either side, and enters its right segment at a
+    # jog of the second group
+    jogs = []
+    for b, (gx, nets) in enumerate(gaps):
+        taken = {ytrk(r, n) for n in nets for r in (b, b + 1)}
+        top = max(rail(r) for r in range(len(yp))) + 0.4           # under the VDD bus
+        free = [y for y in (0.5 + k * TRK for k in range(60))
+                if y < top and all(abs(y - u) > 0.01 for u in taken)]
+        assert len(free) >= len(nets), f"gap {b}: no room for its jogs"
+        for k, n in enumerate(nets):
+            xl, xr = gx + k * TRK, gx + (len(nets) + 1 + k) * TRK
+            jogs.append((xl, xr, n, b, free[k]))
+            for r, xj in ((b, xl), (b + 1, xr)):
+                pins[(r, n)] = [v for v in pins[(r, n)] if abs(v - gx - len(nets) * TRK) > 1e-6] + [xj]
+                span[(r, n)] = (min(pins[(r, n)]) - 0.25, max(pins[(r, n)]) + 0.25)
+
+    # rows: one n row, a p row for each region at its own height, the p rails joined over the top
+    row_frame(lay, 1, 0.0, 0.5, xend, "n")
+    vbus = max(rail(r) for r in range(len(yp))) + 1.0
+    lay.box("m1", bounds[0][0] - 0.3, vbus - 0.3, bounds[-1][1], vbus + 0.3)
+    for ri, (b0, b1) in enumerate(bounds):
+        row_frame(lay, -1, yp[ri], b0 - 0.3, b1, "p")
+        lay.box("m1", b0, rail(ri), b0 + 0.6, vbus)
+    vias = {}                              # (region, net) -> via x already drawn
+    for (x0, d, W, L, strips, gate, ri) in placed:
+        yc = 0.0 if d == 1 else yp[ri]
         for (cx, cy, net) in mos(lay, x0, yc, d, W, L, strips, gate, "VSS" if d == 1 else "VDD"):
-            column(lay, cx, cy, ytrk(net), net)
-    for (tx, net, d) in ties:
-        yc = 0.0 if d == 1 else yp
-        column(lay, tx, yc - d * (lay.wmax[d] + 0.5), ytrk(net), net)
-    for net, (k, lo, hi) in track.items():
-        lay.box("m2", lo, ytrk(net) - 0.15, hi, ytrk(net) + 0.15)
+            k = key(net, ri)
+            column(lay, cx, cy, ytrk(ri, k), vias.setdefault((ri, k), []))
+    for (tx, net, d, ri) in ties:
+        yc = 0.0 if d == 1 else yp[ri]
+        k = key(net, ri)
+        column(lay, tx, yc - d * (lay.wmax[d] + 0.5), ytrk(ri, k), vias.setdefault((ri, k), []))
+    for (xl, xr, net, b, ym) in jogs:
+        lay.box("m2", xl - 0.25, ym - 0.15, xr + 0.25, ym + 0.15)
+        for xj, yt in ((xl, ytrk(b, net)), (xr, ytrk(b + 1, net))):
+            lay.box("m1", xj - 0.13, min(yt, ym) - 0.16, xj + 0.13, max(yt, ym) + 0.16)
+            lay.sq("via1", xj, yt, 0.15)
+            lay.sq("via1", xj, ym, 0.15)
+    for (ri, net) in track:
+        lay.box("m2", span[(ri, net)][0], ytrk(ri, net) - 0.15, span[(ri, net)][1], ytrk(ri, net) + 0.15)
 
-    # the unit array
-    prail = yp + lay.wmax[-1] + 1.0
-    ay = snap(prail + 2.0 + 3.34)
-    nrail = -(lay.wmax[1] + 1.0)
-    cy0 = snap(nrail - 1.0 - 32.5)
+    # the unit array over the switches, C_CTRL under the n row
+    ay = snap(vbus + 0.3 + 2.0 + 3.34)
+    nrail = -(lay.wmax[1] + 0.7)
+    cy0 = snap(nrail - 0.3 - 1.0 - 32.5)
     draw_array(lay, arr, ax, ay)
     draw_cctrl(lay, cc, cy0)
-    for (net, x0, d, layer) in drops:
-        y0 = ay - 3.0 if d == 1 and layer == "m4" else ay - 3.34 if d == 1 else cy0 + (30.0 if net == "VCTRL" else 31.6)
-        if d == -1 and net == "VSS":       # onto the sheet's top margin
+    for (net, x0, layer) in drops:
+        drop(lay, x0, ay - 3.34, ytrk(ARRAY_OVER, net), "m3", 1)
+    drop(lay, xv, cy0 + 30.0, ytrk(ARRAY_OVER, "VCTRL"), "m4", -1)
+    for (x0, d) in rail_drops:             # m4 onto the n rail: via3, via2 and via1 stacked
+        y0 = ay - 3.0 if d == 1 else cy0 + 31.6
+        if d == -1:
             lay.box("via3", x0 - 0.1, cy0 + 31.8, x0 + 0.1, cy0 + 32.0)
-        drop(lay, x0, y0, ytrk(net), layer, net, d)
+        drop(lay, x0, y0, nrail, "m4", d)
+        lay.sq("m2", x0, nrail, 0.5)
+        lay.sq("via1", x0, nrail, 0.15)
 
-    # ports, on the met2 tracks (supplies on their rails)
+    # ports, on a met2 track (supplies on the n rail and the first p rail)
     for net in PORTS:
         if net == "VDD":
-            lay.label("m1", net, 0.8, prail - 0.3)
+            lay.label("m1", net, bounds[0][0], rail(0))
         elif net == "VSS":
-            lay.label("m1", net, 0.8, nrail + 0.3)
+            lay.label("m1", net, 0.8, nrail)
         else:
-            lay.label("m2", net, track[net][1] + 0.1, ytrk(net))
+            ri, n = min(k for k in track if k[1] == net)
+            lay.label("m2", net, span[(ri, n)][0] + 0.1, ytrk(ri, n))
     return lay
 
 
-def column(lay, x, y0, yt, net):
-    """met1 from a device (y0) to its track (yt), and the via1 there."""
+def column(lay, x, y0, yt, vias):
+    """met1 from a device (y0) to its track (yt), and the via1 there unless one of the same net
+    sits within 0.4 (an nfet's and a pfet's column half over each other: they meet in met1)."""
     e = 0.16 if yt > y0 else -0.16
+    y0 = yt + e - 0.4 * (e / 0.16) if abs(yt + e - y0) < 0.4 else y0     # min. area
     lay.box("m1", x - 0.13, y0, x + 0.13, yt + e)
+    near = [v for v in vias if abs(v - x) < 0.4]
+    if near:
+        lay.box("m1", min(x, near[0]) - 0.13, yt - 0.16, max(x, near[0]) + 0.13, yt + 0.16)
+        return
+    vias.append(x)
     lay.sq("via1", x, yt, 0.15)
 
 
-def drop(lay, x, y0, yt, layer, net, d):
+def drop(lay, x, y0, yt, layer, d):
     """A vertical from the array (d=1) or C_CTRL (d=-1) to a met2 track: met3 with a via2, or met4
     with a via3 onto a met3 pad and a via2."""
     e = -0.185 if d == 1 else 0.185
@@ -329,7 +454,8 @@ def drop(lay, x, y0, yt, layer, net, d):
 
 def draw_array(lay, arr, ax, ay):
     """Active units (r, c) at (c*CP, r*2.84) from (ax, ay); ring of dummies around; one met3
-    bottom plate on VSS: a comb of column sheets joined by the top row's sheet."""
+    bottom plate on VSS: a comb of column sheets joined by the top row's sheet. A column's units
+    of one net in a run share their top plates; the run's lowest unit goes to the channel."""
     grid = arr["grid"]
     top = 7 * 2.84 + 0.2
     colx = [-2.84] + [c * CP for c in range(5)] + [5 * CP]
@@ -352,10 +478,12 @@ def draw_array(lay, arr, ax, ay):
             if net is None:                # dummy: top plate to the sheet
                 B("m4", ux + 1.8, uy + 0.8, ux + 2.47, uy + 1.2)
                 B("via3", ux + 2.2, uy + 0.9, ux + 2.4, uy + 1.1)
-            else:                          # active: stub across the whole channel, via3 on its track
+            elif r == 0 or grid[r - 1][c] != net:  # a run's lowest unit: stub to its track
                 B("m4", ux + 1.8, uy + 0.8, ux + CU + 0.5 + M3_SEP + 0.18 + AT + 0.2, uy + 1.2)
                 B("via3", trx(c, net) - 0.1, uy + 0.9, trx(c, net) + 0.1, uy + 1.1)
                 reach[(c, net)] = max(reach.get((c, net), 0), uy + 1.0 + 0.19)
+            if net is not None and r + 1 < 7 and grid[r + 1][c] == net:   # top plates of a run bridged
+                B("m4", ux + 0.7, uy + 1.7, ux + 1.3, uy + 2.84 + 0.3)
     for (c, net), ytop in reach.items():     # channel tracks; they continue down as drops
         B("m3", trx(c, net) - 0.18, -3.34, trx(c, net) + 0.18, ytop)
 
