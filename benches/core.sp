@@ -21,8 +21,6 @@ xbuf vdd 0 vco clk gt_buffer
 .include $ROOT/cells/gt_buffer.spice
 cload clk 0 150f
 .ic v(xdut.xvco_en)=0
-* the same node in the schematic (--schematic); ngspice ignores the one that is absent
-.ic v(xdut.xvco.en)=0
 .control
 set num_threads=1
 set wr_singlescale

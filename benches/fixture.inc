@@ -25,5 +25,3 @@ cosct osct 0 50f
 cload clk 0 150f
 * start asleep, the VCO's enable latch at 0 (review R10)
 .ic v(xdut.xcore.xvco_en)=0
-* the same node in the schematic (signoff sim --schematic); ngspice ignores the one that is absent
-.ic v(xdut.xcore.xvco.en)=0

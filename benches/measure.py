@@ -12,6 +12,7 @@ measurement that finds no edge never returns a number.
 """
 import math
 import os
+import subprocess
 
 
 class MeasureError(Exception):
@@ -217,3 +218,18 @@ def overshoot_pct(per_cycle, t_step, nfinal):
         raise MeasureError("the step moved nothing")
     past = max((r - final) / step for r in after)
     return max(0.0, past) * 100.0, initial, final
+
+
+def run_ngspice(wd, name, text):
+    """Write text to wd/name.sp, run ngspice on it there; its log, or MeasureError if it failed."""
+    with open(os.path.join(wd, f"{name}.sp"), "w") as fh:
+        fh.write(text)
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(wd, f"{name}.log"), "w") as fh:
+        fh.write(log)
+    bad = [ln for ln in log.splitlines()
+           if "failed" in ln.lower() or ln.strip().lower().startswith("error")]
+    if p.returncode != 0 or bad:
+        raise MeasureError(f"ngspice {name}: {bad[:3]} (see {wd}/{name}.log)")
+    return log

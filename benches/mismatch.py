@@ -13,7 +13,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -334,20 +333,6 @@ def boost_results(d, v_lo, v_hi):
     return q_up, [(v_lo, i_lo), (v_hi, i_hi)], q_dn
 
 
-def run_ngspice(text, name, wd):
-    with open(os.path.join(wd, f"{name}.sp"), "w") as fh:
-        fh.write(text)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.join(wd, f"{name}.log"), "w") as fh:
-        fh.write(log)
-    bad = [ln for ln in log.splitlines()
-           if "failed" in ln.lower() or ln.strip().lower().startswith("error")]
-    if p.returncode != 0 or bad:
-        raise BenchError(f"ngspice {name}: {bad[:3]} (see {wd}/{name}.log)")
-    return log
-
-
 def v_at(vco, f):
     """V where the VCO table reaches f (log-f interpolation, inverted)."""
     return gm.interp(tuple(sorted((math.log(fk), v) for v, fk in vco)), math.log(f))
@@ -355,11 +340,11 @@ def v_at(vco, f):
 
 def measure_blocks(header, inc, vdd, wd, tag):
     """Block runs with one header: the model's Blocks, and the discharge check points."""
-    log = run_ngspice(vco_deck(header, inc), f"vco_{tag}", wd)
+    log = m.run_ngspice(wd, f"vco_{tag}", vco_deck(header, inc))
     vco, dn_vco = vco_results(wd, log, vdd)
     v_star = v_at(vco, F_DN)
     v_lo, v_hi = round(v_star - V_BOOST, 5), round(v_star + V_BOOST, 5)
-    run_ngspice(boost_deck(header, inc, vdd, v_lo, v_hi), f"boost_{tag}", wd)
+    m.run_ngspice(wd, f"boost_{tag}", boost_deck(header, inc, vdd, v_lo, v_hi))
     d = m.read_wrdata(os.path.join(wd, "boost.dat"), ["v(qb)", "v(qd)"])
     os.replace(os.path.join(wd, "boost.dat"), os.path.join(wd, f"boost_{tag}.dat"))
     q_up, i_up, q_dn = boost_results(d, v_lo, v_hi)

@@ -6,7 +6,6 @@ waveform: each code's ratio over the last 10 canary cycles it was in force, read
 """
 import math
 import os
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -165,7 +164,7 @@ def control(low, ir1, ir2):
 
 
 def canary_deck(low):
-    cal1 = CALIBRATE.format(tcal="18u", f="1e6", name="ir1", r1=5, r2=15, nper=10)
+    cal1 = CALIBRATE.format(tcal="25u", f="1e6", name="ir1", r1=5, r2=15, nper=10)
     cal2 = (CALIBRATE.format(tcal="75u", f="1e5", name="ir2", r1=3, r2=6, nper=3)
             .replace("let k = 0", "let ir = ir1/10\nlet k = 0", 1)) if low else ""
     return CANARY.format(hdr=os.environ["SIGNOFF_HEADER"], net=os.environ["SIGNOFF_NETLIST"],
@@ -183,20 +182,6 @@ def deck(low, ir1, ir2):
             f".include {hdr}\n.include {net}\n"
             f".param iref0={ir1:.6g} twake=1u {bits}\n{fixture}\n"
             ".control\n" + control(low, ir1, ir2) + "\n.endc\n.end\n")
-
-
-def ngspice(wd, name, text):
-    """Run one deck in wd; its log text, or MeasureError if ngspice failed."""
-    with open(os.path.join(wd, f"{name}.sp"), "w") as fh:
-        fh.write(text)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.join(wd, f"{name}.log"), "w") as fh:
-        fh.write(log)
-    bad = [ln for ln in log.splitlines() if "failed" in ln.lower() or ln.lower().startswith("error")]
-    if p.returncode != 0 or bad:
-        raise m.MeasureError(f"ngspice failed: {bad[:3]} (see {wd}/{name}.log)")
-    return log
 
 
 def calibrated(log, name):
@@ -259,10 +244,10 @@ def analyse(d, vdd, low):
 def main():
     low = os.environ.get("SIGNOFF_CORNER") == "tt"
     wd = os.environ.get("SIGNOFF_DIR", ".")
-    log = ngspice(wd, "canary", canary_deck(low))
+    log = m.run_ngspice(wd, "canary", canary_deck(low))
     ir1 = calibrated(log, "cal_ir1")
     ir2 = calibrated(log, "cal_ir2") if low else ir1 / 10
-    ngspice(wd, "trim", deck(low, ir1, ir2))
+    m.run_ngspice(wd, "trim", deck(low, ir1, ir2))
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = m.read_wrdata(os.path.join(wd, "trim.dat"),
                       ["v(xdut.osc)", "v(clk)"] + [f"v(trim{i})" for i in range(4)])

@@ -204,15 +204,21 @@ def core():
     # XMNS (W=48) and its mirror XMNM (W=12): 20 fingers of 3 um, L=1, in one diffusion; pairs of
     # fingers share a drain, XMNM's two pairs at places 3 and 8 of 10 (common centroid)
     pairs = ["vg", "vg", "vbm", "vg", "vg", "vg", "vg", "vbm", "vg", "vg"]
-    assert [mos_[n][k] for n in STARVER for k in ("W", "L")] == [48, 1, 12, 1]
+    matched = [mos_[n][k] for n in STARVER for k in ("W", "L")] == [48, 1, 12, 1]
+    if not matched:                        # resized: plain devices in the block's place, unmatched
+        print("starver and mirror resized: drawn as plain devices, not interdigitated")
     assert mos_["xvco/XMNS"]["pins"][:3] == ["xvco/vg", "VCTRL", "VSS"]
     assert mos_["xvco/XMNM"]["pins"][:3] == ["xvco/vbm", "VCTRL", "VSS"]
     starver = [s for p in pairs for s in ("VSS", "xvco/" + p)] + ["VSS"]
 
     regions = [[(p, s) for p, slots in r for s in slots] for r in REGIONS]
+    if not matched:
+        regions = [[q for p, s in r for q in ([(p, "XMNS|"), (p, "XMNM|")] if s == "starver|" else [(p, s)])]
+                   for r in regions]
+    special = STARVER if matched else ()
     full = lambda p, s: s.rstrip("~") if "/" in s else p + s.rstrip("~")
     listed = {full(p, s) for r in regions for p, slot in r for s in slot.split("|") if s and s != "="}
-    rest = [n for n in mos_ if n not in listed and n not in STARVER]
+    rest = [n for n in mos_ if n not in listed and n not in special]
     if rest:                               # a device the lists do not name yet: a slot of its own
         print("not placed by hand:", " ".join(rest))
         regions[-1] += [("", n + "|" if mos_[n]["model"] == "nfet_01v8" else "|" + n) for n in rest]
@@ -270,7 +276,7 @@ def core():
             ax = snap(max((min(sw) + max(sw)) / 2 - (5 * CP + CU) / 2, bounds[-1][0] - 3.3))
             x = max(x, ax + 4 * CP + CU + 0.5 + M3_SEP + AT + 1.0)
         bounds[-1][1] = x
-    assert sorted(used) == sorted(n for n in mos_ if n not in STARVER)
+    assert sorted(used) == sorted(n for n in mos_ if n not in special)
     xend = x
 
     lay = Layout("gt_core")

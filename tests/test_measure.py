@@ -152,3 +152,11 @@ def test_read_wrdata_missing_and_garbled(tmp_path):
     back.write_text("time v(osc)\n1e-9 0\n0 1\n")
     with pytest.raises(m.MeasureError):
         m.read_wrdata(str(back), ["v(osc)"])
+
+
+def test_run_ngspice_returns_the_log_and_refuses_a_failed_run(tmp_path):
+    log = m.run_ngspice(str(tmp_path), "ok", "ok\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    assert "v(a) = 1" in log and (tmp_path / "ok.log").is_file()
+    with pytest.raises(m.MeasureError):
+        m.run_ngspice(str(tmp_path), "bad", "bad\nv1 a 0 1\nm1 a a 0 0 nokit_nmos w=1u l=1u\n"
+                      ".control\nop\nmeas op x find v(b)\n.endc\n.end\n")

@@ -5,7 +5,8 @@ run once, outside CI, at the crossings that its ranges allow (supply 1.5..1.98 V
 processes ss and ff, passives low and high). The locked corners (signoff/gyrotrack.limits.toml)
 pair slow with cold, 1.5 V and high passives, and fast with hot, 1.98 V and low passives; the
 crossings below take the other pairings. Every figure here is from the **schematic** (the leaf
-blocks' hand-written netlists with estimated wire loads): no block is drawn yet.
+blocks' hand-written netlists with estimated wire loads): crossings/crossings.toml lists the leaf
+blocks, not the drawn core, whose extraction runs only at the three locked corners.
 
 ## How it was run
 
@@ -24,7 +25,8 @@ and CI, which runs signoff/*.toml, never runs it.
 
 The figures below are from the 36 runs of `make crossings` from 2026-12-20 23:48 to 2026-12-21
 00:02 UTC (the date and command of each run head its log, build/x-NAME-BENCH.log), with the
-cells and benches as they stand beside this file. One run takes 8..15 s (vco), about 45 s
+cells and benches of commit 6b6eab4 (the share switch's nmos in gt_boost went from W = 0.42 to
+W = 1 after these runs; the crossings were not run again). One run takes 8..15 s (vco), about 45 s
 (canary), about 40 s (buffer) and about 30 s (mismatch) on one thread.
 
 | corner | process | VDD | temp | res, cap | crossing |

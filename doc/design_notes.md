@@ -129,6 +129,52 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    `extracted = "build/extracted/gt_core.spice"`, the netlist that `signoff extract` writes after its
    match, whose inner nets carry the schematic's names (xvco_en); CI and `make layout` write it.
 
+7. **Second cut: five compact regions, still 5..8% low.** Each block in its own region with its
+   own channel, nfet and pfet of a stage sharing x, the strip 232 um long (was 333). `signoff run
+   signoff/gt_core.toml` (extracted core alone): ratio 7.320 / 6.911 / 6.999 at codes 5 / 11 / 1,
+   VCTRL 0.4875 / 0.5249 / 0.4380 V, 9.47 / 6.71 / 12.87 uA, against 7.723 / 7.391 / 7.617,
+   0.452 / 0.489 / 0.402 V and 6.49 / 4.90 / 9.81 uA on the schematic. Ring wire 3.7..11.7 fF a
+   node (s1 was 26.6), clk 18, en 22, vg 35, vb 32 fF; X 25.3 fF (15.8 to other nets), Y 11.3 fF.
+   Deleting C lines from the extracted netlist at tt: without the 33 fF on s1..s5 the ratio is
+   7.999 at 0.458 V, so the ring's wire is most of the shift, and X's and Y's wire alone would put
+   the ratio 3.5% above the schematic. Not fixed: about 2 fF a ring node would need stages drawn
+   as standard cells (shared poly, series pairs on one diffusion); the trim takes up the shift
+   (codes about 1.5 higher), and the current stays inside its row (README).
+8. Drawing faults met in the second cut, each fixed: n and p columns on adjacent 0.44 um tracks
+   left 0.12 um of met1 (pitch 0.46); two columns of one net half over each other made an
+   over-long via (one via a net within 0.4 um); a gate column ending on the first track broke
+   met1's minimum area (columns at least 0.4 um); a net running to its jog shorted WAKE, VCTRL,
+   VCO and VRUN at one height (jogs in two groups, joined where no crossing net runs); track-order
+   ties broken by Python's set order gave a different layout each run (the sort key includes the
+   net name).
+
+## Mismatch bench (benches/mismatch.py)
+
+1. **The share switch was near cut-off at ss_cold.** In one sample at VCTRL 0.51 V the share did
+   not finish in its 500 ns phase: code 15 got 3.2% less charge, code 12 1.2% (0.14% at 0.50 V).
+   Cause: the minimum nmos has its gate at 1.5 V and its source near 0.5 V with body effect, and
+   the pmos is off below about 0.8 V. The schematic settles at 0.486..0.494 V over 40 samples,
+   the extracted core higher. Fix: the share nmos W = 1 (the bench also fails a sample whose code
+   15 is more than 1% off its bit sum).
+2. **Charge from the integrated source current moved with the time step** (121.8 / 121.6 /
+   121.7 fC at 20 / 5 / 1 ns). Fix: a charge meter integrated by the simulator (a current-controlled
+   source into 0.1 pF): 121.45 fC at all three steps.
+3. **Two VCO points 0.085 mV apart made the table non-monotonic** (one sample). Fix: the secant's
+   second point stays at least 6 mV from the first.
+4. Not in the model yet: the boost ripple (the share ends about 6 mV above the mean VCTRL,
+   estimated -0.5% on the ratio); the measured agreement with the whole generator is within 0.1%.
+
+## Crossings (make crossings)
+
+1. **The canary bench's WAKE fall meant for OSC's low phase landed in a high phase** at ff, 1.5 V:
+   `stop when osc < vh` is met at once when OSC is already low. Fix: each pause waits for the
+   opposite level first, then the crossing; the sleep bench's pauses had the same weakness and
+   were mended the same way.
+2. `make crossings` took a run that began before a cell changed and ended after it as up to date.
+   Fix: each run's status file is dated when the run began.
+3. `signoff sim` exits 1 when a row is missed, with its figures written; the table script counts a
+   run as failed only when it left no figures or no row lines.
+
 ## Sizing sweeps (make tables)
 
 1. Long-pfet currents below about 1e-15 A came out as rounding noise and broke the monotonic check:
