@@ -1,5 +1,6 @@
 # gt_core layout: the blocks in regions side by side, each with an nfet row, a met2 channel and a
 # pfet row of its own height; the C_UP/C_DN unit array over the switches, C_CTRL under the n row.
+# The ring's stages are series stacks on one diffusion, n and p lined up on the output and input.
 # Devices and nets are read from the schematic; placement and tracks are fixed here.
 # Run from the project's root: python3 layout/gt_core.py
 import sys
@@ -20,7 +21,8 @@ SD = 0.29          # end source/drain strip (ad = W * 0.29, as the schematic's)
 SDI = 0.58         # inner strip shared by two fingers (0.29 to each)
 GAP = 0.12         # a device's last column to the next one's gate column: 0.45
 PADX = -0.315      # gate contact column, left of the diffusion
-TRK = 0.46         # met2 track pitch (0.30 wide, 0.16 apart)
+TRK = 0.46         # met2 track pitch
+TW = 0.26          # met2 track width (0.20 apart), as the via1 pads across
 CU = 2.0           # MIM unit
 CU_GAP = 0.84      # capm to capm
 M3_SEP = 1.2       # bottom plate to other met3 (capm.2b)
@@ -112,6 +114,7 @@ def mos(lay, x, yc, d, W, L, strips, gate, rail):
     lay.sq("licon", xg, Y(-0.5), 0.17)
     B("li", xg - 0.085, -0.68, xg + 0.085, -0.32)
     lay.sq("mcon", xg, Y(-0.5), 0.17)
+    B("m1", xg - 0.13, -0.645, xg + 0.13, -0.355)
     cols = [(xg, Y(-0.355), gate)]
     n = max(1, int((W - 0.29) / 0.36 + 1e-9) + 1)
     us = [W / 2 + (k - (n - 1) / 2) * 0.36 for k in range(n)]
@@ -125,6 +128,83 @@ def mos(lay, x, yc, d, W, L, strips, gate, rail):
             B("m1", xc - 0.13, us[-1], xc + 0.13, lay.wmax[d] + 0.5)
         else:
             cols.append((xc, Y(us[0] - 0.145), net))
+    return cols
+
+
+def stack_plan(chain, Ls, Ws, contacted, towards):
+    """Widths of a series stack's strips: chain = strip nets (one more than gates). A strip that
+    leaves toward the channel keeps 0.4 between its column and a gate's; an uncontacted strip keeps
+    the gate pads (0.33 poly, or the gate itself if longer) 0.21 apart."""
+    pw = [max(0.33, L) for L in Ls]
+    ws = []
+    for i, net in enumerate(chain):
+        nb = [j for j in (i - 1, i) if 0 <= j < len(Ls)]
+        if not contacted[i]:
+            w = max(0.27, 0.21 + (pw[i - 1] + pw[i]) / 2 - (Ls[i - 1] + Ls[i]) / 2)
+            if Ws[i - 1] != Ws[i]:
+                w = max(w, 0.36)       # the diffusion steps 0.11 from the narrower gate
+        elif towards[i]:
+            w = max(0.29, max(0.8 - Ls[j] for j in nb))
+        else:
+            w = 0.29 if len(nb) == 1 else 0.58
+        ws.append(w)
+    return ws
+
+
+def stack(lay, x, yc, d, chain, gates, Ls, Ws, ws, rail):
+    """Series devices on one diffusion, diffusion left edge at x: strips of widths ws between gates
+    of lengths Ls and widths Ws; each gate has its pad above itself on the channel side, the
+    uncontacted strips (inner nodes) none. Returns the columns (x, y, net)."""
+    Y = lambda u: yc - d * u
+    B = lambda layer, x0, u0, x1, u1: lay.box(layer, x0, Y(u0), x1, Y(u1))
+    xx, xs, gx = x, [], []
+    for i, w in enumerate(ws):
+        xs.append((xx, xx + w))
+        xx += w
+        if i < len(Ls):
+            gx.append(xx)
+            xx += Ls[i]
+    cols = []
+    for i, (a, b) in enumerate(xs):           # strips
+        nb = [Ws[j] for j in (i - 1, i) if 0 <= j < len(Ls)]
+        lo, hi = min(nb), max(nb)
+        B("diff", a, 0, b, lo)
+        if hi > lo:                            # the wider part stays 0.11 from the narrower gate
+            nar = i - 1 if Ws[i - 1] == lo else i
+            if len(nb) == 1:
+                B("diff", a, 0, b, hi)
+            elif nar == i - 1:
+                B("diff", a + 0.11, 0, b, hi)
+            else:
+                B("diff", a, 0, b - 0.11, hi)
+        if chain[i] is None:
+            continue
+        xc = (a + b) / 2
+        W = hi
+        n = max(1, int((W - 0.29) / 0.36 + 1e-9) + 1)
+        us = [W / 2 + (k - (n - 1) / 2) * 0.36 for k in range(n)]
+        for u in us:
+            lay.sq("licon", xc, Y(u), 0.17)
+            lay.sq("mcon", xc, Y(u), 0.17)
+        B("li", xc - 0.085, us[0] - 0.18, xc + 0.085, us[-1] + 0.18)
+        B("m1", xc - 0.13, us[0] - 0.145, xc + 0.13, us[-1] + 0.145)
+        if chain[i] == rail:
+            B("m1", xc - 0.13, us[-1], xc + 0.13, lay.wmax[d] + 0.5)
+        else:
+            cols.append((xc, Y(us[0] - 0.145), chain[i]))
+    for g, L, W, net in zip(gx, Ls, Ws, gates):
+        xg = g + L / 2
+        pw = max(0.33, L)
+        B("diff", g, 0, g + L, W)
+        B("poly", g, -0.33, g + L, W + 0.13)
+        B("poly", xg - pw / 2, -0.67, xg + pw / 2, -0.33)
+        lay.sq("licon", xg, Y(-0.5), 0.17)
+        B("li", xg - 0.085, -0.68, xg + 0.085, -0.32)
+        lay.sq("mcon", xg, Y(-0.5), 0.17)
+        B("m1", xg - 0.13, -0.645, xg + 0.13, -0.355)
+        cols.append((xg, Y(-0.355), net))
+    g0, g1 = gx[0] + Ls[0] / 2, gx[-1] + Ls[-1] / 2
+    B("npc", g0 - max(0.33, Ls[0]) / 2 - 0.02, -0.69, g1 + max(0.33, Ls[-1]) / 2 + 0.02, -0.31)
     return cols
 
 
@@ -167,14 +247,15 @@ def mim_unit(lay, x, y, w=CU, pitch=None):
 
 # placement: regions left to right, each a list of (prefix, entries) with its own channel. An
 # entry is "nfet|pfet" (either may be empty); "~" puts the drain first, "tie:NET" is a column
-# from that row's rail, "=" lines both rows up. Each row keeps its own x cursor, so a lone
+# from that row's rail, "=" lines both rows up; "A+B" is a series stack, and "@out@in" lines the
+# n and p stacks up on their output strip and input gate. Each row keeps its own x cursor, so a lone
 # device shares x with the other row; a pair starts both rows at one x.
 M = ["XMNR|XMPD0", "XMNM|XMPD1", "XMNE|XMPH", "|XMPD2", "|XMPD3", "|XMPD4", "|XMPO"]
 V0 = ["starver|", "|XMPC1", "|XMPM", "|XMPB", "XMNB3|", "XMNB2|", "XMNB1|", "XMNCG|", "XMNC0|XMPC2",
       "XMNR2|XMPD2", "XMNR1|XMPD1", "XMNR3|XMPD3", "XMNR4|XMPD4"]
-V1 = ["XMN3|XMP3", "XMNC3~|XMPS3~", "XMK2|XMK3", "XMN4|XMP4", "XMNC4~|XMPS4~",
-      "XMN2|XMP2", "XMNC2~|XMPS2~", "XMK4|XMK5", "XMN5|XMP5", "XMNC5~|XMPS5~",
-      "XMF2N|XMF2P", "XMF1N|XMF1P", "XMNE1|XMPE1", "XMN1|XMP1", "XMNC1~|XMPS1~",
+V1 = ["XMN2+XMNC2+XMK2|XMP2+XMPS2@s2@s1", "XMN3+XMNC3|XMP3+XMPS3+XMK3@s3@s2",
+      "XMN4+XMNC4+XMK4|XMP4+XMPS4@s4@s3", "XMN5+XMNC5|XMP5+XMPS5+XMK5@s5@s4",
+      "XMF1N+XMF2N|XMF1P+XMF2P", "XMNE1+XMN1+XMNC1|XMP1+XMPS1+XMPE1@s1@s5",
       "XMT4|XMT1", "XMT5|XMT2", "XMT6|XMT3", "tie:VSS|tie:VDD", "XMB1N|XMB1P"]
 V2 = ["XMF3N|XMF3P", "XMW1N|XMW1P", "XMG1N|XMG1P", "XMG2N|XMG4P", "XMG4N|XMG2P",
       "XMG3N|", "=", "|XMG3P",
@@ -191,6 +272,10 @@ REGIONS = [[("xboost/", M), ("xvco/", V0)], [("xvco/", V1)], [("xvco/", V2)], [(
 ARRAY_OVER = 3                             # the unit array sits over this region's switches
 QUIET = ["xboost/X", "xdis/Y"]             # top tracks of that region, an empty one below each
 STARVER = ("xvco/XMNS", "xvco/XMNM")
+# the ring's region: bias and enable lines on the tracks next to the pads that use them (their
+# columns end at once), vg on a lane under the n row
+PIN = {1: dict(bottom=["xvco/vb", "xvco/enb"], top=["xvco/vbp"], lane=["xvco/vg"])}
+LANE = -2.4
 
 
 def core():
@@ -217,7 +302,9 @@ def core():
                    for r in regions]
     special = STARVER if matched else ()
     full = lambda p, s: s.rstrip("~") if "/" in s else p + s.rstrip("~")
-    listed = {full(p, s) for r in regions for p, slot in r for s in slot.split("|") if s and s != "="}
+    sides = lambda slot: slot.split("@")[0].split("|")
+    listed = {full(p, e) for r in regions for p, slot in r for s in sides(slot) if s and s != "="
+              for e in s.split("+")}
     rest = [n for n in mos_ if n not in listed and n not in special]
     if rest:                               # a device the lists do not name yet: a slot of its own
         print("not placed by hand:", " ".join(rest))
@@ -225,14 +312,14 @@ def core():
     home = {}                              # the regions each net has pins in
     for ri, r in enumerate(regions):
         for p, slot in r:
-            for s in slot.split("|"):
+            for s in sides(slot):
                 if s.startswith("tie:"):
                     home.setdefault(s[4:] + f"@{ri}", set()).add(ri)
                 elif s == "starver":
                     for n in set(starver) | {"VCTRL"}:
                         home.setdefault(n, set()).add(ri)
                 elif s and s != "=":
-                    for n in mos_[full(p, s)]["pins"][:3]:
+                    for n in (n for e in s.split("+") for n in mos_[full(p, e)]["pins"][:3]):
                         home.setdefault(n, set()).add(ri)
     for n in ("xboost/X", "xdis/Y") + tuple(f"xboost/B{k}" for k in range(4)):
         home[n].add(ARRAY_OVER)
@@ -240,7 +327,43 @@ def core():
     cross = lambda b: sorted(n for n, h in home.items()
                              if n not in ("VDD", "VSS") and min(h) <= b < max(h))
 
-    placed, ties, used, bounds, gaps = [], [], [], [], []
+    terms = {}                             # source/drain/gate pins of each net
+    for t in mos_.values():
+        for n in t["pins"][:3]:
+            terms[n] = terms.get(n, 0) + 1
+    for n in set(starver) | {"VCTRL"}:
+        terms[n] = terms.get(n, 0) + 2
+
+    def chain_of(p, s, d):
+        """a series stack: strip nets, gate nets, lengths, widths, strip widths"""
+        ts = [mos_[full(p, e)] for e in s.split("+")]
+        rail = "VSS" if d == 1 else "VDD"
+        shared = []
+        for a, b in zip(ts, ts[1:]):
+            both = sorted({a["pins"][0], a["pins"][2]} & {b["pins"][0], b["pins"][2]}, key=lambda n: n == rail)
+            assert both, (s, "not in series")
+            shared.append(both[0])
+        ends = [({ts[0]["pins"][0], ts[0]["pins"][2]} - {shared[0]}).pop()]
+        chain = ends + shared + [({ts[-1]["pins"][0], ts[-1]["pins"][2]} - {shared[-1]}).pop()]
+        contacted = [i in (0, len(chain) - 1) or terms[n] > 2 for i, n in enumerate(chain)]
+        towards = [c and n != rail for c, n in zip(contacted, chain)]
+        Ls, Ws = [t["L"] for t in ts], [t["W"] for t in ts]
+        ws = stack_plan(chain, Ls, Ws, contacted, towards)
+        chain = [n if c else None for n, c in zip(chain, contacted)]
+        return dict(chain=chain, gates=[t["pins"][1] for t in ts], Ls=Ls, Ws=Ws, ws=ws, names=ts)
+
+    def offsets(st):
+        """centre of each strip and gate from the diffusion's left edge"""
+        xs, gs, xx = [], [], 0.0
+        for i, w in enumerate(st["ws"]):
+            xs.append(xx + w / 2)
+            xx += w
+            if i < len(st["Ls"]):
+                gs.append(xx + st["Ls"][i] / 2)
+                xx += st["Ls"][i]
+        return xs, gs, xx
+
+    placed, stacks, ties, used, bounds, gaps = [], [], [], [], [], []
     x = 1.0
     for ri, r in enumerate(regions):
         if ri:                             # the gap: two jog columns for each net crossing it
@@ -253,8 +376,34 @@ def core():
             if slot == "=":
                 cur = {1: max(cur.values()), -1: max(cur.values())}
                 continue
-            devs_ = [(d, s) for d, s in zip((1, -1), slot.split("|")) if s]
+            devs_ = [(d, s) for d, s in zip((1, -1), sides(slot)) if s]
             x = max(cur[d] for d, _ in devs_)
+            if "+" in slot:                # a stage: n and p stacks, output strips and input gates lined up
+                sts = {d: chain_of(p, s, d) for d, s in devs_}
+                out, inp = [p + n for n in slot.split("@")[1:]] or [None, None]
+                rel = {}
+                for d, st in sts.items():
+                    xs, gs, _ = offsets(st)
+                    o = xs[st["chain"].index(out)] if out in st["chain"] else None
+                    g = gs[st["gates"].index(inp)] if inp in st["gates"] else None
+                    rel[d] = (o, g)
+                if len(sts) == 2 and None not in rel[1] + rel[-1]:
+                    dn, dp = rel[1][0] - rel[1][1], rel[-1][0] - rel[-1][1]
+                    short = 1 if dn < dp else -1
+                    st = sts[short]
+                    k = st["gates"].index(inp) + 1            # the inner strip after the input gate
+                    assert st["chain"][k] is None, (slot, "no inner strip to widen")
+                    st["ws"][k] += abs(dp - dn)
+                    rel[short] = (rel[short][0] + abs(dp - dn), rel[short][1])
+                    base = max(cur[d] + 0.5 + rel[d][0] for d in sts)
+                    x0s = {d: base - rel[d][0] for d in sts}
+                else:
+                    x0s = {d: x + 0.5 for d in sts}
+                for d, st in sts.items():
+                    stacks.append((x0s[d], d, st, ri))
+                    used.extend(t["name"] for t in st["names"])
+                    cur[d] = x0s[d] + offsets(st)[2] + GAP + 0.1
+                continue
             for d, s in devs_:
                 if s.startswith("tie:"):
                     ties.append((x + (0.3 if d == 1 else 0.75), s[4:], d, ri))
@@ -280,13 +429,18 @@ def core():
     xend = x
 
     lay = Layout("gt_core")
-    lay.wmax = {d: max(p[2] for p in placed if p[1] == d) for d in (1, -1)}
+    lay.wmax = {d: max([p[2] for p in placed if p[1] == d] + [max(s[2]["Ws"]) for s in stacks if s[1] == d])
+                for d in (1, -1)}
     scratch = Layout("scratch")
     scratch.wmax = lay.wmax
     key = lambda net, ri: f"{net}@{ri}" if net in ("VDD", "VSS") else net
     cols = []                              # (x, net key, row, region)
     for (x0, d, W, L, strips, gate, ri) in placed:
         for (cx, cy, net) in mos(scratch, x0, 0, d, W, L, strips, gate, "VSS" if d == 1 else "VDD"):
+            cols.append((cx, key(net, ri), d, ri))
+    for (x0, d, st, ri) in stacks:
+        for (cx, cy, net) in stack(scratch, x0, 0, d, st["chain"], st["gates"], st["Ls"], st["Ws"], st["ws"],
+                                   "VSS" if d == 1 else "VDD"):
             cols.append((cx, key(net, ri), d, ri))
     cols += [(tx, key(net, ri), d, ri) for (tx, net, d, ri) in ties]
 
@@ -339,6 +493,14 @@ def core():
         for k, n in enumerate(through):
             track[(ri, n)] = (-0.6 - k * TRK - 0.5) / TRK
         left -= set(through)
+        assert not through or -0.6 - (len(through) - 1) * TRK > LANE + TRK - 0.01
+        pin = PIN.get(ri, {})
+        for n in pin.get("lane", []):
+            track[(ri, n)] = (LANE - 0.5) / TRK
+        for n in pin.get("bottom", []):
+            track[(ri, n)], t = t, t + 1
+        fixed = set(pin.get("lane", []) + pin.get("bottom", []) + pin.get("top", []))
+        left -= fixed
         while left:
             ready = sorted((n for n in left if all(track.get((ri, a), t) < t
                                                    for (a, b) in below if b == n)),
@@ -355,6 +517,9 @@ def core():
             t += 1
             track[(ri, n)] = t
             t += 1
+        for n in pin.get("top", []):
+            track[(ri, n)], t = t, t + 1
+        assert all(track[(ri, a)] < track[(ri, b)] for a, b in below), f"region {ri}: pinned tracks cross"
         yp.append(snap(max(1.9, 0.5 + (t - 1) * TRK + 0.5)))   # p-row diffusion edge
     ytrk = lambda ri, net: 0.5 + track[(ri, net)] * TRK
     rail = lambda ri: yp[ri] + lay.wmax[-1] + 0.7           # p rail's centre
@@ -389,18 +554,26 @@ def core():
         for (cx, cy, net) in mos(lay, x0, yc, d, W, L, strips, gate, "VSS" if d == 1 else "VDD"):
             k = key(net, ri)
             column(lay, cx, cy, ytrk(ri, k), vias.setdefault((ri, k), []))
+    for (x0, d, st, ri) in stacks:
+        yc = 0.0 if d == 1 else yp[ri]
+        for (cx, cy, net) in stack(lay, x0, yc, d, st["chain"], st["gates"], st["Ls"], st["Ws"], st["ws"],
+                                   "VSS" if d == 1 else "VDD"):
+            k = key(net, ri)
+            column(lay, cx, cy, ytrk(ri, k), vias.setdefault((ri, k), []))
     for (tx, net, d, ri) in ties:
         yc = 0.0 if d == 1 else yp[ri]
         k = key(net, ri)
         column(lay, tx, yc - d * (lay.wmax[d] + 0.5), ytrk(ri, k), vias.setdefault((ri, k), []))
     for (xl, xr, net, b, ym) in jogs:
-        lay.box("m2", xl - 0.25, ym - 0.15, xr + 0.25, ym + 0.15)
+        lay.box("m2", xl - 0.25, ym - TW / 2, xr + 0.25, ym + TW / 2)
         for xj, yt in ((xl, ytrk(b, net)), (xr, ytrk(b + 1, net))):
-            lay.box("m1", xj - 0.13, min(yt, ym) - 0.16, xj + 0.13, max(yt, ym) + 0.16)
-            lay.sq("via1", xj, yt, 0.15)
-            lay.sq("via1", xj, ym, 0.15)
+            lay.box("m1", xj - 0.07, min(yt, ym), xj + 0.07, max(yt, ym))
+            for yv in (yt, ym):
+                lay.box("m1", xj - 0.13, yv - 0.16, xj + 0.13, yv + 0.16)
+                lay.sq("via1", xj, yv, 0.15)
+                lay.box("m2", xj - 0.16, yv - 0.13, xj + 0.16, yv + 0.13)
     for (ri, net) in track:
-        lay.box("m2", span[(ri, net)][0], ytrk(ri, net) - 0.15, span[(ri, net)][1], ytrk(ri, net) + 0.15)
+        lay.box("m2", span[(ri, net)][0], ytrk(ri, net) - TW / 2, span[(ri, net)][1], ytrk(ri, net) + TW / 2)
 
     # the unit array over the switches, C_CTRL under the n row
     ay = snap(vbus + 0.3 + 2.0 + 3.34)
@@ -436,13 +609,15 @@ def column(lay, x, y0, yt, vias):
     sits within 0.4 (an nfet's and a pfet's column half over each other: they meet in met1)."""
     e = 0.16 if yt > y0 else -0.16
     y0 = yt + e - 0.4 * (e / 0.16) if abs(yt + e - y0) < 0.4 else y0     # min. area
-    lay.box("m1", x - 0.13, y0, x + 0.13, yt + e)
+    lay.box("m1", x - 0.07, y0, x + 0.07, yt + e)
+    lay.box("m1", x - 0.13, yt - 0.16, x + 0.13, yt + 0.16)
     near = [v for v in vias if abs(v - x) < 0.4]
     if near:
         lay.box("m1", min(x, near[0]) - 0.13, yt - 0.16, max(x, near[0]) + 0.13, yt + 0.16)
         return
     vias.append(x)
     lay.sq("via1", x, yt, 0.15)
+    lay.box("m2", x - 0.16, yt - 0.13, x + 0.16, yt + 0.13)
 
 
 def drop(lay, x, y0, yt, layer, d):
@@ -456,6 +631,7 @@ def drop(lay, x, y0, yt, layer, d):
         lay.sq("m3", x, yt, 0.5)
         lay.sq("via3", x, yt, 0.2)
     lay.sq("via2", x, yt, 0.2)
+    lay.box("m2", x - 0.185, yt - 0.14, x + 0.185, yt + 0.14)
 
 
 def draw_array(lay, arr, ax, ay):
