@@ -148,6 +148,17 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    ties broken by Python's set order gave a different layout each run (the sort key includes the
    net name).
 
+9. **Third cut: ring stages as series stacks.** Each stage is one diffusion a row with no contact
+   on its inner nodes, the n and p stacks lined up on the output and the input, so each is one
+   straight met1 column; vb, enb and vbp on the tracks next to their pads, vg on a lane under the
+   n row; met1 columns 0.14 um and met2 tracks 0.26 um. Extracted wire: s2..s4 about 2 fF, s5 4.6,
+   s1 9.1 (it runs 23 um to the Schmitt), clk 16.6, en 18.2, X 23.4 fF (13.7 to other nets, 6.9 of
+   it to B0..B3 in the array's shared channels), Y 10.9 fF. Faults met and fixed: a slot suffix
+   written with ':' clashed with the tie slots; pinning en to the top track made a cycle in the
+   track order (only vb, enb and vbp are pinned, and the script checks the n-below-p order); met2
+   tracks of 0.20 um left via pads 0.03 um proud and 0.13 um notches (tracks 0.26 um, the pad's
+   width). Open: X's coupling inside the array, s1's run, the clock and enable nets.
+
 ## Mismatch bench (benches/mismatch.py)
 
 1. **The share switch was near cut-off at ss_cold.** In one sample at VCTRL 0.51 V the share did
