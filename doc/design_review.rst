@@ -4,8 +4,8 @@ gyrotrack: design review table
 The plan was reviewed before any design work (one round, by reading and hand calculation), and a
 second set of cases came from a later reading of the plan and the specification. Each finding is
 kept here with its failing case, its severity, the fix taken, the test or run that covers it, and
-its result so far. Results name the run that made them; "schematic" means the leaf blocks'
-hand-written netlists with estimated wire loads (no block is drawn yet).
+its result so far. Results name the run that made them; "extracted core" means the whole generator with gt_core
+from its matched extraction and the other blocks as hand-written netlists.
 
 .. list-table::
    :header-rows: 1
@@ -27,41 +27,44 @@ hand-written netlists with estimated wire loads (no block is drawn yet).
        that voltage and the code it needs.
      - vco bench (vctrl_7m5_v, code_needed, every corner); trim bench (ratio, code, clamped,
        every corner)
-     - signoff run at 3e9a595 (schematic): V(7.5 MHz) 0.489 V at ss_cold (code 11.8 needed), 0.401 V at ff_hot (code 1.4); trim chose code 11 (7.39) at ss_cold, 1 (7.66) at ff_hot, none clamped; code 0 gives 6.97 at ff_hot. Met.
+     - signoff run at 5ba5c68, whole generator with the extracted core: trim chose code 5 (7.510) at tt, 12 (7.344) at ss_cold, 1 (7.315) at ff_hot, none clamped; the drawn core needs about one code more than the schematic (11 -> 12 at ss_cold), leaving three codes above it. vco bench (schematic VCO): V(7.5 MHz) 0.489 V at ss_cold (code 11.8), 0.401 V at ff_hot (code 1.4). Met.
    * - R2
      - I_UP at 5% of the 1 MHz boost charge would be about half the boost charge at 100 kHz and
        push the 100 kHz ratio 72..83% above the 1 MHz one (limit 60%).
      - serious
      - I_UP = IUPREF/5 = 2 nA, about 1% of the typical 1 MHz boost rate; cut while VRUN is low.
      - trim bench at tt (rise_pct)
-     - same run: rise_pct 36.4% at tt (code 5: 7.727 at 1 MHz, 10.54 at 100 kHz). Met.
+     - same run: rise_pct 33.4% at tt (code 5: 7.510 at 1 MHz, 10.01 at 100 kHz), extracted core. Met.
    * - R3
      - A ring starved on the NMOS side only has slow falls and fast rises: duty 61..73%.
      - serious
      - The VCO's PMOS starvers are biased from a mirror of a VCTRL-gated NMOS, so rise and fall
        currents match.
      - vco bench (duty_pct at every corner); clock bench (clock_duty)
-     - same run: duty at the buffer output 51.1 / 51.1 / 47.7% (vco bench), 52.2 / 54.5 / 47.8% (clock bench) at tt / ss_cold / ff_hot. Met.
+     - same run: duty at the buffer output 48.6 / 49.5 / 44.2% at tt / ss_cold / ff_hot (clock bench, extracted core). Met.
    * - R4
      - Sleep entry race: resetting VCTRL on the raw WAKE while the clock is high freezes the
        starved ring mid-swing, leaves CLK high asleep and draws crowbar current.
      - serious
      - The VCO's enable latch is transparent only while its clock is low; VRUN (enable OR clock)
-       falls only after the clock has stopped low, and the VCTRL reset and I_UP act on VRUN.
-     - sleep bench: WAKE falls once in each CLK phase (stop_ns), then idle current (idd_na)
-     - same run at tt: the clock stops low and the rails settle 427 ns (fall in the high phase) and 453 ns (low phase) after WAKE falls; idle current 6.5 nA. The project's row sleep_stop (<= 1000 ns) now runs the bench at every corner. WAKE falling during the VCTRL ramp is not simulated yet (listed).
+       falls only after the clock has stopped low, and the VCTRL reset and I_UP act on VRUN. A
+       weak pull-up on VCTRL while WAKE is low and VRUN still high ends a ring stalled early in
+       the wake ramp.
+     - sleep bench: WAKE falls once in each CLK phase (stop_ns), then idle current (idd_na);
+       sleep_early bench: WAKE falls 5 us after a wake (stop_us)
+     - same run: the clock stops low and the rails settle 455 / 776 / 362 ns after WAKE falls (sleep_stop); idle current 6.6 nA at tt. WAKE falling 5 us into the wake ramp, before the VCO's first edge, first left the loop awake 1.1 ms (design notes); with the stop pull-up on VCTRL it stops in 3.3 / 9.9 / 1.8 us (sleep_early bench, project row sleep_early_stop <= 15 us). Met.
    * - R5
      - Loop gain: with 15 pF on VCTRL the per-cycle gain reaches 0.52..0.56 at the slow corner.
      - minor
      - C_CTRL = 10 MIM plates of 31 x 31 um, 19.4 pF at typical (17.3 pF at low cap).
      - wake bench (overshoot_pct after a 1 MHz to 500 kHz canary step)
-     - same run: overshoot 0.54 / 0.18 / 0.18% after the step; settling after wake 46 / 54 / 41 us. Met.
+     - same run: overshoot 0.63 / 0.77 / 1.01% after the step; settling after wake 40.0 / 51.1 / 34.9 us. Met.
    * - R6
      - CPU: the first budget left out several runs; the real total is about 200 CPU-minutes.
      - minor
      - Each bench's CPU is measured and kept in the README; faults aim at the cheapest row.
      - CI wall time; README CPU table
-     - measured per bench and corner in the README; the whole-generator runs cost about 3 CPU-s a simulated us (2 ns step), over the plan's budget; the spec group took 23 min of wall time.
+     - same run: each bench's time in the README; the spec group took 890 s of wall time on 8 cores and its fault 143 s; the trim bench calibrates IREF on the canary alone (11.6 min at tt, was 22.9); whole-generator runs stay at the 2 ns step (design notes, set-up 5).
    * - R7
      - A PMOS reference diode on the IP's VDD pin would put the bench's reference current into
        the measured supply current.
@@ -69,7 +72,7 @@ hand-written netlists with estimated wire loads (no block is drawn yet).
      - IREF and IUPREF are pushed by the bench into NMOS diodes inside the IP; every mirror branch
        from VDD is the IP's own and is counted.
      - clock bench (idd_ua at the VDD pin)
-     - same run: 7.28 uA at the VDD pin at tt with IREF and IUPREF from the bench's own sources. Met.
+     - same run: 8.86 uA at the VDD pin at tt with IREF and IUPREF from the bench's own sources (extracted core). Met.
    * - R8
      - Test mode: DONE timed in the OSC domain alone lets LOAD copy a moving or stale count when
        the VCO is slow or stopped.
@@ -92,7 +95,7 @@ hand-written netlists with estimated wire loads (no block is drawn yet).
      - Every whole-generator bench starts asleep (the VCO's enable latch set to 0) and raises
        WAKE through 1 kOhm with a 1 ns edge; a measurement that finds no edge fails the run.
      - clock, wake, sleep, trim benches; measurement tests (tests/test_measure.py)
-     - signoff run at 3e9a595 (schematic): the clock, wake, sleep and trim benches each started asleep with the latch at 0, woke through 1 kOhm and found every edge they measure at tt, ss_cold and ff_hot (every figure printed); the measurement tests include inputs with no edge, which must raise and print nothing. Met.
+     - signoff run at 5ba5c68: the clock, wake, sleep, sleep_early and trim benches each started asleep with the latch at 0 (the .ic names the extracted core's node), woke through 1 kOhm and found every edge they measure at tt, ss_cold and ff_hot; the measurement tests include inputs with no edge, which must raise and print nothing. Met.
    * - S1
      - The test mode needs OSC, but the top cell had no OSC output: on the built part nothing
        could clock the 64-cycle window.

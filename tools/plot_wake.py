@@ -39,6 +39,6 @@ if __name__ == "__main__":
         raise SystemExit(__doc__)
     try:
         main(sys.argv[1], sys.argv[2],
-             sys.argv[3] if len(sys.argv) > 3 else "gyrotrack at tt, code 5, 1 MHz canary: clock bench, schematic (tools/plot_wake.py)")
+             sys.argv[3] if len(sys.argv) > 3 else "gyrotrack at tt, code 5, 1 MHz canary: clock bench, extracted core (tools/plot_wake.py)")
     except m.MeasureError as e:
         raise SystemExit(f"plot_wake: {e}")
