@@ -1,8 +1,8 @@
 gyrotrack: design review table
 ==============================
 
-The plan was reviewed before any design work (one round, by reading and hand calculation), and a
-second set of cases came from a later reading of the plan and the specification. Each finding is
+The plan's design review (one round, before any design work) found R1 to R10; a second set of
+cases, S1 and S2, came from a later reading of the plan and the specification. Each finding is
 kept here with its failing case, its severity, the fix taken, the test or run that covers it, and
 its result so far. Results name the run that made them; "extracted core" means the whole generator with gt_core
 from its matched extraction and the other blocks as hand-written netlists.

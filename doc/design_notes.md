@@ -175,6 +175,18 @@ name the run that showed them; "block bench" means a block simulated alone in a 
 4. Not in the model yet: the boost ripple (the share ends about 6 mV above the mean VCTRL,
    estimated -0.5% on the ratio); the measured agreement with the whole generator is within 0.1%.
 
+5. **Against the whole generator, outside CI, once.** Three seeds of the 40 at ss_cold (18, 28,
+   31), each through benches/trim.py with that sample's header and the schematic core (a scratch
+   wrapper, not kept; the trim rows have no samples, so `signoff sim ... --samples` cannot give
+   them), against the mismatch bench's ratio for the same seed at the same codes, with the cells
+   of commit 6b6eab4 (share nmos W = 0.42): seed 18, code 12: 7.597 (generator) against 7.604
+   (bench), code 11: 7.331 / 7.330; seed 28, code 11: 7.450 / 7.455; seed 31, code 11: 7.464 /
+   7.470, code 12: 7.751 / 7.749; the mid code 7 differed by 0.4..0.5%. Every code agreed within
+   0.1% near 7.5, far inside the 5% that would mark the bench wrong. The draws agree because a
+   device's draw follows the order in which the leaf cells are instantiated, and the bench keeps
+   the generator's order; this holds for the schematic only (the extracted core draws in its own
+   order).
+
 ## Crossings (make crossings)
 
 1. **The canary bench's WAKE fall meant for OSC's low phase landed in a high phase** at ff, 1.5 V:
