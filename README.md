@@ -38,7 +38,9 @@ as one core (gt_core) by a gdstk script; every whole-generator bench simulates i
 From `signoff run signoff/gyrotrack.toml` at commit 5ba5c68 (run of 2026-12-21 00:47 UTC, verdict
 SIGNOFF OPEN, every failure on signoff/pending) and `signoff run signoff/gt_core.toml` at 6d365f9
 (00:59 UTC, SIGNOFF PASS: DRC in KLayout's and Magic's decks, LVS, extraction, the core row, the
-planted layout fault). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot
+planted layout fault), and again, with the same figures to the last digit printed, by `.ci/run` on
+a fresh clone at f2ac6ad (01:09 to 01:28 UTC, 19 minutes, exit 0; cells, layout and benches
+unchanged since 5ba5c68). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot
 (ff, 1.98 V, 70 C, passives low). Source of each figure:
 
 - **extracted**: the whole generator with gt_core from its matched extraction (C only, Magic) and
