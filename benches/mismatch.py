@@ -9,6 +9,7 @@ per code and V, I_UP, and the discharge cell's charge per cycle at 7.5 MHz. The 
 balance for every code. The same decks with mismatch off give the nominal code, at which the
 untrimmed ratio of every sample is taken.
 """
+import bisect
 import json
 import math
 import os
@@ -200,13 +201,8 @@ def vco_results(wd, log, vdd):
 def interp_at(t, y, tq):
     if not t[0] <= tq <= t[-1]:
         raise m.MeasureError(f"{tq} s outside the waveform")
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= tq:
-            lo = mid
-        else:
-            hi = mid
+    hi = min(max(bisect.bisect_right(t, tq), 1), len(t) - 1)
+    lo = hi - 1
     if t[hi] == t[lo]:
         return y[hi]
     return y[lo] + (tq - t[lo]) * (y[hi] - y[lo]) / (t[hi] - t[lo])

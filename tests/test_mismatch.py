@@ -143,3 +143,11 @@ def test_vco_results_drop_a_run_next_to_a_bracketing_one(tmp_path):
     log = "".join(f"vco_run {k} = {v}\n" for k, (v, f) in runs.items())
     vco, dn = mm.vco_results(str(tmp_path), log, 1.5)
     assert [v for v, _ in vco] == [0.46, 0.478, 0.502]
+
+
+def test_interp_at_known_points_and_outside():
+    t, y = [0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 20.0, 40.0]
+    for tq, want in [(0.0, 0.0), (0.5, 5.0), (1.0, 10.0), (2.5, 30.0), (3.0, 40.0)]:
+        assert mm.interp_at(t, y, tq) == pytest.approx(want)
+    with pytest.raises(mm.m.MeasureError):
+        mm.interp_at(t, y, 3.5)
