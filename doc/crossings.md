@@ -25,8 +25,12 @@ and CI, which runs signoff/*.toml, never runs it.
 
 The figures below are from the 36 runs of `make crossings` from 2026-12-20 23:48 to 2026-12-21
 00:02 UTC (the date and command of each run head its log, build/x-NAME-BENCH.log), with the
-cells and benches of commit 6b6eab4 (the share switch's nmos in gt_boost went from W = 0.42 to
-W = 1 after these runs; the crossings were not run again). One run takes 8..15 s (vco), about 45 s
+cells and benches of commit 6b6eab4. After the share switch's nmos in gt_boost went from W = 0.42
+to W = 1, `make crossings` ran all 36 again (2026-12-21 01:32 to 01:44 UTC, the cells of commit 52c7982):
+the vco and buffer figures came out the same to the digits printed, the canary's within 1% (its
+OSC load includes gt_boost), and the mismatch bench's ratio 0.3..0.7% higher at every corner with
+the same code at every corner (tt 7.753, ss_cold 7.409, ff_hot 7.745; ss_cold_1v98 7.751,
+ff_hot_rchigh 7.584), so the same rows miss; the tables below keep the first run's figures. One run takes 8..15 s (vco), about 45 s
 (canary), about 40 s (buffer) and about 30 s (mismatch) on one thread.
 
 | corner | process | VDD | temp | res, cap | crossing |
