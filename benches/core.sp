@@ -16,7 +16,7 @@ rt2 t2s trim2 1k
 vt3 t3s 0 {vdd*b3}
 rt3 t3s trim3 1k
 xdut vdd 0 wake osc trim0 trim1 trim2 trim3 iupref vctrl vco vrun gt_core
-* next stage: the buffer into 150 fF
+* next stage: the buffer into 150 fF, on the same vdd (idd_ua is core and buffer)
 xbuf vdd 0 vco clk gt_buffer
 .include $ROOT/cells/gt_buffer.spice
 cload clk 0 150f

@@ -1,4 +1,4 @@
-"""core bench figures: ratio fVCO/fOSC over the last 10 OSC cycles, VCTRL and the core's current."""
+"""core bench figures: ratio fVCO/fOSC over the last 10 OSC cycles, VCTRL, and the VDD current of the core with its buffer into 150 fF."""
 import os
 import sys
 

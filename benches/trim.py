@@ -113,7 +113,7 @@ def control(low, ir1, ir2):
          # run: a vector first made after a run belongs to that run's plot and is gone after
          # the next one
          "let vd = @vdd[dc]", "let vh = vd/2",
-         "let ir = 0", "let ir1 = 0", "let ir2 = 0", "let rr = 0", "let r7 = 0", "let r2 = 0",
+         "let rr = 0", "let r7 = 0", "let r2 = 0",
          "let r3 = 0", "let cn = 0", "let c2 = 0", "let c3 = 0", "let best = 0",
          "let b0 = 0", "let b1 = 0", "let b2 = 0", "let b3 = 0",
          "let v0 = 0", "let v1 = 0", "let v2 = 0", "let v3 = 0", "let ts = 0", "let ts2 = 0",

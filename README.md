@@ -79,7 +79,8 @@ circuit fault (the VCO's starving NMOS at a tenth of its width, drawn and extrac
 planted layout fault (one VCTRL via left out) were both caught.
 
 The drawn core runs below its schematic at the same code (core alone at tt, code 5: 7.510 at VCTRL
-0.479 V and 9.26 uA, against 7.723 at 0.452 V and 6.49 uA on the schematic), because its wiring
+0.479 V and 9.26 uA for the core with its buffer, against 7.723 at 0.452 V and 6.49 uA on the
+schematic), because its wiring
 loads the ring's nodes; the trim takes this up (ss_cold moves from code 11 to 12) and the
 whole-generator current stays at 8.86 uA against 12. The mismatch bench simulates the schematic
 blocks: its nominal code at ss_cold is 11 against the drawn core's 12, and its spread after trim

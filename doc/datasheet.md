@@ -34,7 +34,7 @@ lists them by row and corner.
 | VCO range, VCTRL 0 .. VDD | <= 10 kHz .. 236 MHz | <= 10 kHz .. 105 MHz | <= 10 kHz .. 339 MHz | schematic (vco bench) |
 | stop after WAKE falls (settled loop), idle current | 455 ns, 6.6 nA | 776 ns, 0.49 nA | 362 ns, 1031 nA | extracted (sleep bench) |
 | stop after WAKE falls 5 us into the wake ramp | 3.3 us | 9.9 us | 1.8 us | extracted (sleep_early bench) |
-| core alone at the trim code: ratio, VCTRL, core current | 7.510, 0.479 V, 9.26 uA | 7.335, 0.517 V, 6.75 uA | 7.302, 0.430 V, 12.4 uA | extracted core alone (gt_core.toml, commit 6d365f9) |
+| core alone at the trim code: ratio, VCTRL, current of the core and its buffer | 7.510, 0.479 V, 9.26 uA | 7.335, 0.517 V, 6.75 uA | 7.302, 0.430 V, 12.4 uA | extracted core alone (gt_core.toml, commit 6d365f9) |
 
 **Wake.** From WAKE rising, VCTRL climbs from 0 at about 14 mV/us and the VCO gives no edge until
 it reaches its running range: the first CLK edge came 26 us after the wake edge at tt (clock
@@ -60,7 +60,7 @@ mismatch seeds at ss_cold (schematic).
 **Layout.** gt_core is 24 891 um2 (bounding box): the C_UP and C_DN units in one common-centroid
 array with a ring of dummies over the switches, C_CTRL's ten 31 x 31 um plates below, the blocks in
 five regions. Its wiring lowers the ratio at a given code by about 3% at tt against the schematic
-(7.510 against 7.723 at code 5, core alone) and adds about 2.8 uA; the trim takes the ratio up.
+(7.510 against 7.723 at code 5, core alone) and adds about 2.8 uA (core bench: core and buffer on one supply); the trim takes the ratio up.
 
 Not yet characterised: the model at every corner and its agreement with the transistors, period
 jitter (an estimate from .noise, next step), the production test mode.

@@ -117,8 +117,8 @@ name the run that showed them; "block bench" means a block simulated alone in a 
 4. **X coupled 36 fF, 9.4 fF of it to B2,** their array tracks 0.3 um apart. Fix: 1.24 um track
    spacing and X and Y on their own tracks with empty neighbours (30 fF left).
 5. **The first cut's extracted core ran at a 13% lower ratio.** `signoff sim signoff/gt_core.toml
-   core` (core alone, OSC from a 1 MHz source): schematic at tt, code 5, 7.723 at VCTRL 0.452 V and
-   6.49 uA; extracted 6.707 at 0.513 V and 10.75 uA (ss_cold code 11: 6.668; ff_hot code 1: 6.616).
+   core` (core alone, OSC from a 1 MHz source; the current is the core's and its buffer's): schematic
+   at tt, code 5, 7.723 at VCTRL 0.452 V and 6.49 uA; extracted 6.707 at 0.513 V and 10.75 uA (ss_cold code 11: 6.668; ff_hot code 1: 6.616).
    Cause: one 333 um strip in which no nfet and pfet share an x position and every block shares one
    channel, so the VCO's ring and bias nodes carry 10..44 fF of wire each against a few fF of
    devices, and the ring needs about 60 mV more VCTRL (about 5x the starving current) for the same
