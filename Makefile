@@ -32,6 +32,9 @@ signoff: extract
 -include tools/tables.mk
 -include layout/layout.mk
 -include tools/crossings.mk
+-include rtl/logic.mk
+-include flow/flow.mk
+-include tools/plots.mk
 tables: pydeps
 
 clean:

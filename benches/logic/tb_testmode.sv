@@ -1,0 +1,301 @@
+`timescale 1ns/1ps
+
+module tb_testmode;
+
+  localparam real T_OSC = 1000.0;          // 1 MHz canary
+  localparam real T_SCK = 99.37;           // tester shift clock, not a divisor of T_OSC
+  localparam int  WINDOW = 64;
+
+  logic RST_N, TEST, VCO, OSC, SCK, START, LOAD;
+  wire  SDO;
+
+  gt_testmode dut (.*);
+
+  int checks = 0;
+  int failures = 0;
+  integer seed = 20261221;
+
+  // model of the ratio: fVCO = ratio x fOSC, or a ramp from 0 after a wake
+  real ratio = 0.0;
+  bit  ramping = 0;
+  real ramp_t0, ramp_len, ramp_final;
+
+  function automatic real cur_ratio();
+    real x;
+    if (!ramping) return ratio;
+    x = ($realtime - ramp_t0) / ramp_len;
+    if (x > 1.0) x = 1.0;
+    return ramp_final * x;
+  endfunction
+
+  initial begin
+    OSC = 1'b0;
+    #(313.0);
+    forever #(T_OSC / 2.0) OSC = ~OSC;
+  end
+
+  initial begin
+    SCK = 1'b0;
+    #(41.3);
+    forever #(T_SCK / 2.0) SCK = ~SCK;
+  end
+
+  // the VCO integrates its phase, so a ramp gives edges at the right times; a stopped VCO
+  // finishes its high half and rests low, as the ring does
+  real hp = 0.0;                           // progress through the present half cycle, 0..0.5
+  real f_last = 0.0;
+  initial begin
+    real f, need;
+    VCO = 1'b0;
+    forever begin
+      f = cur_ratio() / T_OSC;
+      if (f <= 0.0 && VCO) f = f_last;
+      if (f <= 0.0) #(5.0);
+      else begin
+        f_last = f;
+        need = (0.5 - hp) / f;
+        if (need <= 5.0) begin
+          #(need);
+          VCO = ~VCO;
+          hp = 0.0;
+        end else begin
+          #(5.0);
+          hp = hp + 5.0 * f;
+        end
+      end
+    end
+  end
+
+  // reference: VCO rising edges while the window's gate (OSC domain) is open
+  int ref_count = 0;
+  always @(posedge dut.gate) ref_count = 0;
+  always @(posedge VCO) if (dut.gate) ref_count = ref_count + 1;
+
+  task automatic check(input bit ok, input string what);
+    checks = checks + 1;
+    if (!ok) begin
+      failures = failures + 1;
+      $display("FAIL %s", what);
+    end else
+      $display("ok   %s", what);
+  endtask
+
+  // tester: drives on SCK's falling edge, samples SDO there too
+  task automatic osc_wait(input real n);
+    #(n * T_OSC);
+  endtask
+
+  task automatic pulse_start(input real osc_periods);
+    @(negedge SCK) START = 1'b1;
+    osc_wait(osc_periods);
+    @(negedge SCK) START = 1'b0;
+  endtask
+
+  // LOAD for one SCK cycle, then 13 bits MSB first and one bit of the zero fill
+  task automatic read_frame(output logic [12:0] fr, output logic tail);
+    @(negedge SCK) LOAD = 1'b1;
+    @(negedge SCK) LOAD = 1'b0;
+    fr[12] = SDO;
+    for (int i = 11; i >= 0; i--) begin
+      @(negedge SCK);
+      fr[i] = SDO;
+    end
+    @(negedge SCK);
+    tail = SDO;
+  endtask
+
+  function automatic bit known(input logic [12:0] fr);
+    return !$isunknown(fr);
+  endfunction
+
+  // a settled frame: VALID 1, OVERFLOW as given, |COUNT - expected| <= 1
+  task automatic expect_count(input string name, input real expected, input bit ovf);
+    logic [12:0] fr;
+    logic tail;
+    int c;
+    read_frame(fr, tail);
+    c = fr[10:0];
+    $display("case %s: VALID %b OVERFLOW %b COUNT %0d, expected %.2f (window reference %0d)",
+             name, fr[12], fr[11], c, expected, ref_count);
+    check(known(fr) && fr[12] === 1'b1, {name, ": VALID high"});
+    check(fr[11] === ovf, {name, ": OVERFLOW as expected"});
+    check(known(fr) && (c - expected <= 1.0) && (expected - c <= 1.0),
+          $sformatf("%s: COUNT %0d against %.2f +- 1", name, c, expected));
+  endtask
+
+  task automatic expect_invalid(input string name);
+    logic [12:0] fr;
+    logic tail;
+    read_frame(fr, tail);
+    $display("case %s: frame %b", name, fr);
+    check(fr === 13'd0 && tail === 1'b0, {name, ": VALID low and the frame all zeros"});
+  endtask
+
+  task automatic measure(input string name, input real r, input real settle_osc);
+    ratio = r;
+    #($unsigned($random(seed)) % 997);
+    pulse_start(3);
+    osc_wait(settle_osc);
+    if (WINDOW * r > 2047.0) expect_count(name, 2047.0, 1'b1);
+    else                     expect_count(name, WINDOW * r, 1'b0);
+  endtask
+
+  task automatic reset_pulse(input real osc_periods);
+    RST_N = 1'b0;
+    osc_wait(osc_periods);
+    RST_N = 1'b1;
+  endtask
+
+  initial begin
+    logic [12:0] fr, fr2;
+    logic tail, tail2;
+    real t_open;
+    int c;
+
+    RST_N = 1'b0;
+    TEST  = 1'b1;
+    START = 1'b0;
+    LOAD  = 1'b0;
+    ratio = 7.5;
+    osc_wait(5);
+    RST_N = 1'b1;
+    osc_wait(5);
+
+    expect_invalid("no START since reset");
+
+    // ratio 7.5 at three start phases
+    measure("ratio 7.5 (a)", 7.5, 85);
+    measure("ratio 7.5 (b)", 7.5, 85);
+    measure("ratio 7.5 (c)", 7.5, 85);
+
+    // the count is stilled: a second LOAD reads the same frame
+    read_frame(fr, tail);
+    read_frame(fr2, tail2);
+    check(fr === fr2 && tail === 1'b0 && tail2 === 1'b0, "second LOAD reads the same frame, zero fill after 13 bits");
+
+    // the specification's window ends
+    measure("ratio 6.75", 6.75, 85);
+    measure("ratio 8.25", 8.25, 85);
+
+    // slow VCO (R8): LOAD inside the window sees VALID low, and the count is right after it
+    ratio = 0.6;
+    pulse_start(3);
+    osc_wait(40);
+    expect_invalid("slow VCO 0.6, LOAD inside the window");
+    osc_wait(60);
+    expect_count("slow VCO 0.6", WINDOW * 0.6, 1'b0);
+
+    ratio = 0.05;
+    pulse_start(3);
+    osc_wait(160);
+    expect_count("slow VCO 0.05", WINDOW * 0.05, 1'b0);
+
+    // stopped VCO (R8): no acknowledge, VALID stays low, the old count is not shifted
+    ratio = 0.0;
+    osc_wait(5);
+    pulse_start(3);
+    osc_wait(200);
+    expect_invalid("stopped VCO");
+
+    // VCO stops inside the window with its synchronised gate high
+    ratio = 7.5;
+    osc_wait(5);
+    pulse_start(3);
+    osc_wait(30);
+    ratio = 0.0;
+    osc_wait(200);
+    expect_invalid("VCO stops inside the window");
+    measure("ratio 7.5 after the VCO runs again", 7.5, 85);
+
+    // START right after wake: asleep (VCO stopped low) after a valid count, then a ramp
+    ratio = 0.0;
+    osc_wait(10);
+    ramp_t0 = $realtime;
+    ramp_len = 25000.0;
+    ramp_final = 7.5;
+    ramping = 1;
+    pulse_start(3);
+    osc_wait(30);
+    expect_invalid("START right after wake, LOAD inside the window");
+    osc_wait(60);
+    read_frame(fr, tail);
+    c = fr[10:0];
+    $display("case START right after wake: VALID %b COUNT %0d, window reference %0d", fr[12], c, ref_count);
+    check(known(fr) && fr[12] === 1'b1 && fr[11] === 1'b0, "START right after wake: VALID high after the window");
+    check(known(fr) && c - ref_count <= 1 && ref_count - c <= 1,
+          $sformatf("START right after wake: COUNT %0d against the ramp's %0d edges +- 1", c, ref_count));
+    check(ref_count < 440, $sformatf("START right after wake: the window saw the ramp (%0d edges)", ref_count));
+
+    // the same after a reset with the VCO asleep: the VCO domain leaves reset on the ramp's
+    // first two edges, which are lost to the count
+    ramping = 0;
+    ratio = 0.0;
+    osc_wait(5);
+    reset_pulse(3);
+    osc_wait(5);
+    ramp_t0 = $realtime;
+    ramping = 1;
+    pulse_start(3);
+    osc_wait(90);
+    read_frame(fr, tail);
+    c = fr[10:0];
+    $display("case START right after reset and wake: VALID %b COUNT %0d, window reference %0d", fr[12], c, ref_count);
+    check(known(fr) && fr[12] === 1'b1 && c <= ref_count + 1 && c >= ref_count - 3,
+          $sformatf("START right after reset and wake: COUNT %0d in %0d-3..+1", c, ref_count));
+    ramping = 0;
+
+    // saturation, and no overflow just below it
+    measure("ratio 31.9", 31.9, 85);
+    measure("ratio 40 saturates", 40.0, 85);
+
+    // S2: a second START clears VALID at once in SCK; LOAD during and straight after it
+    measure("ratio 7.5 before a second START", 7.5, 85);
+    ratio = 6.75;
+    @(negedge SCK) START = 1'b1;
+    repeat (4) @(negedge SCK);
+    expect_invalid("S2: LOAD while the second START is high");
+    osc_wait(3);
+    @(negedge SCK) START = 1'b0;
+    expect_invalid("S2: LOAD straight after the second START");
+    osc_wait(85);
+    expect_count("S2: the new window's count", WINDOW * 6.75, 1'b0);
+
+    // a START held past its window's end: the count is the new one and VALID rises
+    ratio = 8.25;
+    @(negedge SCK) START = 1'b1;
+    osc_wait(90);
+    expect_count("START held past the window", WINDOW * 8.25, 1'b0);
+    @(negedge SCK) START = 1'b0;
+
+    // reset in the middle of a window, clocks running
+    ratio = 7.5;
+    pulse_start(3);
+    osc_wait(30);
+    reset_pulse(2);
+    osc_wait(60);
+    expect_invalid("reset inside the window");
+    measure("ratio 7.5 after a reset", 7.5, 85);
+
+    // TEST low in the middle of a window holds every domain in reset
+    pulse_start(3);
+    osc_wait(30);
+    TEST = 1'b0;
+    osc_wait(5);
+    expect_invalid("TEST low: shift register held");
+    TEST = 1'b1;
+    osc_wait(60);
+    expect_invalid("TEST low inside the window");
+    measure("ratio 7.5 after TEST returns", 7.5, 85);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #(50_000_000.0);
+    $display("time-out: the bench did not reach its end");
+    $fatal(1);
+  end
+
+endmodule

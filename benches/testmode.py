@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""testmode: the whole generator at its default code with TEST high and the test mode in d_cosim.
+
+The canary is calibrated to 1 MHz alone (trim's canary deck); then one run: wake, the loop
+settles, the tester pulses START, waits for the window, pulses LOAD and reads 13 bits from SDO.
+The count it shifts out is held against the count that the run's own waveform gives: 64 x the
+ratio averaged over the window's 64 OSCT cycles, timed from the edges.
+"""
+import bisect
+import os
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import measure as m  # noqa: E402
+import trim  # noqa: E402
+
+WINDOW = 64
+FRAME = 13                  # VALID, OVERFLOW, COUNT[10:0], MSB first
+OPEN_EDGE = 4               # the RTL opens the window on the 4th OSCT rising edge after START
+T_RST = 3e-6                # RST_N released
+T_START = 60e-6             # START, once the loop has settled (wake settles in about 40 us)
+T_SCK = 134e-6              # the tester's shift clock starts, 10 MHz
+T_LOAD = 135.0e-6           # LOAD high over one SCK rising edge
+T_END = 137e-6
+
+DECK = """\
+testmode: the whole generator at the default code, TEST high, the test mode in d_cosim
+.include {hdr}
+.include {net}
+.param iref0={ir:.6g} twake=1u b0=1 b1=0 b2=1 b3=0
+{fixture}
+* tester: reset, START, LOAD and SCK through 1 kOhm with 1 ns edges
+vrst rsts 0 pwl(0 0 {t_rst} 0 {t_rst1} {{vdd}})
+rrst rsts rst_n 1k
+vstart sts 0 pwl(0 0 {t_start} 0 {t_start1} {{vdd}} {t_start2} {{vdd}} {t_start3} 0)
+rstart sts start 1k
+vload lds 0 pwl(0 0 {t_load} 0 {t_load1} {{vdd}} {t_load2} {{vdd}} {t_load3} 0)
+rload lds load 1k
+vsck scks 0 pulse(0 {{vdd}} {t_sck} 1n 1n 49n 100n)
+rsck scks sck 1k
+* the test mode's inputs: about 2 fF each beside the pins' own loads
+cin_rst rst_n 0 2f
+cin_start start 0 2f
+cin_load load 0 2f
+cin_sck sck 0 2f
+cin_clk clk 0 2f
+* the test mode, sky130hd logic on the same supply, as RTL in Icarus
+abr [rst_n test clk osct sck start load] [d_rst_n d_test d_clk d_osct d_sck d_start d_load] tm_in
+.model tm_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+atm [d_rst_n d_test d_clk d_osct d_sck d_start d_load] [d_sdo] tm_rtl
+.model tm_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
+* the tester's SDO input
+abo [d_sdo] [sdo] tm_out
+.model tm_out dac_bridge out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n
+csdo sdo 0 2f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(osct) v(clk) v(start) v(sck) v(load) v(sdo)
+tran 10n {t_end} 0 2n
+wrdata testmode.dat v(osct) v(clk) v(start) v(sck) v(load) v(sdo)
+.endc
+.end
+"""
+
+
+def compile_rtl(wd):
+    """The test mode's RTL compiled for Icarus into wd; its path."""
+    vvp = os.path.join(wd, "gt_testmode.vvp")
+    p = subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "rtl", "gt_testmode.sv")],
+                       capture_output=True, text=True)
+    if p.returncode != 0 or not os.path.isfile(vvp):
+        raise m.MeasureError(f"iverilog: {(p.stdout + p.stderr).strip()[:300]}")
+    return vvp
+
+
+def deck(ir, vvp):
+    with open(os.path.join(HERE, "fixture.inc")) as fh:
+        fixture = fh.read().replace("$ROOT", ROOT)
+    # TEST high: the fixture's test source from 0 to VDD
+    if "vtst tsts 0 0\n" not in fixture:
+        raise m.MeasureError("fixture.inc: no 'vtst tsts 0 0' line to raise TEST")
+    fixture = fixture.replace("vtst tsts 0 0\n", "vtst tsts 0 {vdd}\n")
+    return DECK.format(hdr=os.environ["SIGNOFF_HEADER"], net=os.environ["SIGNOFF_NETLIST"],
+                       ir=ir, fixture=fixture, vvp=vvp,
+                       t_rst=T_RST, t_rst1=T_RST + 1e-9,
+                       t_start=T_START, t_start1=T_START + 1e-9,
+                       t_start2=T_START + 1e-6, t_start3=T_START + 1e-6 + 1e-9,
+                       t_load=T_LOAD - 30e-9, t_load1=T_LOAD - 29e-9,
+                       t_load2=T_LOAD + 30e-9, t_load3=T_LOAD + 31e-9,
+                       t_sck=T_SCK, t_end=T_END)
+
+
+def read_frame(t, sck, load, sdo, vdd):
+    """The FRAME bits on SDO: loaded on the SCK rising edge while LOAD is high, each bit read at
+    the SCK falling edge after the rising edge that put it out."""
+    h = vdd / 2
+    rises = m.crossings(t, sck, h, "rise")
+    falls = m.crossings(t, sck, h, "fall")
+    loaded = [r for r in rises if _at(t, load, r) > h]
+    if len(loaded) != 1:
+        raise m.MeasureError(f"LOAD was high over {len(loaded)} SCK rising edges, not one")
+    bits = []
+    for f in falls:
+        if f > loaded[0] and len(bits) < FRAME:
+            bits.append(int(_at(t, sdo, f) > h))
+    if len(bits) != FRAME:
+        raise m.MeasureError(f"{len(bits)} SCK falling edges after LOAD, not {FRAME}")
+    return bits
+
+
+def _at(t, y, tq):
+    """y at time tq (linear interpolation)."""
+    k = bisect.bisect_left(t, tq)
+    if k <= 0 or k >= len(t):
+        raise m.MeasureError(f"time {tq:g} outside the waveform")
+    a = (tq - t[k - 1]) / (t[k] - t[k - 1])
+    return y[k - 1] + a * (y[k] - y[k - 1])
+
+
+def decode(bits):
+    """(valid, overflow, count) from the frame, MSB first."""
+    if len(bits) != FRAME or any(b not in (0, 1) for b in bits):
+        raise m.MeasureError(f"frame {bits!r} is not {FRAME} bits")
+    count = 0
+    for b in bits[2:]:
+        count = 2 * count + b
+    return bits[0], bits[1], count
+
+
+def window(t, osct, clk, start, vdd):
+    """(64 x the timed-edge ratio, CLK rising edges counted) over the window's OSCT cycles."""
+    h = vdd / 2
+    st = m.crossings(t, start, h, "rise")
+    if len(st) != 1:
+        raise m.MeasureError(f"START rose {len(st)} times, not once")
+    oe = [e for e in m.crossings(t, osct, h, "rise") if e > st[0]]
+    if len(oe) < OPEN_EDGE + WINDOW:
+        raise m.MeasureError(f"{len(oe)} OSCT edges after START, the window needs "
+                             f"{OPEN_EDGE + WINDOW}")
+    win = oe[OPEN_EDGE - 1:OPEN_EDGE - 1 + WINDOW + 1]
+    ce = m.crossings(t, clk, h, "rise")
+    ratio = m.mean_ratio(win, ce, WINDOW)[0]
+    edges = sum(1 for e in ce if win[0] < e <= win[-1])
+    return WINDOW * ratio, edges
+
+
+def main():
+    wd = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    log = m.run_ngspice(wd, "canary", trim.canary_deck(False))
+    ir = trim.calibrated(log, "cal_ir1")
+    vvp = compile_rtl(wd)
+    m.run_ngspice(wd, "testmode", deck(ir, vvp))
+    d = m.read_wrdata(os.path.join(wd, "testmode.dat"),
+                      ["v(osct)", "v(clk)", "v(start)", "v(sck)", "v(load)", "v(sdo)"])
+    t = d["time"]
+    valid, overflow, count = decode(read_frame(t, d["v(sck)"], d["v(load)"], d["v(sdo)"], vdd))
+    expect, edges = window(t, d["v(osct)"], d["v(clk)"], d["v(start)"], vdd)
+    print(f"valid = {valid}")
+    print(f"overflow = {overflow}")
+    print(f"count = {count}")
+    print(f"count_edges = {edges}")
+    print(f"count_wave = {expect:.3f}")
+    print(f"ratio_wave = {expect / WINDOW:.5f}")
+    if not valid or overflow:
+        raise m.MeasureError(f"frame with VALID {valid}, OVERFLOW {overflow}: no count to judge")
+    print(f"count_error = {abs(count - expect):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (m.MeasureError, KeyError, OSError) as e:
+        print(f"testmode: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,3 @@
+VERSION 5.8 ;
+DESIGN gt_testmode ;
+UNITS DISTANCE MICRONS 1000 ;
