@@ -209,6 +209,28 @@ name the run that showed them; "block bench" means a block simulated alone in a 
 4. Undecoupled shared bias nodes were kicked by the edges and made low-current delays about 15%
    short: the stage table holds both bias nodes with 10 pF (a stage under a steady bias).
 
+## Test mode (rtl/gt_testmode.sv, logic_tb, logic_reset, flow, testmode)
+
+1. Icarus rejected a signal used before its declaration (`gate_v`), which Yosys's read_slang
+   accepted. Fix: declarations ahead of their first use.
+2. The reset synchronisers' removal checks bound hold at the slow corner: 0.016 ns of hold slack
+   on the first flow (40% utilisation, hold margin 0.1 ns, the derate only in the timing script),
+   0.087 ns with the derate in the flow's SDC. Cause: at ss, 1.44 V, -40 C a clock-to-Q of about
+   2.1 ns against a removal time of about 1.9 ns. Fix: the 5% derate in the SDC, so the flow
+   repairs against it, and a hold margin of 0.2 ns (1.06 ns of slack at the slow corner).
+3. At 80% utilisation a hold margin of 0.3 ns added 21 hold buffers that no longer fitted, and
+   detailed placement failed in CTS (DPL-0036). Fix: margin 0.2 ns. Utilisations of 40, 60, 70
+   and 80% routed with no violation; 85% failed detailed placement in CTS; 80% kept.
+4. Bench slips met before its first pass: `$urandom(seed)` gave the same delay at every call
+   (now `$random(seed)`), and the saturation case expected 64 x the ratio instead of 2047.
+5. After a reset the VCO domain leaves reset only on the VCO's own first two edges, so a window
+   opened before a freshly woken VCO runs can miss those edges: the START-right-after-wake case
+   in logic_tb allows the count up to 3 below the reference. A tester waits for the loop to
+   settle before START (datasheet, test mode).
+6. The first testmode run (whole generator with the test mode in d_cosim, tt) took 14.5 minutes
+   of wall time while three helpers' jobs shared the cores; the same deck alone took 5.0
+   minutes, so the co-simulation itself costs little beside the analog run.
+
 ## Open observations
 
 1. **Idle current at ff_hot is about 1 uA** (sleep bench by `signoff sim` at ff_hot: 1031 nA;
