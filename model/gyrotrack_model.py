@@ -10,10 +10,16 @@ here are effective values, the charge each block moved in its block run over the
 it through, so switch charge injection and the parasitics of X and Y are in them.
 
 One Blocks holds the results of one corner (or one mismatch sample): the VCO's frequency at a few
-V_CTRL points, the boost charge of codes 0, 1, 2, 4 and 8 at a few points (any code is code 0
-plus the charge that each set bit adds), the discharge charge and I_UP at a few points. Between
+V_CTRL points, the boost charge of every code or of codes 0, 1, 2, 4 and 8 at a few points (then
+any code is code 0 plus the charge that each set bit adds), the discharge charge and I_UP at a
+few points. Between
 points the charges and I_UP are interpolated linearly and the VCO in log f; beyond them, the end
 segments are extended.
+
+Period jitter is an estimate from .noise (ngspice has no periodic noise analysis): a ring stage
+frozen at the crossing of each of its edges gives the noise current on its output node and the
+current that slews it; the charge that noise gathers over one stage delay, over that current, is
+the edge's time error, and a period's ten edges add in power (period_jitter).
 """
 import json
 import math
@@ -121,9 +127,12 @@ def f_VCO(b, v):
 
 
 def Q_up(b, v, code):
-    """Boost charge per canary cycle: code 0 plus what each set bit adds."""
+    """Boost charge per canary cycle: each code's own where every code was measured, else code 0
+    plus what each set bit adds."""
     if code not in CODES:
         raise ModelError(f"code {code} outside 0..15")
+    if all(c in b.q_up for c in CODES):
+        return interp(b.q_up[code], v)
     q0 = interp(b.q_up[0], v)
     return q0 + sum(interp(b.q_up[bit], v) - q0 for bit in BITS if code & bit)
 
@@ -144,9 +153,19 @@ def I_UP(b, v):
     return interp(b.i_up, v)
 
 
+def boost(b, v, code, f_osc):
+    """Charge rate of the boost cell into C_CTRL: fOSC C_UP (VDD - V_CTRL)."""
+    return f_osc * C_UP(b, v, code) * (b.vdd - v)
+
+
+def discharge(b, v):
+    """Charge rate the discharge cell takes from C_CTRL: f_VCO C_DN V_CTRL."""
+    return f_VCO(b, v) * C_DN(b, v) * v
+
+
 def balance(b, v, code, f_osc):
     """Net charge rate into C_CTRL at V_CTRL = v: boost and pull-up in, discharge out."""
-    return f_osc * C_UP(b, v, code) * (b.vdd - v) + I_UP(b, v) - f_VCO(b, v) * C_DN(b, v) * v
+    return boost(b, v, code, f_osc) + I_UP(b, v) - discharge(b, v)
 
 
 def V_CTRL(b, code, f_osc, tol=1e-7):
@@ -165,6 +184,24 @@ def V_CTRL(b, code, f_osc, tol=1e-7):
 
 def ratio(b, code, f_osc):
     return f_VCO(b, V_CTRL(b, code, f_osc)) / f_osc
+
+
+def ratio_at(b, v, code, f_osc):
+    """The specification's form at a given V_CTRL: equal to ratio() where the balance holds."""
+    return (C_UP(b, v, code) / C_DN(b, v) * (b.vdd - v) / v
+            + I_UP(b, v) / (f_osc * C_DN(b, v) * v))
+
+
+def rise_pct(b, code, f_fast=1e6, f_slow=1e5):
+    """How far the ratio at the slow canary exceeds the ratio at the fast one, same code, in %."""
+    return 100 * (ratio(b, code, f_slow) / ratio(b, code, f_fast) - 1)
+
+
+def agree_pct(r_model, r_transistors):
+    """Distance of the model's ratio from the transistors', in % of the transistors'."""
+    if not (r_model > 0 and r_transistors > 0):
+        raise ModelError(f"ratios {r_model}, {r_transistors}")
+    return 100 * abs(r_model / r_transistors - 1)
 
 
 def choose_code(ratios, target=TARGET):
@@ -188,3 +225,51 @@ def trim(b, f_osc, target=TARGET):
     code = choose_code(ratios, target)
     clamped = int(not (ratios[min(CODES)] <= target <= ratios[max(CODES)]))
     return ratios, code, clamped
+
+
+def t_edge(f_vco, stages=5):
+    """One stage delay: each period holds a fall and a rise of every stage."""
+    if not f_vco > 0:
+        raise ModelError(f"f_VCO {f_vco}")
+    return 1 / (2 * stages * f_vco)
+
+
+def noise_charge(freq, density, t, per_decade=400):
+    """Variance (C^2) of the charge that a noise current gathers on a node over a window t:
+    the integral of S(f) (sin(pi f t)/(pi f))^2 df, S the one-sided density (density^2, density
+    in A/sqrt(Hz) at rising frequencies freq), interpolated log-log between the points. Above the
+    last point S is taken as white; below the first, noise is left out (slower noise moves the
+    frequency over many periods, not one period)."""
+    pts = [(float(f), float(d)) for f, d in zip(freq, density)]
+    if len(pts) < 2 or len(pts) != len(freq) or len(pts) != len(density):
+        raise ModelError("noise spectrum: fewer than two points, or unequal lengths")
+    for (fa, da), (fb, _) in zip(pts, pts[1:]):
+        if not (0 < fa < fb and da > 0):
+            raise ModelError("noise spectrum: frequencies not rising, or a density not positive")
+    if not (pts[-1][1] > 0 and t > 0):
+        raise ModelError(f"noise spectrum or window {t} not positive")
+    logs = tuple((math.log(f), 2 * math.log(d)) for f, d in pts)
+    n = max(2, int(per_decade * math.log10(pts[-1][0] / pts[0][0])) + 1)
+    total, prev = 0.0, None
+    for k in range(n):
+        lf = logs[0][0] + (logs[-1][0] - logs[0][0]) * k / (n - 1)
+        f = math.exp(lf)
+        y = math.exp(interp(logs, lf)) * (math.sin(math.pi * f * t) / (math.pi * f)) ** 2
+        if prev is not None:
+            total += 0.5 * (y + prev[1]) * (f - prev[0])
+        prev = (f, y)
+    return total + pts[-1][1] ** 2 / (2 * math.pi ** 2 * pts[-1][0])
+
+
+def edge_jitter(q_var, i_edge):
+    """rms time error of one edge: the noise charge over the current that slews the node."""
+    if not (q_var > 0 and i_edge > 0):
+        raise ModelError(f"edge noise charge {q_var} C^2, current {i_edge} A")
+    return math.sqrt(q_var) / i_edge
+
+
+def period_jitter(fall, rise, stages=5):
+    """rms period jitter of a ring of `stages` stages, each falling and rising once a period;
+    fall and rise are (noise charge variance over one stage delay, edge current) of one stage.
+    The edges' errors add in power."""
+    return math.sqrt(stages * (edge_jitter(*fall) ** 2 + edge_jitter(*rise) ** 2))

@@ -1,4 +1,4 @@
-"""Tests of the mismatch bench's own logic (benches/mismatch.py): no simulation."""
+"""Tests of the block decks and their results (benches/blocks.py): no simulation."""
 import os
 import sys
 
@@ -6,7 +6,7 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
-import mismatch as mm  # noqa: E402
+import blocks as bl  # noqa: E402
 import measure as m  # noqa: E402
 
 HEADER = """* ss_cold sample 3
@@ -18,57 +18,57 @@ HEADER = """* ss_cold sample 3
 
 
 def test_nominal_header_switches_mismatch_off():
-    nom = mm.nominal_header(HEADER)
+    nom = bl.nominal_header(HEADER)
     assert ".param MC_MM_SWITCH=0" in nom and "MC_MM_SWITCH=1" not in nom
     assert ".param MC_PR_SWITCH=0" in nom and ".option seed=3" in nom
     # already nominal: nothing to run twice
-    assert mm.nominal_header(nom) is None
+    assert bl.nominal_header(nom) is None
 
 
 @pytest.mark.parametrize("text", [HEADER.replace(".param MC_MM_SWITCH=1\n", ""),
                                   HEADER + ".param MC_MM_SWITCH=1\n"])
 def test_header_without_one_switch_fails(text):
-    with pytest.raises(mm.BenchError):
-        mm.nominal_header(text)
+    with pytest.raises(bl.BenchError):
+        bl.nominal_header(text)
 
 
 def test_includes_take_missing_blocks_from_cells(tmp_path):
     net = tmp_path / "cells.spice"
     net.write_text(".subckt gt_boost A B\n.ends gt_boost\n.SUBCKT gt_vco A B\n.ends\n")
-    inc = mm.includes(str(net)).splitlines()
+    inc = bl.includes(str(net)).splitlines()
     assert inc[0] == f".include {net}"
     names = [os.path.basename(x) for x in inc[1:]]
     assert names == ["gt_canary.spice", "gt_discharge.spice", "gt_buffer.spice"]
     # a core netlist that defines none of them: every child comes from cells/
     net.write_text(".subckt gt_core A B\n.ends\n")
-    assert len(mm.includes(str(net)).splitlines()) == 1 + len(mm.ORDER)
+    assert len(bl.includes(str(net)).splitlines()) == 1 + len(bl.ORDER)
 
 
 def test_schedule_measures_bits_and_the_check_at_both_v():
-    s = mm.boost_schedule(0.48, 0.49)
-    assert len(s) == 2 * len(mm.BOOST_CODES)
+    s = bl.boost_schedule(0.48, 0.49)
+    assert len(s) == 2 * len(bl.BOOST_CODES)
     for v in (0.48, 0.49):
         assert sorted(c for w, c in s if w == v) == [0, 1, 2, 4, 8, 15]
 
 
 def test_step_wave_levels():
-    pts = mm.step_wave(1.0, [0.0, 2.0, 5.0], 1.0, 0.1, 0.01)
+    pts = bl.step_wave(1.0, [0.0, 2.0, 5.0], 1.0, 0.1, 0.01)
     assert pts == [(0.0, 0.0), (2.1, 0.0), (2.11, 2.0), (3.1, 2.0), (3.11, 5.0)]
 
 
 def synthetic_boost(v_lo, v_hi, q_of, i_up, q_dn_of):
     """Charge-meter waveforms of a boost run: I_UP flows all along, each cycle's share lands at
     its OSC rise, each discharge cycle's packet in its clock-low half."""
-    sched = mm.boost_schedule(v_lo, v_hi)
-    t_stop = mm.T_QUIET + len(sched) * mm.T_OSC + 1.6e-6
-    events = [(mm.T_QUIET + (k + 0.5) * mm.T_OSC, q_of(v, c)) for k, (v, c) in enumerate(sched)]
-    dn = [(mm.T_DN0 + (k + 0.75) * mm.T_DN, q_dn_of(v_lo if k < mm.N_DN else v_hi))
-          for k in range(2 * mm.N_DN)]
+    sched = bl.boost_schedule(v_lo, v_hi)
+    t_stop = bl.T_QUIET + len(sched) * bl.T_OSC + 1.6e-6
+    events = [(bl.T_QUIET + (k + 0.5) * bl.T_OSC, q_of(v, c)) for k, (v, c) in enumerate(sched)]
+    dn = [(bl.T_DN0 + (k + 0.75) * bl.T_DN, q_dn_of(v_lo if k < bl.N_DN else v_hi))
+          for k in range(2 * bl.N_DN)]
     t = [i * 5e-9 for i in range(int(t_stop / 5e-9) + 1)]
-    qb = [(i_up[0] if x < t_stop - 1.6e-6 + mm.T_CHANGE else i_up[1]) * x
+    qb = [(i_up[0] if x < t_stop - 1.6e-6 + bl.T_CHANGE else i_up[1]) * x
           + sum(q for te, q in events if te <= x) for x in t]
     qd = [sum(q for te, q in dn if te <= x) for x in t]
-    return {"time": t, "v(qb)": [q / mm.C_METER for q in qb], "v(qd)": [q / mm.C_METER for q in qd]}
+    return {"time": t, "v(qb)": [q / bl.C_METER for q in qb], "v(qd)": [q / bl.C_METER for q in qd]}
 
 
 def test_boost_results_known_charges():
@@ -78,8 +78,8 @@ def test_boost_results_known_charges():
         return (100e-15 + 10e-15 * c) * (1.5 - v)
 
     d = synthetic_boost(v_lo, v_hi, q_of, (2e-9, 2e-9), lambda v: 60e-15 * v)
-    q_up, i_up, q_dn = mm.boost_results(d, v_lo, v_hi)
-    for c in mm.BOOST_CODES:
+    q_up, i_up, q_dn = bl.boost_results(d, v_lo, v_hi)
+    for c in bl.BOOST_CODES:
         for v, q in q_up[c]:
             assert q == pytest.approx(q_of(v, c), rel=1e-3)
     assert [v for v, _ in q_up[8]] == [v_lo, v_hi]
@@ -93,7 +93,7 @@ def test_boost_results_short_waveform_fails():
     d = synthetic_boost(0.48, 0.5, lambda v, c: 1e-13, (2e-9, 2e-9), lambda v: 3e-14)
     n = len(d["time"]) // 2
     with pytest.raises(m.MeasureError):
-        mm.boost_results({k: x[:n] for k, x in d.items()}, 0.48, 0.5)
+        bl.boost_results({k: x[:n] for k, x in d.items()}, 0.48, 0.5)
 
 
 def write_vco_run(path, f, q_cycle, t_stop=2.5e-6, dt=1e-9):
@@ -102,7 +102,7 @@ def write_vco_run(path, f, q_cycle, t_stop=2.5e-6, dt=1e-9):
         t = i * dt
         ph = (t - 0.2e-6) * f
         vco = 1.5 if ph > 0 and (ph % 1.0) < 0.5 else 0.0
-        lines.append(f"{t:.6e} {vco} {q_cycle * max(ph, 0.0) / mm.C_METER:.9e}")
+        lines.append(f"{t:.6e} {vco} {q_cycle * max(ph, 0.0) / bl.C_METER:.9e}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -111,20 +111,20 @@ def test_vco_results_known_frequencies(tmp_path):
     for k, (v, f) in runs.items():
         write_vco_run(tmp_path / f"vcorun{k}", f, 33e-15)
     log = "".join(f"vco_run {k} = {v}\n" for k, (v, f) in runs.items())
-    vco, dn = mm.vco_results(str(tmp_path), log, 1.5)
+    vco, dn = bl.vco_results(str(tmp_path), log, 1.5)
     # run 0 lies within 4 mV of run 3 and is dropped
     assert [v for v, _ in vco] == [0.49, 0.478, 0.502]
     for v, f in vco:
         assert f == pytest.approx(dict(runs.values())[v], rel=2e-3)
     for v, q in dn:
         assert q == pytest.approx(33e-15, rel=5e-3)
-    assert mm.v_at(vco, 7.5e6) == pytest.approx(0.49 - 0.012 * 0.01316 / 0.3427, abs=2e-4)
+    assert bl.v_at(vco, 7.5e6) == pytest.approx(0.49 - 0.012 * 0.01316 / 0.3427, abs=2e-4)
 
 
 def test_vco_results_missing_run_fails(tmp_path):
     write_vco_run(tmp_path / "vcorun0", 10e6, 3e-14)
-    with pytest.raises(mm.BenchError):
-        mm.vco_results(str(tmp_path), "vco_run 0 = 0.5\n", 1.5)
+    with pytest.raises(bl.BenchError):
+        bl.vco_results(str(tmp_path), "vco_run 0 = 0.5\n", 1.5)
 
 
 def test_vco_results_too_few_edges_fail(tmp_path):
@@ -132,8 +132,8 @@ def test_vco_results_too_few_edges_fail(tmp_path):
     for k, (v, f) in runs.items():
         write_vco_run(tmp_path / f"vcorun{k}", f if k != 2 else 2e6, 3e-14)
     log = "".join(f"vco_run {k} = {v}\n" for k, (v, f) in runs.items())
-    with pytest.raises(mm.BenchError):
-        mm.vco_results(str(tmp_path), log, 1.5)
+    with pytest.raises(bl.BenchError):
+        bl.vco_results(str(tmp_path), log, 1.5)
 
 
 def test_vco_results_drop_a_run_next_to_a_bracketing_one(tmp_path):
@@ -141,13 +141,13 @@ def test_vco_results_drop_a_run_next_to_a_bracketing_one(tmp_path):
     for k, (v, f) in runs.items():
         write_vco_run(tmp_path / f"vcorun{k}", f, 33e-15, t_stop=5e-6)
     log = "".join(f"vco_run {k} = {v}\n" for k, (v, f) in runs.items())
-    vco, dn = mm.vco_results(str(tmp_path), log, 1.5)
+    vco, dn = bl.vco_results(str(tmp_path), log, 1.5)
     assert [v for v, _ in vco] == [0.46, 0.478, 0.502]
 
 
 def test_interp_at_known_points_and_outside():
     t, y = [0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 20.0, 40.0]
     for tq, want in [(0.0, 0.0), (0.5, 5.0), (1.0, 10.0), (2.5, 30.0), (3.0, 40.0)]:
-        assert mm.interp_at(t, y, tq) == pytest.approx(want)
-    with pytest.raises(mm.m.MeasureError):
-        mm.interp_at(t, y, 3.5)
+        assert bl.interp_at(t, y, tq) == pytest.approx(want)
+    with pytest.raises(bl.m.MeasureError):
+        bl.interp_at(t, y, 3.5)

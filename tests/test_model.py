@@ -112,3 +112,129 @@ def test_no_sign_change_fails(hand):
                      q_dn=((0.45, 1e-30), (0.55, 1e-30)))
     with pytest.raises(gm.ModelError):
         gm.V_CTRL(dead, 5, 1e6)
+
+
+def hand_v(f_osc, code):
+    """The hand case's balance solved from its own equations: VCO 7.5 MHz at 0.5 V and 35 mV per
+    e-fold, C_UP = 148 + 15 code fF, C_DN = 60 fF, I_UP = 2 nA, VDD = 1.5 V."""
+    def net(v):
+        return (f_osc * (148 + 15 * code) * 1e-15 * (1.5 - v) + 2e-9
+                - 7.5e6 * math.exp((v - 0.5) / 0.035) * 60e-15 * v)
+    lo, hi = 0.05, 1.45
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if net(mid) > 0 else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+def test_100khz_prediction_by_hand(hand):
+    v = hand_v(1e5, 5)
+    want = 7.5 * math.exp((v - 0.5) / 0.035) * 1e6 / 1e5
+    assert gm.V_CTRL(hand, 5, 1e5) == pytest.approx(v, abs=1e-6)
+    assert gm.ratio(hand, 5, 1e5) == pytest.approx(want, rel=1e-4)
+    # the same code at 1 MHz gives exactly 7.5, so the rise is the 100 kHz ratio over 7.5
+    assert gm.rise_pct(hand, 5) == pytest.approx(100 * (want / 7.5 - 1), rel=1e-4)
+    # a slower canary raises the ratio: a swapped sign would give a negative rise
+    assert gm.rise_pct(hand, 5) > 10
+
+
+def test_balance_terms_are_the_specification_terms(hand):
+    v = 0.5
+    assert gm.boost(hand, v, 5, 1e6) == pytest.approx(1e6 * 223e-15 * 1.0, rel=1e-9)
+    assert gm.discharge(hand, v) == pytest.approx(7.5e6 * 60e-15 * 0.5, rel=1e-9)
+    assert gm.balance(hand, v, 5, 1e6) == pytest.approx(0.0, abs=1e-15)
+    assert gm.ratio_at(hand, v, 5, 1e6) == pytest.approx(7.5, rel=1e-9)
+
+
+def every_code(hand, code15):
+    """The hand case with every code's charge measured, code 15 replaced by code15(v)."""
+    q = {c: tuple((v, gm.Q_up(hand, v, c)) for v in (0.45, 0.55)) for c in gm.CODES}
+    q[15] = tuple((v, code15(v)) for v in (0.45, 0.55))
+    return gm.Blocks(vdd=hand.vdd, vco=hand.vco, q_up=q, q_dn=hand.q_dn, i_up=hand.i_up)
+
+
+def test_every_code_measured_is_taken_as_it_is(hand):
+    # code 15 short of code 0 plus its bits by 10 fC (the drawn core's coupled plates)
+    b = every_code(hand, lambda v: gm.Q_up(hand, v, 15) - 10e-15)
+    assert gm.Q_up(b, 0.5, 15) == pytest.approx(gm.Q_up(hand, 0.5, 15) - 10e-15, rel=1e-9)
+    assert gm.Q_up(b, 0.5, 7) == pytest.approx(gm.Q_up(hand, 0.5, 7), rel=1e-9)
+    # with only codes 0, 1, 2, 4, 8 and 15, code 15 is code 0 plus its bits (mismatch bench)
+    part = gm.Blocks(vdd=hand.vdd, vco=hand.vco, q_dn=hand.q_dn, i_up=hand.i_up,
+                     q_up={c: b.q_up[c] for c in (0, 1, 2, 4, 8, 15)})
+    assert gm.Q_up(part, 0.5, 15) == pytest.approx(gm.Q_up(hand, 0.5, 15), rel=1e-9)
+
+
+def test_trim_over_uneven_codes_in_both_orders(hand):
+    # a code 8 below code 7 (an uneven MSB): the nearest code still wins, whichever way round
+    lower = every_code(hand, lambda v: gm.Q_up(hand, v, 15))
+    q = dict(lower.q_up)
+    q[7], q[8] = q[8], q[7]
+    swapped = gm.Blocks(vdd=hand.vdd, vco=hand.vco, q_up=q, q_dn=hand.q_dn, i_up=hand.i_up)
+    r = gm.trim(swapped, 1e6)[0]
+    assert r[7] > r[8]
+    assert gm.choose_code({7: r[7], 8: r[8]}, target=r[8] * 1.001) == 8
+    assert gm.choose_code({8: r[8], 7: r[7]}, target=r[7] * 0.999) == 7
+
+
+def test_agreement_in_both_directions():
+    assert gm.agree_pct(7.875, 7.5) == pytest.approx(5.0)
+    assert gm.agree_pct(7.125, 7.5) == pytest.approx(5.0)
+    assert gm.agree_pct(7.5, 7.5) == 0.0
+    # against the transistors' ratio, not the model's: 7.5 against 7.14286 is 5%, not 4.76%
+    assert gm.agree_pct(7.5, 7.5 / 1.05) == pytest.approx(5.0)
+    for bad in ((0.0, 7.5), (7.5, -1.0), (float("nan"), 7.5)):
+        with pytest.raises(gm.ModelError):
+            gm.agree_pct(*bad)
+
+
+def test_stage_delay():
+    # five stages, a fall and a rise each: ten edges a period
+    assert gm.t_edge(7.5e6) == pytest.approx(1 / 75e6)
+    with pytest.raises(gm.ModelError):
+        gm.t_edge(0.0)
+
+
+def test_white_noise_charge_is_half_density_times_window():
+    # a white current noise of 1 pA/sqrt(Hz) over 13.3 ns gathers S t / 2 = 6.65e-33 C^2
+    t = 13.3e-9
+    got = gm.noise_charge([75e3, 750e6], [1e-12, 1e-12], t)
+    assert got == pytest.approx(1e-24 * t / 2, rel=0.01)
+    # four times the density squared, four times the variance; twice the window, twice
+    assert gm.noise_charge([75e3, 750e6], [2e-12, 2e-12], t) == pytest.approx(4 * got, rel=1e-3)
+    assert gm.noise_charge([75e3, 750e6], [1e-12, 1e-12], 2 * t) == pytest.approx(2 * got,
+                                                                                  rel=0.01)
+
+
+def test_noise_below_the_analysis_is_left_out():
+    # noise only below 1/(100 t): the window sees it as t^2 S df, all but the analysed part
+    t = 1e-8
+    low = gm.noise_charge([1e4, 1e5, 1e6], [1e-11, 1e-11, 1e-15], t)
+    want = 1e-22 * t ** 2 * (1e5 - 1e4)
+    assert want < low < 1.5 * want
+
+
+def test_period_jitter_by_hand():
+    q = 1.602176634e-19
+    # falls: 300 electrons rms on 500 nA, 96.13 ps; rises: 400 on 1 uA, 64.09 ps; five of each
+    fall, rise = ((300 * q) ** 2, 500e-9), ((400 * q) ** 2, 1e-6)
+    want = math.sqrt(5 * ((300 * q / 500e-9) ** 2 + (400 * q / 1e-6) ** 2))
+    assert want == pytest.approx(258.3e-12, rel=1e-3)
+    assert gm.period_jitter(fall, rise) == pytest.approx(want, rel=1e-9)
+    assert gm.period_jitter(rise, fall) == pytest.approx(want, rel=1e-9)
+
+
+@pytest.mark.parametrize("freq, dens", [([1e6], [1e-12]),
+                                        ([1e7, 1e6], [1e-12, 1e-12]),
+                                        ([1e6, 1e7], [1e-12, -1e-12]),
+                                        ([1e6, 1e7], [1e-12, 0.0]),
+                                        ([1e6, 1e7], [1e-12])])
+def test_garbled_noise_spectrum_fails(freq, dens):
+    with pytest.raises(gm.ModelError):
+        gm.noise_charge(freq, dens, 1e-8)
+
+
+def test_jitter_of_nothing_fails():
+    with pytest.raises(gm.ModelError):
+        gm.period_jitter((1e-33, 0.0), (1e-33, 1e-6))
+    with pytest.raises(gm.ModelError):
+        gm.period_jitter((0.0, 1e-6), (1e-33, 1e-6))
