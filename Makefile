@@ -6,6 +6,8 @@
 #   make tables   the gm/ID and delay sweeps the blocks are sized from (doc/plots/sizing_*.png)
 #   make layout   the drawn core, build/gds/gt_core.gds; make extract matches it and writes
 #                 build/extracted/gt_core.spice, the netlist every whole-generator bench simulates
+#   make plots    the datasheet's curves from simulation (doc/plots/*.png and their captions)
+#   make logic_tb, make logic_reset, make flow   the test mode's bench, reset test and flow
 CONFIG := signoff/gyrotrack.toml
 PY ?= python3
 

@@ -38,9 +38,11 @@ echo "f_low_hz = $&flow"
 * f_high: VCTRL source at vdd, whole periods in 0.13..0.2 us
 alter vc dc = $&vd
 tran 0.1n 0.2u
-let hh = (v(vco) gt vh)*(time gt 0.13e-6)
+* rising edges of the whole run, then those after 0.13 us (gating the level first would count
+* the gate's own opening as an edge when the VCO is high at 0.13 us)
+let hh = v(vco) gt vh
 let nh = length(hh)
-let hedges = hh[1,nh-1] - hh[0,nh-2]
+let hedges = (hh[1,nh-1] - hh[0,nh-2])*(time[1,nh-1] gt 0.13e-6)
 let nhr = mean(hedges gt 0.5)*(nh-1)
 meas tran hi_t1 when v(vco)=vh rise=1 td=0.13u
 meas tran hi_t2 when v(vco)=vh rise=last
@@ -50,9 +52,9 @@ echo "f_high_hz = $&fhigh"
 * VCTRL for 7.5 MHz: run 0 at 0.46 V, run 1 from an assumed 35 mV per e-fold, run 2 by secant
 alter vc dc = 0.46
 tran 1n 1.4u
-let h0 = (v(vco) gt vh)*(time gt 0.6e-6)
+let h0 = v(vco) gt vh
 let n0 = length(h0)
-let e0 = h0[1,n0-1] - h0[0,n0-2]
+let e0 = (h0[1,n0-1] - h0[0,n0-2])*(time[1,n0-1] gt 0.6e-6)
 let nr0 = mean(e0 gt 0.5)*(n0-1)
 meas tran s0_t1 when v(vco)=vh rise=1 td=0.6u
 meas tran s0_t2 when v(vco)=vh rise=last

@@ -79,8 +79,14 @@ from its matched extraction and the other blocks as hand-written netlists.
      - minor
      - DONE needs the OSC-side timer and an acknowledge from the VCO domain; START clears the
        count; VALID and OVERFLOW are shifted out with it.
-     - logic_tb cases: slow VCO, stopped VCO, START right after wake, saturation
-     - not built yet (test mode is a later step; listed in signoff/pending)
+     - logic_tb cases: slow VCO (0.6 and 0.05 x fOSC, LOAD inside and after the window), stopped
+       VCO, VCO stopping inside the window, START right after wake and right after reset and
+       wake, saturation (ratio 31.9 and 40); testmode bench (whole generator, d_cosim)
+     - ``make -s logic_tb`` at 667db94: checks 60, failures 0. A copy of the RTL with DONE from the
+       OSC timer alone gave failures 2 (stopped VCO; VCO stopping inside the window), so the
+       cases catch the fault the finding describes. testmode bench (``signoff sim`` at tt, whole
+       generator with the extracted core, TEST high): VALID 1, count 481 against 480.98 from the
+       run's own edges. Met.
    * - R9
      - Wake runts: as VCTRL ramps from 0 the first VCO edges are microseconds long; a plain
        restore could cross twice under noise.
@@ -102,12 +108,55 @@ from its matched extraction and the other blocks as hand-written netlists.
      - serious
      - A buffered OSC output: the leaf block gt_oscout gives OSCT = OSC AND TEST, and the top cell gains the ports TEST and OSCT; the whole-generator benches hold TEST low and load OSCT with 50 fF, so OSC carries the gate's input load in every run. The test mode (a later step) takes OSCT and CLK.
      - clock, wake, sleep and trim benches (OSC loaded by gt_oscout); the test mode's own bench when it is built
-     - fixed in the circuit (the same run includes gt_oscout in every whole-generator bench); its use by the test mode is not built yet.
+     - fixed in the circuit (every whole-generator bench includes gt_oscout); the testmode bench clocks the test mode's window from OSCT with TEST high and reads 481 against 480.98 (tt, extracted core). Met.
    * - S2
      - After a second START, a LOAD before the new window ends could copy the previous code's
        count still marked VALID, and the tester would pick the wrong code.
      - serious
      - Rule for the test mode: START clears VALID asynchronously in the SCK domain, and only the
        new window's completion sets it again.
-     - logic_tb case: LOAD straight after a second START (when the test mode is built)
-     - not built yet (listed in signoff/pending)
+     - logic_tb cases: LOAD while the second START is high, LOAD straight after it, then the
+       new window's count
+     - ``make -s logic_tb`` at 667db94: both LOADs shift an all-zero frame with VALID low, then
+       the new window's count (432 at 6.75). Built as a START synchronised into SCK that clears
+       VALID on its rising edge (not an asynchronous clear), so every SCK-domain flop keeps one
+       clock. A copy of the RTL without the clear gave failures 1. Met.
+
+Planted faults
+--------------
+
+Each is a patch that signoff applies to a copy of the project; its first lines say it is a
+deliberate test bug. The result column of a fault is the last ``signoff run`` that rerun it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 20 30
+
+   * - fault
+     - slip
+     - caught by
+     - why it is caught
+   * - vco_starver_tenth
+     - the VCO's starving NMOS at a tenth of its width
+     - clock_tt (clock bench, tt)
+     - the VCO needs a far higher VCTRL for 7.5 MHz, so the ratio at the default code leaves 6.75 .. 8.25
+   * - iup_mirror_diode
+     - the I_UP mirror's output device drawn at L = 1, the VCO starver's length, in place of
+       L = 4: about 11 nA, as much as the whole five-unit diode, five times I_UP
+     - model_rise (model bench, tt: the model's rise of the ratio from 1 MHz to 100 kHz, 10 .. 60%)
+     - the trim absorbs it at 1 MHz (the model picks code 4 for code 5 and still meets 7.5), but
+       I_UP's share of the balance is ten times larger at 100 kHz, so the model's rise goes from
+       32.4% to 69.2% (model bench at tt on a patched copy, 131fd1a). The first choice, the output
+       at the diode's width (W = 5), is not a slip this kit punishes: the long pfet carries
+       2.16 nA per um at W = 1 but 0.54 at W = 5, so I_UP went from 2.17 to only 2.71 nA and the
+       rise to 34.4%, inside the window; five separate output units could not be drawn by the
+       layout script, and W = 5 with nf = 5 stops ngspice (Vsat not positive in that bin).
+   * - layout_vctrl_via
+     - one via of the VCTRL net left out of the drawn core
+     - LVS (gt_core.toml)
+     - the starver's gate column and the gates it feeds become a net the schematic does not have
+   * - testmode_window63
+     - the test mode's window at 63 canary cycles
+     - logic_bench (logic_tb failures)
+     - the counts at 6.75, 7.5 and 8.25 fall by about one ratio's worth of edges (425, 473, 520
+       against 432, 480, 528 +- 1): failures 12 on a patched copy

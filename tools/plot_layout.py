@@ -31,3 +31,4 @@ height = int(width * box.height() / box.width()) + 1
 view.zoom_box(box)
 view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 print(f"wrote {png} ({width} x {height})")
+print(f"bbox_um = {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")

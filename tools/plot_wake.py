@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure as m  # noqa: E402
 
 
-def main(src, out, title):
+def main(src, out, title, t_wake=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -26,6 +26,16 @@ def main(src, out, title):
     ax2.step([b * 1e6 for a, b, f in per], [f / 1e6 for a, b, f in per], where="pre",
              color="tab:red", lw=1)
     ax2.set_ylabel("fVCO per canary cycle (MHz)", color="tab:red")
+    if len(per) < 10:
+        raise m.MeasureError(f"only {len(per)} canary cycles with CLK edges, 10 needed")
+    final = sum(f for _, _, f in per[-10:]) / 10 / 1e6
+    for y in (0.9 * final, 1.1 * final):
+        ax2.axhline(y, color="tab:red", ls=":", lw=0.8)
+    ax2.text(t[-1] * 1e6, 0.9 * final, "final fVCO +-10% ", color="tab:red", fontsize=8,
+             ha="right", va="top")
+    if t_wake is not None:
+        ax1.axvline(t_wake * 1e6, color="k", ls="--", lw=0.8)
+        ax1.text(t_wake * 1e6, 0.5 * max(d["v(xdut.vctrl)"]), " WAKE", fontsize=8)
     ax1.set_title(title, fontsize=8, wrap=True)
     fig.tight_layout()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)

@@ -231,6 +231,20 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    of wall time while three helpers' jobs shared the cores; the same deck alone took 5.0
    minutes, so the co-simulation itself costs little beside the analog run.
 
+## Datasheet plots (make plots)
+
+1. In steady state the ratio of single canary cycles alternates (7.43 / 7.56 at tt, 1 MHz; a
+   three-cycle pattern at ss_cold), so a settling test on single cycles never passes. Fix: means
+   over 6 cycles against the 6 before, within 0.5%.
+2. A run started from VCTRL's mean value gave a first cycle 10% low: VCTRL had fallen 5 mV by the
+   first share. Fix: each run starts from VCTRL at the OSC-fall point of a settled cycle.
+3. At ff_hot with VCTRL at 0.2 V the ring rose once and then stalled for 11 ms: the fVCO curve
+   ends where the next point would fall below 50 kHz, far under the loop's range.
+4. The vco bench counted a false rising edge at the start of its f_high window whenever the VCO
+   was high there (the level was gated by time before the edges were found): f_high at tt read
+   235.8 MHz against 219.9 MHz from whole periods. Fix: edges found on the whole run, then kept
+   after the window's start (220.1 MHz at tt, `signoff sim` after the fix).
+
 ## Open observations
 
 1. **Idle current at ff_hot is about 1 uA** (sleep bench by `signoff sim` at ff_hot: 1031 nA;
