@@ -27,8 +27,7 @@ CU = 2.0           # MIM unit
 CU_GAP = 0.84      # capm to capm
 M3_SEP = 1.2       # bottom plate to other met3 (capm.2b)
 AT = 1.60          # array track pitch on met3 (0.36 wide, 1.24 apart: less coupling)
-CH = 2 * M3_SEP + AT + 0.36   # array channel, sheet edge to sheet edge
-CP = CU + 1.0 + CH             # pitch of an array column that has a channel
+CP = CU + 1.0 + 2 * M3_SEP + 0.36   # pitch of an array column whose channel has one track (+ AT a track)
 SHEET_VSS = -3.49              # the array sheet's VSS drop, from the first active column
 
 
@@ -363,6 +362,7 @@ def core():
                 xx += st["Ls"][i]
         return xs, gs, xx
 
+    arr = array_plan(caps)
     placed, stacks, ties, used, bounds, gaps = [], [], [], [], [], []
     x = 1.0
     for ri, r in enumerate(regions):
@@ -422,8 +422,8 @@ def core():
         x = max(cur.values()) + 0.3
         if ri == ARRAY_OVER:               # the array centred on the switches, its drops in here
             sw = [p[0] for p in placed if p[6] == ri and any(n in QUIET for n in p[4])]
-            ax = snap(max((min(sw) + max(sw)) / 2 - (5 * CP + CU) / 2, bounds[-1][0] - 3.3))
-            x = max(x, ax + 4 * CP + CU + 0.5 + M3_SEP + AT + 1.0)
+            ax = snap(max((min(sw) + max(sw)) / 2 - (arr["colx"][5] + CU) / 2, bounds[-1][0] - 3.3))
+            x = max(x, ax + arr["colx"][4] + CU + 0.5 + M3_SEP + (len(arr["channels"][4]) - 1) * AT + 1.0)
         bounds[-1][1] = x
     assert sorted(used) == sorted(n for n in mos_ if n not in special)
     xend = x
@@ -445,12 +445,11 @@ def core():
     cols += [(tx, key(net, ri), d, ri) for (tx, net, d, ri) in ties]
 
     # the unit array over the switches, C_CTRL below the rows
-    arr = array_plan(caps)
     b0, b1 = bounds[ARRAY_OVER]
     drops = []                             # (net, x, layer): from the array down to a track
     for c, nets in enumerate(arr["channels"]):
         for k, net in enumerate(nets):
-            drops.append((net, ax + c * CP + CU + 0.5 + M3_SEP + 0.18 + k * AT, "m3"))
+            drops.append((net, ax + arr["colx"][c] + CU + 0.5 + M3_SEP + 0.18 + k * AT, "m3"))
     assert all(b0 + 0.3 < x < b1 - 0.3 for (_, x, _) in drops), "array drops beyond the switch region"
     cc = dict(n=sum(1 for t in caps if t["pins"][0] == "VCTRL"), x=2.0)
     assert all(t["W"] == 31 and t["L"] == 31 for t in caps if t["pins"][0] == "VCTRL")
@@ -576,7 +575,7 @@ def core():
         lay.box("m2", span[(ri, net)][0], ytrk(ri, net) - TW / 2, span[(ri, net)][1], ytrk(ri, net) + TW / 2)
 
     # the unit array over the switches, C_CTRL under the n row
-    ay = snap(vbus + 0.3 + 2.0 + 3.34)
+    ay = snap(vbus + 0.3 + 0.5 + 3.34)       # sheets 0.5 over the VDD bus: short drops
     nrail = -(lay.wmax[1] + 0.7)
     cy0 = snap(nrail - 0.3 - 1.0 - 32.5)
     draw_array(lay, arr, ax, ay)
@@ -635,12 +634,15 @@ def drop(lay, x, y0, yt, layer, d):
 
 
 def draw_array(lay, arr, ax, ay):
-    """Active units (r, c) at (c*CP, r*2.84) from (ax, ay); ring of dummies around; one met3
+    """Active units (r, c) at (colx[c], r*2.84) from (ax, ay); ring of dummies around; one met3
     bottom plate on VSS: a comb of column sheets joined by the top row's sheet. A column's units
-    of one net in a run share their top plates; the run's lowest unit goes to the channel."""
+    of one net in a run share their top plates; the run's lowest unit goes to the channel, or
+    down the column's left edge to the run below (arr['links']); a bridged unit (arr['bridges'])
+    joins its neighbour across the channel between them; a unit of arr['each'] has a stub of
+    its own."""
     grid = arr["grid"]
     top = 7 * 2.84 + 0.2
-    colx = [-2.84] + [c * CP for c in range(5)] + [5 * CP]
+    colx = [-2.84] + arr["colx"]
     B = lambda layer, x0, y0, x1, y1: lay.box(layer, ax + x0, ay + y0, ax + x1, ay + y1)
     # sheets
     B("m3", -3.84, -3.34, CU + 0.5, top + 2.5)
@@ -650,8 +652,16 @@ def draw_array(lay, arr, ax, ay):
     for j in range(int((top + 1.5) / 1.0)):
         B("via3", SHEET_VSS - 0.1, -3.2 + j, SHEET_VSS + 0.1, -3.0 + j)
     B("m4", SHEET_VSS - 0.2, -3.34, SHEET_VSS + 0.2, -3.2 + j + 0.3)
-    trx = lambda c, net: c * CP + CU + 0.5 + M3_SEP + 0.18 + arr["channels"][c].index(net) * AT
+    trx = lambda c, net: arr["colx"][c] + CU + 0.5 + M3_SEP + 0.18 + arr["channels"][c].index(net) * AT
     reach = {}                             # top end of each channel track
+    runs = {}                              # (column, net) -> the first and last row of each run
+    for c in range(5):
+        for r in range(7):
+            net = grid[r][c]
+            if net and (r == 0 or grid[r - 1][c] != net):
+                runs.setdefault((c, net), []).append([r, r])
+            elif net:
+                runs[(c, net)][-1][1] = r
     for r in range(-1, 8):
         for c, ux in zip(range(-1, 6), colx):
             uy = r * 2.84 if r < 7 else top
@@ -660,11 +670,19 @@ def draw_array(lay, arr, ax, ay):
             if net is None:                # dummy: top plate to the sheet
                 B("m4", ux + 1.8, uy + 0.8, ux + 2.47, uy + 1.2)
                 B("via3", ux + 2.2, uy + 0.9, ux + 2.4, uy + 1.1)
-            elif r == 0 or grid[r - 1][c] != net:  # a run's lowest unit: stub to its track
-                B("m4", ux + 1.8, uy + 0.8, ux + CU + 0.5 + M3_SEP + 0.18 + AT + 0.2, uy + 1.2)
+            elif (r, c) in arr["bridges"]:  # across the channel onto the same net's unit beside it
+                xe = colx[c + 2] + 0.2 if arr["bridges"][(r, c)] == 1 else colx[c] + 1.8
+                B("m4", min(ux + 0.2, xe), uy + 0.85, max(ux + 1.8, xe), uy + 1.15)
+            elif (c, net) in arr["links"] and r in [a[0] for a in runs[(c, net)][1:]]:
+                q = [a for a in runs[(c, net)] if a[1] < r][-1][1]   # down the left edge to the run below
+                for y in (q * 2.84, uy):
+                    B("m4", ux - 0.55, y + 0.8, ux + 0.5, y + 1.2)
+                B("m4", ux - 0.55, q * 2.84 + 0.8, ux - 0.25, uy + 1.2)
+            elif r == 0 or grid[r - 1][c] != net or net in arr["each"]:   # stub to its track
+                B("m4", ux + 1.8, uy + 0.8, trx(c, net) + 0.2, uy + 1.2)
                 B("via3", trx(c, net) - 0.1, uy + 0.9, trx(c, net) + 0.1, uy + 1.1)
                 reach[(c, net)] = max(reach.get((c, net), 0), uy + 1.0 + 0.19)
-            if net is not None and r + 1 < 7 and grid[r + 1][c] == net:   # top plates of a run bridged
+            if net is not None and r + 1 < 7 and grid[r + 1][c] == net and net not in arr["each"]:
                 B("m4", ux + 0.7, uy + 1.7, ux + 1.3, uy + 2.84 + 0.3)
     for (c, net), ytop in reach.items():     # channel tracks; they continue down as drops
         B("m3", trx(c, net) - 0.18, -3.34, trx(c, net) + 0.18, ytop)
@@ -693,15 +711,23 @@ def draw_cctrl(lay, cc, y0):
 
 def array_plan(caps):
     """7 x 5 units about the centre B0, ring of dummies around. Each active column has a channel
-    on its right with one met3 track per net of that column."""
-    rows = ["D  B2 Y  B2 D",
-            "B3 X  Y  X  B3",
-            "B3 X  Y  X  B3",
-            "B1 X  B0 X  B1",
-            "B3 X  Y  X  B3",
-            "B3 X  Y  X  B3",
-            "D  B2 Y  B2 D"]              # top row first
+    on its right with one met3 track per net of that column, as wide as its tracks need.
+    A trim bit's plate weighs its units and its wire, and one track with its drop carries about
+    5 fF (B0's, extracted), so each bit gets as few as it can, and B3 a stub for every unit:
+    B0 and B1 in the middle column (B1 split 30 um apart in the outer columns had weighed 3.4
+    units instead of 2), Y's two runs there joined down the column's left edge, the B2 and Y
+    units that gave way bridged onto their neighbours; X keeps one run a side."""
+    rows = ["D   Y> Y  X  D",
+            "B2> B2 Y  X  B3",
+            "B3  X  B1 X  B3",
+            "B3  X  B0 X  B3",
+            "B3  X  B1 X  B3",
+            "B3  X  Y  B2 <B2",
+            "D   X  Y  <Y D"]              # top row first; > and < bridge a unit to its neighbour
     grid = [r.split() for r in reversed(rows)]
+    bridges = {(r, c): 1 if u[-1] == ">" else -1
+               for r, row in enumerate(grid) for c, u in enumerate(row) if u[0] == "<" or u[-1] == ">"}
+    grid = [[u.strip("<>") for u in row] for row in grid]
     net = {"X": "xboost/X", "Y": "xdis/Y", "D": None}
     net.update({f"B{k}": f"xboost/B{k}" for k in range(4)})
     grid = [[net[u] for u in r] for r in grid]
@@ -718,11 +744,18 @@ def array_plan(caps):
     for r in range(7):                     # every group symmetric about the centre
         for c in range(5):
             assert grid[r][c] == grid[6 - r][4 - c]
+    for (r, c), side in bridges.items():
+        assert grid[r][c] == grid[r][c + side] and (r, c + side) not in bridges
+    links = {(2, net["Y"])}
+    each = {net["B3"]}
     channels = []                          # the column's larger group on the nearer track
     for c in range(5):
-        col = [grid[r][c] for r in range(7) if grid[r][c]]
+        col = [grid[r][c] for r in range(7) if grid[r][c] and (r, c) not in bridges]
         channels.append(sorted(set(col), key=lambda n: -col.count(n)))
-    return dict(grid=grid, channels=channels)
+    colx = [0.0]
+    for c in range(5):
+        colx.append(colx[-1] + CP + (len(channels[c]) - 1) * AT)
+    return dict(grid=grid, channels=channels, links=links, bridges=bridges, colx=colx, each=each)
 
 
 if __name__ == "__main__":

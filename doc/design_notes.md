@@ -159,6 +159,19 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    tracks of 0.20 um left via pads 0.03 um proud and 0.13 um notches (tracks 0.26 um, the pad's
    width). Open: X's coupling inside the array, s1's run, the clock and enable nets.
 
+7. **Trim bits out of proportion (model bench, back-annotated).** The bit plates B0..B3 carried
+   5.9, 16.7, 17.9 and 22.3 fF of wire and coupling (B1's two units sat in the outer columns 30 um
+   apart, with two drops, a met2 join and a track beside B3's; B1-B3 3.5 fF, B1-B2 1.7 fF), so
+   the bits weighed about 1.5, 3.4, 5.3 and 10.1 units: code 7 to 8 was a dead step (falling at
+   ff_hot, 11.121 to 11.093 in the model bench) and 1 to 2 was +12%. Fix: B1 in the middle
+   column beside B0, each channel as wide as its tracks, Y's middle runs joined in met4, B2 units
+   bridged in met4 to their neighbours, one stub a unit for B3, the array 1.5 um lower. After:
+   B0..B3 6.2, 7.7, 15.1, 19.8 fF, X 22.6 fF (-0.8), Y 11.5 fF (+0.6); every code step rises,
+   +3.2% at least, at every corner (model bench at tt, ss_cold, ff_hot). Tried and dropped:
+   bridging X across the channels (+0.7 fF on X), every bit on the top tracks (+1.6 fF on X),
+   wider spacing in the middle channel (B0's coupling moved to ground, +0.28 fF on X). Step 0 to 1
+   stays +10.3..10.7%: one track with its drop and switch costs about 5 fF however small the bit.
+
 ## Mismatch bench (benches/mismatch.py)
 
 1. **The share switch was near cut-off at ss_cold.** In one sample at VCTRL 0.51 V the share did
