@@ -159,7 +159,7 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    tracks of 0.20 um left via pads 0.03 um proud and 0.13 um notches (tracks 0.26 um, the pad's
    width). Open: X's coupling inside the array, s1's run, the clock and enable nets.
 
-7. **Trim bits out of proportion (model bench, back-annotated).** The bit plates B0..B3 carried
+10. **Trim bits out of proportion (model bench, back-annotated).** The bit plates B0..B3 carried
    5.9, 16.7, 17.9 and 22.3 fF of wire and coupling (B1's two units sat in the outer columns 30 um
    apart, with two drops, a met2 join and a track beside B3's; B1-B3 3.5 fF, B1-B2 1.7 fF), so
    the bits weighed about 1.5, 3.4, 5.3 and 10.1 units: code 7 to 8 was a dead step (falling at
