@@ -28,12 +28,12 @@ F_DN = 7.5e6
 # the generator's leaf blocks in the order gyrotrack.spice and gt_core.spice instantiate them
 ORDER = ("gt_canary", "gt_boost", "gt_discharge", "gt_vco", "gt_buffer")
 BOOST_CODES = (0, 1, 2, 4, 8, 15)
+ALL_CODES = tuple(range(16))
 V_START = 0.50          # first VCO run; then the log-f secant towards the target
 T_FIRST = 1.5e-6        # its length
 V_STEP = 0.012          # VCO points either side of the target's estimate
 V_BOOST = 0.004         # boost and discharge points either side of it (see boost_results)
 V_MERGE = 0.004         # the first VCO run is dropped when it lies this near a later one
-SUPERPOS_MAX_PCT = 1.0  # code 15 against code 0 plus its bits: beyond this the bench fails
 T_OSC = 1e-6
 T_DN = 1 / F_DN
 T_QUIET = 2e-6          # OSC low at the start: I_UP at the low V
@@ -377,32 +377,43 @@ def measure_region(header, inc, vdd, wd, tag, f_target=F_DN, v_start=V_START,
     return {"vco": vco, "dn_vco": dn_vco, "q_up": q_up, "i_up": i_up, "q_dn": q_dn}
 
 
-def measure_blocks(header, inc, vdd, wd, tag):
-    """Block runs with one header: the model's Blocks, and the discharge check points."""
-    r = measure_region(header, inc, vdd, wd, tag)
-    q_up, dn_vco = r["q_up"], r["dn_vco"]
-    b = gm.blocks_from_dict({"vdd": vdd, "vco": r["vco"], "q_up": q_up, "q_dn": r["q_dn"],
+def measure_blocks(header, inc, vdd, wd, tag, wires=None, codes=ALL_CODES):
+    """Block runs near 7.5 MHz with one header: the model's Blocks and the raw tables."""
+    r = measure_region(header, inc, vdd, wd, tag, wires=wires, codes=codes)
+    b = gm.blocks_from_dict({"vdd": vdd, "vco": r["vco"], "q_up": r["q_up"], "q_dn": r["q_dn"],
                              "i_up": r["i_up"]}, name=tag)
     with open(os.path.join(wd, f"blocks_{tag}.json"), "w") as fh:
-        json.dump(dict(gm.blocks_to_dict(b), code15=q_up[15], dn_vco=dn_vco), fh, indent=1)
-    check_superposition(b, q_up, tag)
-    return b, q_up, dn_vco
+        json.dump(dict(gm.blocks_to_dict(b), dn_vco=r["dn_vco"]), fh, indent=1)
+    return b, r
 
 
-def check_superposition(b, q_up, tag):
-    sup = checks(b, q_up, [])[0]
-    if sup > SUPERPOS_MAX_PCT:
-        raise BenchError(f"{tag}: code 15 lies {sup:.2f}% from code 0 plus its bits: the boost "
-                         "charge is not the sum of its bits here")
-    return sup
+def bit_sum_pct(q_up):
+    """Code 15's charge against code 0 plus what each bit adds, in %, at the boost point where
+    they differ most (signed: above the bit sum is positive)."""
+    need = (0,) + gm.BITS + (15,)
+    missing = [c for c in need if c not in q_up]
+    if missing:
+        raise BenchError(f"boost charge of code(s) {missing} missing")
+    tables = {c: tuple(sorted(q_up[c])) for c in need}
+    if min(len(t) for t in tables.values()) < 2:
+        raise BenchError("a boost code measured at fewer than two points")
+    worst = None
+    for v, q15 in tables[15]:
+        q0 = gm.interp(tables[0], v)
+        s = q0 + sum(gm.interp(tables[bit], v) - q0 for bit in gm.BITS)
+        if not s > 0:
+            raise BenchError(f"bit sum {s} C at {v} V")
+        d = (q15 / s - 1) * 100
+        if worst is None or abs(d) > abs(worst):
+            worst = d
+    return worst
 
 
-def checks(b, q_up, dn_vco):
-    """Worst superposition error of code 15 and worst VCO-clocked discharge difference, in %
-    (0 with no discharge points)."""
-    sup = max(abs(gm.Q_up(b, v, 15) / q - 1) for v, q in q_up[15]) * 100
-    dn = max((abs(q / gm.Q_dn(b, v) - 1) for v, q in dn_vco), default=0.0) * 100
-    return sup, dn
+def dn_check_pct(b, dn_vco):
+    """Worst distance of the VCO-clocked discharge charge from the boost deck's, in %."""
+    if not dn_vco:
+        raise BenchError("no VCO-clocked discharge points")
+    return max(abs(q / gm.Q_dn(b, v) - 1) for v, q in dn_vco) * 100
 
 
 def outside(b, v):
@@ -535,3 +546,28 @@ def back_annotate(text, cells):
         lines[-1:-1] = [note] + extra[child]
         out[child] = "\n".join(lines)
     return out, wires, tally
+
+
+# the drawn core's leaf blocks, in the order their back-annotated copies are written
+LEAVES = ("gt_boost", "gt_discharge", "gt_vco")
+
+
+def annotate(netlist, wd):
+    """(path of the back-annotated blocks or None, wires or None, tally): None for a netlist
+    whose gt_core is the schematic, which the decks then simulate as it is."""
+    with open(netlist) as fh:
+        text = fh.read()
+    have = defined(text)
+    if "gt_core" not in have:
+        raise BenchError(f"{netlist} defines no gt_core")
+    if set(LEAVES) <= have:
+        return None, None, None
+    cells = {}
+    for c in LEAVES:
+        with open(os.path.join(ROOT, "cells", f"{c}.spice")) as fh:
+            cells[c] = fh.read()
+    out, wires, tally = back_annotate(text, cells)
+    path = os.path.join(wd, "blocks_drawn.spice")
+    with open(path, "w") as fh:
+        fh.write("\n\n".join(out[c] for c in LEAVES) + "\n")
+    return path, wires, tally

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""mismatch: block runs of one mismatch sample, the balance model, and the sample's own trim.
+"""mismatch: one mismatch sample of the drawn core, the balance model, and the sample's own trim.
 
-The block decks (benches/blocks.py) take each device's draw in the generator's order; the vco
-deck finds f(V_CTRL) near 7.5 MHz, the boost deck the charge of one 1 MHz canary cycle per code
-at two V, I_UP, and the discharge cell's charge per cycle. The model solves the balance for
-every code. The same decks with mismatch off give the nominal code, at which the
-untrimmed ratio of every sample is taken.
+A sample is the drawn core's capacitance on the schematic blocks with their device mismatch:
+every capacitor of the extracted gt_core that signoff hands over is placed on the schematic
+boost, discharge and VCO (blocks.back_annotate, as in the model bench), whose devices take each
+draw in the generator's order (benches/blocks.py). The vco deck finds f(V_CTRL) near 7.5 MHz, the
+boost deck the charge of one 1 MHz canary cycle of every code at two V, I_UP, and the discharge
+cell's charge per cycle. Every code is measured because the drawn core's bits do not add up (an
+off bit's floating plate couples to the bits that are on). The model solves the balance for
+every code. The same decks with mismatch off give the nominal code, at which the untrimmed ratio
+of every sample is taken.
 """
 import os
 import sys
@@ -21,21 +25,9 @@ LOW, HIGH = 6.75, 8.25
 SPAN_MARGIN = 0.015     # how far beyond the measured points a chosen code's V_CTRL may lie
 
 
-def main():
-    wd = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    header = os.environ["SIGNOFF_HEADER"]
-    inc = bl.includes(os.environ["SIGNOFF_NETLIST"])
-    with open(header) as fh:
-        nominal = bl.nominal_header(fh.read())
-    b, q_up, dn_vco = bl.measure_blocks(header, inc, vdd, wd, "sample")
-    if nominal is None:
-        bn = b
-    else:
-        hn = os.path.join(wd, "header_nominal.spice")
-        with open(hn, "w") as fh:
-            fh.write(nominal)
-        bn = bl.measure_blocks(hn, inc, vdd, wd, "nominal")[0]
+def figures(b, bn, q_up, dn_vco):
+    """The sample's printed figures, in order: its blocks b, the nominal blocks bn, and the
+    sample's raw boost charges and VCO-clocked discharge points."""
     ratios, code, clamped = gm.trim(b, F_OSC)
     code_nom = gm.trim(bn, F_OSC)[1]
     v = gm.V_CTRL(b, code, F_OSC)
@@ -44,20 +36,42 @@ def main():
     if far > SPAN_MARGIN:
         raise bl.BenchError(f"V_CTRL {v:.4f} / {v_un:.4f} V lies {far * 1e3:.1f} mV outside "
                             f"the measured points {gm.span(b)}")
-    sup, dn = bl.checks(b, q_up, dn_vco)
     r = ratios[code]
-    for c in sorted(ratios):
-        print(f"ratio_code{c} = {ratios[c]:.5f}")
-    print(f"held = {int(LOW <= r <= HIGH)}")
-    print(f"ratio_trimmed = {r:.5f}")
-    print(f"ratio_untrimmed = {ratios[code_nom]:.5f}")
-    print(f"code = {code}")
-    print(f"clamped = {clamped}")
-    print(f"code_untrimmed = {code_nom}")
-    print(f"vctrl_v = {v:.5f}")
-    print(f"superpos_pct = {sup:.3f}")
-    print(f"dn_check_pct = {dn:.3f}")
-    print(f"span_mv = {far * 1e3:.2f}")
+    out = [(f"ratio_code{c}", f"{ratios[c]:.5f}") for c in sorted(ratios)]
+    out += [("held", f"{int(LOW <= r <= HIGH)}"),
+            ("ratio_trimmed", f"{r:.5f}"),
+            ("ratio_untrimmed", f"{ratios[code_nom]:.5f}"),
+            ("code", f"{code}"),
+            ("clamped", f"{clamped}"),
+            ("code_untrimmed", f"{code_nom}"),
+            ("vctrl_v", f"{v:.5f}"),
+            ("superpos_pct", f"{bl.bit_sum_pct(q_up):.3f}"),
+            ("dn_check_pct", f"{bl.dn_check_pct(b, dn_vco):.3f}"),
+            ("span_mv", f"{far * 1e3:.2f}")]
+    return out
+
+
+def main():
+    wd = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(header) as fh:
+        nominal = bl.nominal_header(fh.read())
+    drawn, wires, tally = bl.annotate(netlist, wd)
+    inc = bl.includes(netlist, (drawn,) if drawn else ())
+    b, r = bl.measure_blocks(header, inc, vdd, wd, "sample", wires)
+    if nominal is None:
+        bn = b
+    else:
+        hn = os.path.join(wd, "header_nominal.spice")
+        with open(hn, "w") as fh:
+            fh.write(nominal)
+        bn = bl.measure_blocks(hn, inc, vdd, wd, "nominal", wires)[0]
+    for name, value in figures(b, bn, r["q_up"], r["dn_vco"]):
+        print(f"{name} = {value}")
+    if wires:
+        print(f"wires_ff = {(tally['placed'] + tally['top']) * 1e15:.2f}")
 
 
 if __name__ == "__main__":

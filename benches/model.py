@@ -52,28 +52,6 @@ STAGES = 5
 # every code: on the drawn core the bits do not add up (an off bit's floating plate couples to
 # the bits that are on), so no code is taken as code 0 plus its bits
 CODES = tuple(range(16))
-CHILDREN = ("gt_boost", "gt_discharge", "gt_vco")
-
-
-def annotate(netlist, wd):
-    """(path of the back-annotated blocks or None, wires or None, tally): None for a netlist
-    whose gt_core is the schematic, which the decks then simulate as it is."""
-    with open(netlist) as fh:
-        text = fh.read()
-    have = bl.defined(text)
-    if "gt_core" not in have:
-        raise bl.BenchError(f"{netlist} defines no gt_core")
-    if set(CHILDREN) <= have:
-        return None, None, None
-    cells = {}
-    for c in CHILDREN:
-        with open(os.path.join(ROOT, "cells", f"{c}.spice")) as fh:
-            cells[c] = fh.read()
-    out, wires, tally = bl.back_annotate(text, cells)
-    path = os.path.join(wd, "blocks_drawn.spice")
-    with open(path, "w") as fh:
-        fh.write("\n\n".join(out[c] for c in CHILDREN) + "\n")
-    return path, wires, tally
 
 
 def merged(vdd, regions, name):
@@ -261,7 +239,7 @@ def main():
         header = os.path.join(wd, "header_nominal.spice")
         with open(header, "w") as fh:
             fh.write(nominal)
-    drawn, wires, tally = annotate(netlist, wd)
+    drawn, wires, tally = bl.annotate(netlist, wd)
     inc = bl.includes(netlist, (drawn,) if drawn else ())
 
     # the model: blocks near 7.5 MHz, a first code, then blocks near the 100 kHz point

@@ -1,4 +1,5 @@
-"""Tests of the block decks and their results (benches/blocks.py): no simulation."""
+"""Tests of the block decks and their results (benches/blocks.py) and of the mismatch bench's
+figures (benches/mismatch.py): no simulation."""
 import os
 import sys
 
@@ -8,6 +9,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import blocks as bl  # noqa: E402
 import measure as m  # noqa: E402
+import mismatch as mm  # noqa: E402
+
+gm = bl.gm
 
 HEADER = """* ss_cold sample 3
 .param MC_MM_SWITCH=1
@@ -151,3 +155,112 @@ def test_interp_at_known_points_and_outside():
         assert bl.interp_at(t, y, tq) == pytest.approx(want)
     with pytest.raises(bl.m.MeasureError):
         bl.interp_at(t, y, 3.5)
+
+
+@pytest.fixture
+def hand():
+    # VCO 7.5 MHz at 0.5 V, C_UP = 148 fF + 15 fF per code step, C_DN = 60 fF, I_UP = 2 nA:
+    # code 5 balances at 0.5 V with a ratio of 7.5 (tests/test_model.py)
+    return gm.load(os.path.join(HERE, "cases", "model_balance.json"))
+
+
+def every_code(hand, scale=1.0, shift=0, vs=(0.45, 0.55)):
+    """The hand case with every code measured at vs: code c takes the hand's charge of code
+    c - shift (15 fF a step below code 0), times scale."""
+    def q(v, c):
+        return (gm.Q_up(hand, v, max(c - shift, 0))
+                - 15e-15 * max(shift - c, 0) * (hand.vdd - v)) * scale
+
+    def table(f):
+        return tuple((v, f(v)) for v in vs)
+    return gm.Blocks(vdd=hand.vdd, vco=table(lambda v: gm.f_VCO(hand, v)),
+                     q_up={c: table(lambda v, c=c: q(v, c)) for c in gm.CODES},
+                     q_dn=table(lambda v: gm.Q_dn(hand, v)), i_up=table(lambda v: gm.I_UP(hand, v)))
+
+
+def fig(rows):
+    return dict(rows)
+
+
+def test_figures_sample_code_and_nominal_code_in_both_orders(hand):
+    a = every_code(hand)
+    b = every_code(hand, shift=1)       # one step short: code 6 gives 7.5
+    dn = [(0.5, 30e-15)]
+    f = fig(mm.figures(a, b, a.q_up, dn))
+    assert (f["code"], f["code_untrimmed"], f["clamped"], f["held"]) == ("5", "6", "0", "1")
+    assert float(f["ratio_trimmed"]) == pytest.approx(7.5, rel=1e-4)
+    assert float(f["ratio_untrimmed"]) == pytest.approx(gm.ratio(a, 6, 1e6), rel=1e-4)
+    assert float(f["ratio_untrimmed"]) > 7.5
+    assert float(f["vctrl_v"]) == pytest.approx(0.5, abs=1e-5)
+    assert float(f["dn_check_pct"]) == pytest.approx(0.0, abs=1e-3)
+    # the other way round: the sample is short a step, the nominal core is not
+    f = fig(mm.figures(b, a, b.q_up, dn))
+    assert (f["code"], f["code_untrimmed"]) == ("6", "5")
+    assert float(f["ratio_trimmed"]) == pytest.approx(7.5, rel=1e-4)
+    assert float(f["ratio_untrimmed"]) < 7.5
+    names = [n for n, _ in mm.figures(a, b, a.q_up, dn)]
+    assert names[:16] == [f"ratio_code{c}" for c in range(16)]
+    assert names[16:] == ["held", "ratio_trimmed", "ratio_untrimmed", "code", "clamped",
+                          "code_untrimmed", "vctrl_v", "superpos_pct", "dn_check_pct", "span_mv"]
+
+
+def test_figures_sample_out_of_reach_is_not_held(hand):
+    weak = every_code(hand, scale=0.5)
+    f = fig(mm.figures(weak, weak, weak.q_up, [(0.5, 30e-15)]))
+    assert (f["code"], f["clamped"], f["held"]) == ("15", "1", "0")
+    assert float(f["ratio_trimmed"]) < 6.75
+
+
+def test_figures_fail_beyond_the_measured_points(hand):
+    # tables at 0.49 and 0.50 V only: the sample's code 5 lies at 0.5 V, the nominal code 15
+    # of a core with half the charge puts the sample's V_CTRL near 0.516 V, 16 mV beyond
+    a = every_code(hand, vs=(0.49, 0.50))
+    weak = every_code(hand, scale=0.5)
+    assert fig(mm.figures(a, a, a.q_up, [(0.5, 30e-15)]))["span_mv"] == "0.00"
+    with pytest.raises(bl.BenchError):
+        mm.figures(a, weak, a.q_up, [(0.5, 30e-15)])
+
+
+def test_figures_fail_without_their_inputs(hand):
+    a = every_code(hand)
+    with pytest.raises(bl.BenchError):
+        mm.figures(a, a, a.q_up, [])
+    with pytest.raises(bl.BenchError):
+        mm.figures(a, a, {c: t for c, t in a.q_up.items() if c != 15}, [(0.5, 30e-15)])
+
+
+def test_bit_sum_known_answer_both_signs(hand):
+    a = every_code(hand)
+    assert bl.bit_sum_pct(a.q_up) == pytest.approx(0.0, abs=1e-9)
+    for k, want in ((1.03, 3.0), (0.97, -3.0)):
+        q = dict(a.q_up)
+        q[15] = tuple((v, x * k) for v, x in q[15])
+        assert bl.bit_sum_pct(q) == pytest.approx(want, rel=1e-6)
+
+
+def test_bit_sum_takes_the_worst_point_in_both_orders(hand):
+    a = every_code(hand)
+    for k_lo, k_hi, want in ((1.01, 0.98, -2.0), (0.98, 1.01, -2.0), (1.02, 0.995, 2.0)):
+        q = dict(a.q_up)
+        (va, xa), (vb, xb) = q[15]
+        q[15] = ((va, xa * k_lo), (vb, xb * k_hi))
+        assert bl.bit_sum_pct(q) == pytest.approx(want, rel=1e-6)
+        q[15] = tuple(reversed(q[15]))
+        assert bl.bit_sum_pct(q) == pytest.approx(want, rel=1e-6)
+
+
+def test_bit_sum_of_missing_or_single_points_fails(hand):
+    a = every_code(hand)
+    with pytest.raises(bl.BenchError):
+        bl.bit_sum_pct({c: t for c, t in a.q_up.items() if c != 4})
+    with pytest.raises(bl.BenchError):
+        bl.bit_sum_pct({c: (t[:1] if c == 8 else t) for c, t in a.q_up.items()})
+
+
+def test_dn_check_known_answer(hand):
+    # 60 fF at 0.5 V is 30 fC a cycle: 31.5 fC lies 5% above, 28.5 fC 5% below
+    assert bl.dn_check_pct(hand, [(0.5, 31.5e-15)]) == pytest.approx(5.0, rel=1e-6)
+    assert bl.dn_check_pct(hand, [(0.5, 28.5e-15), (0.48, 28.8e-15)]) == pytest.approx(5.0,
+                                                                                         rel=1e-6)
+    assert bl.dn_check_pct(hand, [(0.48, 28.8e-15), (0.5, 33e-15)]) == pytest.approx(10.0,
+                                                                                       rel=1e-6)

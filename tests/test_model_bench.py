@@ -90,14 +90,14 @@ def test_garbled_spice_number_fails(s):
 def test_annotate_leaves_a_schematic_core_alone(tmp_path):
     net = tmp_path / "cells.spice"
     net.write_text("".join(f".subckt {c} A\n.ends {c}\n" for c in ("gt_core",) + CHILDREN))
-    assert mo.annotate(str(net), str(tmp_path)) == (None, None, None)
+    assert bl.annotate(str(net), str(tmp_path)) == (None, None, None)
     net.write_text(".subckt gt_buffer A\n.ends\n")
     with pytest.raises(bl.BenchError):
-        mo.annotate(str(net), str(tmp_path))
+        bl.annotate(str(net), str(tmp_path))
 
 
 def test_annotate_writes_the_drawn_blocks(tmp_path):
-    path, wires, tally = mo.annotate(os.path.join(CASES, "model_flat_core.spice"), str(tmp_path))
+    path, wires, tally = bl.annotate(os.path.join(CASES, "model_flat_core.spice"), str(tmp_path))
     with open(path) as fh:
         text = fh.read()
     assert bl.defined(text) == set(CHILDREN)

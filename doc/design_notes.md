@@ -200,6 +200,15 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    the generator's order; this holds for the schematic only (the extracted core draws in its own
    order).
 
+6. **The bench followed the schematic core, not the drawn one** (nominal code 11 at ss_cold
+   against the drawn core's 12). Fix: the block decks take every capacitor of the extracted core
+   (blocks.annotate, as the model bench does), so each sample is the drawn core's capacitance on
+   schematic blocks with their own device mismatch.
+7. **Then the bit-sum check failed every drawn-core sample:** code 15 lay -2.8% (before the trim
+   wiring was redrawn) and -1.4% (after) from code 0 plus its bits, against the bench's 1% limit:
+   an off bit's floating plate couples to the bits that are on. Fix: the boost deck measures all
+   16 codes and the model takes each as measured; the departure is printed as superpos_pct.
+
 ## Crossings (make crossings)
 
 1. **The canary bench's WAKE fall meant for OSC's low phase landed in a high phase** at ff, 1.5 V:
