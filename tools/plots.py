@@ -34,7 +34,7 @@ sys.path.insert(0, HERE)
 import measure as m  # noqa: E402
 from header import CORNERS, header  # noqa: E402
 
-CODES = {"tt": 5, "ss_cold": 13, "ff_hot": 1}
+CODES = {"tt": 5, "ss_cold": 13, "ff_hot": 2}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TARGET, BAND = 7.5, 0.10
 
