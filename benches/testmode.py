@@ -22,6 +22,7 @@ FRAME = 13                  # VALID, OVERFLOW, COUNT[10:0], MSB first
 OPEN_EDGE = 4               # the RTL opens the window on the 4th OSCT rising edge after START
 T_RST = 3e-6                # RST_N released
 T_START = 60e-6             # START, once the loop has settled (wake settles in about 40 us)
+T_START_HIGH = 2e-6         # two canary periods, as the datasheet asks of a tester
 T_SCK = 134e-6              # the tester's shift clock starts, 10 MHz
 T_LOAD = 135.0e-6           # LOAD high over one SCK rising edge
 T_END = 137e-6
@@ -89,7 +90,7 @@ def deck(ir, vvp):
                        ir=ir, fixture=fixture, vvp=vvp,
                        t_rst=T_RST, t_rst1=T_RST + 1e-9,
                        t_start=T_START, t_start1=T_START + 1e-9,
-                       t_start2=T_START + 1e-6, t_start3=T_START + 1e-6 + 1e-9,
+                       t_start2=T_START + T_START_HIGH, t_start3=T_START + T_START_HIGH + 1e-9,
                        t_load=T_LOAD - 30e-9, t_load1=T_LOAD - 29e-9,
                        t_load2=T_LOAD + 30e-9, t_load3=T_LOAD + 31e-9,
                        t_sck=T_SCK, t_end=T_END)

@@ -46,8 +46,9 @@ FREQS = [10 ** (6 - k / 4) for k in range(5)]
 VIC_1MHZ = {"tt": 0.479, "ss_cold": 0.517, "ff_hot": 0.430}
 # VCTRL per e-fold of the canary frequency for the second point (make plots: 68 mV a decade at tt)
 SLOPE_V = 0.030
-WINDOW = 6           # canary cycles a mean is taken over: the per-cycle ratio alternates by up to
-                     # 1.7% from cycle to cycle (tt, 1 MHz)
+WINDOW = 12          # canary cycles a mean is taken over: the per-cycle ratio alternates by up to
+                     # 1.7% from cycle to cycle (tt, 1 MHz), and over 6 cycles still wandered by
+                     # 1% at ff_hot, 316 kHz, code 2
 SETTLE = 4           # cycles before the two windows in the first run of a point
 DRIFT_MAX = 0.005    # the last window's mean within 0.5% of the one before it
 ATTEMPTS = 3
@@ -381,7 +382,7 @@ def plot_mismatch(samples, path, where):
         ax.set_ylabel("samples")
     axes[1].set_xlabel("fVCO / fOSC at 1 MHz (limits 6.75, 8.25)")
     axes[0].set_title(f"mismatch after trim, {MM_CORNER}, {len(samples)} samples: model on "
-                      f"schematic block runs\n({where})", fontsize=9)
+                      f"the drawn core's block runs\n({where})", fontsize=9)
     return save(plt, fig, path)
 
 
@@ -536,8 +537,8 @@ def main(argv=None):
         un = [s["ratio_untrimmed"] for s in samples]
         captions["mismatch_ss_cold.png"] = (
             f"ratio_trimmed and ratio_untrimmed of the mismatch bench's {len(samples)} samples at "
-            f"{MM_CORNER} (block runs of the schematic boost, discharge and VCO fed to the balance "
-            f"model), read from {where} and its spec/mismatch/{MM_CORNER}_sample_*/command.log: "
+            f"{MM_CORNER} (block runs of the boost, discharge and VCO with the drawn core's extracted "
+            f"capacitance, fed to the balance model), read from {where} and its spec/mismatch/{MM_CORNER}_sample_*/command.log: "
             f"trimmed {min(tr):.3f} .. {max(tr):.3f}, untrimmed {min(un):.3f} .. {max(un):.3f}")
         log(f"mismatch_ss_cold.png {size / 1e3:.0f} kB")
     if "layout" in only:

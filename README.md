@@ -14,6 +14,10 @@ with the VCO's starving NMOS in subthreshold, so a slower canary settles VCTRL l
 ratio grows. C_UP is 10 cap_mim_m3_1 units plus a 4-bit binary array of the same unit (TRIM3..0),
 C_DN is 6 units: C_UP/C_DN spans 1.67 to 4.17. The boost cell, discharge cell and VCO are drawn
 as one core (gt_core) by a gdstk script; every whole-generator bench simulates its extraction.
+A production test mode in SystemVerilog (gt_testmode) counts CLK over 64 canary cycles and shifts
+the count out, so that a tester can pick the trim code; a Python model of the balance, fed from
+block runs at each corner, predicts the ratio at 1 MHz and 100 kHz, the mismatch spread after trim
+and an estimate of period jitter.
 
 ## Block diagram
 
@@ -31,61 +35,69 @@ as one core (gt_core) by a gdstk script; every whole-generator bench simulates i
  TEST ─►┌───────────┐  │   └───────────────────────────────────────────────────────┘
         │ gt_oscout │◄─┘                 VCO ─► gt_buffer (4 stages, taper ~3.4) ─► CLK (150 fF)
         └───────────┘─► OSCT (canary clock for production test, low unless TEST)
+                          │                                                   │
+ RST_N START LOAD SCK ─► ┌┴───────────────────────────────────────────────────┴┐
+                         │ gt_testmode (SystemVerilog, sky130hd): counts CLK    │─► SDO
+                         │ over 64 OSCT cycles, 11 bits + VALID + OVERFLOW       │
+                         └──────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-From `signoff run signoff/gyrotrack.toml` at commit 5ba5c68 (run of 2026-12-21 00:47 UTC, verdict
-SIGNOFF OPEN, every failure on signoff/pending) and `signoff run signoff/gt_core.toml` at 6d365f9
-(00:59 UTC, SIGNOFF PASS: DRC in KLayout's and Magic's decks, LVS, extraction, the core row, the
-planted layout fault), and again, with the same figures to the last digit printed, by `.ci/run` on
-a fresh clone at f2ac6ad (01:09 to 01:28 UTC, 19 minutes, exit 0; cells, layout and benches
-unchanged since 5ba5c68). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot
-(ff, 1.98 V, 70 C, passives low). Source of each figure:
+From `signoff run signoff/gyrotrack.toml` at commit 39637b8 (2026-12-21, 04:36 to 05:00 UTC,
+SIGNOFF PASS: 22 of 22 specification items, 3 of 3 planted faults) and `signoff run
+signoff/gt_core.toml` at 38e13ba (05:04 UTC, SIGNOFF PASS: DRC in KLayout's and Magic's decks,
+LVS, extraction, the core row, the planted layout fault). Corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Source of each figure:
 
 - **extracted**: the whole generator with gt_core from its matched extraction (C only, Magic) and
-  the canary, buffer and test output as hand-written netlists (no layout; signoff labels these
-  rows "schematic" because those three blocks are schematics);
-- **core alone**: the extracted gt_core with OSC from a 1 MHz source through 1 kOhm;
-- **schematic**: the VCO bench, which keeps gt_vco's own netlist (its rows are on transistors);
-- **mismatch bench**: block mismatch runs of the schematic boost, discharge and VCO fed to the
-  balance model (model/gyrotrack_model.py), 40 fixed seeds at ss_cold.
+  the canary, buffer and test output as hand-written netlists (signoff labels these rows
+  "schematic" because those three blocks have no layout);
+- **core alone**: the extracted gt_core with OSC from a 1 MHz source through 1 kOhm and the buffer
+  into 150 fF. The model bench uses it in place of the whole generator: at tt, code 5, it gave
+  7.396 against the whole generator's 7.390 (trim bench), 0.08% apart;
+- **schematic**: the vco bench, which keeps gt_vco's own netlist;
+- **model**: model/gyrotrack_model.py fed from block runs at the corner, back-annotated with every
+  capacitor of the extracted core (model bench);
+- **mismatch bench**: the same model fed from block runs of one mismatch sample each (the drawn
+  core's capacitance on schematic blocks with their device mismatch), 40 fixed seeds at ss_cold.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.510 (code 5) | 7.344 (code 12) | 7.315 (code 1) | extracted | met |
-| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 33.4 % | - | - | extracted | met |
-| wake_settle: within 10% of final after wake | <= 100 us | 40.0 us | 51.1 us | 34.9 us | extracted | met |
-| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.63 % | 0.77 % | 1.01 % | extracted | met |
-| mismatch_yield: held after own trim | >= 39/40 | - | 40/40 (codes 11 x39, 12 x1) | - | mismatch bench | met |
-| untrimmed_spread (reported) | - | - | sigma/mean 0.43 % (code 11) | - | mismatch bench | reported |
-| vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic | met |
-| vco_high: f at VCTRL = VDD | >= 10 MHz | 236 MHz | 105 MHz | 339 MHz | schematic | met |
-| supply_current: VDD pin, 1 MHz canary | <= 12 uA | 8.86 uA | (5.15) | (16.8) | extracted | met at tt (the row's corner) |
-| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.505 | (5.300) | (9.673) | extracted | met at tt (the row's corner) |
-| clock_duty: CLK duty into 150 fF | 40 .. 60 % | 48.6 % | 49.5 % | 44.2 % | extracted | met |
-| model_agreement, jitter | <= 5 % | not built | | | | pending (next step) |
-| logic and flow rows | | not built | | | | pending (next step) |
-| sleep_current (stretch) | <= 50 nA | 6.63 nA | (0.49) | (1031) | extracted | met |
-| core_area (stretch) | reported | 24 891 um2 | | | layout | reported |
-| sleep_stop (project row, R4) | <= 1000 ns | 455 ns | 776 ns | 362 ns | extracted | met |
-| sleep_early_stop (project row) | <= 15 us | 3.32 us | 9.94 us | 1.79 us | extracted | met |
-| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.510 (code 5) | 7.335 (code 12) | 7.302 (code 1) | core alone | met |
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.390 (code 5) | 7.579 (code 13) | 7.729 (code 2) | extracted (trim) | met |
+| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 32.3 % (9.777) | - | - | extracted (trim) | met |
+| wake_settle: within 10% of final after wake | <= 100 us | 41.0 us | 51.1 us | 34.9 us | extracted (wake) | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.41 % | 0.36 % | 0.51 % | extracted (wake) | met |
+| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 40/40 (codes 12 x20, 13 x20; 7.332 .. 7.672) | - | mismatch bench | met |
+| untrimmed_spread (reported) | - | - | sigma/mean 0.394 % (code 13) | - | mismatch bench | reported |
+| vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic (vco) | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 323 MHz | schematic (vco) | met |
+| supply_current: VDD pin, 1 MHz canary, code 5 | <= 12 uA | 9.10 uA | (5.20) | (15.5) | extracted (clock) | met at tt (the row's corner) |
+| model_agreement: model against transistors, same code | <= 5 % | 0.84 % (code 5: 7.458 / 7.396) | 1.18 % (13: 7.663 / 7.574) | 1.09 % (1: 7.290 / 7.212) | model / core alone (model) | met |
+| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.400 | (5.231) | (9.504) | extracted (clock) | met at tt (the row's corner) |
+| clock_duty: CLK duty into 150 fF | 40 .. 60 % | 48.6 % | 50.0 % | 44.2 % | extracted (clock) | met |
+| sleep_current (stretch) | <= 50 nA | 6.38 nA | (0.26) | (1031) | extracted (sleep) | met |
+| jitter (stretch): period jitter, estimate from .noise | reported | 253 ps | 245 ps | 239 ps | model (.noise estimate) | reported |
+| core_area (stretch) | reported | 24 357 um2 | | | layout | reported |
+| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 60 | | | RTL (Icarus) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus) | met |
+| flow_violations: routed test mode | 0 | 0 (route DRC, antenna, KLayout DRC) | | | ORFS sky130hd | met |
+| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.059 ns (ss, 1.44 V, -40 C), 0.210 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 454 ns | 779 ns | 330 ns | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | 3.33 us | 9.95 us | 1.79 us | extracted (sleep_early) | met |
+| testmode_count (project row) | <= 1 count | 0.39 (474 against 473.61) | | | extracted + RTL in d_cosim (testmode) | met |
+| model_rise (project row) | 10 .. 60 % | 32.5 % | (31.6) | (46.0) | model | met |
+| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.396 (code 5) | 7.573 (code 13) | 7.716 (code 2) | core alone | met |
 
-Figures in brackets come from a bench at a corner where the row does not apply. The trim bench
-tried codes 4, 5, 7 at tt (6.995, 7.510, 8.548), 7, 12, 13 at ss_cold (6.001, 7.344, 7.677) and
-7, 1, 2 at ff_hot (11.003, 7.315, 8.209): no code was clamped (design review R1). The planted
-circuit fault (the VCO's starving NMOS at a tenth of its width, drawn and extracted) and the
-planted layout fault (one VCTRL via left out) were both caught.
-
-The drawn core runs below its schematic at the same code (core alone at tt, code 5: 7.510 at VCTRL
-0.479 V and 9.26 uA for the core with its buffer, against 7.723 at 0.452 V and 6.49 uA on the
-schematic), because its wiring
-loads the ring's nodes; the trim takes this up (ss_cold moves from code 11 to 12) and the
-whole-generator current stays at 8.86 uA against 12. The mismatch bench simulates the schematic
-blocks: its nominal code at ss_cold is 11 against the drawn core's 12, and its spread after trim
-(ratio_trimmed 7.37 .. 7.62) is what the row judges. doc/design_notes.md (layout of the core)
-has the figures of each layout cut.
+Figures in brackets come from a bench at a corner where the row does not apply. testmode_count
+comes from `signoff sim signoff/gyrotrack.toml testmode --corner tt` after its START pulse was
+widened to two canary periods (05:30 UTC; 0.40 with one period in the signoff run). Jitter is an
+estimate from .noise (ngspice has no periodic noise analysis). The four planted faults were caught:
+the VCO's starving NMOS at a tenth of its width (clock_tt), the I_UP mirror's output drawn at the
+starver's length (model_rise: 69.2% against 10..60%), one VCTRL via left out of the layout (LVS)
+and a 63-cycle test window (logic_tb). doc/datasheet.md is the reference manual (pins, the test
+mode's frame and sequence, the model, the trim table, curves); doc/design_review.rst holds each
+review finding with its covering test and result.
 
 ![VCTRL and fVCO after wake](doc/plots/wake_tt.png)
 
@@ -95,26 +107,31 @@ Two commands do all the set-up and the work (needs the tools below):
 
     make run     # the main job: draws and extracts the core, runs the whole generator at typical
                  # (clock bench), prints the ratio and writes build/plots/wake_tt.png
-    make test    # the project's own tests (measurement code, model, mismatch bench logic, trim
-                 # search, sleep stop times, crossings table, sweep parsing)
+    make test    # the project's own tests (measurement code, model and its bench logic, mismatch
+                 # bench logic, trim search, test-mode bench decoding, flow report, plots, sweeps)
 
 Other targets: `make layout` (build/gds/gt_core.gds from layout/gt_core.py), `make extract` (its
 matched extraction, build/extracted/gt_core.spice, which the whole-generator benches simulate),
-`make signoff` (every configuration in signoff/, as CI does), `make crossings` (each block's
-bench at the crossings of the specification's ranges, outside CI; doc/crossings.md), `make tables`
-(the gm/ID and delay sweeps the blocks are sized from, doc/plots/sizing_*.png).
+`make signoff` (every configuration in signoff/, as CI does), `make logic_tb`, `make logic_reset`
+and `make flow` (the test mode's bench, reset test and OpenROAD flow), `make plots` (the
+datasheet's curves, doc/plots/, outside CI), `make crossings` (each block's bench at the crossings
+of the specification's ranges, outside CI; doc/crossings.md), `make tables` (the gm/ID and delay
+sweeps the blocks are sized from, doc/plots/sizing_*.png).
 
 **Sign-off.** The project's sign-off is the `signoff` command installed on the machine
-(`signoff help`); the project needs it, and writes no check of its own for what it judges. CI runs
-`signoff run` on signoff/gyrotrack.toml (every row of the specification, kind models) and on
-signoff/gt_core.toml (the drawn core: DRC, LVS, extraction, its own row, kind analog); the last
-line of each is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
-failure stands on signoff/pending, the list of what is not met or not built yet, which CI prints.
+(`signoff help`); the project needs it, and writes no check of its own for what it judges. CI
+(`bash .ci/run`) runs `make test`, `make extract`, prints signoff/pending, then `signoff run` on
+signoff/gyrotrack.toml (every row of the specification, kind models, with the planted faults) and
+on signoff/gt_core.toml (the drawn core: DRC, LVS, extraction, its own row, kind analog); the last
+line of each is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean
+that every failure stands on signoff/pending, the list of what is not met or not built yet.
 
-Tools: `signoff`, ngspice 45, Magic and netgen (through signoff), the SKY130 kit under
-`$PDK_ROOT` (sky130A), KLayout's Python module (`$PYTHON_EXE`, for the layout picture), GNU make,
-Python 3; the make targets install the Python packages the project imports (numpy, matplotlib,
-pytest, gdstk) with pip first.
+Tools: `signoff`, ngspice 45 (with its d_cosim Icarus shim), Magic and netgen (through signoff),
+the SKY130 kit under `$PDK_ROOT` (sky130A), Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), KLayout (the flow's DRC;
+its Python module under `$PYTHON_EXE` for the layout picture), GNU make and patch, Python 3; the
+make targets install the Python packages the project imports (numpy, matplotlib, pytest, gdstk)
+with pip first.
 
 ## Layout of the repository
 
@@ -122,32 +139,39 @@ pytest, gdstk) with pip first.
 |---|---|
 | cells/ | one block a file, hand-written SPICE: gt_canary, gt_boost, gt_discharge, gt_vco, gt_buffer, gt_oscout; gt_core (the drawn core's schematic) and gyrotrack (the top, with estimated wire loads on OSC and VCO) |
 | layout/ | gt_core.py, the gdstk script that draws the core (devices and nets read from the four schematic files, placement and tracks fixed in the script); layout.mk |
-| model/ | gyrotrack_model.py: the charge balance with block results as its parameters |
-| benches/ | plain ngspice decks (vco, clock, wake, sleep, sleep_early, core, canary, buffer), their fixture and post scripts, the command benches trim and mismatch, and the measurement code (measure.py) |
+| rtl/ | gt_testmode.sv, the production test mode; logic.mk (logic_tb, logic_reset) |
+| flow/ | the test mode through ORFS sky130hd: config.mk, corners.mk, constraint.sdc, sta.tcl (slack at each corner alone under a 5% derate), flow_report.py, flow.mk |
+| model/ | gyrotrack_model.py: the charge balance (C_UP, C_DN, V_CTRL, I_UP), the code choice and the period jitter conversion, with block results as its parameters |
+| benches/ | plain ngspice decks (vco, clock, wake, sleep, sleep_early, core, canary, buffer), their fixture and post scripts; the command benches trim, mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
 | signoff/ | gyrotrack.toml and gt_core.toml (the configurations), gyrotrack.limits.toml (the locked specification rows, copied unchanged), pending |
 | crossings/ | crossings.toml: the block benches at the crossings (outside CI) |
-| tools/ | header.py, sweep_devices.py (sizing tables), plot_wake.py, plot_layout.py, crossings.mk and crossings_table.py |
+| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), crossings.mk and crossings_table.py |
 | tests/ | pytest tests of the project's own code; tests/cases/ inputs written here; tests/faults/ the planted faults |
-| doc/ | datasheet.md, design_review.rst (review findings and their tests), design_notes.md (failures met), crossings.md, plots/ |
+| doc/ | datasheet.md (reference manual), design_review.rst (review findings, their tests and results; the planted faults), design_notes.md (failures met), crossings.md, plots/ |
 
 ## CPU time of each bench
 
-Time of each run in the signoff run of 00:47 UTC (commit 5ba5c68), one ngspice thread a run and up
+Time of each run in the signoff run of 04:36 UTC (commit 39637b8), one ngspice thread a run and up
 to eight runs at once on eight cores (about the CPU time of each run), against the plan's budget
 and each bench's time-out (`minutes`, at least twice the run):
 
 | bench | tt | ss_cold | ff_hot | budget (CPU-min a corner) | minutes |
 |---|---|---|---|---|---|
-| vco | 0.2 min | 0.2 min | 0.2 min | 0.5 | 30 (default) |
-| clock (3 calibration runs + 75 us) | 3.5 min | 3.1 min | 3.7 min | 3 | 20 |
-| wake (6 calibration runs + 115 us) | 6.6 min | 6.1 min | 7.1 min | 6 | 30 |
-| sleep (3 calibration runs + 135 us) | 5.1 min | 4.4 min | 5.6 min | 2 | 25 |
-| sleep_early (3 calibration runs + 40 us) | 1.6 min | 1.5 min | 1.4 min | - | 15 |
-| trim (canary calibration, 3 codes; at tt + 100 kHz) | 11.6 min | 5.3 min | 6.3 min | 10 | 60 |
-| mismatch (40 samples at ss_cold) | - | 31 CPU-min, 1.2 min at most a sample | - | 40 x 1 | 10 a sample |
-| core (gt_core.toml, the core alone) | 1.8 min | 1.8 min | 1.7 min | 10 | 15 |
+| vco | 0.1 min | 0.1 min | 0.1 min | 0.5 | 30 (default) |
+| clock (3 calibration runs + 75 us) | 2.7 min | 2.4 min | 2.9 min | 3 | 20 |
+| wake (6 calibration runs + 115 us) | 4.5 min | 4.1 min | 4.9 min | 6 | 30 |
+| sleep (3 calibration runs + 135 us) | 4.1 min | 3.6 min | 4.5 min | 2 | 25 |
+| sleep_early (3 calibration runs + 40 us) | 1.2 min | 1.3 min | 1.2 min | - | 15 |
+| trim (canary calibration, 3 codes; at tt + 100 kHz) | 8.2 min | 3.5 min | 4.1 min | 10 | 60 |
+| model (block runs, the core alone at 1 MHz, .noise) | 2.1 min | 2.1 min | 2.2 min | 5 | 20 |
+| testmode (canary calibration, 137 us with the RTL in d_cosim) | 10.7 min | - | - | - | 30 |
+| mismatch (40 samples at ss_cold, every code measured) | - | 30 CPU-min, 0.8 min at most a sample | - | 40 x 1 | 10 a sample |
+| logic_tb, logic_reset (Icarus) | seconds | - | - | - | 5 |
+| flow (ORFS on two cores, then OpenSTA at each corner) | 2.2 min (131 s wall, 149 s CPU) | - | - | 5 | 30 |
+| core (gt_core.toml, the core alone) | 1.2 min | 1.3 min | 1.2 min | 10 | 15 |
 
-The spec group of gyrotrack.toml took 890 s of wall time and its fault 143 s; gt_core.toml took
-about 2 minutes (DRC, LVS and extraction in seconds). Calibrating IREF on the canary alone cut the
-trim bench at tt from 22.9 to 11.6 minutes; a larger maximum step with tighter tolerances was
+The spec group of gyrotrack.toml took 1264 s of wall time and its three faults 155 s; gt_core.toml
+about 2 minutes (DRC, LVS and extraction in seconds). The testmode deck alone took 5.0 minutes
+with nothing else running (design notes, test mode 6). Calibrating IREF on the canary alone cut
+the trim bench at tt from 22.9 to 11.6 minutes; a larger maximum step with tighter tolerances was
 slower than the 2 ns step (doc/design_notes.md, set-up 5).

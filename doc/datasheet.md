@@ -1,11 +1,34 @@
-# gyrotrack datasheet (preliminary)
+# gyrotrack reference manual
 
-Switching-clock generator for an on-chip switched-capacitor converter, SKY130, 1.8 V devices, 1.5 to
-1.98 V, 0 to 70 C. The loop core (boost cell, discharge cell, VCO) is drawn as one layout; the
-canary, the output buffer and the test output are hand-written netlists not drawn yet. Unless a
-line says otherwise, every figure is from `signoff run signoff/gyrotrack.toml` at commit 5ba5c68
-(2026-12-21 00:47 UTC) with the core from its matched extraction (C only); the README's table
-lists them by row and corner.
+Switching-clock generator for the on-chip switched-capacitor converter of a millimetre-scale,
+duty-cycled sensor node. SKY130, 1.8 V devices, supply 1.5 to 1.98 V, 0 to 70 C. On wake it runs
+the converter clock CLK at a trimmed 7.5 times a canary ring oscillator (OSC) that replicates the
+processor clock, by canary-synchronized V_CTRL boosting used as a charge-balance frequency-locked
+loop, and raises the multiple as the canary slows. A production test mode counts CLK over 64
+canary cycles so that a tester can pick the trim code.
+
+The loop core (boost cell, discharge cell, VCO: gt_core) is drawn by layout/gt_core.py and
+checked in Magic and netgen; the canary, the output buffer and the test output gate are
+hand-written netlists (not drawn); the test mode is RTL taken through the kit's stock OpenROAD
+flow on its own. Unless a line says otherwise, each figure comes from `signoff run
+signoff/gyrotrack.toml` at commit 39637b8 (2026-12-21, 04:36 to 05:00 UTC, SIGNOFF PASS: 22 of 22
+specification items, 3 of 3 planted faults) or `signoff run signoff/gt_core.toml` at 38e13ba
+(05:04 UTC, SIGNOFF PASS: DRC in both decks, LVS, extraction, the core row, the planted layout
+fault; 38e13ba changed only gt_core.toml's ff_hot code and the plot script), and names its
+source:
+
+- **extracted**: the whole generator with gt_core from its matched extraction (C only) and the
+  other blocks as netlists;
+- **core alone**: the extracted gt_core with OSC from a source through 1 kOhm and the buffer into
+  150 fF;
+- **schematic**: gt_vco's own netlist (vco bench);
+- **model**: model/gyrotrack_model.py fed from block runs at the corner, back-annotated with every
+  capacitor of the extracted core (model bench);
+- **mismatch bench**: the same model fed from block runs of one mismatch sample each, with the
+  drawn core's extracted capacitance on the blocks.
+
+Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high), ff_hot
+(ff, 1.98 V, 70 C, resistors and capacitors low).
 
 ## Pins
 
@@ -13,61 +36,221 @@ lists them by row and corner.
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 .. 1.98 V | one ground; the substrate is VSS |
 | WAKE | in | CMOS, VDD | high: run; low: stop with CLK low, VCTRL reset, leakage only |
-| IREF | in (current) | pin near 0.6 V awake, at VSS asleep | canary reference, pushed into an NMOS diode; frequency close to proportional: 147 / 116 / 184 nA for 1 MHz at tt / ss_cold / ff_hot, 14.8 / 10.8 / 18.7 nA for 100 kHz (canary bench, schematic) |
-| IUPREF | in (current) | NMOS diode | 10 nA; I_UP = IUPREF/5 |
-| TRIM3..0 | in | CMOS, VDD, static | C_UP = (10 + code) units against C_DN = 6 units |
+| IREF | in (current) | into an NMOS diode, near 0.6 V awake | canary reference: 147 / 116 / 184 nA give 1 MHz at tt / ss_cold / ff_hot, 14.8 / 10.8 / 18.7 nA give 100 kHz (canary bench, schematic) |
+| IUPREF | in (current) | into an NMOS diode | 10 nA; I_UP = IUPREF / 5 |
+| TRIM3..0 | in | CMOS, VDD, static | C_UP = 10 units + the code's bits against C_DN = 6 units |
 | CLK | out | rail to rail | converter clock into 150 fF; low while stopped |
-| TEST | in | CMOS, VDD | high brings the canary clock out on OSCT |
-| OSCT | out | rail to rail | OSC and TEST, for production test (drives about 50 fF) |
+| TEST | in | CMOS, VDD | high: OSCT carries the canary clock and the test mode leaves reset |
+| OSCT | out | rail to rail | OSC AND TEST, the test mode's window clock (drives about 50 fF) |
 
-## Main figures (1 MHz canary unless stated)
+Test mode pins (rtl/gt_testmode.sv, sky130hd logic on the same supply): RST_N, START, LOAD, SCK in,
+SDO out, CMOS levels; the test mode also takes TEST, OSCT and CLK. See "Production test mode".
 
-| figure | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|
-| trim code chosen, ratio fVCO/fOSC | 5: 7.510 | 12: 7.344 | 1: 7.315 | extracted (trim bench) |
-| ratio at 100 kHz over 1 MHz, same code | +33.4% (10.01) | - | - | extracted (trim bench) |
-| ratio at the default code 5 | 7.505 | 5.300 | 9.673 | extracted (clock bench) |
-| settling after wake (10% band) | 40.0 us | 51.1 us | 34.9 us | extracted (wake bench) |
-| overshoot after a 1 MHz -> 500 kHz canary step | 0.63% | 0.77% | 1.01% | extracted (wake bench) |
-| CLK duty into 150 fF | 48.6% | 49.5% | 44.2% | extracted (clock bench) |
-| supply current at the VDD pin (code 5) | 8.86 uA | 5.15 uA | 16.8 uA | extracted (clock bench) |
-| VCO range, VCTRL 0 .. VDD | <= 10 kHz .. 236 MHz | <= 10 kHz .. 105 MHz | <= 10 kHz .. 339 MHz | schematic (vco bench) |
-| stop after WAKE falls (settled loop), idle current | 455 ns, 6.6 nA | 776 ns, 0.49 nA | 362 ns, 1031 nA | extracted (sleep bench) |
-| stop after WAKE falls 5 us into the wake ramp | 3.3 us | 9.9 us | 1.8 us | extracted (sleep_early bench) |
-| core alone at the trim code: ratio, VCTRL, current of the core and its buffer | 7.510, 0.479 V, 9.26 uA | 7.335, 0.517 V, 6.75 uA | 7.302, 0.430 V, 12.4 uA | extracted core alone (gt_core.toml, commit 6d365f9) |
+## Operation
 
-**Wake.** From WAKE rising, VCTRL climbs from 0 at about 14 mV/us and the VCO gives no edge until
-it reaches its running range: the first CLK edge came 26 us after the wake edge at tt (clock
-bench), about half of the 40 us settling. Each canary cycle's boost moves VCTRL by about 10 mV, so
-fVCO within one canary cycle swings by some +-15..20%: the technique's own ripple. Every ratio here
-is averaged over whole canary cycles from timed edges.
+Each canary cycle first charges C_UP's top plate X to VDD, then shares X onto VCTRL (C_CTRL,
+19.4 pF); each VCO cycle charges C_DN to VCTRL and empties it to VSS; I_UP adds a small constant
+charge. At balance
 
-**Sleep.** WAKE falling lets the running CLK phase finish, stops the clock low and then resets
-VCTRL. If WAKE falls before the VCO's first edge (early in the ramp), a weak pull-up lifts VCTRL
-until the stalled ring makes its one last pulse, then the same stop follows. The idle current at
-ff_hot (1 uA) is mostly the output buffer's wide minimum-length devices (open observation in
-doc/design_notes.md).
+    fVCO / fOSC = (C_UP / C_DN) (VDD - V_CTRL) / V_CTRL + I_UP / (fOSC C_DN V_CTRL)
 
-**Mismatch.** At ss_cold, 40 fixed-seed samples of the boost, discharge and VCO (block runs on the
-schematic, mismatch bench) all hold the ratio in 7.5 +- 10% after their own trim: ratio 7.37 ..
-7.62 at codes 11 (39 samples) and 12 (1); untrimmed at code 11, sigma/mean 0.43%. The canary's
-own mismatch does not reach the ratio once IREF is calibrated to 1 MHz: what is left is OSC's duty,
-which only sets the phase lengths; scratch runs of the mismatch bench's boost deck at OSC duty 35,
-50 and 65% moved the ratio by under 0.1% (seeds 18 and 28 and nominal, schematic; not kept in the
-project), and the canary's duty measured 52.9 .. 55.1% in three scratch whole-generator runs of
-mismatch seeds at ss_cold (schematic).
+The VCO runs with V_CTRL in subthreshold, so a slower canary settles V_CTRL lower and the ratio
+grows. Each boost moves V_CTRL by about 10 mV, so fVCO within one canary cycle swings by some
++-15..20%: the technique's own ripple. Every ratio in this manual is averaged over whole canary
+cycles from timed edges.
 
-**Layout.** gt_core is 24 891 um2 (bounding box): the C_UP and C_DN units in one common-centroid
-array with a ring of dummies over the switches, C_CTRL's ten 31 x 31 um plates below, the blocks in
-five regions. Its wiring lowers the ratio at a given code by about 3% at tt against the schematic
-(7.510 against 7.723 at code 5, core alone) and adds about 2.8 uA (core bench: core and buffer on one supply); the trim takes the ratio up.
+**Wake.** From WAKE rising V_CTRL climbs from 0 at about 14 mV/us; the VCO gives no edge until it
+reaches its running range, then the loop settles (wake_settle). **Sleep.** WAKE falling lets the
+running CLK phase finish, stops the clock low and then resets V_CTRL; if WAKE falls before the
+VCO's first edge, a weak pull-up on V_CTRL ends the stalled ring's last pulse first.
 
-Not yet characterised: the model at every corner and its agreement with the transistors, period
-jitter (an estimate from .noise, next step), the production test mode.
+## Results
+
+| row (specification) | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.390 (code 5) | 7.579 (code 13) | 7.729 (code 2) | extracted (trim) | met |
+| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 32.3 % (9.777) | - | - | extracted (trim) | met |
+| wake_settle: within 10% of final after wake | <= 100 us | 41.0 us | 51.1 us | 34.9 us | extracted (wake) | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.41 % | 0.36 % | 0.51 % | extracted (wake) | met |
+| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 40/40 (codes 12 x20, 13 x20; 7.332 .. 7.672) | - | mismatch bench | met |
+| untrimmed_spread (reported) | - | - | sigma/mean 0.394 % (code 13) | - | mismatch bench | reported |
+| vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic (vco) | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 323 MHz | schematic (vco) | met |
+| supply_current: VDD pin, 1 MHz canary, code 5 | <= 12 uA | 9.10 uA | (5.20) | (15.5) | extracted (clock) | met at tt (the row's corner) |
+| model_agreement: model against transistors, same code | <= 5 % | 0.84 % (code 5: 7.458 / 7.396) | 1.18 % (13: 7.663 / 7.574) | 1.09 % (1: 7.290 / 7.212) | model / core alone (model) | met |
+| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.400 | (5.231) | (9.504) | extracted (clock) | met at tt (the row's corner) |
+| clock_duty: CLK duty into 150 fF | 40 .. 60 % | 48.6 % | 50.0 % | 44.2 % | extracted (clock) | met |
+| sleep_current (stretch) | <= 50 nA | 6.38 nA | (0.26) | (1031) | extracted (sleep) | met |
+| jitter (stretch): period jitter, estimate from .noise | reported | 253 ps | 245 ps | 239 ps | model (.noise estimate) | reported |
+| core_area (stretch) | reported | 24 357 um2 | | | layout | reported |
+| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 60 | | | RTL (Icarus) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus) | met |
+| flow_violations: routed test mode | 0 | 0 (route DRC, antenna, KLayout DRC) | | | ORFS sky130hd | met |
+| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.059 ns (ss, 1.44 V, -40 C), 0.210 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 454 ns | 779 ns | 330 ns | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | 3.33 us | 9.95 us | 1.79 us | extracted (sleep_early) | met |
+| testmode_count (project row) | <= 1 count | 0.39 (474 against 473.61) | | | extracted + RTL in d_cosim (testmode) | met |
+| model_rise (project row) | 10 .. 60 % | 32.5 % | (31.6) | (46.0) | model | met |
+| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.396 (code 5) | 7.573 (code 13) | 7.716 (code 2) | core alone | met |
+
+Figures in brackets come from a bench at a corner where the row does not apply. testmode_count
+comes from `signoff sim signoff/gyrotrack.toml testmode --corner tt` after its START pulse was
+widened to two canary periods (05:30 UTC; 0.40 with one period in the signoff run). The trim bench
+tried codes 5, 6, 7 at tt (7.390, 7.776, 8.200), 7, 12, 13 at ss_cold (5.810, 7.245, 7.579) and
+7, 1, 2 at ff_hot (10.493, 7.217, 7.729); none was clamped. The model compares at its own code,
+which at ff_hot is 1 (7.290 against the core's 7.212) where the trim bench on transistors picked
+2: both lie within 4% of 7.5. The core alone and the whole generator agree within 0.1% at tt, code
+5 (7.396 in the model bench, 7.390 in the trim bench), which is why the model bench simulates the
+core alone.
+
+Other figures of the same runs: supply current at the VDD pin 9.10 / 5.20 / 15.5 uA at code 5
+(clock bench); CLK edge 1.35 / 1.49 / 1.50 ns into 150 fF; VCTRL for 7.5 MHz on the VCO alone
+0.450 / 0.489 / 0.401 V (vco bench, schematic), and 0.478 / 0.518 / 0.430 V in the extracted core
+at its code (model bench); idle current at ff_hot 1.03 uA (mostly the output buffer's wide
+minimum-length devices, doc/design_notes.md, open observations).
+
+## Model and jitter
+
+The model bench runs, at each corner, block decks of the boost cell (charge of one canary cycle
+for every code at V_CTRL points about the balance, I_UP), the discharge cell (charge per VCO
+cycle) and the VCO (f against V_CTRL, loaded by the discharge cell and the buffer), each with every
+capacitor of the extracted core placed on its own nets; it solves the balance by bisection, picks
+the code nearest 7.5 (clamped to 0..15), predicts the ratio at 1 MHz and at 100 kHz, and in the
+same run simulates the extracted core alone at that code with OSC from a 1 MHz source. The core
+alone stands in for the whole generator: at tt and code 5 it gave 7.396 against the whole
+generator's 7.390 (trim bench, same run), and both gave 7.510 on the earlier layout (commits
+5ba5c68 and 6d365f9).
+
+**Period jitter is an estimate from .noise**, since ngspice has no periodic noise analysis and its
+devices are silent in transient: at the model's V_CTRL one VCO stage is held at the crossing of
+each of its edges, .noise gives the noise current on its output, the charge it gathers over one
+stage delay over the edge's current is the edge's time error, and the ten edges of a period add in
+power. Held so, the stage draws more than in the running ring, which puts the estimate about a
+fifth low; one stage stands for the larger first and last ones, which puts it high.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code (model's choice) | 5 | 13 | 1 |
+| ratio at 1 MHz: model / extracted core alone | 7.458 / 7.396 | 7.663 / 7.574 | 7.290 / 7.212 |
+| V_CTRL at 1 MHz: model / core | 0.475 / 0.478 V | 0.514 / 0.518 V | 0.427 / 0.430 V |
+| ratio at 100 kHz, model (rise over 1 MHz) | 9.885 (+32.5%) | 10.083 (+31.6%) | 10.644 (+46.0%) |
+| V_CTRL at 100 kHz, model | 0.405 V | 0.442 V | 0.356 V |
+| period jitter of CLK, estimate from .noise | 253 ps (0.19% of 134 ns) | 245 ps | 239 ps |
+
+At tt the rise the model predicts (32.5%) is the trim bench's on transistors (32.3%). Back-annotation
+matters: the same model on the schematic blocks alone missed the extracted core by 3.2% at tt,
+4.5% at ss_cold and 5.8% at ff_hot (design notes, model).
+
+
+## Production test mode
+
+A synthesisable block beside the analog core, in the sky130hd cells, that counts CLK's rising
+edges over exactly 64 OSCT cycles so that a tester can pick the trim code. Three asynchronous
+domains: CLK (the counted clock, constrained at 25 ns), OSCT (the window, 500 ns) and SCK (the
+tester's shift clock, 100 ns). RST_N low or TEST low clears every domain at once; each domain
+leaves reset on two edges of its own clock.
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| TEST | in | - | high: OSCT runs (gt_oscout) and the test mode leaves reset; low: held in reset |
+| RST_N | in | - | active-low reset, asynchronous assert, released in each domain by its own clock |
+| CLK | in | CLK | the converter clock, counted (VCO in the RTL) |
+| OSCT | in | OSCT | the canary clock while TEST is high (OSC in the RTL) |
+| START | in | OSCT, SCK | a rising edge clears the count and opens a new window; hold it high for at least two canary periods |
+| LOAD | in | SCK | high over one SCK rising edge: copies the frame into the shift register |
+| SCK | in | SCK | shift clock, up to 10 MHz |
+| SDO | out | SCK | frame, MSB first, one bit after each SCK rising edge; read on the falling edge |
+
+**Frame (13 bits, MSB first), then zeros:**
+
+| bit | 12 | 11 | 10 .. 0 |
+|---|---|---|---|
+| field | VALID | OVERFLOW | COUNT |
+
+COUNT is the number of CLK rising edges in 64 canary periods: 480 at a ratio of 7.5, 432 at 6.75,
+528 at 8.25, +-1. It saturates at 2047 with OVERFLOW set. A frame with VALID low is all zeros:
+no window has finished since the last START, or the CLK domain never acknowledged the window's end
+(a stopped or very slow clock; design review R8), or a START came after the window (S2).
+
+**Sequence.** Raise TEST, release RST_N, let the loop settle (wake_settle: at most 100 us; the
+typical part settles in about 40 us), raise START for at least two canary periods. The window opens on
+the fourth OSCT rising edge after START's rising edge and closes on the 68th; VALID follows a few
+canary periods later (the CLK domain's acknowledge, then the crossing into SCK); the
+self-checking bench waits 85 canary periods from START. Then raise LOAD over one SCK rising edge and read 13 bits on the next 13 SCK falling edges. A LOAD before the window's end
+shifts an all-zero frame. After each code change, wait for the loop to settle before the next
+START. The code to pick is the one whose COUNT lies nearest 480.
+
+**Verification.** The self-checking bench (benches/logic/tb_testmode.sv, Icarus, around a model of
+the ratio with asynchronous clocks) makes 60 checks: ratios 7.5 at three start phases,
+6.75 and 8.25, a second LOAD of the same frame, slow clocks (0.6 and 0.05 x fOSC, LOAD inside and
+after the window), a stopped clock, a clock stopping inside the window, START right after wake and
+right after reset and wake, 31.9 and 40 (saturation), LOAD while and straight after a second START,
+a START held past its window, reset and TEST low inside a window. The reset test
+(benches/logic/tb_reset.sv) counts outputs left unknown after reset with the clocks running.
+After a reset the CLK domain leaves reset on the clock's own first two edges, so a window opened
+before a freshly woken clock runs may miss those edges (the bench allows 3 below there); wait for
+the loop to settle before START.
+
+**On the generator.** The testmode bench runs the whole generator at tt, default code 5, with TEST
+high and the RTL in ngspice's d_cosim (Icarus), through the tester's sequence above: VALID 1, OVERFLOW 0, COUNT 474, against 474 CLK rising edges in the window and 64 x 7.4001 = 473.61
+from the run's own timed edges (count_error 0.39, row testmode_count <= 1).
+
+**Implementation** (flow/, ORFS sky130hd, `make flow`): 54.76 x 54.76 um die (80% utilisation), no routing DRC, antenna or KLayout DRC violation; worst slack under a 5% derate 1.059 ns at ss, 1.44 V, -40 C (setup 15.77 ns) and 0.210 ns at ff, 1.95 V, -40 C (setup 23.33 ns); three asynchronous clock groups, the crossings bounded by max-delay. The flow took 131 s of wall time on two cores.
+
+
+## Trim
+
+TRIM3..0 add 1, 2, 4 and 8 units to C_UP's base of 10 (C_DN is 6 units). On the drawn core each
+bit's plate also carries its wiring, so the weights are not exactly binary; every step rises at
+every corner. Ratio at a 1 MHz canary against code (model bench, back-annotated with the extracted
+core, same run):
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.108 | 5.653 | 6.056 | 6.497 | 6.934 | 7.458 | 7.845 | 8.271 | 8.585 | 9.093 | 9.475 | 9.889 | 10.261 | 10.755 | 11.124 | 11.527 |
+| ss_cold | 3.652 | 4.027 | 4.319 | 4.629 | 4.943 | 5.304 | 5.584 | 5.883 | 6.130 | 6.480 | 6.757 | 7.049 | 7.321 | 7.663 | 7.932 | 8.217 |
+| ff_hot | 6.589 | 7.290 | 7.791 | 8.355 | 8.910 | 9.592 | 10.075 | 10.624 | 10.961 | 11.611 | 12.081 | 12.602 | 13.056 | 13.692 | 14.144 | 14.652 |
+
+Steps run from +3.2% to +7.7% except 0 to 1 (+10.3..10.7%), whose bit carries about 5 fF of
+fixed wiring. At ss_cold the chosen code (13) leaves two codes above it; at ff_hot code 1 or 2
+leaves one or two below. The test mode's count is 64 x the ratio, so the tester picks the code
+whose count lies nearest 480.
+
 
 ## Curves
 
-- VCTRL and fVCO after wake, tt, extracted core: doc/plots/wake_tt.png
-- layout of gt_core: doc/plots/layout_gt_core.png (tools/plot_layout.py)
-- sizing tables (make tables): doc/plots/sizing_gmid.png, sizing_gmid_vgs.png,
-  sizing_subthreshold.png, sizing_starved.png, sizing_inverter.png
+Each plot is made by `make plots` (tools/plots.py) from simulations it runs; doc/plots/README.md
+names the run, netlist and corner behind each.
+
+![Ratio against canary frequency](plots/ratio_fosc.png)
+
+![fVCO against VCTRL](plots/vco_vctrl.png)
+
+![Wake at tt](plots/wake_tt.png)
+
+![Mismatch after trim](plots/mismatch_ss_cold.png)
+
+![Layout of gt_core](plots/layout_gt_core.png)
+
+## Layout
+
+gt_core is 24 357 um2 (bounding box, 227.8 x 106.9 um): the C_UP and C_DN units in one
+common-centroid array with a ring of dummies over the switches, C_CTRL's ten 31 x 31 um MIM plates
+below, the VCO's starver and its mirror interdigitated, the blocks in five regions, every port
+labelled in the top cell. Checked by signoff (KLayout's and Magic's DRC decks, Magic and netgen
+LVS, capacitance extraction). Its wiring lowers the ratio at a given code against the schematic
+(X carries 22.6 fF of wire against the plan's 3.8 fF); the trim takes it up.
+
+
+## Not characterised
+
+- The canary, the output buffer, the test output gate and the test mode's cells are not drawn
+  into one layout with the core; their wire loads are estimates.
+- No periodic noise analysis: jitter is the estimate above; ngspice's transient has no noise.
+- The canary's own mismatch is not in the mismatch row: once IREF is calibrated to 1 MHz only
+  OSC's duty is left, which scratch runs found to move the ratio by under 0.1%.
+- The test mode's flow corners are the kit's sky130hd views (ss 1.44 V -40 C, ff 1.95 V -40 C);
+  there is no view at 1.98 V, which the 5% derate covers.
+- Crossings of the specification's ranges were run on the schematic blocks before the core was
+  redrawn (doc/crossings.md).
+

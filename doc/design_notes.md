@@ -231,6 +231,25 @@ name the run that showed them; "block bench" means a block simulated alone in a 
 4. Undecoupled shared bias nodes were kicked by the edges and made low-current delays about 15%
    short: the stage table holds both bias nodes with 10 pF (a stage under a steady bias).
 
+## Model bench (benches/model.py)
+
+1. **The model on schematic blocks missed the drawn core: 3.2% at tt, 4.5% at ss_cold, 5.8% at
+   ff_hot** (a scratch copy before back-annotation). Cause: the extracted core's wires on X, Y,
+   the bit plates and the ring. Fix: every capacitor of the extraction placed on the schematic
+   blocks' own nets (blocks.back_annotate), as a designer back-annotates; then 0.8..1.2%.
+2. **On the drawn core the bits did not add up** (code 15 3.3% short of code 0 plus its bits): an
+   off bit's floating plate couples to the bits that are on. Fix: every code is measured.
+3. **The 1 MHz VCO deck took 84 s** at a 2 ns step. Fix: the largest step scales with the period
+   (about 16 s).
+4. **The first noise hold showed 20 times shot noise at ff_hot:** stage 4 sat at its high-gain
+   point and its noise came back through the shared virtual ground. Fix: stage 4's input is held
+   at the rail too.
+5. **A pattern matched across a blank line** (`^\s*` also matches newlines). Fix: `^[ \t]*`.
+6. **The planned model fault was too weak in this kit:** the I_UP mirror's output at the diode's
+   width (W = 5) only raised I_UP from 2.17 to 2.71 nA (the long pfet carries 2.16 nA per um at
+   W = 1 but 0.54 at W = 5), and the rise to 34.4%, inside its window. The planted fault draws the
+   output at L = 1 instead (design review, planted faults).
+
 ## Test mode (rtl/gt_testmode.sv, logic_tb, logic_reset, flow, testmode)
 
 1. Icarus rejected a signal used before its declaration (`gate_v`), which Yosys's read_slang
