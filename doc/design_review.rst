@@ -126,7 +126,9 @@ Planted faults
 --------------
 
 Each is a patch that signoff applies to a copy of the project; its first lines say it is a
-deliberate test bug. The result column of a fault is the last ``signoff run`` that rerun it.
+deliberate test bug. Each was caught in the signoff runs at 39637b8 (gyrotrack.toml: faults 3 of
+3) and 38e13ba (gt_core.toml: faults 1 of 1), and again by ``.ci/run`` on a fresh clone at
+57f0671.
 
 .. list-table::
    :header-rows: 1

@@ -170,7 +170,8 @@ and each bench's time-out (`minutes`, at least twice the run):
 | flow (ORFS on two cores, then OpenSTA at each corner) | 2.2 min (131 s wall, 149 s CPU) | - | - | 5 | 30 |
 | core (gt_core.toml, the core alone) | 1.2 min | 1.3 min | 1.2 min | 10 | 15 |
 
-The spec group of gyrotrack.toml took 1264 s of wall time and its three faults 155 s; gt_core.toml
+The spec group of gyrotrack.toml took 1264 s of wall time and its three faults 155 s (in `.ci/run`
+on a fresh clone at 57f0671: 1169 s and 130 s, the whole of CI 30 minutes, the same figures); gt_core.toml
 about 2 minutes (DRC, LVS and extraction in seconds). The testmode deck alone took 5.0 minutes
 with nothing else running (design notes, test mode 6). Calibrating IREF on the canary alone cut
 the trim bench at tt from 22.9 to 11.6 minutes; a larger maximum step with tighter tolerances was
