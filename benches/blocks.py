@@ -9,7 +9,6 @@ canary cycle per code at two V, I_UP, and the discharge cell's charge per cycle 
 back_annotate() gives the model the drawn core's wires: every capacitor of the extracted gt_core
 placed on the schematic blocks' own nets (see there).
 """
-import bisect
 import json
 import math
 import os
@@ -215,19 +214,9 @@ def vco_results(wd, log, vdd, prefix="vcorun"):
         if all(abs(vs[k] - vs[j]) > gap for j in range(k + 1, 4)):
             vco.append((vs[k], (last - first) / (e[last] - e[first])))
         if k:
-            q = (interp_at(t, d["v(qd)"], e[last]) - interp_at(t, d["v(qd)"], e[first])) * C_METER
+            q = (m.value_at(t, d["v(qd)"], e[last]) - m.value_at(t, d["v(qd)"], e[first])) * C_METER
             dn.append((vs[k], q / (last - first)))
     return vco, dn
-
-
-def interp_at(t, y, tq):
-    if not t[0] <= tq <= t[-1]:
-        raise m.MeasureError(f"{tq} s outside the waveform")
-    hi = min(max(bisect.bisect_right(t, tq), 1), len(t) - 1)
-    lo = hi - 1
-    if t[hi] == t[lo]:
-        return y[hi]
-    return y[lo] + (tq - t[lo]) * (y[hi] - y[lo]) / (t[hi] - t[lo])
 
 
 def pwl(points):
@@ -329,7 +318,7 @@ def boost_results(d, v_lo, v_hi, codes=BOOST_CODES):
     t = d["time"]
 
     def q(name, a, b):
-        return (interp_at(t, d[name], b) - interp_at(t, d[name], a)) * C_METER
+        return (m.value_at(t, d[name], b) - m.value_at(t, d[name], a)) * C_METER
 
     sched = boost_schedule(v_lo, v_hi, codes)
     t_end = T_QUIET + len(sched) * T_OSC

@@ -63,15 +63,6 @@ def rest_time(t, v, t_fall, t_end, band):
     return last - t_fall
 
 
-def level_at(t, v, tq):
-    """v at time tq, interpolated."""
-    if not t[0] <= tq <= t[-1]:
-        raise m.MeasureError(f"time {tq:.4g} s outside the waveform")
-    k = next(i for i in range(1, len(t)) if t[i] >= tq)
-    a, b = t[k - 1], t[k]
-    return v[k] if b == a else v[k - 1] + (tq - a) * (v[k] - v[k - 1]) / (b - a)
-
-
 def figures_1m(d, vdd):
     t, wake, osc, idd = d["time"], d["v(wake)"], d["v(osc)"], d["i(vdd)"]
     wr = m.crossings(t, wake, vdd / 2, "rise")
@@ -83,7 +74,7 @@ def figures_1m(d, vdd):
     starts = [wake_start(t, osc, vdd, wr[0], wf[0]), wake_start(t, osc, vdd, wr[1], wf[1])]
     phases, stops = [], []
     for k, tf in enumerate(wf):
-        phases.append("high" if level_at(t, osc, tf) > vdd / 2 else "low")
+        phases.append("high" if m.value_at(t, osc, tf) > vdd / 2 else "low")
         t_end = wr[1] if k == 0 else t[-1]
         stops.append(rest_time(t, osc, tf, t_end, 0.05 * vdd))
     if sorted(phases) != ["high", "low"]:

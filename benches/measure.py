@@ -10,6 +10,7 @@ ratio of each canary cycle.
 Every function raises MeasureError when its input is missing, garbled or has too few edges: a
 measurement that finds no edge never returns a number.
 """
+import bisect
 import math
 import os
 import subprocess
@@ -86,6 +87,17 @@ def crossings(t, v, level, edge="rise", t_from=None, t_to=None):
             if (t_from is None or tc >= t_from) and (t_to is None or tc <= t_to):
                 out.append(tc)
     return out
+
+
+def value_at(t, y, tq):
+    """y at time tq, interpolated linearly; MeasureError outside the waveform."""
+    if not t or not t[0] <= tq <= t[-1]:
+        raise MeasureError(f"time {tq:.6g} s outside the waveform")
+    hi = min(max(bisect.bisect_right(t, tq), 1), len(t) - 1)
+    lo = hi - 1
+    if t[hi] == t[lo]:
+        return y[hi]
+    return y[lo] + (tq - t[lo]) * (y[hi] - y[lo]) / (t[hi] - t[lo])
 
 
 def phase_at(edges, tq):

@@ -6,7 +6,6 @@ settles, the tester pulses START, waits for the window, pulses LOAD and reads 13
 The count it shifts out is held against the count that the run's own waveform gives: 64 x the
 ratio averaged over the window's 64 OSCT cycles, timed from the edges.
 """
-import bisect
 import os
 import subprocess
 import sys
@@ -102,25 +101,16 @@ def read_frame(t, sck, load, sdo, vdd):
     h = vdd / 2
     rises = m.crossings(t, sck, h, "rise")
     falls = m.crossings(t, sck, h, "fall")
-    loaded = [r for r in rises if _at(t, load, r) > h]
+    loaded = [r for r in rises if m.value_at(t, load, r) > h]
     if len(loaded) != 1:
         raise m.MeasureError(f"LOAD was high over {len(loaded)} SCK rising edges, not one")
     bits = []
     for f in falls:
         if f > loaded[0] and len(bits) < FRAME:
-            bits.append(int(_at(t, sdo, f) > h))
+            bits.append(int(m.value_at(t, sdo, f) > h))
     if len(bits) != FRAME:
         raise m.MeasureError(f"{len(bits)} SCK falling edges after LOAD, not {FRAME}")
     return bits
-
-
-def _at(t, y, tq):
-    """y at time tq (linear interpolation)."""
-    k = bisect.bisect_left(t, tq)
-    if k <= 0 or k >= len(t):
-        raise m.MeasureError(f"time {tq:g} outside the waveform")
-    a = (tq - t[k - 1]) / (t[k] - t[k - 1])
-    return y[k - 1] + a * (y[k] - y[k - 1])
 
 
 def decode(bits):

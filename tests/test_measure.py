@@ -160,3 +160,15 @@ def test_run_ngspice_returns_the_log_and_refuses_a_failed_run(tmp_path):
     with pytest.raises(m.MeasureError):
         m.run_ngspice(str(tmp_path), "bad", "bad\nv1 a 0 1\nm1 a a 0 0 nokit_nmos w=1u l=1u\n"
                       ".control\nop\nmeas op x find v(b)\n.endc\n.end\n")
+
+
+def test_value_at_known_points_both_slopes_and_outside():
+    t, y = [0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 20.0, 40.0]
+    for tq, want in [(0.0, 0.0), (0.5, 5.0), (1.0, 10.0), (2.5, 30.0), (3.0, 40.0)]:
+        assert m.value_at(t, y, tq) == pytest.approx(want)
+    assert m.value_at([0.0, 1.0, 2.0], [0.0, 2.0, 1.0], 1.5) == pytest.approx(1.5)
+    for tq in (-0.1, 3.5):
+        with pytest.raises(m.MeasureError):
+            m.value_at(t, y, tq)
+    with pytest.raises(m.MeasureError):
+        m.value_at([], [], 0.0)

@@ -149,14 +149,6 @@ def test_vco_results_drop_a_run_next_to_a_bracketing_one(tmp_path):
     assert [v for v, _ in vco] == [0.46, 0.478, 0.502]
 
 
-def test_interp_at_known_points_and_outside():
-    t, y = [0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 20.0, 40.0]
-    for tq, want in [(0.0, 0.0), (0.5, 5.0), (1.0, 10.0), (2.5, 30.0), (3.0, 40.0)]:
-        assert bl.interp_at(t, y, tq) == pytest.approx(want)
-    with pytest.raises(bl.m.MeasureError):
-        bl.interp_at(t, y, 3.5)
-
-
 @pytest.fixture
 def hand():
     # VCO 7.5 MHz at 0.5 V, C_UP = 148 fF + 15 fF per code step, C_DN = 60 fF, I_UP = 2 nA:

@@ -84,13 +84,6 @@ def test_predict_vic():
         plots.predict_vic([(1e5, 0.4), (1e5, 0.41)], 1e4, 0.0)
 
 
-def test_values_at():
-    t, y = [0.0, 1.0, 2.0], [0.0, 2.0, 1.0]
-    assert plots.values_at(t, y, [0.5, 1.5, 2.0]) == pytest.approx([1.0, 1.5, 1.0])
-    with pytest.raises(m.MeasureError):
-        plots.values_at(t, y, [2.5])
-
-
 def square(f, t_end, dt, vdd=1.8):
     t = [k * dt for k in range(int(t_end / dt) + 1)]
     return t, [vdd if (x * f) % 1 < 0.5 else 0.0 for x in t]

@@ -13,7 +13,6 @@ mismatch: ratio_trimmed and ratio_untrimmed of each sample of a signoff run's mi
 layout: build/gds/gt_core.gds through tools/plot_layout.py. Captions go to OUT/README.md.
 """
 import argparse
-import bisect
 import concurrent.futures as cf
 import csv
 import datetime
@@ -83,18 +82,6 @@ def settled_ratio(osc_edges, clk_edges, window, drift_max):
         raise m.MeasureError(f"ratio {b} is not positive")
     drift = (b - a) / b
     return b, drift, abs(drift) <= drift_max
-
-
-def values_at(t, y, times):
-    """y interpolated at each of `times` (inside t's span)."""
-    out = []
-    for tq in times:
-        if not t[0] <= tq <= t[-1]:
-            raise m.MeasureError(f"time {tq} outside the waveform")
-        i = max(1, bisect.bisect_left(t, tq))
-        a, b = t[i - 1], t[i]
-        out.append(y[i] if b == a else y[i - 1] + (tq - a) * (y[i] - y[i - 1]) / (b - a))
-    return out
 
 
 def predict_vic(history, f, first, slope=SLOPE_V):
@@ -220,7 +207,7 @@ def ratio_point(work, corner, net, f, vic, log):
         falls = [x for x in fe if last < x < oe[-1]]
         if len(falls) != WINDOW:
             raise m.MeasureError(f"{wd}: {len(falls)} OSC falls in the last {WINDOW} cycles")
-        vmid = sum(values_at(t, d["v(vctrl)"], falls)) / WINDOW
+        vmid = sum(m.value_at(t, d["v(vctrl)"], x) for x in falls) / WINDOW
         vmean = m.mean_over(t, d["v(vctrl)"], last, oe[-1])
         log(f"ratio {corner} {f / 1e3:.1f} kHz run {attempt}: start {vic:.4f} V, "
             f"ratio {ratio:.4f}, "
