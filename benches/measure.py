@@ -232,6 +232,22 @@ def overshoot_pct(per_cycle, t_step, nfinal):
     return max(0.0, past) * 100.0, initial, final
 
 
+def echoed(log, name):
+    """The number a deck echoed once as `name = value`; MeasureError if absent, repeated or not a
+    finite number."""
+    vals = [ln.split("=", 1)[1].strip() for ln in log.splitlines()
+            if ln.strip().startswith(name + " =")]
+    if len(vals) != 1:
+        raise MeasureError(f"{name} printed {len(vals)} times")
+    try:
+        v = float(vals[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {vals[0]!r}") from None
+    if not math.isfinite(v):
+        raise MeasureError(f"{name} = {v}")
+    return v
+
+
 def run_ngspice(wd, name, text):
     """Write text to wd/name.sp, run ngspice on it there; its log, or MeasureError if it failed."""
     with open(os.path.join(wd, f"{name}.sp"), "w") as fh:

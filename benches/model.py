@@ -191,21 +191,6 @@ wrdata noise_{edge}.dat inoise_spectrum
 """
 
 
-def printed(log, name):
-    """The value a deck echoed as `name = value`; MeasureError unless exactly one number."""
-    vals = [ln.split("=", 1)[1].strip() for ln in log.splitlines()
-            if ln.strip().startswith(name + " =")]
-    if len(vals) != 1:
-        raise m.MeasureError(f"{name} printed {len(vals)} times")
-    try:
-        v = float(vals[0])
-    except ValueError:
-        raise m.MeasureError(f"{name} = {vals[0]!r}") from None
-    if not math.isfinite(v):
-        raise m.MeasureError(f"{name} = {v}")
-    return v
-
-
 def jitter(header, vco_text, vdd, v, f0, wd):
     """Period jitter (s) of the VCO at V_CTRL = v, running at f0; the switching point; and for
     each edge (noise charge variance over one stage delay, edge current)."""
@@ -213,7 +198,7 @@ def jitter(header, vco_text, vdd, v, f0, wd):
     with open(held, "w") as fh:
         fh.write(held_vco(vco_text))
     head = JITTER_HEAD.format(header=header, held=held, vdd=vdd, v=v, out=HELD_OUT)
-    vm = printed(m.run_ngspice(wd, "jitter_vm", VM_DECK.format(head=head, out=HELD_OUT)),
+    vm = m.echoed(m.run_ngspice(wd, "jitter_vm", VM_DECK.format(head=head, out=HELD_OUT)),
                  "stage_vm")
     if not 0 < vm < vdd:
         raise m.MeasureError(f"stage switching point {vm} V")
@@ -224,7 +209,7 @@ def jitter(header, vco_text, vdd, v, f0, wd):
         d = m.read_wrdata(os.path.join(wd, f"noise_{edge}.dat"), ["inoise_spectrum"],
                           scale="frequency")
         q_var = gm.noise_charge(d["frequency"], d["inoise_spectrum"], gm.t_edge(f0, STAGES))
-        edges[edge] = (q_var, printed(log, "edge_i"))
+        edges[edge] = (q_var, m.echoed(log, "edge_i"))
     return gm.period_jitter(edges["fall"], edges["rise"], STAGES), vm, edges
 
 

@@ -186,14 +186,7 @@ def deck(low, ir1, ir2):
 
 def calibrated(log, name):
     """The IREF value the canary deck printed as `name = value`; MeasureError if absent or bad."""
-    vals = [ln.split("=", 1)[1].strip() for ln in log.splitlines()
-            if ln.strip().startswith(name + " =")]
-    if len(vals) != 1:
-        raise m.MeasureError(f"canary calibration printed {name} {len(vals)} times")
-    try:
-        v = float(vals[0])
-    except ValueError:
-        raise m.MeasureError(f"canary calibration: {name} = {vals[0]!r}") from None
+    v = m.echoed(log, name)
     if not 1e-9 < v < 1e-5:
         raise m.MeasureError(f"canary calibration: {name} = {v:g} A is not a bias current")
     return v

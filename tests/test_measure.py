@@ -172,3 +172,11 @@ def test_value_at_known_points_both_slopes_and_outside():
             m.value_at(t, y, tq)
     with pytest.raises(m.MeasureError):
         m.value_at([], [], 0.0)
+
+
+def test_echoed_takes_one_finite_number():
+    assert m.echoed("x\nstage_vm = 1.0327\n", "stage_vm") == pytest.approx(1.0327)
+    assert m.echoed("stage_vm_v = 9\nstage_vm = -2e-3\n", "stage_vm") == pytest.approx(-2e-3)
+    for log in ("", "stage_vm = 1\nstage_vm = 2\n", "stage_vm = nan\n", "stage_vm = abc\n"):
+        with pytest.raises(m.MeasureError):
+            m.echoed(log, "stage_vm")

@@ -177,13 +177,6 @@ def test_core_deck_sets_the_code_and_the_latch():
     assert ".ic v(xdut.xvco.en)=0" in mo.core_deck("h", "i", 1.8, 5, False)
 
 
-def test_printed_takes_one_number():
-    assert mo.printed("x\nstage_vm = 1.0327\n", "stage_vm") == pytest.approx(1.0327)
-    for log in ("", "stage_vm = 1\nstage_vm = 2\n", "stage_vm = nan\n", "stage_vm = abc\n"):
-        with pytest.raises(m.MeasureError):
-            mo.printed(log, "stage_vm")
-
-
 def region(v, f, q0, i_up=2e-9):
     return {"vco": [(v - 0.012, f / 1.4), (v + 0.012, f * 1.4)],
             "q_up": {c: [(v - 0.004, q0 + c * 1e-14), (v + 0.004, q0 + c * 1e-14)]
