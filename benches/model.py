@@ -31,7 +31,6 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import blocks as bl  # noqa: E402
 import measure as m  # noqa: E402
@@ -41,7 +40,6 @@ F_OSC = bl.F_OSC
 Q_E = 1.602176634e-19
 F_SLOW = 1e5
 SPAN_MARGIN = 0.015     # how far a solved V_CTRL may lie from the nearest boost point
-T_CORE = 75e-6
 NCYC = 10
 SETTLED_PCT = 0.5       # last NCYC canary cycles against the NCYC before them
 # stage 3 of gt_vco and the gates of stage 4, which it drives: each device and its gate net in
@@ -71,39 +69,19 @@ def gap(b, v):
     return min(abs(v - p) for p, _ in b.q_dn)
 
 
-CORE = """model: gt_core alone at code {code}, OSC from a 1 MHz source through 1 kOhm
-.include {header}
-{inc}
-vdd vdd 0 {{vdd}}
-* canary-like clock: 2 ns edges, 50% duty
-vosc oscs 0 pulse(0 {{vdd}} 2u 2n 2n 498n 1u)
-rosc oscs osc 1k
-iup 0 iupref dc 10n
-vwk wks 0 pwl(0 0 1u 0 1.001u {{vdd}})
-rwk wks wake 1k
-{trims}
-xdut vdd 0 wake osc trim0 trim1 trim2 trim3 iupref vctrl vco vrun gt_core
-* next stage: the buffer into 150 fF
-xbuf vdd 0 vco clk gt_buffer
-cload clk 0 150f
-.ic v({en})=0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(osc) v(vco) v(vctrl)
-tran 10n {t_stop:.6g} 0 2n
-wrdata core.dat v(osc) v(vco) v(vctrl)
-.endc
-.end
-"""
-
-
-def core_deck(header, inc, vdd, code, flat):
-    trims = "\n".join(f"vt{i} t{i}s 0 {vdd * ((code >> i) & 1):.6g}\nrt{i} t{i}s trim{i} 1k"
-                      for i in range(4))
-    return CORE.format(code=code, header=header, inc=inc, trims=trims, t_stop=T_CORE,
-                       en="xdut.xvco_en" if flat else "xdut.xvco.en")
+def core_deck(header, inc, code, flat):
+    """benches/core.sp (the core bench of gt_core.toml) at the model's code: the core alone with OSC
+    from a 1 MHz source and the buffer into 150 fF; the buffer comes with the netlist here."""
+    with open(os.path.join(HERE, "core.sp")) as fh:
+        body = fh.read().split("\n", 1)[1]
+    own = ".include $ROOT/cells/gt_buffer.spice\n"
+    if own not in body or ".ic v(xdut.xvco_en)=0" not in body:
+        raise bl.BenchError("benches/core.sp: no buffer include or latch .ic to adapt")
+    body = body.replace(own, "")
+    if not flat:
+        body = body.replace("v(xdut.xvco_en)", "v(xdut.xvco.en)")
+    return (f"model: gt_core alone at code {code}, OSC from a 1 MHz source through 1 kOhm\n"
+            f".include {header}\n{inc}\n.param code={code}\n{body}")
 
 
 def core_results(d, vdd):
@@ -250,7 +228,7 @@ def main():
                        dn_vco=fast["dn_vco"] + slow["dn_vco"]), fh, indent=1)
 
     # the transistors at the model's code
-    m.run_ngspice(wd, "core", core_deck(header, bl.includes(netlist), vdd, code, bool(drawn)))
+    m.run_ngspice(wd, "core", core_deck(header, bl.includes(netlist), code, bool(drawn)))
     dc = m.read_wrdata(os.path.join(wd, "core.dat"), ["v(osc)", "v(vco)", "v(vctrl)"])
     r_core, v_core = core_results(dc, vdd)
 

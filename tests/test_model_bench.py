@@ -168,13 +168,16 @@ def test_core_with_a_wrong_canary_or_no_vco_fails():
         mo.core_results(d, 1.8)
 
 
-def test_core_deck_sets_the_code_and_the_latch():
-    deck = mo.core_deck("h.spice", ".include n.spice", 1.5, 12, True)
-    # code 12 = 0b1100: TRIM2 and TRIM3 at VDD
-    assert "vt0 t0s 0 0\n" in deck and "vt1 t1s 0 0\n" in deck
-    assert "vt2 t2s 0 1.5\n" in deck and "vt3 t3s 0 1.5\n" in deck
+def test_core_deck_is_the_core_bench_at_the_code():
+    deck = mo.core_deck("h.spice", ".include n.spice", 12, True)
+    with open(os.path.join(ROOT, "benches", "core.sp")) as fh:
+        bench = fh.read()
+    assert ".param code=12\n" in deck and ".param code=5\n" not in deck
+    # core.sp's own lines from the trim bits on, without its buffer include
+    assert bench.split("\n", 1)[1].replace(".include $ROOT/cells/gt_buffer.spice\n", "") in deck
+    assert "$ROOT" not in deck
     assert ".ic v(xdut.xvco_en)=0" in deck
-    assert ".ic v(xdut.xvco.en)=0" in mo.core_deck("h", "i", 1.8, 5, False)
+    assert ".ic v(xdut.xvco.en)=0" in mo.core_deck("h", "i", 5, False)
 
 
 def region(v, f, q0, i_up=2e-9):
