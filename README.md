@@ -73,7 +73,7 @@ LVS, extraction, the core row, the planted layout fault). Corners: tt (1.8 V, 27
 | vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic (vco) | met |
 | vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 323 MHz | schematic (vco) | met |
 | supply_current: VDD pin, 1 MHz canary, code 5 | <= 12 uA | 9.10 uA | (5.20) | (15.5) | extracted (clock) | met at tt (the row's corner) |
-| model_agreement: model against transistors, same code | <= 5 % | 0.84 % (code 5: 7.458 / 7.396) | 1.18 % (13: 7.663 / 7.574) | 1.09 % (1: 7.290 / 7.212) | model / core alone (model) | met |
+| model_agreement: model against transistors, same code | <= 5 % | 0.84 % (code 5: 7.458 / 7.396) | 1.20 % (13: 7.663 / 7.573) | 1.15 % (1: 7.290 / 7.207) | model / core alone (model) | met |
 | clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.400 | (5.231) | (9.504) | extracted (clock) | met at tt (the row's corner) |
 | clock_duty: CLK duty into 150 fF | 40 .. 60 % | 48.6 % | 50.0 % | 44.2 % | extracted (clock) | met |
 | sleep_current (stretch) | <= 50 nA | 6.38 nA | (0.26) | (1031) | extracted (sleep) | met |
@@ -91,7 +91,10 @@ LVS, extraction, the core row, the planted layout fault). Corners: tt (1.8 V, 27
 
 Figures in brackets come from a bench at a corner where the row does not apply. testmode_count
 comes from `signoff sim signoff/gyrotrack.toml testmode --corner tt` after its START pulse was
-widened to two canary periods (05:30 UTC; 0.40 with one period in the signoff run). Jitter is an
+widened to two canary periods (05:30 UTC; 0.40 with one period in the signoff run). model_agreement
+comes from `.ci/run` on a fresh clone at 3692606 (06:31..06:51 UTC), after the model bench took
+the core bench's own deck for its transistor run: the core alone then reads 7.573 and 7.207 at
+ss_cold and ff_hot, as the core bench does, against 7.574 and 7.212 (1.18 and 1.09%) at 39637b8. Jitter is an
 estimate from .noise (ngspice has no periodic noise analysis). The four planted faults were caught:
 the VCO's starving NMOS at a tenth of its width (clock_tt), the I_UP mirror's output drawn at the
 starver's length (model_rise: 69.2% against 10..60%), one VCTRL via left out of the layout (LVS)

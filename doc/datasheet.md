@@ -77,7 +77,7 @@ VCO's first edge, a weak pull-up on V_CTRL ends the stalled ring's last pulse fi
 | vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic (vco) | met |
 | vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 323 MHz | schematic (vco) | met |
 | supply_current: VDD pin, 1 MHz canary, code 5 | <= 12 uA | 9.10 uA | (5.20) | (15.5) | extracted (clock) | met at tt (the row's corner) |
-| model_agreement: model against transistors, same code | <= 5 % | 0.84 % (code 5: 7.458 / 7.396) | 1.18 % (13: 7.663 / 7.574) | 1.09 % (1: 7.290 / 7.212) | model / core alone (model) | met |
+| model_agreement: model against transistors, same code | <= 5 % | 0.84 % (code 5: 7.458 / 7.396) | 1.20 % (13: 7.663 / 7.573) | 1.15 % (1: 7.290 / 7.207) | model / core alone (model) | met |
 | clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.400 | (5.231) | (9.504) | extracted (clock) | met at tt (the row's corner) |
 | clock_duty: CLK duty into 150 fF | 40 .. 60 % | 48.6 % | 50.0 % | 44.2 % | extracted (clock) | met |
 | sleep_current (stretch) | <= 50 nA | 6.38 nA | (0.26) | (1031) | extracted (sleep) | met |
@@ -95,10 +95,13 @@ VCO's first edge, a weak pull-up on V_CTRL ends the stalled ring's last pulse fi
 
 Figures in brackets come from a bench at a corner where the row does not apply. testmode_count
 comes from `signoff sim signoff/gyrotrack.toml testmode --corner tt` after its START pulse was
-widened to two canary periods (05:30 UTC; 0.40 with one period in the signoff run). The trim bench
+widened to two canary periods (05:30 UTC; 0.40 with one period in the signoff run). model_agreement
+comes from `.ci/run` on a fresh clone at 3692606 (06:31..06:51 UTC), after the model bench took
+the core bench's own deck for its transistor run: the core alone then reads 7.573 and 7.207 at
+ss_cold and ff_hot, as the core bench does, against 7.574 and 7.212 (1.18 and 1.09%) at 39637b8. The trim bench
 tried codes 5, 6, 7 at tt (7.390, 7.776, 8.200), 7, 12, 13 at ss_cold (5.810, 7.245, 7.579) and
 7, 1, 2 at ff_hot (10.493, 7.217, 7.729); none was clamped. The model compares at its own code,
-which at ff_hot is 1 (7.290 against the core's 7.212) where the trim bench on transistors picked
+which at ff_hot is 1 (7.290 against the core's 7.207) where the trim bench on transistors picked
 2: both lie within 4% of 7.5. The core alone and the whole generator agree within 0.1% at tt, code
 5 (7.396 in the model bench, 7.390 in the trim bench), which is why the model bench simulates the
 core alone.
@@ -131,11 +134,14 @@ fifth low; one stage stands for the larger first and last ones, which puts it hi
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code (model's choice) | 5 | 13 | 1 |
-| ratio at 1 MHz: model / extracted core alone | 7.458 / 7.396 | 7.663 / 7.574 | 7.290 / 7.212 |
+| ratio at 1 MHz: model / extracted core alone | 7.458 / 7.396 | 7.663 / 7.573 | 7.290 / 7.207 |
 | V_CTRL at 1 MHz: model / core | 0.475 / 0.478 V | 0.514 / 0.518 V | 0.427 / 0.430 V |
 | ratio at 100 kHz, model (rise over 1 MHz) | 9.885 (+32.5%) | 10.083 (+31.6%) | 10.644 (+46.0%) |
 | V_CTRL at 100 kHz, model | 0.405 V | 0.442 V | 0.356 V |
 | period jitter of CLK, estimate from .noise | 253 ps (0.19% of 134 ns) | 245 ps | 239 ps |
+
+The core-alone ratios at ss_cold and ff_hot are from the CI run at 3692606 (Results); the rest of
+the table from the signoff run at 39637b8.
 
 At tt the rise the model predicts (32.5%) is the trim bench's on transistors (32.3%). Back-annotation
 matters: the same model on the schematic blocks alone missed the extracted core by 3.2% at tt,
