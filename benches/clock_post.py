@@ -1,4 +1,10 @@
-"""clock bench figures: ratio, duty_pct, idd_ua, edge_ns over the last 10 canary cycles."""
+"""clock bench figures.
+
+ratio: the default code 5 over the 10 canary cycles before the first trim step (clock_tt).
+code, ratio_trim: the code the run's tester picked, and its ratio over the 10 cycles before the
+fine window. duty_pct, idd_ua, edge_ns, edge_fall_ns: over the whole canary cycles of the fine
+window, where the simulator's step stays under 50 ps.
+"""
 import os
 import sys
 
@@ -6,29 +12,54 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
 NCYC = 10
+T_TRIM = 70e-6          # the first trim step; code 5 until then
+T_FINE = 120e-6         # the fine window's start
+DEFAULT = 5
+
+
+def figures(d, vdd):
+    t, osc, clk = d["time"], d["v(xdut.osc)"], d["v(clk)"]
+    oe = m.crossings(t, osc, vdd / 2, "rise")
+    ce = m.crossings(t, clk, vdd / 2, "rise")
+    segs = m.code_segments(t, [d[f"v(trim{i})"] for i in range(4)], vdd)
+    first, last = segs[0], segs[-1]
+    if first[0] != DEFAULT or first[2] < T_TRIM - 1e-6:
+        raise m.MeasureError(f"code {first[0]} until {first[2]:.3g} s, not code {DEFAULT} until the trim step")
+    if last[1] > T_FINE - 20e-6:
+        raise m.MeasureError(f"the last code change at {last[1]:.3g} s leaves under 20 us to settle")
+    out = {}
+    early = [e for e in oe if e <= first[2]]
+    fosc = m.frequency(early, NCYC)
+    if abs(fosc / 1e6 - 1) > 0.01:
+        raise m.MeasureError(f"canary at {fosc:.4g} Hz, not 1 MHz within 1%")
+    out["ratio"] = m.mean_ratio(early, ce, NCYC)[0]
+    before = [e for e in oe if last[1] <= e <= T_FINE]
+    out["code"] = last[0]
+    out["ratio_trim"] = m.mean_ratio(before, ce, NCYC)[0]
+    fine = [e for e in oe if e >= T_FINE]
+    if len(fine) < 3:
+        raise m.MeasureError(f"{len(fine)} canary edges in the fine window, 3 needed")
+    t0, t1 = fine[0], fine[-1]
+    k0 = next(k for k, tk in enumerate(t) if tk >= t0)
+    k1 = max(k for k, tk in enumerate(t) if tk <= t1)
+    tw, cw = t[k0:k1 + 1], clk[k0:k1 + 1]
+    nper = len(m.crossings(tw, cw, vdd / 2, "rise")) - 1
+    out["duty_pct"] = 100 * m.duty(tw, cw, vdd / 2, nper)
+    out["idd_ua"] = -1e6 * m.mean_over(t, d["i(vdd)"], t0, t1)
+    nr = len(m.crossings(tw, cw, 0.9 * vdd, "rise"))
+    nf = len(m.crossings(tw, cw, 0.1 * vdd, "fall"))
+    out["edge_ns"] = 1e9 * m.edge_time(tw, cw, 0.1 * vdd, 0.9 * vdd, nr, "rise")
+    out["edge_fall_ns"] = 1e9 * m.edge_time(tw, cw, 0.1 * vdd, 0.9 * vdd, nf, "fall")
+    out["fine_cycles"] = len(fine) - 1
+    return out
 
 
 def main():
     d = m.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clock.dat"),
-                      ["v(xdut.osc)", "v(clk)", "i(vdd)"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t, osc, clk = d["time"], d["v(xdut.osc)"], d["v(clk)"]
-    oe = m.crossings(t, osc, vdd / 2, "rise")
-    ce = m.crossings(t, clk, vdd / 2, "rise")
-    fosc = m.frequency(oe, NCYC)
-    if abs(fosc / 1e6 - 1) > 0.01:
-        raise m.MeasureError(f"canary at {fosc:.4g} Hz, not 1 MHz within 1%")
-    ratio, t0, t1 = m.mean_ratio(oe, ce, NCYC)
-    # duty over the CLK periods inside the measured canary cycles
-    sel = [(tk, vk) for tk, vk in zip(t, clk) if t0 <= tk <= t1]
-    duty = m.duty([p[0] for p in sel], [p[1] for p in sel], vdd / 2, 20)
-    idd = -m.mean_over(t, d["i(vdd)"], t0, t1)
-    edge = m.edge_time(t, clk, 0.1 * vdd, 0.9 * vdd, NCYC, "rise")
-    print(f"fosc_mhz = {fosc / 1e6:.5f}")
-    print(f"ratio = {ratio:.5f}")
-    print(f"duty_pct = {duty * 100:.3f}")
-    print(f"idd_ua = {idd * 1e6:.4f}")
-    print(f"edge_ns = {edge * 1e9:.4f}")
+                      ["v(xdut.osc)", "v(clk)", "i(vdd)"] + [f"v(trim{i})" for i in range(4)])
+    out = figures(d, float(os.environ["SIGNOFF_VDD"]))
+    for k in ("ratio", "code", "ratio_trim", "duty_pct", "idd_ua", "edge_ns", "edge_fall_ns", "fine_cycles"):
+        print(f"{k} = {out[k]:.5g}" if k not in ("code", "fine_cycles") else f"{k} = {out[k]}")
 
 
 if __name__ == "__main__":

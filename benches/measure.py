@@ -232,6 +232,18 @@ def overshoot_pct(per_cycle, t_step, nfinal):
     return max(0.0, past) * 100.0, initial, final
 
 
+def code_segments(t, pins, vdd):
+    """(code, t_start, t_end) for each stretch of constant code on the TRIM pins."""
+    codes = [sum((1 << i) for i in range(4) if pins[i][k] > vdd / 2) for k in range(len(t))]
+    out = []
+    start = 0
+    for k in range(1, len(t) + 1):
+        if k == len(t) or codes[k] != codes[start]:
+            out.append((codes[start], t[start], t[k - 1]))
+            start = k
+    return out
+
+
 def echoed(log, name):
     """The number a deck echoed once as `name = value`; MeasureError if absent, repeated or not a
     finite number."""

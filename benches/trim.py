@@ -192,24 +192,12 @@ def calibrated(log, name):
     return v
 
 
-def segments(t, pins, vdd):
-    """(code, t_start, t_end) for each stretch of constant code on the TRIM pins."""
-    codes = [sum((1 << i) for i in range(4) if pins[i][k] > vdd / 2) for k in range(len(t))]
-    out = []
-    start = 0
-    for k in range(1, len(t) + 1):
-        if k == len(t) or codes[k] != codes[start]:
-            out.append((codes[start], t[start], t[k - 1]))
-            start = k
-    return out
-
-
 def analyse(d, vdd, low):
     """Figures from the waveform: {code: ratio at 1 MHz}, and at tt (code, ratio at 100 kHz)."""
     t = d["time"]
     oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise")
     ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise")
-    segs = segments(t, [d[f"v(trim{i})"] for i in range(4)], vdd)
+    segs = m.code_segments(t, [d[f"v(trim{i})"] for i in range(4)], vdd)
     t_fast_end = T3 if low else t[-1]
     results = {}
     for code, a, b in segs:
@@ -245,23 +233,27 @@ def main():
     d = m.read_wrdata(os.path.join(wd, "trim.dat"),
                       ["v(xdut.osc)", "v(clk)"] + [f"v(trim{i})" for i in range(4)])
     results, low_result = analyse(d, vdd, low)
+    for line in report(results, low_result):
+        print(line)
+
+
+def report(results, low_result):
+    """The figure lines from the 1 MHz ratios by code and the (code, ratio) of the 100 kHz segment;
+    MeasureError when the 100 kHz segment ran at another code than the one picked (review R15)."""
     if MID not in results:
         raise m.MeasureError("no ratio at the mid code")
     want = next_code(MID, results[MID])
     best = choose(results)
-    for c in sorted(results):
-        print(f"ratio_code{c} = {results[c]:.5f}")
-    print(f"code = {best}")
-    print(f"clamped = {int(want < 0 or want > 15)}")
-    print(f"ratio = {results[best]:.5f}")
+    out = [f"ratio_code{c} = {results[c]:.5f}" for c in sorted(results)]
+    out += [f"code = {best}", f"clamped = {int(want < 0 or want > 15)}", f"ratio = {results[best]:.5f}"]
     if low_result:
         code_low, r100 = low_result
-        if code_low not in results:
-            raise m.MeasureError(f"the 100 kHz code {code_low} has no 1 MHz ratio")
-        print(f"code_100k = {code_low}")
-        print(f"ratio_100k = {r100:.5f}")
-        print(f"rise_pct = {100 * (r100 / results[code_low] - 1):.3f}")
-
+        if code_low != best:
+            raise m.MeasureError(f"the 100 kHz segment ran at code {code_low}, the code picked "
+                                 f"from the timed edges is {best}: rise_pct would mix two codes")
+        out += [f"code_100k = {code_low}", f"ratio_100k = {r100:.5f}",
+                f"rise_pct = {100 * (r100 / results[code_low] - 1):.3f}"]
+    return out
 
 if __name__ == "__main__":
     try:

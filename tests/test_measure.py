@@ -180,3 +180,11 @@ def test_echoed_takes_one_finite_number():
     for log in ("", "stage_vm = 1\nstage_vm = 2\n", "stage_vm = nan\n", "stage_vm = abc\n"):
         with pytest.raises(m.MeasureError):
             m.echoed(log, "stage_vm")
+
+
+def test_code_segments_decode_codes():
+    t = [0, 1, 2, 3, 4, 5]
+    hi, lo = 1.8, 0.0
+    # code 7 (0111) for t 0..2, then code 10 (1010) for t 3..5
+    pins = [[hi, hi, hi, lo, lo, lo], [hi, hi, hi, hi, hi, hi], [hi, hi, hi, lo, lo, lo], [lo, lo, lo, hi, hi, hi]]
+    assert m.code_segments(t, pins, 1.8) == [(7, 0, 2), (10, 3, 5)]

@@ -60,14 +60,6 @@ def test_run_without_environment_fails(monkeypatch):
         trim.canary_deck(False)
 
 
-def test_segments_decode_codes():
-    t = [0, 1, 2, 3, 4, 5]
-    hi, lo = 1.8, 0.0
-    # code 7 (0111) for t 0..2, then code 10 (1010) for t 3..5
-    pins = [[hi, hi, hi, lo, lo, lo], [hi, hi, hi, hi, hi, hi], [hi, hi, hi, lo, lo, lo], [lo, lo, lo, hi, hi, hi]]
-    assert trim.segments(t, pins, 1.8) == [(7, 0, 2), (10, 3, 5)]
-
-
 def test_calibrated_reads_the_printed_current():
     log = "Note: something\ncal_ir1 = 1.472e-07\ncal_ir2 = 1.49e-08\n"
     assert trim.calibrated(log, "cal_ir1") == pytest.approx(1.472e-07)
@@ -84,3 +76,22 @@ def test_calibrated_reads_the_printed_current():
 def test_calibrated_refuses_a_missing_or_bad_value(log):
     with pytest.raises(trim.m.MeasureError):
         trim.calibrated(log, "cal_ir1")
+
+
+def test_report_prints_the_picked_code_and_its_rise():
+    lines = trim.report({7: 8.1, 5: 7.42, 4: 7.2}, (5, 9.8))
+    assert "code = 5" in lines and "ratio = 7.42000" in lines
+    assert "rise_pct = 32.075" in lines
+
+
+def test_report_fails_when_the_100k_code_is_not_the_picked_one():
+    # the deck's estimate picked 4, the timed edges pick 5: rise_pct would mix two codes
+    with pytest.raises(trim.m.MeasureError):
+        trim.report({7: 8.1, 5: 7.42, 4: 7.2}, (4, 9.5))
+    with pytest.raises(trim.m.MeasureError):
+        trim.report({7: 8.1, 5: 7.42, 4: 7.2}, (7, 9.5))
+
+
+def test_report_needs_the_mid_code():
+    with pytest.raises(trim.m.MeasureError):
+        trim.report({5: 7.42, 4: 7.2}, None)
