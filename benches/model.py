@@ -9,9 +9,9 @@ block decks take its wires: every capacitor of the extraction on the schematic b
 the same core.
 
 The transistors: gt_core from the netlist signoff hands over, alone with OSC from a 1 MHz source
-through 1 kOhm, loaded by gt_buffer into 150 fF, at the model's code. The core alone stands in
-for the whole generator: on the extracted core at tt, code 5, the core alone gave 7.510 and the
-whole generator (trim bench) 7.510.
+through 1 kOhm, loaded by gt_buffer into 150 fF, at the model's code (the core bench's own deck,
+benches/core.sp). The core alone stands in for the whole generator; how far apart the two are,
+with the runs that measured it, is in the datasheet.
 
 Jitter: ngspice has no periodic noise analysis, so it is an estimate from .noise, at the model's
 V_CTRL and f_VCO. VCO stage 3 is frozen at the crossing of each of its edges: its input and stage
@@ -20,10 +20,8 @@ at its switching point through an inductor, open at ac, which carries the edge's
 gives the noise current on that node; the charge it gathers over one stage delay, over the edge's
 current, is the edge's time error, and the ten edges of a period add in power
 (gyrotrack_model.period_jitter). The buffer passes the VCO's period to CLK. Held so, the stage
-draws more than in the running ring (at tt, fall 520 against 372 nA and rise 974 against 477 nA
-in a scratch transient of the same blocks at the same V_CTRL), and with noise that grows with
-the current that puts the estimate about a fifth low; stage 3 stands for the larger stages 1
-and 5, which puts it high.
+draws more current than in the running ring, and with noise that grows with the current that
+puts the estimate low; stage 3 stands for the larger stages 1 and 5, which puts it high.
 """
 import json
 import math

@@ -709,6 +709,18 @@ def draw_cctrl(lay, cc, y0):
             k += 1
 
 
+def centroids(grid, colx):
+    """Each net's unit centroid in um from the centre unit (B0's place), from the unit origins."""
+    pos = {}
+    for r, row in enumerate(grid):
+        for c, n in enumerate(row):
+            if n:
+                pos.setdefault(n, []).append((colx[c] + CU / 2, r * 2.84 + CU / 2))
+    x0, y0 = colx[2] + CU / 2, 3 * 2.84 + CU / 2
+    return {n: (sum(x for x, _ in p) / len(p) - x0, sum(y for _, y in p) / len(p) - y0)
+            for n, p in pos.items()}
+
+
 def array_plan(caps):
     """7 x 5 units about the centre B0, ring of dummies around. Each active column has a channel
     on its right with one met3 track per net of that column, as wide as its tracks need.
@@ -741,7 +753,7 @@ def array_plan(caps):
             if u:
                 have[u] = have.get(u, 0) + 1
     assert want == have, (want, have)
-    for r in range(7):                     # every group symmetric about the centre
+    for r in range(7):                     # every group symmetric about the centre, by index
         for c in range(5):
             assert grid[r][c] == grid[6 - r][4 - c]
     for (r, c), side in bridges.items():
@@ -755,6 +767,12 @@ def array_plan(caps):
     colx = [0.0]
     for c in range(5):
         colx.append(colx[-1] + CP + (len(channels[c]) - 1) * AT)
+    # in microns the columns are not evenly spaced (each channel as wide as its tracks), so a
+    # group's centroid lies off B0's centre in x; printed, and held within 2 um
+    off = centroids(grid, colx)
+    print("array centroids from B0's centre, x y (um): "
+          + "; ".join(f"{n.split('/')[1]} {dx:+.2f} {dy:+.2f}" for n, (dx, dy) in sorted(off.items())))
+    assert all(abs(dx) < 2.0 and abs(dy) < 0.01 for dx, dy in off.values()), off
     return dict(grid=grid, channels=channels, links=links, bridges=bridges, colx=colx, each=each)
 
 
