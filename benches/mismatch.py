@@ -48,7 +48,17 @@ def figures(b, bn, q_up, dn_vco):
             ("superpos_pct", f"{bl.bit_sum_pct(q_up):.3f}"),
             ("dn_check_pct", f"{bl.dn_check_pct(b, dn_vco):.3f}"),
             ("span_mv", f"{far * 1e3:.2f}")]
+    up, down = room_pct(ratios)
+    out += [("room_up_pct", f"{up:.3f}"), ("room_down_pct", f"{down:.3f}")]
     return out
+
+
+def room_pct(ratios):
+    """The trim's room: how far (%) every code's ratio may still rise before code 0 lies above
+    the window, and fall before code 15 lies below it; negative when an end code is already out."""
+    if 0 not in ratios or 15 not in ratios:
+        raise bl.BenchError(f"the end codes are not both measured: {sorted(ratios)}")
+    return 100 * (HIGH / ratios[0] - 1), 100 * (1 - LOW / ratios[15])
 
 
 def main():

@@ -193,7 +193,8 @@ def test_figures_sample_code_and_nominal_code_in_both_orders(hand):
     names = [n for n, _ in mm.figures(a, b, a.q_up, dn)]
     assert names[:16] == [f"ratio_code{c}" for c in range(16)]
     assert names[16:] == ["held", "ratio_trimmed", "ratio_untrimmed", "code", "clamped",
-                          "code_untrimmed", "vctrl_v", "superpos_pct", "dn_check_pct", "span_mv"]
+                          "code_untrimmed", "vctrl_v", "superpos_pct", "dn_check_pct", "span_mv",
+                          "room_up_pct", "room_down_pct"]
 
 
 def test_figures_sample_out_of_reach_is_not_held(hand):
@@ -256,3 +257,18 @@ def test_dn_check_known_answer(hand):
                                                                                          rel=1e-6)
     assert bl.dn_check_pct(hand, [(0.48, 28.8e-15), (0.5, 33e-15)]) == pytest.approx(10.0,
                                                                                        rel=1e-6)
+
+
+def test_room_known_ends():
+    # code 0 at 6.6: every ratio may rise 25% before it passes 8.25; code 15 at 9.0: fall 25%
+    up, down = mm.room_pct({0: 6.6, 7: 7.5, 15: 9.0})
+    assert up == pytest.approx(25.0)
+    assert down == pytest.approx(25.0)
+    # an end code already out of the window gives a negative room
+    up, down = mm.room_pct({0: 8.8, 15: 6.5})
+    assert up < 0 and down < 0
+
+
+def test_room_needs_both_end_codes():
+    with pytest.raises(bl.BenchError):
+        mm.room_pct({0: 6.6, 7: 7.5})

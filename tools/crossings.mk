@@ -10,7 +10,8 @@
 # bounded row was missed.
 PY ?= python3
 CROSSINGS_CONFIG := crossings/crossings.toml
-CROSSINGS_CORNERS := tt ss_cold ff_hot ss_cold_rctyp ff_hot_1v5 ss_cold_1v98 ff_cold_1v5 ss_cold_rclow ff_hot_rchigh
+CROSSINGS_CORNERS := tt ss_cold ff_hot ss_cold_rctyp ff_hot_1v5 ss_cold_1v98 ff_cold_1v5 ss_cold_rclow ff_hot_rchigh \
+  sf_cold_1v5 sf_hot_1v98 sf_hot_1v5 sf_cold_1v98 fs_cold_1v5 fs_hot_1v98 fs_hot_1v5 fs_cold_1v98
 CROSSINGS_BENCHES := vco canary buffer mismatch
 CROSSINGS_SRC := $(CROSSINGS_CONFIG) $(wildcard cells/*.spice) benches/measure.py
 # what a bench reads beside its own files
