@@ -56,6 +56,7 @@ module gt_testmode (
   logic [2:0] state;
   logic [5:0] timer;
   logic       gate, done, seen;
+  logic       taken;                       // START has been high two edges: DONE already cleared
   logic       start_rise_o;
 
   assign start_rise_o = start_o[1] & ~start_o[2];
@@ -69,9 +70,12 @@ module gt_testmode (
       gate    <= 1'b0;
       done    <= 1'b0;
       seen    <= 1'b0;
+      taken   <= 1'b0;
     end else begin
       start_o <= {start_o[1:0], START};
       ack_o   <= {ack_o[0], gate_v};
+      // rises one edge after START's edge clears DONE, falls one edge after start_o[1] falls
+      taken   <= start_o[1] & start_o[2];
       if (start_rise_o) begin
         state <= S_ARM;
         gate  <= 1'b0;
@@ -124,31 +128,40 @@ module gt_testmode (
       end
     end
 
-  // SCK domain: DONE and START synchronised, VALID, the shift register
-  logic [1:0]  done_s;
-  logic [2:0]  start_s;
-  logic        stale, valid;
-  logic        start_rise_s;
+  // SCK domain: a gated SCK leaves each synchroniser at its level from the last burst, so a
+  // frame loads only from LOAD's third rising edge on, when each holds what LOAD's first saw
+  logic [1:0]  done_s, start_s, ostart_s, taken_s;   // ostart_s: START as OSC has it (start_o[1])
+  logic [1:0]  lcnt;                       // LOAD edges so far, up to 2
+  logic        pending, valid;
   logic [12:0] shreg;                      // frame, MSB first: VALID, OVERFLOW, COUNT[10:0]
 
-  assign start_rise_s = start_s[1] & ~start_s[2];
-  // a START seen here clears VALID at once; only a DONE that falls and rises after it sets it again
-  assign valid = done_s[1] & ~stale & ~start_rise_s;
+  // a START seen at the pin or in OSC before OSC has cleared DONE for it
+  assign pending = (start_s[1] | ostart_s[1]) & ~taken_s[1];
+  assign valid   = done_s[1] & ~pending;
 
   always_ff @(posedge SCK or negedge rst_s_n)
     if (!rst_s_n) begin
       done_s  <= '0;
       start_s <= '0;
-      stale   <= 1'b0;
+      ostart_s  <= '0;
+      taken_s <= '0;
+      lcnt    <= '0;
       shreg   <= '0;
     end else begin
       done_s  <= {done_s[0], done};
-      start_s <= {start_s[1:0], START};
-      if (start_rise_s)    stale <= 1'b1;
-      else if (!done_s[1]) stale <= 1'b0;
-      // the count bus is sampled only while VALID is high, when it has stood still since DONE
-      if (LOAD) shreg <= valid ? {1'b1, overflow, count} : 13'd0;
-      else      shreg <= {shreg[11:0], 1'b0};
+      start_s <= {start_s[0], START};
+      ostart_s  <= {ostart_s[0], start_o[1]};
+      taken_s <= {taken_s[0], taken};
+      if (!LOAD) begin
+        lcnt  <= '0;
+        shreg <= {shreg[11:0], 1'b0};
+      end else if (lcnt != 2'd2) begin
+        // a LOAD over fewer than three edges leaves an all-zero frame
+        lcnt  <= lcnt + 2'd1;
+        shreg <= '0;
+      end else
+        // the count stands still from before DONE rises until a canary period after it falls
+        shreg <= valid ? {1'b1, overflow, count} : 13'd0;
     end
 
   assign SDO = shreg[12];

@@ -12,6 +12,7 @@ module tb_reset;
   gt_testmode dut (.*);
 
   bit vco_on = 1;
+  bit sck_on = 1;                          // low: SCK stops low, as a tester gates it
   int unknown_outputs = 0;
   int samples = 0;
   bit seen_x;
@@ -25,7 +26,7 @@ module tb_reset;
   initial begin
     SCK = 1'b0;
     #(41.3);
-    forever #(T_SCK / 2.0) SCK = ~SCK;
+    forever #(T_SCK / 2.0) if (sck_on || SCK) SCK = ~SCK;
   end
 
   initial begin
@@ -74,14 +75,56 @@ module tb_reset;
     START = 1'b0;
     sck_sample(800);
     LOAD = 1'b1;
-    sck_sample(1);
+    sck_sample(5);
     LOAD = 1'b0;
     sck_sample(20);
+    report(name);
+  endtask
+
+  task automatic report(input string name);
     if (seen_x) begin
       unknown_outputs = unknown_outputs + 1;
       $display("scenario %s: SDO unknown after reset (%0d samples)", name, samples);
     end else
       $display("scenario %s: SDO known (%0d samples)", name, samples);
+  endtask
+
+  // SDO sampled every 100 ns while SCK rests low
+  task automatic idle_sample(input int n);
+    repeat (n) begin
+      #(100.0);
+      sample();
+    end
+  endtask
+
+  // SCK stopped low through reset, its release and a window; then one burst of five LOAD edges
+  // and 20 shift edges, as the gated tester gives
+  task automatic scenario_gated(input string name, input logic v);
+    vco_on = 1'b1;
+    seen_x = 1'b0;
+    samples = 0;
+    @(negedge SCK);
+    sck_on = 1'b0;
+    RST_N = 1'b0;
+    TEST  = 1'b1;
+    START = v;
+    LOAD  = v;
+    #1 sample();
+    idle_sample(30);
+    RST_N = 1'b1;
+    LOAD  = 1'b0;
+    START = 1'b0;
+    idle_sample(20);
+    START = 1'b1;
+    idle_sample(30);
+    START = 1'b0;
+    idle_sample(900);
+    LOAD = 1'b1;
+    sck_on = 1'b1;
+    sck_sample(5);
+    LOAD = 1'b0;
+    sck_sample(20);
+    report(name);
   endtask
 
   initial begin
@@ -97,6 +140,8 @@ module tb_reset;
     scenario("inputs at 0, VCO stopped", 1'b0, 1'b1, 1'b0);
     scenario("inputs at 0, TEST held low", 1'b0, 1'b0, 1'b1);
     scenario("inputs at 1, TEST low after", 1'b1, 1'b0, 1'b1);
+    scenario_gated("inputs at 0, SCK gated", 1'b0);
+    scenario_gated("inputs at 1, SCK gated", 1'b1);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -4,10 +4,17 @@ module tb_testmode;
 
   localparam real T_OSC = 1000.0;          // 1 MHz canary
   localparam real T_SCK = 99.37;           // tester shift clock, not a divisor of T_OSC
+  localparam real T_BURST = 100.0;         // the gated tester's SCK inside a burst, 10 MHz
   localparam int  WINDOW = 64;
+  parameter  int  LOAD_EDGES = 5;          // SCK rising edges that LOAD spans (datasheet)
 
-  logic RST_N, TEST, VCO, OSC, SCK, START, LOAD;
-  wire  SDO;
+  logic RST_N, TEST, VCO, OSC, START, LOAD;
+  wire  SCK, SDO;
+
+  // SCK free-running (sck_f) or gated by the tester (sck_g, low between its bursts)
+  logic sck_f, sck_g;
+  bit   gated = 1'b0;
+  assign SCK = gated ? sck_g : sck_f;
 
   gt_testmode dut (.*);
 
@@ -35,9 +42,10 @@ module tb_testmode;
   end
 
   initial begin
-    SCK = 1'b0;
+    sck_f = 1'b0;
+    sck_g = 1'b0;
     #(41.3);
-    forever #(T_SCK / 2.0) SCK = ~SCK;
+    forever #(T_SCK / 2.0) sck_f = ~sck_f;
   end
 
   // the VCO integrates its phase, so a ramp gives edges at the right times; a stopped VCO
@@ -68,6 +76,13 @@ module tb_testmode;
 
   // reference: VCO rising edges while the window's gate (OSC domain) is open
   int ref_count = 0;
+  logic [12:0] last_frame = 'x;
+
+  // the OSC rising edge, counted from START's rise, on which DONE rises
+  int osc_edges = 0;
+  always @(posedge START) osc_edges = 0;
+  always @(posedge OSC) osc_edges = osc_edges + 1;
+  always @(posedge dut.done) $display("DONE on OSC rising edge %0d after START's rise", osc_edges);
   always @(posedge dut.gate) ref_count = 0;
   always @(posedge VCO) if (dut.gate) ref_count = ref_count + 1;
 
@@ -85,23 +100,58 @@ module tb_testmode;
     #(n * T_OSC);
   endtask
 
-  task automatic pulse_start(input real osc_periods);
-    @(negedge SCK) START = 1'b1;
-    osc_wait(osc_periods);
-    @(negedge SCK) START = 1'b0;
+  // from a free-running SCK to the tester's bursts and back, at a falling edge of sck_f
+  task automatic gate_sck();
+    @(negedge sck_f) gated = 1'b1;
   endtask
 
-  // LOAD for one SCK cycle, then 13 bits MSB first and one bit of the zero fill
-  task automatic read_frame(output logic [12:0] fr, output logic tail);
-    @(negedge SCK) LOAD = 1'b1;
-    @(negedge SCK) LOAD = 1'b0;
+  task automatic free_sck();
+    @(negedge sck_f) gated = 1'b0;
+  endtask
+
+  // one gated SCK cycle: rise, then fall half a period later, where the tester drives and samples
+  task automatic sck_cycle();
+    #(T_BURST / 2.0) sck_g = 1'b1;
+    #(T_BURST / 2.0) sck_g = 1'b0;
+  endtask
+
+  task automatic pulse_start(input real osc_periods);
+    if (gated) begin
+      START = 1'b1;
+      osc_wait(osc_periods);
+      START = 1'b0;
+    end else begin
+      @(negedge SCK) START = 1'b1;
+      osc_wait(osc_periods);
+      @(negedge SCK) START = 1'b0;
+    end
+  endtask
+
+  // LOAD over n SCK rising edges, then 13 bits MSB first and one bit of the zero fill; gated, the
+  // burst is those n + 13 edges and SCK rests low before and after it
+  task automatic read_frame_n(input int n, output logic [12:0] fr, output logic tail);
+    if (gated) begin
+      LOAD = 1'b1;
+      repeat (n) sck_cycle();
+      LOAD = 1'b0;
+    end else begin
+      @(negedge SCK) LOAD = 1'b1;
+      repeat (n) @(negedge SCK);
+      LOAD = 1'b0;
+    end
     fr[12] = SDO;
     for (int i = 11; i >= 0; i--) begin
-      @(negedge SCK);
+      if (gated) sck_cycle();
+      else       @(negedge SCK);
       fr[i] = SDO;
     end
-    @(negedge SCK);
+    if (gated) sck_cycle();
+    else       @(negedge SCK);
     tail = SDO;
+  endtask
+
+  task automatic read_frame(output logic [12:0] fr, output logic tail);
+    read_frame_n(LOAD_EDGES, fr, tail);
   endtask
 
   function automatic bit known(input logic [12:0] fr);
@@ -109,11 +159,12 @@ module tb_testmode;
   endfunction
 
   // a settled frame: VALID 1, OVERFLOW as given, |COUNT - expected| <= 1
-  task automatic expect_count(input string name, input real expected, input bit ovf);
+  task automatic expect_count_n(input string name, input real expected, input bit ovf, input int n);
     logic [12:0] fr;
     logic tail;
     int c;
-    read_frame(fr, tail);
+    read_frame_n(n, fr, tail);
+    last_frame = fr;
     c = fr[10:0];
     $display("case %s: VALID %b OVERFLOW %b COUNT %0d, expected %.2f (window reference %0d)",
              name, fr[12], fr[11], c, expected, ref_count);
@@ -123,12 +174,43 @@ module tb_testmode;
           $sformatf("%s: COUNT %0d against %.2f +- 1", name, c, expected));
   endtask
 
-  task automatic expect_invalid(input string name);
+  task automatic expect_count(input string name, input real expected, input bit ovf);
+    expect_count_n(name, expected, ovf, LOAD_EDGES);
+  endtask
+
+  task automatic expect_invalid_n(input string name, input int n);
     logic [12:0] fr;
     logic tail;
-    read_frame(fr, tail);
+    read_frame_n(n, fr, tail);
     $display("case %s: frame %b", name, fr);
     check(fr === 13'd0 && tail === 1'b0, {name, ": VALID low and the frame all zeros"});
+  endtask
+
+  task automatic expect_invalid(input string name);
+    expect_invalid_n(name, LOAD_EDGES);
+  endtask
+
+  // START rising inside LOAD's burst, after `at` SCK cycles of it: the frame is all zeros or the
+  // previous window's frame, never a partial count; then the window it started counts
+  task automatic start_in_load(input string name, input real at, input real r);
+    logic [12:0] fr, prev;
+    logic tail;
+    prev = last_frame;
+    ratio = r;
+    fork
+      read_frame(fr, tail);
+      begin
+        #(at * T_BURST);
+        START = 1'b1;
+      end
+    join
+    $display("case %s: frame %b, previous %b", name, fr, prev);
+    check((fr === 13'd0 || fr === prev) && tail === 1'b0 && prev[12] === 1'b1,
+          {name, ": all zeros or the previous window's frame"});
+    osc_wait(2);
+    START = 1'b0;
+    osc_wait(85);
+    expect_count({name, ", the window it started"}, WINDOW * r, 1'b0);
   endtask
 
   task automatic measure(input string name, input real r, input real settle_osc);
@@ -286,6 +368,108 @@ module tb_testmode;
     osc_wait(60);
     expect_invalid("TEST low inside the window");
     measure("ratio 7.5 after TEST returns", 7.5, 85);
+
+    // R11: the tester's SCK gated, low between bursts of LOAD_EDGES edges with LOAD high and 13
+    // shift edges; START and reset come with SCK idle
+    gate_sck();
+    measure("gated: LOAD after a finished window", 7.5, 85);
+    measure("gated: LOAD after a finished window (b)", 8.25, 85);
+
+    // a second START: LOAD inside its window, where the SCK domain last saw DONE high, then after it
+    ratio = 6.75;
+    #($unsigned($random(seed)) % 997);
+    pulse_start(2);
+    osc_wait(30);
+    expect_invalid("gated: LOAD 30 us into a second window");
+    osc_wait(55);
+    expect_count("gated: the second window finished", WINDOW * 6.75, 1'b0);
+
+    // LOAD straight after START held the datasheet's two canary periods: at a random phase, and
+    // with START rising just after and just before an OSC rising edge
+    for (int k = 0; k < 3; k++) begin
+      ratio = (k == 1) ? 8.25 : 7.5;
+      if (k == 0) #($unsigned($random(seed)) % 997);
+      else if (k == 1) begin @(posedge OSC); #(1.0); end
+      else begin @(posedge OSC); #(T_OSC - 1.0); end
+      pulse_start(2);
+      expect_invalid($sformatf("gated: LOAD right after START (phase %0d)", k));
+      osc_wait(85);
+      expect_count($sformatf("gated: the window after START (phase %0d)", k), WINDOW * ratio, 1'b0);
+    end
+
+    // LOAD while START is still high, 0.3 us after its rise
+    ratio = 6.75;
+    START = 1'b1;
+    #(300.0);
+    expect_invalid("gated: LOAD while START is high, just after its rise");
+    START = 1'b0;
+    osc_wait(85);
+    expect_count("gated: the window of that START", WINDOW * 6.75, 1'b0);
+
+    // START held past its window's end
+    ratio = 8.25;
+    START = 1'b1;
+    osc_wait(90);
+    expect_count("gated: START held past its window", WINDOW * 8.25, 1'b0);
+    START = 1'b0;
+    osc_wait(5);
+
+    // START rising inside LOAD's burst, early and late in it
+    start_in_load("gated: START inside LOAD, after 1.3 SCK cycles", 1.3, 7.5);
+    start_in_load("gated: START inside LOAD, after 3.7 SCK cycles", 3.7, 6.75);
+
+    // LOAD over three edges (the least) and over two (one too few)
+    ratio = 7.5;
+    pulse_start(2);
+    osc_wait(85);
+    expect_count_n("gated: LOAD over three SCK edges", WINDOW * 7.5, 1'b0, 3);
+    expect_invalid_n("gated: LOAD over two SCK edges", 2);
+
+    // SCK stops in the middle of a frame; a START in the pause leaves the frame as it was
+    begin
+      logic [12:0] fa, fb;
+      logic ta;
+      read_frame(fa, ta);
+      LOAD = 1'b1;
+      repeat (LOAD_EDGES) sck_cycle();
+      LOAD = 1'b0;
+      fb[12] = SDO;
+      for (int i = 11; i >= 0; i--) begin
+        if (i == 5) begin
+          osc_wait(10);
+          pulse_start(2);
+          osc_wait(20);
+        end
+        sck_cycle();
+        fb[i] = SDO;
+      end
+      $display("case gated: SCK paused inside the frame: %b against %b", fb, fa);
+      check(fa[12] === 1'b1 && fb === fa, "gated: SCK paused inside the frame, START in the pause: same frame");
+      osc_wait(60);
+      expect_count("gated: the window started in the pause", WINDOW * 7.5, 1'b0);
+    end
+
+    // reset with SCK idle: the first LOAD's first two edges release the SCK domain
+    reset_pulse(3);
+    osc_wait(5);
+    expect_invalid("gated: first LOAD after a reset, no START");
+    reset_pulse(3);
+    osc_wait(5);
+    measure("gated: first LOAD after a reset and a START", 8.25, 85);
+    reset_pulse(3);
+    osc_wait(5);
+    pulse_start(2);
+    osc_wait(85);
+    expect_invalid_n("gated: first LOAD after a reset over three edges, two too few", 3);
+    expect_count("gated: the next LOAD of that window", WINDOW * 8.25, 1'b0);
+
+    // a slow VCO: LOAD inside the window, then after it
+    ratio = 0.6;
+    pulse_start(2);
+    osc_wait(40);
+    expect_invalid("gated: slow VCO 0.6, LOAD inside the window");
+    osc_wait(60);
+    expect_count("gated: slow VCO 0.6", WINDOW * 0.6, 1'b0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
