@@ -141,17 +141,17 @@ module gt_testmode (
 
   always_ff @(posedge SCK or negedge rst_s_n)
     if (!rst_s_n) begin
-      done_s  <= '0;
-      start_s <= '0;
-      ostart_s  <= '0;
-      taken_s <= '0;
-      lcnt    <= '0;
-      shreg   <= '0;
+      done_s   <= '0;
+      start_s  <= '0;
+      ostart_s <= '0;
+      taken_s  <= '0;
+      lcnt     <= '0;
+      shreg    <= '0;
     end else begin
-      done_s  <= {done_s[0], done};
-      start_s <= {start_s[0], START};
-      ostart_s  <= {ostart_s[0], start_o[1]};
-      taken_s <= {taken_s[0], taken};
+      done_s   <= {done_s[0], done};
+      start_s  <= {start_s[0], START};
+      ostart_s <= {ostart_s[0], start_o[1]};
+      taken_s  <= {taken_s[0], taken};
       if (!LOAD) begin
         lcnt  <= '0;
         shreg <= {shreg[11:0], 1'b0};
