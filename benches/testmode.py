@@ -2,9 +2,11 @@
 """testmode: the whole generator at its default code with TEST high and the test mode in d_cosim.
 
 The canary is calibrated to 1 MHz alone (trim's canary deck); then one run: wake, the loop
-settles, the tester pulses START, waits for the window, pulses LOAD and reads 13 bits from SDO.
-The count it shifts out is held against the count that the run's own waveform gives: 64 x the
-ratio averaged over the window's 64 OSCT cycles, timed from the edges.
+settles, the tester pulses START, waits for the window, and reads the frame as the datasheet asks
+of a tester that gates its shift clock: SCK rests low from reset on, then one burst of LOAD over
+five SCK rising edges and 13 shift edges, and rests low again. The count it shifts out is held
+against the count that the run's own waveform gives: 64 x the ratio averaged over the window's
+64 OSCT cycles, timed from the edges.
 """
 import os
 import subprocess
@@ -22,9 +24,10 @@ OPEN_EDGE = 4               # the RTL opens the window on the 4th OSCT rising ed
 T_RST = 3e-6                # RST_N released
 T_START = 60e-6             # START, once the loop has settled (wake settles in about 40 us)
 T_START_HIGH = 2e-6         # two canary periods, as the datasheet asks of a tester
-T_SCK = 134e-6              # the tester's shift clock starts, 10 MHz
-T_LOAD = 135.0e-6           # LOAD high over one SCK rising edge
-T_END = 137e-6
+LOAD_EDGES = 5              # SCK rising edges under LOAD (the first two release SCK's reset)
+T_BURST = 135e-6            # the burst's first SCK rising edge; SCK low before and after it
+T_SCK = 100e-9              # 10 MHz inside the burst
+T_END = 138e-6
 
 DECK = """\
 testmode: the whole generator at the default code, TEST high, the test mode in d_cosim
@@ -39,7 +42,7 @@ vstart sts 0 pwl(0 0 {t_start} 0 {t_start1} {{vdd}} {t_start2} {{vdd}} {t_start3
 rstart sts start 1k
 vload lds 0 pwl(0 0 {t_load} 0 {t_load1} {{vdd}} {t_load2} {{vdd}} {t_load3} 0)
 rload lds load 1k
-vsck scks 0 pulse(0 {{vdd}} {t_sck} 1n 1n 49n 100n)
+vsck scks 0 pwl({sck_pwl})
 rsck scks sck 1k
 * the test mode's inputs: about 2 fF each beside the pins' own loads
 cin_rst rst_n 0 2f
@@ -78,6 +81,17 @@ def compile_rtl(wd):
     return vvp
 
 
+def sck_burst(t0, n, period):
+    """PWL points of a gated SCK: low, then n pulses of 1 ns edges rising from t0 at the period,
+    each high for half of it, then low."""
+    pts = [(0.0, "0")]
+    for k in range(n):
+        r = t0 + k * period
+        pts += [(r - 0.5e-9, "0"), (r + 0.5e-9, "{vdd}"),
+                 (r + period / 2 - 0.5e-9, "{vdd}"), (r + period / 2 + 0.5e-9, "0")]
+    return " ".join(f"{x:.10g} {y}" for x, y in pts)
+
+
 def deck(ir, vvp):
     with open(os.path.join(HERE, "fixture.inc")) as fh:
         fixture = fh.read().replace("$ROOT", ROOT)
@@ -90,23 +104,27 @@ def deck(ir, vvp):
                        t_rst=T_RST, t_rst1=T_RST + 1e-9,
                        t_start=T_START, t_start1=T_START + 1e-9,
                        t_start2=T_START + T_START_HIGH, t_start3=T_START + T_START_HIGH + 1e-9,
-                       t_load=T_LOAD - 30e-9, t_load1=T_LOAD - 29e-9,
-                       t_load2=T_LOAD + 30e-9, t_load3=T_LOAD + 31e-9,
-                       t_sck=T_SCK, t_end=T_END)
+                       # LOAD from half a period before the first edge to the fall after its last
+                       t_load=T_BURST - T_SCK / 2, t_load1=T_BURST - T_SCK / 2 + 1e-9,
+                       t_load2=T_BURST + (LOAD_EDGES - 0.5) * T_SCK,
+                       t_load3=T_BURST + (LOAD_EDGES - 0.5) * T_SCK + 1e-9,
+                       sck_pwl=sck_burst(T_BURST, LOAD_EDGES + FRAME, T_SCK),
+                       t_end=T_END)
 
 
-def read_frame(t, sck, load, sdo, vdd):
-    """The FRAME bits on SDO: loaded on the SCK rising edge while LOAD is high, each bit read at
-    the SCK falling edge after the rising edge that put it out."""
+def read_frame(t, sck, load, sdo, vdd, load_edges=LOAD_EDGES):
+    """The FRAME bits on SDO: LOAD high over load_edges SCK rising edges, the frame loaded on
+    the last of them, each bit read at the SCK falling edge after the rising edge that put it
+    out."""
     h = vdd / 2
     rises = m.crossings(t, sck, h, "rise")
     falls = m.crossings(t, sck, h, "fall")
     loaded = [r for r in rises if m.value_at(t, load, r) > h]
-    if len(loaded) != 1:
-        raise m.MeasureError(f"LOAD was high over {len(loaded)} SCK rising edges, not one")
+    if len(loaded) != load_edges:
+        raise m.MeasureError(f"LOAD was high over {len(loaded)} SCK rising edges, not {load_edges}")
     bits = []
     for f in falls:
-        if f > loaded[0] and len(bits) < FRAME:
+        if f > loaded[-1] and len(bits) < FRAME:
             bits.append(int(m.value_at(t, sdo, f) > h))
     if len(bits) != FRAME:
         raise m.MeasureError(f"{len(bits)} SCK falling edges after LOAD, not {FRAME}")
@@ -150,6 +168,10 @@ def main():
     d = m.read_wrdata(os.path.join(wd, "testmode.dat"),
                       ["v(osct)", "v(clk)", "v(start)", "v(sck)", "v(load)", "v(sdo)"])
     t = d["time"]
+    n_sck = len(m.crossings(t, d["v(sck)"], vdd / 2, "rise"))
+    print(f"sck_edges = {n_sck}")
+    if n_sck != LOAD_EDGES + FRAME:
+        raise m.MeasureError(f"SCK rose {n_sck} times, not the burst's {LOAD_EDGES + FRAME}")
     valid, overflow, count = decode(read_frame(t, d["v(sck)"], d["v(load)"], d["v(sdo)"], vdd))
     expect, edges = window(t, d["v(osct)"], d["v(clk)"], d["v(start)"], vdd)
     print(f"valid = {valid}")

@@ -37,29 +37,74 @@ def test_decode_garbled_fails(bits):
         tm.decode(bits)
 
 
-def frame_waves(bits, t_load=1.0e-6, period=100e-9, step=1e-9):
-    """SCK from 0.5 us, LOAD over the rising edge at t_load, SDO putting out each bit after each
-    rising edge from the loading one on."""
-    t = grid(t_load + (len(bits) + 3) * period, step)
-    sck = square(t, period, 0.5e-6)
-    load = [VDD if t_load - 30e-9 <= x <= t_load + 30e-9 else 0.0 for x in t]
+def frame_waves(bits, load_edges=5, t0=1.0e-6, period=100e-9, step=1e-9, during_load=1):
+    """A gated SCK: low, then load_edges + 13 rising edges from t0 at the period, then low; LOAD
+    from half a period before the first edge to the fall after the last of its edges; SDO at
+    during_load until the last LOAD edge, then each bit after each rising edge from that one on."""
+    n = load_edges + len(bits)
+    t = grid(t0 + (n + 3) * period, step)
+    rises = [t0 + k * period for k in range(n)]
+    sck = [VDD if any(r <= x < r + period / 2 for r in rises) else 0.0 for x in t]
+    load = [VDD if t0 - period / 2 <= x < t0 + (load_edges - 0.5) * period else 0.0 for x in t]
+    t_last = rises[load_edges - 1]
     sdo = []
     for x in t:
-        k = int((x - t_load) // period) if x >= t_load else -1
-        sdo.append(VDD * bits[k] if 0 <= k < len(bits) else 0.0)
+        if x < t_last:
+            sdo.append(VDD * during_load)
+        else:
+            k = int((x - t_last) // period)
+            sdo.append(VDD * bits[k] if k < len(bits) else 0.0)
     return t, sck, load, sdo
 
 
+BITS = [1, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 0, 1]
+
+
 def test_read_frame_known_bits():
-    bits = [1, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 0, 1]
-    t, sck, load, sdo = frame_waves(bits)
-    assert tm.read_frame(t, sck, load, sdo, VDD) == bits
+    t, sck, load, sdo = frame_waves(BITS)
+    assert tm.read_frame(t, sck, load, sdo, VDD) == BITS
+
+
+def test_read_frame_after_the_last_load_edge():
+    # SDO high until LOAD's last edge: a frame taken from the first LOAD edge reads ones
+    t, sck, load, sdo = frame_waves(BITS, during_load=1)
+    assert tm.read_frame(t, sck, load, sdo, VDD) == BITS
+    t, sck, load, sdo = frame_waves(BITS, load_edges=3, during_load=0)
+    assert tm.read_frame(t, sck, load, sdo, VDD, load_edges=3) == BITS
+
+
+@pytest.mark.parametrize("edges", [1, 4, 6])
+def test_read_frame_wrong_load_span_fails(edges):
+    t, sck, load, sdo = frame_waves(BITS, load_edges=edges)
+    with pytest.raises(m.MeasureError):
+        tm.read_frame(t, sck, load, sdo, VDD)
 
 
 def test_read_frame_without_load_fails():
     t, sck, load, sdo = frame_waves([1] * 13)
     with pytest.raises(m.MeasureError):
         tm.read_frame(t, sck, [0.0] * len(t), sdo, VDD)
+
+
+def test_read_frame_short_burst_fails():
+    # the burst stops after 8 of its 13 shift edges
+    t, sck, load, sdo = frame_waves(BITS)
+    cut = 1.0e-6 + (5 + 7) * 100e-9 + 60e-9
+    sck = [0.0 if x > cut else v for x, v in zip(t, sck)]
+    with pytest.raises(m.MeasureError):
+        tm.read_frame(t, sck, load, sdo, VDD)
+
+
+def test_sck_burst_is_gated():
+    # the deck's SCK: n pulses from t0 and nothing else
+    pts = tm.sck_burst(10e-6, 18, 100e-9).split()
+    times = [float(x) for x in pts[0::2]]
+    levels = pts[1::2]
+    assert times == sorted(times)
+    assert levels[0] == "0" and levels[-1] == "0"
+    assert levels.count("{vdd}") == 2 * 18
+    assert times[1] == pytest.approx(10e-6 - 0.5e-9, abs=1e-12)
+    assert times[-1] == pytest.approx(10e-6 + 17 * 100e-9 + 50e-9 + 0.5e-9, abs=1e-12)
 
 
 def test_window_counts_known_ratio():
