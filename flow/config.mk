@@ -14,7 +14,7 @@ export SLOW_LIB_FILES  = $(GT_SLOW_LIB)
 export FAST_LIB_FILES  = $(GT_FAST_LIB)
 
 # the smallest die that routes cleanly: flow runs at 40, 60, 70 and 80% all routed with no
-# violation and 85% failed detailed placement in CTS; 80% gives a 54.76 um square at 94%
+# violation and 85% failed detailed placement in CTS; 80% gives a 56.51 um square at 93%
 # of the rows
 export CORE_UTILIZATION = 80
 export PLACE_DENSITY    = 0.90

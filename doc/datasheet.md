@@ -162,10 +162,10 @@ leaves reset on two edges of its own clock.
 | RST_N | in | - | active-low reset, asynchronous assert, released in each domain by its own clock |
 | CLK | in | CLK | the converter clock, counted (VCO in the RTL) |
 | OSCT | in | OSCT | the canary clock while TEST is high (OSC in the RTL) |
-| START | in | OSCT, SCK | a rising edge clears the count and opens a new window; hold it high for at least two canary periods |
-| LOAD | in | SCK | high over one SCK rising edge: copies the frame into the shift register |
-| SCK | in | SCK | shift clock, up to 10 MHz |
-| SDO | out | SCK | frame, MSB first, one bit after each SCK rising edge; read on the falling edge |
+| START | in | OSCT, SCK | a rising edge clears the count and opens a new window; high for at least two canary periods, low for at least four before it rises again |
+| LOAD | in | SCK | high over at least three SCK rising edges (five for the first LOAD after a reset): the frame loads on each from the third on |
+| SCK | in | SCK | shift clock, up to 10 MHz; may stop low between bursts; during LOAD at least twice the canary frequency |
+| SDO | out | SCK | frame, MSB first: VALID after LOAD's last rising edge, then one bit after each SCK rising edge; read on the falling edge |
 
 **Frame (13 bits, MSB first), then zeros:**
 
@@ -175,33 +175,69 @@ leaves reset on two edges of its own clock.
 
 COUNT is the number of CLK rising edges in 64 canary periods: 480 at a ratio of 7.5, 432 at 6.75,
 528 at 8.25, +-1. It saturates at 2047 with OVERFLOW set. A frame with VALID low is all zeros:
-no window has finished since the last START, or the CLK domain never acknowledged the window's end
-(a stopped or very slow clock; design review R8), or a START came after the window (S2).
+no window has finished since the last START (a LOAD inside a window, or right after START), the
+CLK domain never acknowledged the window's end (a stopped or very slow clock; design review R8),
+or LOAD spanned too few SCK rising edges. A frame with VALID high always holds the whole count of
+a finished window.
 
-**Sequence.** Raise TEST, release RST_N, let the loop settle (wake_settle: at most 100 us; the
-typical part settles in about 40 us), raise START for at least two canary periods. The window opens on
-the fourth OSCT rising edge after START's rising edge and closes on the 68th; VALID follows a few
-canary periods later (the CLK domain's acknowledge, then the crossing into SCK); the
-self-checking bench waits 85 canary periods from START. Then raise LOAD over one SCK rising edge and read 13 bits on the next 13 SCK falling edges. A LOAD before the window's end
-shifts an all-zero frame. After each code change, wait for the loop to settle before the next
-START. The code to pick is the one whose COUNT lies nearest 480.
+**Sequence.** SCK need not run outside the frame's burst: a tester may gate it (rest it low) from
+reset on, through START and the window, and between frames; START, the window and reset need no
+SCK edge.
+
+| step | what the tester does | timing |
+|---|---|---|
+| 1 | raise TEST, release RST_N, let the loop settle | wake_settle: at most 100 us (about 40 us on the typical part) |
+| 2 | raise START, then lower it | high for at least two canary periods |
+| 3 | wait for the window and DONE | the window opens on the 4th OSCT rising edge after START's rise and closes on the 68th; DONE rises on the 71st (73rd with CLK at 0.6 x fOSC): wait at least 72 canary periods before LOAD's first SCK edge (the generator bench waits 75, the logic bench 85) |
+| 4 | raise LOAD with SCK low, give five SCK rising edges, lower LOAD on the fifth falling edge | the last three LOAD edges within one canary period (SCK at 2 MHz or more with a 1 MHz canary) |
+| 5 | read VALID on that falling edge, then 12 more rising edges, reading OVERFLOW and COUNT[10:0] MSB first on their falling edges | SCK up to 10 MHz; SCK may stop anywhere in the frame, the shift register holds |
+| 6 | a 13th shift edge puts out the zero fill; stop SCK; a second LOAD reads the same frame until the next START | - |
+
+How the frame is loaded: the SCK domain samples DONE and START through two-flop synchronisers
+that a gated SCK leaves at their levels from the last burst. So the frame loads only on LOAD's
+third SCK rising edge and on each later one while LOAD stays high, when each synchroniser holds
+what it sampled on the first; the one loaded last is shifted out. VALID is DONE as sampled there,
+unless a START is pending (seen at the pin or by the OSCT domain, and DONE not yet cleared for
+it). DONE rises only after the CLK domain has acknowledged the closed window, so the count is
+already still; START clears it in the OSCT domain on the third OSCT rising edge after its rise,
+and the count stays still for a canary period more, so a copy on the loading edge is always
+whole. After RST_N or TEST rises, the SCK domain leaves reset on SCK's first two rising edges:
+with SCK gated since, they are LOAD's first two, which is why the tester's LOAD spans five (three
+once SCK has run since the reset). A LOAD over fewer edges shifts an all-zero frame.
+
+- A LOAD whose first SCK edge comes after START's rise reads VALID low until DONE rises for the
+  new window: while START is high, straight after it, and inside the window.
+- A START that rises during LOAD: the frame is the previous window's frame if START rises after
+  the third-last LOAD edge, all zeros if it rises before; the new window runs as usual.
+- START held past its window's end: DONE rises as usual and a LOAD reads the new count.
+- A START that rises less than four canary periods after the last one fell may be missed, or may
+  let a LOAD read the previous window's frame before DONE falls.
+- After each code change, wait for the loop to settle before the next START. The code to pick is
+  the one whose COUNT lies nearest 480.
 
 **Verification.** The self-checking bench (benches/logic/tb_testmode.sv, Icarus, around a model of
-the ratio with asynchronous clocks) makes 60 checks: ratios 7.5 at three start phases,
-6.75 and 8.25, a second LOAD of the same frame, slow clocks (0.6 and 0.05 x fOSC, LOAD inside and
-after the window), a stopped clock, a clock stopping inside the window, START right after wake and
-right after reset and wake, 31.9 and 40 (saturation), LOAD while and straight after a second START,
-a START held past its window, reset and TEST low inside a window. The reset test
-(benches/logic/tb_reset.sv) counts outputs left unknown after reset with the clocks running.
-After a reset the CLK domain leaves reset on the clock's own first two edges, so a window opened
-before a freshly woken clock runs may miss those edges (the bench allows 3 below there); wait for
-the loop to settle before START.
+the ratio with asynchronous clocks, LOAD over five SCK edges) makes 117 checks. With a free-running
+SCK: ratios 7.5 at three start phases, 6.75 and 8.25, a second LOAD of the same frame, slow clocks
+(0.6 and 0.05 x fOSC, LOAD inside and after the window), a stopped clock, a clock stopping inside
+the window, START right after wake and right after reset and wake, 31.9 and 40 (saturation), LOAD
+while and straight after a second START, a START held past its window, reset and TEST low inside a
+window. With SCK gated (low between bursts of LOAD edges and 13 shift edges, START and reset with
+SCK low): LOAD after a finished window (7.5, 8.25), 30 us into a second window and after it, right
+after START held two canary periods (a random phase, and START rising 1 ns after and 1 ns before an
+OSCT edge), while START is high 0.3 us after its rise, START held past its window, START rising
+inside LOAD (after 1.3 and 3.7 SCK cycles), LOAD over three edges and over two, SCK stopped inside
+a frame with a START in the pause, the first LOAD after a reset (no START; after START; over three
+edges), a slow clock (0.6, inside and after the window); each case checks VALID and COUNT. The
+reset test (benches/logic/tb_reset.sv) counts outputs left unknown after reset, with the clocks
+running and with SCK stopped through reset and the window. After a reset the CLK domain leaves
+reset on the clock's own first two edges, so a window opened before a freshly woken clock runs may
+miss those edges (the bench allows 3 below there); wait for the loop to settle before START.
 
 **On the generator.** The testmode bench runs the whole generator at tt, default code 5, with TEST
 high and the RTL in ngspice's d_cosim (Icarus), through the tester's sequence above: VALID 1, OVERFLOW 0, COUNT 474, against 474 CLK rising edges in the window and 64 x 7.4001 = 473.61
 from the run's own timed edges (count_error 0.39, row testmode_count <= 1).
 
-**Implementation** (flow/, ORFS sky130hd, `make flow`): 54.76 x 54.76 um die (80% utilisation), no routing DRC, antenna or KLayout DRC violation; worst slack under a 5% derate 1.059 ns at ss, 1.44 V, -40 C (setup 15.77 ns) and 0.210 ns at ff, 1.95 V, -40 C (setup 23.33 ns); three asynchronous clock groups, the crossings bounded by max-delay. The flow took 131 s of wall time on two cores.
+**Implementation** (flow/, ORFS sky130hd, `make flow` at commit 4b8fab7): 56.51 x 56.51 um die (80% utilisation), no routing DRC, antenna or KLayout DRC violation; worst slack under a 5% derate 1.078 ns at ss, 1.44 V, -40 C (setup 17.24 ns) and 0.216 ns at ff, 1.95 V, -40 C (setup 23.55 ns); three asynchronous clock groups, the crossings bounded by max-delay. The flow took 208 s of wall time on two cores, beside a testmode run.
 
 
 ## Trim
