@@ -188,7 +188,7 @@ SCK edge.
 |---|---|---|
 | 1 | raise TEST, release RST_N, let the loop settle | wake_settle: at most 100 us (about 40 us on the typical part) |
 | 2 | raise START, then lower it | high for at least two canary periods |
-| 3 | wait for the window and DONE | the window opens on the 4th OSCT rising edge after START's rise and closes on the 68th; DONE rises on the 71st (73rd with CLK at 0.6 x fOSC): wait at least 72 canary periods before LOAD's first SCK edge (the generator bench waits 75, the logic bench 85) |
+| 3 | wait for the window and DONE | the window opens on the 4th OSCT rising edge after START's rise and closes on the 68th; DONE rises on the 71st with CLK from 6.75 to 40 x fOSC, later with a slow CLK (73rd or 74th at 0.6 x, 91st at 0.05 x: its acknowledge takes two CLK periods): at a ratio near 7.5 wait at least 72 canary periods from START's rise to LOAD's first SCK edge (the generator bench waits 75, the logic bench 85) |
 | 4 | raise LOAD with SCK low, give five SCK rising edges, lower LOAD on the fifth falling edge | the last three LOAD edges within one canary period (SCK at 2 MHz or more with a 1 MHz canary) |
 | 5 | read VALID on that falling edge, then 12 more rising edges, reading OVERFLOW and COUNT[10:0] MSB first on their falling edges | SCK up to 10 MHz; SCK may stop anywhere in the frame, the shift register holds |
 | 6 | a 13th shift edge puts out the zero fill; stop SCK; a second LOAD reads the same frame until the next START | - |
