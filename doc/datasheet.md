@@ -234,8 +234,13 @@ reset on the clock's own first two edges, so a window opened before a freshly wo
 miss those edges (the bench allows 3 below there); wait for the loop to settle before START.
 
 **On the generator.** The testmode bench runs the whole generator at tt, default code 5, with TEST
-high and the RTL in ngspice's d_cosim (Icarus), through the tester's sequence above: VALID 1, OVERFLOW 0, COUNT 474, against 474 CLK rising edges in the window and 64 x 7.4001 = 473.61
-from the run's own timed edges (count_error 0.39, row testmode_count <= 1).
+high and the RTL in ngspice's d_cosim (Icarus), through the tester's sequence above with SCK gated:
+low from reset through START (60 us, two canary periods) and the window, then one 10 MHz burst from
+135 us of five LOAD edges (the first two release the SCK domain's reset) and 13 shift edges, then
+low. It read VALID 1, OVERFLOW 0, COUNT 474, against 474 CLK rising edges in the window and
+64 x 7.4001 = 473.61 from the run's own timed edges: count_error 0.394 (row testmode_count <= 1),
+18 SCK rising edges in the whole run (`signoff sim signoff/gyrotrack.toml testmode --corner tt` at
+commit 452ebb8, 24 minutes of wall time beside other runs).
 
 **Implementation** (flow/, ORFS sky130hd, `make flow` at commit 4b8fab7): 56.51 x 56.51 um die (80% utilisation), no routing DRC, antenna or KLayout DRC violation; worst slack under a 5% derate 1.078 ns at ss, 1.44 V, -40 C (setup 17.24 ns) and 0.216 ns at ff, 1.95 V, -40 C (setup 23.55 ns); three asynchronous clock groups, the crossings bounded by max-delay. The flow took 208 s of wall time on two cores, beside a testmode run.
 
