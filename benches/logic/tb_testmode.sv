@@ -330,7 +330,7 @@ module tb_testmode;
     measure("ratio 31.9", 31.9, 85);
     measure("ratio 40 saturates", 40.0, 85);
 
-    // S2: a second START reads VALID low at once (SCK sees START under LOAD); LOAD during and straight after it
+    // S2: LOAD while a second START is high (SCK sees it under LOAD), and straight after it
     measure("ratio 7.5 before a second START", 7.5, 85);
     ratio = 6.75;
     @(negedge SCK) START = 1'b1;
