@@ -444,7 +444,8 @@ module tb_testmode;
         fb[i] = SDO;
       end
       $display("case gated: SCK paused inside the frame: %b against %b", fb, fa);
-      check(fa[12] === 1'b1 && fb === fa, "gated: SCK paused inside the frame, START in the pause: same frame");
+      check(fa[12] === 1'b1 && fb === fa,
+            "gated: SCK paused inside the frame, START in the pause: same frame");
       osc_wait(60);
       expect_count("gated: the window started in the pause", WINDOW * 7.5, 1'b0);
     end
