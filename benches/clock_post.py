@@ -3,7 +3,7 @@
 ratio: the default code 5 over the 10 canary cycles before the first trim step (clock_tt).
 code, ratio_trim: the code the run's tester picked, and its ratio over the 10 cycles before the
 fine window. duty_pct, idd_ua, edge_ns, edge_fall_ns: over the whole canary cycles of the fine
-window, where the simulator's step stays under 50 ps.
+window, where a tighter tolerance resolves the CLK edges.
 """
 import os
 import sys
@@ -28,7 +28,7 @@ def figures(d, vdd):
     if last[1] > T_FINE - 20e-6:
         raise m.MeasureError(f"the last code change at {last[1]:.3g} s leaves under 20 us to settle")
     out = {}
-    early = [e for e in oe if e <= first[2]]
+    early = [e for e in oe if e <= min(first[2], T_TRIM)]
     fosc = m.frequency(early, NCYC)
     if abs(fosc / 1e6 - 1) > 0.01:
         raise m.MeasureError(f"canary at {fosc:.4g} Hz, not 1 MHz within 1%")
