@@ -37,6 +37,25 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    trim bench calibrates IREF on the canary alone (its own short deck) rather than on the whole
    generator.
 
+6. **The supply current, duty and CLK edge were read at the 2 ns step (review R13).** Each CLK edge
+   took one simulator step, so the edge (1.35..1.50 ns in the datasheet) was the step, not the
+   buffer. Tried first: a pulse source whose corners are breakpoints every 50 ps from 120 us on,
+   set by `alter` at a pause: the breakpoints never came (the source keeps the breakpoint it had
+   scheduled), and the window ran at 2 ns; the same source placed there from the start, at 100 ps,
+   held every step under 50 ps but took more than 8 CPU-minutes for 3 us and was stopped; reltol
+   = 1e-4 for the whole run had not reached 70 us after 12 CPU-minutes and was stopped. Cause of
+   the cost: a breakpoint cuts the next step to a tenth, and a tight tolerance everywhere slows
+   the 120 us of settling as much as the window. Fix: the clock deck's main run is the deck's own
+   `.tran`, started by `run`: an option set at a pause then holds from the resume on (a run
+   started by `tran` keeps the options it began with); `option reltol=1e-4` at 120 us, for the
+   last three canary cycles only. The step study (`signoff sim signoff/gyrotrack.toml clock
+   --corner tt` on scratch copies of the deck at bfe35f2's cells, extracted core, the machine
+   shared with three other runs): at reltol 1e-4 the step at each CLK mid-crossing was 10.9 ps
+   (median; 145 ps over the window), idd 8.775 uA, duty 48.78 %, rise 0.0738 ns, fall 0.0532 ns;
+   with trtol = 1 added (steps halved: 5.8 ps at the crossings, 66 ps over the window) 8.727 uA
+   (-0.5 %), 48.85 % (+0.1 %), 0.0735 ns (-0.4 %), 0.0525 ns (-1.3 %). The deck keeps reltol
+   1e-4; each run costs about 12 CPU-minutes under load (3 of them in the window).
+
 ## gt_canary (block bench)
 
 1. **Upper Schmitt trip within 20 mV of VDD.** A feedback device fed from a rail sits one VGS
