@@ -543,14 +543,15 @@ LEAVES = ("gt_boost", "gt_discharge", "gt_vco")
 
 def annotate(netlist, wd):
     """(path of the back-annotated blocks or None, wires or None, tally): None for a netlist
-    whose gt_core is the schematic, which the decks then simulate as it is."""
+    whose gt_core is the schematic, or that holds the schematic blocks alone (the crossings),
+    which the decks then simulate as they are."""
     with open(netlist) as fh:
         text = fh.read()
     have = defined(text)
-    if "gt_core" not in have:
-        raise BenchError(f"{netlist} defines no gt_core")
     if set(LEAVES) <= have:
         return None, None, None
+    if "gt_core" not in have:
+        raise BenchError(f"{netlist} defines neither gt_core nor its blocks")
     cells = {}
     for c in LEAVES:
         with open(os.path.join(ROOT, "cells", f"{c}.spice")) as fh:

@@ -91,6 +91,9 @@ def test_annotate_leaves_a_schematic_core_alone(tmp_path):
     net = tmp_path / "cells.spice"
     net.write_text("".join(f".subckt {c} A\n.ends {c}\n" for c in ("gt_core",) + CHILDREN))
     assert bl.annotate(str(net), str(tmp_path)) == (None, None, None)
+    # the schematic blocks without their parent (the crossings list leaf cells)
+    net.write_text("".join(f".subckt {c} A\n.ends {c}\n" for c in CHILDREN))
+    assert bl.annotate(str(net), str(tmp_path)) == (None, None, None)
     net.write_text(".subckt gt_buffer A\n.ends\n")
     with pytest.raises(bl.BenchError):
         bl.annotate(str(net), str(tmp_path))
