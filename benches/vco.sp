@@ -49,18 +49,31 @@ meas tran hi_t2 when v(vco)=vh rise=last
 let fhigh = (nhr - 1)/(hi_t2 - hi_t1)
 echo "f_high_hz = $&fhigh"
 
-* VCTRL for 7.5 MHz: run 0 at 0.46 V, run 1 from an assumed 35 mV per e-fold, run 2 by secant
-alter vc dc = 0.46
-tran 1n 1.4u
-let h0 = v(vco) gt vh
-let n0 = length(h0)
-let e0 = (h0[1,n0-1] - h0[0,n0-2])*(time[1,n0-1] gt 0.6e-6)
-let nr0 = mean(e0 gt 0.5)*(n0-1)
+* VCTRL for 7.5 MHz: run 0 at 0.46 V (60 mV higher, up to four times, while it gives under
+* three rising edges after 0.6 us: fast nmos with slow pmos at 1.5 V and 0 C), run 1 from an
+* assumed 35 mV per e-fold, run 2 by secant
+set vs = 0.46
+set k0 = 0
+while $k0 < 5
+  alter vc dc = $vs
+  tran 1n 1.4u
+  let h0 = v(vco) gt vh
+  let n0 = length(h0)
+  let e0 = (h0[1,n0-1] - h0[0,n0-2])*(time[1,n0-1] gt 0.6e-6)
+  let nr0 = mean(e0 gt 0.5)*(n0-1)
+  if nr0 > 2
+    set k0 = 9
+  else
+    let vsn = $vs + 0.06
+    set vs = "$&vsn"
+    let kn = $k0 + 1
+    set k0 = "$&kn"
+  end
+end
 meas tran s0_t1 when v(vco)=vh rise=1 td=0.6u
 meas tran s0_t2 when v(vco)=vh rise=last
 meas tran s0_vc avg v(vctrl) from=$&s0_t1 to=$&s0_t2
 let f0 = (nr0 - 1)/(s0_t2 - s0_t1)
-set vs = 0.46
 set vb = "$&s0_vc"
 set fb = "$&f0"
 echo "search run 0: source $vs V, pin $vb V, $fb Hz"
