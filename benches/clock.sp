@@ -11,12 +11,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 .include $ROOT/benches/ctl/vectors.inc
-.include $ROOT/benches/ctl/calibrate.inc
 alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
-* default code until 70 us (clock_tt reads it), then two trim steps 25 us apart
+* IREF corrected in the run at 5, 9 and 13 us; the default code until 70 us (clock_tt reads it),
+* then two trim steps 25 us apart
 let cn = 5
-stop when time > 70u
+stop when time > 5u
 run
+delete all
+let tnow = 5e-6
+.include $ROOT/benches/ctl/calstep.inc
+stop when time > 9u
+resume
+delete all
+let tnow = 9e-6
+.include $ROOT/benches/ctl/calstep.inc
+stop when time > 13u
+resume
+delete all
+let tnow = 13e-6
+.include $ROOT/benches/ctl/calstep.inc
+stop when time > 70u
+resume
 delete all
 let tnow = 70e-6
 .include $ROOT/benches/ctl/trimcode.inc
