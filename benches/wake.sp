@@ -1,4 +1,4 @@
-wake: the whole generator from sleep, then a canary step from 1 MHz to 500 kHz at 61 us
+wake: the corner's code as a tester picks it, a cold sleep, a second wake, then a canary step from 1 MHz to 500 kHz
 .param iref0=150n twake=1u
 * default trim code 5 = 0101
 .param b0=1 b1=0 b2=1 b3=0
@@ -7,33 +7,33 @@ wake: the whole generator from sleep, then a canary step from 1 MHz to 500 kHz a
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* vectors that outlive a run are made here, in the const plot, before the first run
-let vd = @vdd[dc]
-let vh = vd/2
-* IREF calibration at 1 MHz, then at 500 kHz: frequency close to proportional to IREF
-let ir = 150e-9
-let irs = vector(2)
-let j = 0
-while j < 2
-  let ftarget = 1e6/(1 + j)
-  let k = 0
-  while k < 3
-    alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
-    let tc = 10e-6*(1 + j)
-    tran 10n $&tc 0 2n
-    meas tran cal_t1 when v(xdut.osc)=$&vh rise=3
-    meas tran cal_t2 when v(xdut.osc)=$&vh rise=6
-    let fm = 3/(cal_t2-cal_t1)
-    let ir = ir*ftarget/fm
-    let k = k + 1
-  end
-  let irs[j] = ir
-  let j = j + 1
-end
-let ir1 = irs[0]
-let ir2 = irs[1]
-alter @iref[pwl] = [ 0 $&ir1 61u $&ir1 61.001u $&ir2 1 $&ir2 ]
-tran 10n 115u 0 2n
-wrdata wake.dat v(xdut.osc) v(clk) v(wake)
+.include $ROOT/benches/ctl/vectors.inc
+let ir1 = 0
+let ir2 = 0
+* IREF for 1 MHz, then for 500 kHz
+.include $ROOT/benches/ctl/calibrate.inc
+let ir1 = ir
+let ftarget = 0.5e6
+let tcal = 20e-6
+.include $ROOT/benches/ctl/calibrate.inc
+let ir2 = ir
+* WAKE at 1 us, asleep from 60 to 65 us (VRUN falls, VCTRL is reset: a cold sleep), awake again
+* from 65 us; the canary steps to 500 kHz at 100 us
+alter @iref[pwl] = [ 0 $&ir1 100u $&ir1 100.001u $&ir2 1 $&ir2 ]
+alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd 60u $&vd 60.001u 0 65u 0 65.001u $&vd ]
+* code 5 from the start, two trim steps 20 us apart
+let cn = 5
+stop when time > 35u
+tran 10n 125u 0 2n
+delete all
+let tnow = 35e-6
+.include $ROOT/benches/ctl/trimcode.inc
+stop when time > 55u
+resume
+delete all
+let tnow = 55e-6
+.include $ROOT/benches/ctl/trimcode.inc
+resume
+wrdata wake.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl) v(trim0) v(trim1) v(trim2) v(trim3)
 .endc
 .end

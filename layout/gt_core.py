@@ -258,14 +258,16 @@ V1 = ["XMN2+XMNC2+XMK2|XMP2+XMPS2@s2@s1", "XMN3+XMNC3|XMP3+XMPS3+XMK3@s3@s2",
       "XMT4|XMT1", "XMT5|XMT2", "XMT6|XMT3", "tie:VSS|tie:VDD", "XMB1N|XMB1P"]
 V2 = ["XMF3N|XMF3P", "XMW1N|XMW1P", "XMG1N|XMG1P", "XMG2N|XMG4P", "XMG4N|XMG2P",
       "XMG3N|", "=", "|XMG3P",
-      "XML2N|XML2P", "XML3N|XML3P", "XMR1N|XMR1P", "XMR2N|XMR2P", "XMR3N|XMR3P", "XMB2N|XMB2P"]
+      "XML2N|XML2P", "XML3N|XML3P", "XMR1N|XMR1P", "XMR2N|XMR2P", "XMR3N|XMR3P", "XMB2N|XMB2P",
+      "XQA1|", "XQA3|XQA4", "XQA5|XQA6", "XQA2|XQR2", "|XQR1"]
 D = ["XMNI|XMPI", "XMA1|XMA3", "XMA2|XMA4", "XMA5|XMA6", "XMA7|XMA8",
      "XMB1|XMB3", "XMB2|XMB4", "XMB5|XMB6", "XMB7|XMB8", "XMN4|", "XMN3|"]
 S = ["XMT0i|XMT0j", "XMT1i|XMT1j", "XMT0n|XMT0p", "XMT1n|XMT1p",
      "XMSN|XMSP", "|XMP1", "XMT2n|XMT2p", "XMT3n|XMT3p", "XMT2i|XMT2j", "XMT3i|XMT3j"]
 B = ["XMG1|XMG3", "XMG2|XMG4", "XMG5|XMG6", "XMp1a|XMp1c", "XMp1b|XMp1d", "XMp1e|XMp1f",
      "XMp1g|XMp1h", "XMp2a|XMp2c", "XMp2b|XMp2d", "XMp2e|XMp2f", "XMp2g|XMp2h", "XMX1|XMX2",
-     "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK"]
+     "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK",
+     "XKA1|", "XKA3|XKA4", "XKA5|XKA6", "XKA2|", "XKP1|", "XKP2|"]
 REGIONS = [[("xboost/", M), ("xvco/", V0)], [("xvco/", V1)], [("xvco/", V2)], [("xdis/", D), ("xboost/", S)],
            [("xboost/", B)]]
 ARRAY_OVER = 3                             # the unit array sits over this region's switches
@@ -489,10 +491,12 @@ def core():
         left, t = {n for (r, n) in span if r == ri and n not in QUIET}, 0
         through = sorted(n for n in left if (ri, n) not in own)   # nets that only pass:
         through = through[:int((lay.wmax[1] - 0.4) / TRK)]        # lanes over the n row
+        if PIN.get(ri, {}).get("lane"):                            # and above a pinned lane
+            through = through[:int((-0.6 - LANE - TRK + 0.01) / TRK) + 1]
         for k, n in enumerate(through):
             track[(ri, n)] = (-0.6 - k * TRK - 0.5) / TRK
         left -= set(through)
-        assert not through or -0.6 - (len(through) - 1) * TRK > LANE + TRK - 0.01
+        assert not through or -0.6 - (len(through) - 1) * TRK > LANE + TRK - 0.01, (ri, through)
         pin = PIN.get(ri, {})
         for n in pin.get("lane", []):
             track[(ri, n)] = (LANE - 0.5) / TRK
