@@ -14,24 +14,24 @@ let ir2 = 0
 .include $ROOT/benches/ctl/calibrate.inc
 let ir1 = ir
 let ftarget = 0.5e6
-let tcal = 20e-6
+let tcal = 14e-6
 .include $ROOT/benches/ctl/calibrate.inc
 let ir2 = ir
-* WAKE at 1 us, asleep from 60 to 65 us (VRUN falls, VCTRL is reset: a cold sleep), awake again
-* from 65 us; the canary steps to 500 kHz at 100 us
-alter @iref[pwl] = [ 0 $&ir1 100u $&ir1 100.001u $&ir2 1 $&ir2 ]
-alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd 60u $&vd 60.001u 0 65u 0 65.001u $&vd ]
+* WAKE at 1 us, asleep from 47 to 52 us (VRUN falls, VCTRL is reset: a cold sleep), awake again
+* from 52 us; the canary steps to 500 kHz at 82 us, 45 us before the end
+alter @iref[pwl] = [ 0 $&ir1 82u $&ir1 82.001u $&ir2 1 $&ir2 ]
+alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd 47u $&vd 47.001u 0 52u 0 52.001u $&vd ]
 * code 5 from the start, two trim steps 20 us apart
 let cn = 5
-stop when time > 35u
-tran 10n 125u 0 2n
+stop when time > 25u
+tran 10n 127u 0 2n
 delete all
-let tnow = 35e-6
+let tnow = 25e-6
 .include $ROOT/benches/ctl/trimcode.inc
-stop when time > 55u
+stop when time > 45u
 resume
 delete all
-let tnow = 55e-6
+let tnow = 45e-6
 .include $ROOT/benches/ctl/trimcode.inc
 resume
 wrdata wake.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl) v(trim0) v(trim1) v(trim2) v(trim3)

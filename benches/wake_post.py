@@ -5,7 +5,7 @@ settle_us: from the second WAKE edge, after a cold sleep, until fVCO of each can
 within 10% of its final value (the mean of the last 5 cycles before the canary step).
 min_pulse_pct: the narrowest CLK pulse, high or low, from the first CLK edge after the second wake
 to the end, as a share of the settled CLK period (1 / that final fVCO).
-overshoot_pct: after the canary's step from 1 MHz to 500 kHz at 100 us.
+overshoot_pct: after the canary's step from 1 MHz to 500 kHz at 82 us.
 vctrl_asleep_mv: VCTRL at the second wake edge (the sleep was cold if it is near 0).
 """
 import os
@@ -14,7 +14,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
-T_STEP = 100e-6
+T_STEP = 82e-6
 COLD_MV = 5.0           # VCTRL at the second wake above this: not a cold sleep
 
 

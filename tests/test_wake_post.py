@@ -30,26 +30,25 @@ def level(edges, t):
     return sum(1 for e in edges if e <= t) % 2
 
 
-def write(tmp_path, narrow=(), vctrl_at_wake=0.0, second_wake=True, slow_until=70e-6):
-    """Wake at 1 us, asleep 60..65 us, awake again; CLK at F1/2 from 66 us to slow_until, then F1;
-    the canary steps from 1 MHz to 500 kHz at 100 us, CLK to 4.0 MHz for 4 us, then 4.5 MHz.
+def write(tmp_path, narrow=(), vctrl_at_wake=0.0, second_wake=True, slow_until=57e-6):
+    """Wake at 1 us, asleep 47..52 us, awake again; CLK at F1/2 from 53 us to slow_until, then F1;
+    the canary steps from 1 MHz to 500 kHz at 82 us, CLK to 4.0 MHz for 4 us, then 4.5 MHz.
     narrow: (t, width, 'high' or 'low') pulses planted at the first such pulse after t."""
-    osc = clock_edges([(0, 100e-6, 1e6 / 1.0), (100e-6, 125e-6, 0.5e6)])
-    osc = [e for e in osc if e <= 100e-6 or e > 100e-6 + 1e-9]
-    clk = clock_edges([(1e-6, 60e-6, F1), (66e-6, slow_until, F1 / 2), (slow_until, 100e-6, F1),
-                       (100e-6, 104e-6, 4.0e6), (104e-6, 125e-6, 4.5e6)])
+    osc = clock_edges([(0, 82e-6, 1e6), (82e-6, 127e-6, 0.5e6)])
+    clk = clock_edges([(1e-6, 47e-6, F1), (53e-6, slow_until, F1 / 2), (slow_until, 82e-6, F1),
+                       (82e-6, 86e-6, 4.0e6), (86e-6, 127e-6, 4.5e6)])
     # keep an even count before each new stretch so each starts low
     for t, w, lev in narrow:
         k = next(i for i, e in enumerate(clk) if e > t and (i % 2 == 0) == (lev == "high"))
         clk[k + 1] = clk[k] + w
-    wake_edges = [1e-6, 60e-6, 65e-6] if second_wake else [1e-6, 60e-6]
-    edges = sorted(set(osc + clk + wake_edges + [35e-6, 61e-6, 66e-6]))
-    grid = sorted(set([k * 1e-6 for k in range(126)] + [e + s for e in edges for s in (-0.1e-9, 0.1e-9)]))
+    wake_edges = [1e-6, 47e-6, 52e-6] if second_wake else [1e-6, 47e-6]
+    edges = sorted(set(osc + clk + wake_edges + [25e-6, 48e-6, 53e-6]))
+    grid = sorted(set([k * 1e-6 for k in range(128)] + [e + s for e in edges for s in (-0.1e-9, 0.1e-9)]))
     rows = []
     for t in grid:
         w = level(wake_edges, t)
-        vc = 0.45 if t < 61e-6 or t >= 66e-6 else (vctrl_at_wake if t >= 64e-6 else 0.0)
-        code = 5 if t < 35e-6 else 13
+        vc = 0.45 if t < 48e-6 or t >= 53e-6 else (vctrl_at_wake if t >= 51e-6 else 0.0)
+        code = 5 if t < 25e-6 else 13
         bits = [(code >> i) & 1 for i in range(4)]
         rows.append([t, VDD * level(osc, t), VDD * level(clk, t), VDD * w, vc] + [VDD * b for b in bits])
     (tmp_path / "wake.dat").write_text(
@@ -64,14 +63,14 @@ def run(tmp_path, monkeypatch, capsys):
 
 
 def test_known_settle_pulse_code_and_overshoot(tmp_path, monkeypatch, capsys):
-    write(tmp_path, narrow=[(80e-6, 40e-9, "high")])
+    write(tmp_path, narrow=[(70e-6, 40e-9, "high")])
     out = run(tmp_path, monkeypatch, capsys)
     assert out["code"] == 13
-    # canary rises at k + 0.5 us: the last cycle with half-speed CLK in it ends at 70.5 us, 5.5 us
+    # canary rises at k + 0.5 us: the last cycle with half-speed CLK in it ends at 57.5 us, 5.5 us
     # after the second wake
     assert out["settle_us"] == pytest.approx(5.5, abs=0.01)
     assert out["min_pulse_pct"] == pytest.approx(30.0, abs=0.1)
-    assert out["min_pulse_at_us"] == pytest.approx(80.0, abs=0.2)
+    assert out["min_pulse_at_us"] == pytest.approx(70.0, abs=0.2)
     assert out["fvco_1mhz_mhz"] == pytest.approx(7.5, rel=1e-3)
     # 4.0 MHz against a final 4.5 MHz after a step from 7.5: a sixth of the step
     assert out["overshoot_pct"] == pytest.approx(100 / 6, abs=0.3)
@@ -79,21 +78,21 @@ def test_known_settle_pulse_code_and_overshoot(tmp_path, monkeypatch, capsys):
 
 
 def test_settle_follows_the_slow_stretch(tmp_path, monkeypatch, capsys):
-    write(tmp_path, slow_until=75e-6)
+    write(tmp_path, slow_until=62e-6)
     assert run(tmp_path, monkeypatch, capsys)["settle_us"] == pytest.approx(10.5, abs=0.01)
 
 
 def test_a_low_pulse_counts_as_a_high_one(tmp_path, monkeypatch, capsys):
-    write(tmp_path, narrow=[(80e-6, 40e-9, "low")])
+    write(tmp_path, narrow=[(70e-6, 40e-9, "low")])
     assert run(tmp_path, monkeypatch, capsys)["min_pulse_pct"] == pytest.approx(30.0, abs=0.1)
 
 
 @pytest.mark.parametrize("first, second", [(30e-9, 45e-9), (45e-9, 30e-9)])
 def test_the_narrowest_of_two_in_either_order(tmp_path, monkeypatch, capsys, first, second):
-    write(tmp_path, narrow=[(80e-6, first, "high"), (90e-6, second, "low")])
+    write(tmp_path, narrow=[(65e-6, first, "high"), (75e-6, second, "low")])
     out = run(tmp_path, monkeypatch, capsys)
     assert out["min_pulse_pct"] == pytest.approx(22.5, abs=0.1)
-    assert out["min_pulse_at_us"] == pytest.approx(80.0 if first < second else 90.0, abs=0.2)
+    assert out["min_pulse_at_us"] == pytest.approx(65.0 if first < second else 75.0, abs=0.2)
 
 
 def test_no_narrow_pulse_gives_the_half_period(tmp_path, monkeypatch, capsys):
