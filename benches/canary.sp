@@ -3,6 +3,11 @@ canary: gt_canary alone, OSC loaded by its next stages on their own supply; 1 MH
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 iref 0 iref pwl(0 {iref0} 1 {iref0})
+* the source ends at its compliance: a diode to the bench's reference rail vrs (VDD - 0.5 V)
+* takes its current while the IP holds the pin open, asleep (review R14)
+vrs rs 0 {vdd-0.5}
+drs iref rs dclamp
+.model dclamp d(is=1e-15)
 vwk wks 0 pwl(0 0 1u 0 1.001u {vdd})
 rwk wks wake 1k
 xdut vdd 0 wake iref osc gt_canary
@@ -11,6 +16,7 @@ xbst vddl 0 wake wake osc trim0 0 trim2 0 iupref vctrl gt_boost
 rt0 vddl trim0 1k
 rt2 vddl trim2 1k
 iup 0 iupref dc 10n
+dus iupref rs dclamp
 * test output: TEST low through 1 kOhm, OSCT loaded by the test-mode input and its wire
 xosc vddl 0 test osc osct gt_oscout
 rtst 0 test 1k

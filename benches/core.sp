@@ -5,6 +5,11 @@ vdd vdd 0 {vdd}
 vosc oscs 0 pulse(0 {vdd} 2u 2n 2n 498n 1u)
 rosc oscs osc 1k
 iup 0 iupref dc 10n
+* the source ends at its compliance: a diode to the bench's reference rail vrs (VDD - 0.5 V)
+* takes its current while the IP holds the pin open, before the wake (review R14)
+vrs rs 0 {vdd-0.5}
+dus iupref rs dclamp
+.model dclamp d(is=1e-15)
 vwk wks 0 pwl(0 0 1u 0 1.001u {vdd})
 rwk wks wake 1k
 vt0 t0s 0 {vdd*b0}

@@ -1,9 +1,17 @@
 * whole-generator fixture; the deck sets iref0, twake and the code bits b0..b3
 .include $ROOT/cells/gyrotrack.spice
 vdd vdd 0 {vdd}
-* bench references from their own sources, not the VDD pin (review R7); the deck calibrates IREF
-iref 0 iref pwl(0 {iref0} 1 {iref0})
-iup 0 iupref dc 10n
+* bench references from their own sources, not the VDD pin (review R7); the deck calibrates IREF.
+* Each source ends at its compliance: a diode to the bench's reference rail vrs, VDD - 0.5 V, takes
+* its current while the IP holds its pin open asleep (review R14); vpiref and vpiup read each pin
+vrs rs 0 {vdd-0.5}
+iref 0 irs pwl(0 {iref0} 1 {iref0})
+drs irs rs dclamp
+vpiref irs iref 0
+iup 0 ius dc 10n
+dus ius rs dclamp
+vpiup ius iupref 0
+.model dclamp d(is=1e-15)
 * wake edge through 1 kOhm, 1 ns
 vwk wks 0 pwl(0 0 {twake} 0 {twake+1n} {vdd})
 rwk wks wake 1k

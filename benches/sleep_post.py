@@ -1,4 +1,6 @@
-"""sleep bench figures: stop_ns (the longer of the two stops) and idd_na asleep."""
+"""sleep bench figures: the code in force, stop_ns (the longer of the two stops) and the current
+of every pin asleep (idd_na, iref_na, iupref_na, wake_na, test_na, trim0_na..trim3_na, total_na),
+drawn by the IP positive, over 5..10 us after the second fall."""
 import os
 import sys
 
@@ -6,6 +8,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
 NODES = ["v(clk)", "v(xdut.vco)", "v(xdut.osc)", "v(xdut.vctrl)"]
+TRIMS = [f"v(trim{i})" for i in range(4)]
+# each pin's current as the bench reads it, and its sign for a current drawn by the IP: the
+# supply and the input sources give out what the IP draws (negative), the reference meters sit
+# in series with the pin, source to pin (positive)
+PINS = [("idd_na", "i(vdd)", -1), ("iref_na", "i(vpiref)", 1), ("iupref_na", "i(vpiup)", 1),
+        ("wake_na", "i(vwk)", -1), ("test_na", "i(vtst)", -1)] + \
+       [(f"trim{i}_na", f"i(vt{i})", -1) for i in range(4)]
+T_ASLEEP = (5e-6, 10e-6)
+T_TRIM = 95e-6          # the tester's second step; its code holds from there on
 
 
 def time_to_rest(t, d, t_fall, t_end, band):
@@ -23,15 +34,35 @@ def time_to_rest(t, d, t_fall, t_end, band):
     return last - t_fall
 
 
+def trimmed_code(t, d, vdd, t_from):
+    """The code on the TRIM pins from t_from to the end; MeasureError if it changes there."""
+    segs = [s for s in m.code_segments(t, [d[p] for p in TRIMS], vdd) if s[2] >= t_from]
+    if len(segs) != 1:
+        raise m.MeasureError(f"the code changes {len(segs) - 1} times after {t_from:.3g} s")
+    return segs[0][0]
+
+
+def pin_currents(t, d, t0, t1):
+    """Mean current of every pin over t0..t1 in nA, drawn by the IP positive, and their total."""
+    if t[0] > t0 or t[-1] < t1:
+        raise m.MeasureError(f"the waveform does not cover {t0:.3g}..{t1:.3g} s")
+    out = {name: sign * 1e9 * m.mean_over(t, d[vec], t0, t1) for name, vec, sign in PINS}
+    out["total_na"] = sum(out[name] for name, _, _ in PINS)
+    return out
+
+
 def main():
     d = m.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sleep.dat"),
-                      ["v(wake)", "i(vdd)"] + NODES)
+                      ["v(wake)"] + NODES + TRIMS + [vec for _, vec, _ in PINS])
     vdd = float(os.environ["SIGNOFF_VDD"])
     t = d["time"]
     falls = m.crossings(t, d["v(wake)"], vdd / 2, "fall")
     rises = m.crossings(t, d["v(wake)"], vdd / 2, "rise")
     if len(falls) != 2 or len(rises) != 2:
         raise m.MeasureError(f"{len(rises)} WAKE rises and {len(falls)} falls, 2 and 2 expected")
+    if falls[0] < T_TRIM:
+        raise m.MeasureError(f"WAKE fell at {falls[0]:.3g} s, before the tester's last step")
+    code = trimmed_code(t, d, vdd, T_TRIM)
     # which CLK phase each fall came in
     phases = []
     for tf in falls:
@@ -43,11 +74,13 @@ def main():
     for i, tf in enumerate(falls):
         t_end = rises[1] if i == 0 else t[-1]
         stops.append(time_to_rest(t, d, tf, t_end, 0.05 * vdd))
-    idd = -m.mean_over(t, d["i(vdd)"], falls[1] + 5e-6, falls[1] + 10e-6)
+    pins = pin_currents(t, d, falls[1] + T_ASLEEP[0], falls[1] + T_ASLEEP[1])
+    print(f"code = {code}")
     for ph, s in zip(phases, stops):
         print(f"stop_clk_{ph}_ns = {s * 1e9:.2f}")
     print(f"stop_ns = {max(stops) * 1e9:.2f}")
-    print(f"idd_na = {idd * 1e9:.4f}")
+    for name, value in pins.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,11 @@ canary calibration
 .include {net}
 vdd vdd 0 {{vdd}}
 iref 0 iref pwl(0 150n 1 150n)
+* the source ends at its compliance: a diode to the bench's reference rail vrs (VDD - 0.5 V)
+* takes its current while the IP holds the pin open, before the wake (review R14)
+vrs rs 0 {{vdd-0.5}}
+drs iref rs dclamp
+.model dclamp d(is=1e-15)
 vwk wks 0 pwl(0 0 1u 0 1.001u {{vdd}})
 rwk wks wake 1k
 xcan vdd 0 wake iref osc gt_canary

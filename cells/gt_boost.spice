@@ -96,10 +96,14 @@ XMV2 vrunb VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=
 XMRST VCTRL vrunb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * I_UP = IUPREF/5, about 2 nA (1% of the 1 MHz boost rate, review R2); L = 4 for matching and
 * output resistance at nA
-* bench reference diode (IUPREF from the bench's own source, review R7)
-XMNR IUPREF IUPREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IUPREF pin to its diode, open asleep (review R14): the pin floats to its source's compliance;
+* 1/0.5: under a mV at 10 nA, pA off
+XMNRS IUPREF VRUN upr VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference diode (IUPREF from the bench's own source, review R7); asleep it empties its own gate
+* toward VSS, and XMNE cuts its copy
+XMNR upr upr VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1:1 copy, cut by VRUN so the pmos diode draws nothing asleep
-XMNM upm IUPREF upe VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNM upm upr upe VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNE upe VRUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pmos diode: five units, one instance each
 XMPD0 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

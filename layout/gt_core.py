@@ -249,7 +249,7 @@ def mim_unit(lay, x, y, w=CU, pitch=None):
 # from that row's rail, "=" lines both rows up; "A+B" is a series stack, and "@out@in" lines the
 # n and p stacks up on their output strip and input gate. Each row keeps its own x cursor, so a lone
 # device shares x with the other row; a pair starts both rows at one x.
-M = ["XMNR|XMPD0", "XMNM|XMPD1", "XMNE|XMPH", "|XMPD2", "|XMPD3", "|XMPD4", "|XMPO"]
+M = ["XMNR|XMPD0", "XMNM|XMPD1", "XMNE|XMPH", "XMNRS|XMPD2", "|XMPD3", "|XMPD4", "|XMPO"]
 V0 = ["starver|", "|XMPC1", "|XMPM", "|XMPB", "XMNB3|", "XMNB2|", "XMNB1|", "XMNCG|", "XMNC0|XMPC2",
       "XMNR2|XMPD2", "XMNR1|XMPD1", "XMNR3|XMPD3", "XMNR4|XMPD4"]
 V1 = ["XMN2+XMNC2+XMK2|XMP2+XMPS2@s2@s1", "XMN3+XMNC3|XMP3+XMPS3+XMK3@s3@s2",
