@@ -42,11 +42,24 @@ def trimmed_code(t, d, vdd, t_from):
     return segs[0][0]
 
 
-def pin_currents(t, d, t0, t1):
-    """Mean current of every pin over t0..t1 in nA, drawn by the IP positive, and their total."""
+def mean_on_points(t, y, t0, t1):
+    """Mean of y from the simulator's first point at or after t0 to its last at or before t1, by
+    the trapezoid rule on those points alone: after a stop the trapezoidal solver leaves a source
+    current that flips sign at every step (about 0.1 mA at 2 ns), whose steps cancel in pairs
+    between its own points but not across a window end taken inside a step (up to 4 nA)."""
     if t[0] > t0 or t[-1] < t1:
         raise m.MeasureError(f"the waveform does not cover {t0:.3g}..{t1:.3g} s")
-    out = {name: sign * 1e9 * m.mean_over(t, d[vec], t0, t1) for name, vec, sign in PINS}
+    ks = [k for k, tk in enumerate(t) if t0 <= tk <= t1]
+    if len(ks) < 2 or t[ks[-1]] - t[ks[0]] < 0.5 * (t1 - t0):
+        raise m.MeasureError(f"too few points in {t0:.3g}..{t1:.3g} s")
+    a, b = ks[0], ks[-1]
+    area = sum((t[k + 1] - t[k]) * (y[k] + y[k + 1]) / 2 for k in range(a, b))
+    return area / (t[b] - t[a])
+
+
+def pin_currents(t, d, t0, t1):
+    """Mean current of every pin over t0..t1 in nA, drawn by the IP positive, and their total."""
+    out = {name: sign * 1e9 * mean_on_points(t, d[vec], t0, t1) for name, vec, sign in PINS}
     out["total_na"] = sum(out[name] for name, _, _ in PINS)
     return out
 

@@ -130,3 +130,25 @@ def test_missing_waveform_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(m.MeasureError):
         sp.main()
+
+
+def test_mean_on_points_cancels_the_solver_ringing():
+    # 2 nA under a +-0.1 mA flip at every 2 ns step; window ends inside steps
+    t = [k * 2e-9 for k in range(5001)]
+    y = [2e-9 + (1e-4 if k % 2 else -1e-4) for k in range(len(t))]
+    assert sp.mean_on_points(t, y, 1.001e-6, 6.0e-6) == pytest.approx(2e-9, rel=1e-3)
+    # the mean over the window's own ends would be off by more than a factor of 2
+    assert abs(m.mean_over(t, y, 1.001e-6, 6.0e-6) - 2e-9) > 2e-9
+
+
+def test_mean_on_points_takes_the_window_not_the_whole_run():
+    # 1 nA before 5 us, 3 nA after: the window 6..9 us reads 3, the window 1..4 us reads 1
+    t = [k * 1e-8 for k in range(1001)]
+    y = [1e-9 if tk < 5e-6 else 3e-9 for tk in t]
+    assert sp.mean_on_points(t, y, 6e-6, 9e-6) == pytest.approx(3e-9, rel=1e-6)
+    assert sp.mean_on_points(t, y, 1e-6, 4e-6) == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_mean_on_points_with_too_few_points_fails():
+    with pytest.raises(m.MeasureError):
+        sp.mean_on_points([0.0, 1e-6, 9e-6, 10e-6], [1.0, 1.0, 1.0, 1.0], 2e-6, 8e-6)
