@@ -97,7 +97,7 @@ XMRST VCTRL vrunb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0
 * I_UP = IUPREF/5, about 2 nA (1% of the 1 MHz boost rate, review R2); L = 4 for matching and
 * output resistance at nA
 * IUPREF pin to its diode, open asleep (review R14): the pin floats to its source's compliance;
-* 1/0.5: under a mV at 10 nA, pA off
+* 1/0.5: fully on at 10 nA with its gate at VDD, L = 0.5 for pA off
 XMNRS IUPREF VRUN upr VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reference diode (IUPREF from the bench's own source, review R7); asleep it empties its own gate
 * toward VSS, and XMNE cuts its copy

@@ -10,7 +10,7 @@ XMGN2 SLP OSC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 XMRN RUN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRP RUN SLP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * IREF pin to its diode, open asleep (review R14): the pin floats to its source's compliance and
-* draws nothing; 0.84/0.5: a few mV at 300 nA, pA off
+* draws nothing; 0.84/0.5: fully on at twice IREF with its gate at VDD, L = 0.5 for pA off
 XMNIS IREF RUN IRD VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * reference diode, the unit of every nmos starver (1:1)
 XMNREF IRD IRD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
