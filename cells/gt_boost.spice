@@ -1,20 +1,22 @@
 * gt_boost: canary-synchronized V_CTRL boost; phase 1 (OSC low) precharges X to VDD, phase 2
 * (OSC high) shares X onto VCTRL. Rests in phase 1 while WAKE is low.
 .subckt gt_boost VDD VSS WAKE VRUN OSC TRIM0 TRIM1 TRIM2 TRIM3 IUPREF VCTRL
+* pfets that are off asleep at L = 0.2 and 1.2x wide (G6, p1f, p2h, T*j, P1, SP): at L = 0.15
+* each leaked about 21 nA per 0.84 um at ff_hot (design notes)
 * phase request r2 = OSC and WAKE; minimum devices, 1 MHz into a few fF
 XMG1 r1 OSC g1m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG2 g1m WAKE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3 r1 OSC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG4 r1 WAKE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG5 r2 r1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG6 r2 r1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG6 r2 r1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * non-overlap: p1 = nor(r2, p2d), p2 = nor(r1, p1d); nor pmos stacks 4x for even edges
 XMp1a p1 r2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp1b p1 p2d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp1c p1m r2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMp1d p1 p2d p1m VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMp1e p1b p1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp1f p1b p1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp1f p1b p1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp1g p1d p1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp1h p1d p1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp2a p2 r1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -24,17 +26,17 @@ XMp2d p2 p1d p2m VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4
 XMp2e p2b p2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp2f p2b p2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp2g p2d p2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp2h p2d p2b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2h p2d p2b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * p2x: complement for the share gate's pmos
 XMX1 p2x p2d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMX2 p2x p2d VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * precharge; minimum: 500 ns to settle, and its drain counts against X's 3.8 fF budget
-XMP1 X p1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 X p1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * share switch: a transmission gate, since a lone pmos stops near |Vtp| and cannot bring X down
 * to a subthreshold VCTRL. nmos W = 1: at ss_cold, 1.5 V, its source near 0.5 V with body effect,
 * a minimum device left the share short by 3% at 0.51 V (mismatch bench); pmos minimum
 XMSN X p2d VCTRL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP X p2x VCTRL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP X p2x VCTRL VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * C_UP base: 10 units of 2 x 2 um, one instance each for their own mismatch draw
 XCU0 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCU1 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -48,18 +50,18 @@ XCU8 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCU9 X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * trim bit k: 2^k units onto X through a minimum transmission gate (off, it adds one junction)
 XMT0i tb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT0j tb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT0j tb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT0n X TRIM0 B0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT0p X tb0 B0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB0_0 B0 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XMT1i tb1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT1j tb1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT1j tb1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1n X TRIM1 B1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT1p X tb1 B1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB1_0 B1 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB1_1 B1 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XMT2i tb2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT2j tb2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT2j tb2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2n X TRIM2 B2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2p X tb2 B2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB2_0 B2 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -67,7 +69,7 @@ XCB2_1 B2 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB2_2 B2 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCB2_3 B2 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XMT3i tb3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT3j tb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT3j tb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3n X TRIM3 B3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT3p X tb3 B3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB3_0 B3 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2

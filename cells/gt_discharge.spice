@@ -1,6 +1,8 @@
 * gt_discharge: each VCO cycle charges C_DN to VCTRL (phase A, MN3) and empties it to VSS
 * (phase B, MN4); the phases never overlap, so VCTRL never meets VSS.
 .subckt gt_discharge VDD VSS VCO VCTRL
+* pfets that are off asleep (A6, B8) at L = 0.2 and 1.2x wide: about 21 nA each at ff_hot at
+* L = 0.15 (design notes)
 * input: one minimum gate on the VCO net
 XMNI vcob VCO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI vcob VCO VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -15,13 +17,13 @@ XMB3 pbm vcob VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.
 XMB4 pb pad pbm VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * two inverter delays each side: the non-overlap (about 0.4 ns at tt), and the switch drivers
 XMA5 pan pa VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA6 pan pa VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA6 pan pa VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA7 pad pan VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMA8 pad pan VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMB5 pbn pb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB6 pbn pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMB7 pbd pbn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB8 pbd pbn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMB8 pbd pbn VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum: about 0.3 ns to settle 56 fF, and channel charge (about 0.5 fC) only 2% of
 * C_DN*VCTRL, systematic and trimmed out
 XMN3 Y pad VCTRL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,6 +1,8 @@
 * gt_vco: five-stage ring starved both sides from VCTRL, Schmitt restore, glitch-free WAKE latch.
 * VRUN = en or clock: falls only after the clock has stopped low (review R4).
 .subckt gt_vco VDD VSS WAKE VCTRL VCO VRUN
+* pfets that are off asleep (B2P, R3P, L2P, F3P) at L = 0.2 and 1.2x wide: at L = 0.15 the
+* output pmos alone leaked 36 nA at ff_hot (design notes)
 * the starving nmos, shared by all five stages under the virtual ground vg: 7.5 MHz near 0.45 V
 * at tt. A starver per stage could not swing its own drain in time (design notes). L = 1 against
 * DIBL, and more current per um than L = 0.5 in this kit
@@ -73,7 +75,7 @@ XMT6 VDD clk tn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 
 XMB1P clkb clk VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB1N clkb clk VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * about 17 fF: discharge and buffer inputs and the wire
-XMB2P VCO clkb VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMB2P VCO clkb VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMB2N VCO clkb VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 * WAKE latch, transparent while clk is low and s1e is high. s1e, an unstarved copy of the
 * stage-1 nand, falls as soon as s5 rises and closes the latch before s1 moves, so en never falls
@@ -83,7 +85,7 @@ XMF1P s1e s5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.12
 XMF2P s1e en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMF1N s1e s5 xf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMF2N xf en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMF3P s1eb s1e VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF3P s1eb s1e VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMF3N s1eb s1e VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * WAKE inverted
 XMW1P wb WAKE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,7 +96,7 @@ XMG1P wx clk wb VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 XMG3N enb s1e wx VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3P enb s1eb wx VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * storage loop enb -> en -> fb, fed back while clk is high or s1e is low
-XML2P en enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XML2P en enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XML2N en enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XML3P fb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XML3N fb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -108,7 +110,7 @@ XMR2P vrb clk rp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2
 XMR1N vrb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR2N vrb clk VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VRUN: the boost cell's reset and I_UP gates and the clamps above
-XMR3P VRUN vrb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR3P VRUN vrb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3N VRUN vrb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * start-up assist: from a cold wake a pull-up ramps VCTRL until the VCO's first rising edge, then
 * the loop alone takes it the last few tens of mV. Edge flag qa: two inverters, set by VCO through

@@ -457,8 +457,10 @@ def core():
     assert all(t["W"] == 31 and t["L"] == 31 for t in caps if t["pins"][0] == "VCTRL")
     cc["cols"] = (cc["n"] + 1) // 2 if xend < cc["n"] * 31.84 else cc["n"]
     cc["x"] = snap(max(2.0, (xend - cc["cols"] * 31.84) / 2))
-    xv = ax + 1.0                          # VCTRL's drop: onto a plate, under the array
-    while not any(cc["x"] + k * 31.84 + 3.0 < xv < cc["x"] + k * 31.84 + 30.0 for k in range(cc["cols"])):
+    xv = ax + 1.0                          # VCTRL's drop: onto a plate, under the array, and
+    clear = lambda x: all(abs(x - d[1]) > 0.9 for d in drops)   # it and its VSS drop clear of the array's
+    while not (any(cc["x"] + k * 31.84 + 3.0 < xv < cc["x"] + k * 31.84 + 30.0 for k in range(cc["cols"]))
+               and clear(xv) and clear(xv - 2.0)):
         xv += 1.0
         assert xv < ax + 30, "no C_CTRL plate under the switch region"
     assert b0 + 0.3 < xv < b1 - 0.3, "C_CTRL's drop beyond the switch region"
