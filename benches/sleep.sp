@@ -15,23 +15,38 @@ let tw2e = 0
 let tp2 = 0
 let tf2 = 0
 let tf2e = 0
-.include $ROOT/benches/ctl/calibrate.inc
 alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
-* the corner's code as a tester picks it: two trim steps 25 us apart from code 5
+* IREF corrected inside the run at 5, 9 and 13 us; the corner's code as a tester picks it: two
+* trim steps 20 us apart from code 5 (the start-up assist has the loop near balance by then)
 let cn = 5
-stop when time > 70u
+stop when time > 5u
 tran 10n 250u 0 2n
 delete all
-let tnow = 70e-6
-.include $ROOT/benches/ctl/trimcode.inc
-stop when time > 95u
+let tnow = 5e-6
+.include $ROOT/benches/ctl/calstep.inc
+stop when time > 9u
 resume
 delete all
-let tnow = 95e-6
+let tnow = 9e-6
+.include $ROOT/benches/ctl/calstep.inc
+stop when time > 13u
+resume
+delete all
+let tnow = 13e-6
+.include $ROOT/benches/ctl/calstep.inc
+stop when time > 25u
+resume
+delete all
+let tnow = 25e-6
+.include $ROOT/benches/ctl/trimcode.inc
+stop when time > 45u
+resume
+delete all
+let tnow = 45e-6
 .include $ROOT/benches/ctl/trimcode.inc
 echo "code = $&cn"
 * first fall 10 ns after a CLK rise, 25 us after the last step; wake again 3 us later
-stop when time > 120u
+stop when time > 70u
 resume
 delete all
 * each pause waits for an edge: first the opposite level, then the crossing
@@ -45,7 +60,7 @@ let tf1 = time[length(time)-1] + 10n
 let tf1e = tf1 + 1n
 let tw2 = tf1 + 3u
 let tw2e = tw2 + 1n
-let tp2 = tw2 + 60u
+let tp2 = tw2 + 30u
 alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd $&tf1 $&vd $&tf1e 0 $&tw2 0 $&tw2e $&vd ]
 stop when time > $&tp2
 resume

@@ -16,7 +16,7 @@ PINS = [("idd_na", "i(vdd)", -1), ("iref_na", "i(vpiref)", 1), ("iupref_na", "i(
         ("wake_na", "i(vwk)", -1), ("test_na", "i(vtst)", -1)] + \
        [(f"trim{i}_na", f"i(vt{i})", -1) for i in range(4)]
 T_ASLEEP = (5e-6, 10e-6)
-T_TRIM = 95e-6          # the tester's second step; its code holds from there on
+T_TRIM = 46e-6          # the tester's second step lands just after 45 us; its code holds from here
 
 
 def time_to_rest(t, d, t_fall, t_end, band):

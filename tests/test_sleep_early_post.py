@@ -30,7 +30,7 @@ def write(tmp_path, clk_pulse, vctrl_rest, first_rest=121e-6, code_late=None, dt
         else:
             clk = VDD if clk_pulse[0] <= t < clk_pulse[1] else 0.0
             vctrl = 0.3 if T_WAKE2 <= t < vctrl_rest else 0.0
-        code = 5 if t < 70e-6 else 3
+        code = 5 if t < 25e-6 else 3
         if code_late is not None and t >= 150e-6:
             code = code_late
         row = {"time": t, "v(wake)": VDD if wake else 0.0, "v(clk)": clk, "v(xdut.vco)": clk,

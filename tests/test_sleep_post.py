@@ -63,7 +63,7 @@ def bench(t_end=125e-6, dt=5e-9, code_late=None, drop=None):
         run = any(a <= t < b for a, b in runs)
         vctrl = any(a <= t < b + 50e-9 for a, b in runs)
         clk = VDD if run and (t % 100e-9) < 50e-9 else 0.0
-        code = 5 if t < 70e-6 else 2
+        code = 5 if t < 25e-6 else 2
         if code_late is not None and t >= 115e-6:
             code = code_late
         cur = AWAKE if (wake or run) else ASLEEP
