@@ -15,7 +15,7 @@ CROSSINGS_CORNERS := tt ss_cold ff_hot ss_cold_rctyp ff_hot_1v5 ss_cold_1v98 ff_
 CROSSINGS_BENCHES := vco canary buffer mismatch
 CROSSINGS_SRC := $(CROSSINGS_CONFIG) $(wildcard cells/*.spice) benches/measure.py
 # what a bench reads beside its own files
-CROSSINGS_DEPS_mismatch := $(wildcard model/*.py)
+CROSSINGS_DEPS_mismatch := $(wildcard model/*.py) benches/blocks.py
 
 define crossing_run
 build/x-$(1)-$(2).rc: $$(CROSSINGS_SRC) $$(CROSSINGS_DEPS_$(2)) \
