@@ -54,7 +54,11 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    (median; 145 ps over the window), idd 8.775 uA, duty 48.78 %, rise 0.0738 ns, fall 0.0532 ns;
    with trtol = 1 added (steps halved: 5.8 ps at the crossings, 66 ps over the window) 8.727 uA
    (-0.5 %), 48.85 % (+0.1 %), 0.0735 ns (-0.4 %), 0.0525 ns (-1.3 %). The deck keeps reltol
-   1e-4; each run costs about 12 CPU-minutes under load (3 of them in the window).
+   1e-4; each run costs about 12 CPU-minutes under load (3 of them in the window). The same
+   halving at ss_cold and ff_hot, on the cells of 581e2f8 (trtol = 1 in a scratch copy of the deck,
+   `signoff sim`, against that commit's `.ci/run`): idd 7.4245 -> 7.4232 and 12.393 -> 12.278 uA
+   (-0.02 / -0.9%), duty 45.417 -> 45.390 and 44.902 -> 44.911%, rise 0.1574 -> 0.1568 and 0.0729
+   -> 0.0726 ns, fall 0.0766 -> 0.0758 and 0.0514 -> 0.0510 ns (-1.1 / -0.8%).
 
 ## gt_canary (block bench)
 
@@ -124,6 +128,88 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    fall). The bench sleep_early keeps the case (project row sleep_early_stop); its first runs
    (`signoff sim ... sleep_early`, schematic): 3.09 / 9.22 / 1.64 us at tt / ss_cold / ff_hot,
    one CLK pulse each.
+
+4. **From a cold sleep the loop took 41 / 51 / 35 us to settle** (wake bench at 39637b8, code 5):
+   V_CTRL climbed from 0 at about 13 mV a canary cycle and the VCO gave no edge until about 30 us
+   at tt. Fix (start-up assist): a pull-up in gt_vco (pfet W 0.42, L 5, cut by vrb) ramps V_CTRL
+   from the wake until the VCO's first rising edge sets a flag (qa); the loop closes the rest.
+   The first edge is a frequency test with no reference of its own: the ring's phase integrates
+   its rate while V_CTRL rises, so a slower ramp stops lower. Wake bench (cold second wake,
+   trimmed part): 7.95 / 15.1 / 4.85 us at codes 5 / 13 / 2.
+5. **Stopped at the VCO's second rising edge, the ramp ran past balance** (scratch runs of the
+   schematic core alone, 1 MHz source, L = 4): fVCO reached 123% (tt) and 122% (ff_hot) of its
+   final value, the narrowest CLK pulse at tt was 33% of the period, and at ff_hot V_CTRL had not
+   settled 30 us later. The ramp rate spreads about four times over the corners (60 / 146 / 245
+   mV/us at ss_cold / tt / ff_hot). Fix: stop at the first rising edge, L = 5 (about 55 / 115 /
+   190 mV/us); the first edge then comes 15 mV (tt), 26..34 mV (ss_cold) and 9 mV (ff_hot) below
+   balance.
+6. **I_UP came up about 12 us after the wake**: asleep XMPH holds upm at VDD, and the 10 nA copy of
+   IUPREF alone slews about 0.2 pF of gate (schematic scratch run at ff_hot: V_CTRL stepped from
+   0.401 to 0.409 V at 19 us). Fix: a weak pull-down on upm (L = 4) from the wake until the first
+   boost request r2 (flag kq).
+7. **The first flags flipped with no input under trapezoidal integration** (schematic, ff_hot):
+   oai21-plus-inverter latches cleared at 5.8 and 9.8 us while VRUN stayed high, a stack node sat
+   at 2.9 V, and the assist fired again (fVCO 192% of final, a 20 ns CLK pulse); with
+   method=gear they did not flip. Fix: inverter-pair flags with one set and one clear nfet, no
+   stack node, inverter pfets at L = 0.5; no flip since in 30 us extracted runs at ff_hot and
+   ss_cold nor in the wake benches.
+8. **The narrowest CLK pulse misses 40% of the settled period at ss_cold and ff_hot, in steady
+   state** (wake bench: 37.8% at 81.2 us and 38.8% at 67.9 us, against 41.3% at tt); the start
+   gives no narrower pulse, since it stops below balance. Cause: the technique's boost ripple
+   (fVCO +-15..20% within a canary cycle) on a loop duty of 45..46% on the extracted core, where
+   the VCO alone at a DC V_CTRL (schematic) gives 53.6% / 49.4%. Attempts: (a) the ramp stopped at
+   the second edge: 33% at tt (worse, above); (b) the Schmitt's pfets twice as wide with the
+   feedback pfet at L = 8: +1.1 / +1.7 points of duty, but fVCO -4.4 / -6.1%; (c) the feedback pfet
+   at L = 12: no change. Open: the duty lost between the VCO alone and the loop, and the ripple
+   itself (a larger C_CTRL, or a share spread over the OSC-high phase). On signoff/pending.
+9. **Rejected ways for the start (estimates, not simulated).** A preset from a capacitor charged to
+   VDD scales with VDD: 0.2 VDD gives 0.30 / 0.36 / 0.40 V against balances of about 0.51 / 0.45 /
+   0.43 V (ss_cold / tt / ff_hot), the wrong way. A replica of the starver as a comparator would
+   need about 150 um of width (W 1, L 1 carries about 10 nA at 0.45 V at tt), and a nA-level load
+   would stop a 100 mV/us ramp too late. A larger share capacitor for the first canary cycles moves
+   V_CTRL about 90 mV a cycle near balance, several times the balance's own window.
+10. **The benches' run times rose with the assist**, since the VCO now runs through every
+   calibration run and almost all of each main run: the wake bench from 4.1 CPU-minutes at ss_cold
+   (39637b8) to 18.5..28 minutes a corner on the shared machine, the clock bench to 19.4 minutes at
+   tt. The clock, sleep and sleep_early decks now correct IREF inside their main runs
+   (benches/ctl/calstep.inc: three corrections at 5, 9 and 13 us) in place of three
+   whole-generator calibration runs at 1 MHz (clock at tt beside other runs: 12.9 against 14.8
+   minutes, ratio 7.4013 against 7.4027), and the sleep benches trim at 25 and 45 us. The same
+   change in the wake deck failed at ff_hot: its 500 kHz calibration, now first, started from 75 nA
+   (about 400 kHz there), and the sixth rising edge of the 14 us run never came; the wake deck
+   keeps its six calibration runs.
+11. **Every pin asleep (review R14).** Asleep gt_canary shunted IREF to VSS and gt_boost's diode
+   kept sinking IUPREF: 150 + 10 nA from the bench's sources beside 6.4 nA on VDD at tt. Fix: a
+   series nmos from each pin to its diode, off asleep (XMNIS on RUN in the canary, whose diode node
+   IRD XMNIRS clamps to VSS; XMNRS on VRUN in the boost). The bench's sources became real ones: an
+   ideal current with a diode clamp to a bench rail at VDD - 0.5 V, so each pin floats to its
+   source's compliance. A first version also clamped the I_UP diode's gate with an nmos on vrunb;
+   vrunb lives in the boost's last layout region, the net crossed every region gap and put an
+   array drop 0.12 um from C_CTRL's, and the layout script's spacing check stopped the build: no
+   clamp there (the diode empties its own gate, and XMNE cuts its copy).
+12. **About 1 uA asleep at ff_hot came from minimum-length pfets** (1031 nA on VDD at 39637b8).
+   At L = 0.15 the kit's pfet_01v8 leaks about 25..31 nA per um at ff_hot, against 0.05 nA per um
+   at L = 0.2 (83% of the drive at ff, 67% at ss); pfet_01v8_hvt at L = 0.15 leaks 0.035 nA per
+   um at 72% of the drive, but the layout script draws no hvtp layer. Attempt 1: the buffer's
+   and the test output's pfets that are off asleep at L = 0.2 and 1.2x wide: buffer 767 -> 0.36 nA,
+   test output 54 -> 0.03 nA (scratch deck, each block on its own supply, schematic, code 5); the
+   sleep bench then read total_na 190.2 nA at ff_hot (code 2), still above 50 nA: the rest was in
+   the core. Attempt 2: the same in the core (gt_boost G6, p1f, p2h, T0j..T3j, P1, SP; gt_discharge
+   A6, B8; gt_vco B2P, R3P, L2P, F3P): the same scratch deck on the schematic, WAKE low from the
+   start at ff_hot, code 5: VDD 214 -> 5.1 nA. The sleep bench (`.ci/run` on a fresh clone at
+   581e2f8, extracted core, trimmed part): total_na 0.370 / 0.314 / 5.76 nA at tt / ss_cold /
+   ff_hot (codes 5 / 13 / 2), VDD 0.368 / 0.314 / 5.78 nA, every reference and input pin under
+   0.01 nA; sleep_total met. The buffer's rise into 150 fF went from 121 to 157 ps at ss_cold
+   (buffer alone, scratch deck at 5 ps steps).
+13. **The sleep current read up to 4 nA off.** After a stop the trapezoidal solver leaves a supply
+   current that flips sign at every 2 ns step (about 0.1 mA); a mean whose window ends fall inside
+   a step does not cancel it (sleep_early read 2.44 nA at ss_cold against 0.29 nA in the sleep
+   bench). Fix: the mean runs between the simulator's own first and last points in the window
+   (sleep_post.mean_on_points); the two benches then agree within 0.05 nA.
+14. **The layout's C_CTRL drop landed 0.12 um from an array drop** after the core's pfets grew
+   (attempt 2 above widened the switch region and moved the array): the script's spacing check
+   stopped the build. Fix: the search for C_CTRL's drop also keeps it and its VSS drop 0.9 um from
+   every array drop.
 
 ## Layout of the core (layout/gt_core.py)
 
@@ -269,6 +355,18 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    W = 1 but 0.54 at W = 5), and the rise to 34.4%, inside its window. The planted fault draws the
    output at L = 1 instead (design review, planted faults).
 
+7. **After the start-up assist the model bench stopped at tt and ff_hot** (`.ci/run` on a fresh
+   clone at 581e2f8: "q_up code 0: -6.7e-13 at 0.47 V is not positive"). Cause: the boost's block
+   deck holds VRUN high from the start, so the kick's flag (kq, cleared only asleep, set by the
+   first boost) had no defined state; at the operating point its latch sat mid-rail (kq = kqn =
+   0.72 V at tt, 0.64 V at ss_cold), the kick was half on, upm was pulled to 0.78 V and I_UP's
+   mirror ran far above 2 nA while the bench took I_UP. At ss_cold it did not stop, but its figures
+   carried the same error, as did the mismatch bench's and the crossings' mismatch runs. The
+   whole-generator benches were not touched: they start asleep, which clears the flag. Fix: the
+   block deck starts the flag set (`.ic v(xboost.kqn)=0`), as it stands once the loop runs.
+   After (`signoff sim ... model` at 038b1c3): agree_pct 0.87 / 1.19 / 0.87% at tt / ss_cold /
+   ff_hot, model_rise 32.5% at tt; at ss_cold, where the CI run had not stopped, it had read 1.20%.
+
 ## Test mode (rtl/gt_testmode.sv, logic_tb, logic_reset, flow, testmode)
 
 1. Icarus rejected a signal used before its declaration (`gate_v`), which Yosys's read_slang
@@ -291,6 +389,29 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    of wall time while three helpers' jobs shared the cores; the same deck alone took 5.0
    minutes, so the co-simulation itself costs little beside the analog run.
 
+7. **Gated SCK (review R11).** The SCK domain saw DONE and START only through SCK-clocked
+   synchronisers and loaded on LOAD's single edge, so with SCK idle between bursts it loaded levels
+   from the previous burst. The new gated cases on the RTL of b70dbf4 with LOAD over one edge: 33
+   failures of 113 checks (LOAD 30 us into a second window read VALID 1 with COUNT 190 at 6.75, and
+   the finished second window then read VALID 0 COUNT 0); with LOAD over five edges still 15
+   (LOAD right after START read the previous frame, START held past its window read VALID 0). Fix:
+   the frame loads only from LOAD's third SCK edge; VALID is DONE as sampled in LOAD's own edges
+   unless a START is pending (at the pin, or in OSCT until OSCT has cleared DONE: one flop,
+   `taken`). A START during LOAD gives zeros or the previous whole frame, never a partial count.
+   The SCK domain still leaves reset on two SCK edges, so the tester's LOAD spans five. logic_tb:
+   117 checks, 0 failures.
+8. **Each term of the VALID rule is needed.** Each was removed once (edited copies, not kept):
+   without the OSCT-side START both "LOAD right after START" phases failed (2 failures); without
+   the pin START both "LOAD while START is high" cases (2); without `taken`, START held past its
+   window and START inside LOAD (5); loading from LOAD's first edge failed "LOAD over two edges" (1).
+9. **Bench slip.** The first "START inside LOAD" case put START exactly on an SCK rising edge, 150
+   ns after the previous case's START fell: OSCT never saw START low and no window started (COUNT
+   528 against 480). Fix: START low five canary periods between cases (the datasheet asks four)
+   and placed between SCK edges.
+10. **Flow.** The die grew from 54.76 to 56.51 um square at 80% utilisation with the added SCK
+   synchronisers, LOAD counter and `taken` flop; slack 1.078 ns slow and 0.216 ns fast (4b8fab7),
+   no constraint changed.
+
 ## Datasheet plots (make plots)
 
 1. In steady state the ratio of single canary cycles alternates (7.43 / 7.56 at tt, 1 MHz; a
@@ -307,12 +428,9 @@ name the run that showed them; "block bench" means a block simulated alone in a 
 
 ## Open observations
 
-1. **Idle current at ff_hot is about 1 uA** (sleep bench by `signoff sim` at ff_hot: 1031 nA;
-   6.5 nA at tt, where the specification sets its stretch row). A scratch run of each block
-   asleep on its own supply at ff_hot gave 767 nA in gt_buffer (its W = 30 and W = 10 um
-   minimum-length devices leak at 1.98 V and 70 C), 107 nA in gt_boost, 61 nA in gt_vco and 42 nA
-   in gt_discharge. Not fixed yet: longer channels or a supply switch on the buffer's last stages
-   would cut it, at some cost in edge time.
+1. **Idle current at ff_hot was about 1 uA** (sleep bench at 39637b8: 1031 nA), mostly
+   minimum-length pfets that are off asleep. Closed by the long-channel sleep pfets (whole
+   generator 12): 5.8 nA on VDD at ff_hot in `.ci/run` at 581e2f8.
 2. **The first CI run on a fresh clone ended non-zero on a SIGNOFF OPEN verdict.** .ci/run
    compared signoff's last line with "SIGNOFF OPEN" exactly, but the line goes on with the
    design's name and a summary. Fix: the verdict is matched by its first two words.
