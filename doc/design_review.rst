@@ -2,7 +2,8 @@ gyrotrack: design review table
 ==============================
 
 The plan's design review (one round, before any design work) found R1 to R10; a second set of
-cases, S1 and S2, came from a later reading of the plan and the specification. Each finding is
+cases, S1 and S2, came from a later reading of the plan and the specification; a review of the
+landed design (main at b70dbf4) found R11 to R16. Each finding is
 kept here with its failing case, its severity, the fix taken, the test or run that covers it, and
 its result so far. Results name the run that made them; "extracted core" means the whole generator with gt_core
 from its matched extraction and the other blocks as hand-written netlists.
@@ -118,9 +119,103 @@ from its matched extraction and the other blocks as hand-written netlists.
      - logic_tb cases: LOAD while the second START is high, LOAD straight after it, then the
        new window's count
      - ``make -s logic_tb`` (signoff run at 39637b8): both LOADs shift an all-zero frame with VALID low, then
-       the new window's count (432 at 6.75). Built as a START synchronised into SCK that clears
-       VALID on its rising edge (not an asynchronous clear), so every SCK-domain flop keeps one
-       clock. A copy of the RTL without the clear gave failures 1. Met.
+       the new window's count (432 at 6.75). Built then as a START synchronised into SCK that
+       cleared VALID on its rising edge; since R11 (below) VALID is the synchronised DONE unless a
+       START is pending, seen at the pin under LOAD's own SCK edges or in the OSCT domain until it
+       has cleared DONE. The same cases pass in logic_tb at fd07773 (117 checks, 0 failures). Met.
+   * - R11
+     - Test mode with a gated SCK (a burst of LOAD plus 13 shifts, SCK idle between bursts): DONE
+       and START reached the SCK domain only through SCK-clocked synchronisers, so after a
+       finished window the frame read VALID=0 COUNT=0, and a LOAD 30 us into a second window read
+       VALID=1 with a partial count.
+     - serious
+     - The frame loads only from LOAD's third SCK rising edge on, so every SCK-domain synchroniser
+       has been clocked fresh inside LOAD's own burst; VALID is the synchronised DONE unless a
+       START is pending (seen at the pin, or in the OSCT domain until it has cleared DONE, one
+       flop ``taken``). The datasheet states the sequence: LOAD over five SCK edges (three once
+       SCK has run since reset), LOAD no earlier than 72 canary periods after START, SCK free to
+       stop anywhere outside LOAD.
+     - logic_tb's gated-SCK cases (LOAD after a finished window, during one, right after START,
+       while START is high, START held past its window, START inside LOAD, LOAD over two and
+       three edges, SCK paused mid-frame, first LOAD after reset, slow VCO); logic_reset with SCK
+       stopped; the testmode bench with a gated SCK
+     - ``make -s logic_tb`` at fd07773: 117 checks, 0 failures; the RTL of b70dbf4 fails 33 of
+       113 with a one-edge LOAD and 15 with five. logic_reset: 0 unknown outputs. testmode bench
+       (``signoff sim ... testmode --corner tt`` at 452ebb8, extracted core, gated SCK): VALID 1,
+       COUNT 474 against 473.61 from the run's own edges, count_error 0.394. flow at 4b8fab7: 0
+       violations, slack 1.078 ns slow and 0.216 ns fast under the 5% derate; the same in ``.ci/run``
+       on a fresh clone at 581e2f8 (logic_tb 117 checks, 0 failures; flow 0 violations). Met.
+   * - R12
+     - The whole-generator benches held code 5 at every corner, so clock_duty, wake_settle,
+       loop_stability and the stop times at ss_cold and ff_hot were figures of parts running at
+       ratio 5.2 and 9.5, not of trimmed parts.
+     - serious
+     - Each whole-generator bench finds its corner's code inside its own run as a tester would
+       (benches/ctl/trimcode.inc: the ratio over ten canary cycles from the count of CLK edges,
+       the code from R ~ k^0.9, clamped, set on the TRIM pins; two steps 25 us apart from code 5),
+       prints it as ``code`` and measures there; the wake bench then sleeps the part and measures
+       a cold wake at that code; clock_tt keeps the default code.
+     - clock, wake, sleep and sleep_early benches at tt, ss_cold and ff_hot, each printing code
+     - ``.ci/run`` on a fresh clone at 581e2f8, extracted core: the clock bench picked codes 5 / 13
+       / 2 at tt / ss_cold / ff_hot (ratio 7.380 / 7.565 / 7.670; duty 48.1 / 45.4 / 44.9%; VDD
+       9.06 uA at tt), the wake bench 5 / 13 / 2 (cold-wake settle 6.93 / 15.1 / 4.83 us,
+       overshoot 0.05 / 0.73 / 0.66%), the sleep bench 5 / 13 / 2 (stop 456 / 760 / 345 ns) and
+       sleep_early 5 / 13 / 2 (stop 1.71 / 4.86 / 0.73 us); clock_tt at the default code 7.377.
+       Met.
+   * - R13
+     - The supply current, duty and CLK edge were read at a 2 ns maximum step, where each CLK
+       edge takes one step; the edge printed (1.35..1.50 ns) was the step.
+     - serious
+     - The clock bench's main run is started by ``run`` so that an option set at a pause holds on
+       resume: its last three canary cycles run at reltol 1e-4, where the step at a CLK
+       mid-crossing is about 11 ps; current, duty and both edges are read over those whole
+       canary cycles.
+     - clock bench; the step study in doc/design_notes.md (simulation set-up 6)
+     - step study at tt (scratch copies of the clock deck, extracted core): with the step at the
+       CLK crossings halved (10.9 to 5.8 ps) idd 8.775 -> 8.727 uA (-0.5%), duty 48.78 -> 48.85%,
+       rise 0.0738 -> 0.0735 ns, fall 0.0532 -> 0.0525 ns (-1.3%): each under 2%. At ss_cold and ff_hot
+       (``signoff sim`` of the same deck with trtol = 1 at 581e2f8 against that commit's CI run):
+       idd -0.02 / -0.9%, duty -0.06 / +0.02%, rise -0.3 / -0.4%, fall -1.1 / -0.8%. The CLK edge
+       into 150 fF is 0.088 / 0.157 / 0.073 ns rising, 0.055 / 0.077 / 0.051 ns falling (CI run
+       at 581e2f8). Met.
+   * - R14
+     - Asleep, gt_canary shunted IREF to VSS and gt_boost's reference diode kept sinking IUPREF:
+       about 157 nA at tt from the bench's reference sources, beside 6.4 nA on VDD, which was all
+       the sleep figure counted.
+     - serious
+     - A series nmos from each reference pin to its diode, off asleep (gt_canary: XMNIS on RUN, the
+       diode node clamped to VSS; gt_boost: XMNRS on VRUN): the pins float to their sources'
+       compliance and draw no current. The benches' references became real sources with a
+       compliance (an ideal current with a diode clamp to a bench rail at VDD - 0.5 V) and a
+       meter in series with each pin. Beyond the finding, the pfets that are off asleep in the
+       buffer, the test output and the core went to L = 0.2 (design notes, whole generator 12).
+     - sleep bench: every pin's current and their total at every corner (project row sleep_total)
+     - sleep bench in ``.ci/run`` on a fresh clone at 581e2f8, trimmed part: IREF 0.0019 /
+       0.0015 / 0.0044 nA, IUPREF 0.0023 / 0.0021 / 0.0025 nA, VDD 0.368 / 0.314 / 5.78 nA, every
+       pin together 0.370 / 0.314 / 5.76 nA at tt / ss_cold / ff_hot (project row sleep_total <=
+       50 nA at every corner; 1031 nA on VDD alone at ff_hot before). Met.
+   * - R15
+     - The trim bench picked its 100 kHz code from the simulator's +-1.3% estimate and printed the
+       1 MHz code from timed edges: rise_pct could belong to another code than the one printed.
+     - minor
+     - The trim bench fails when the 100 kHz segment's code is not the code it prints
+       (benches/trim.py, report).
+     - trim bench at tt; tests/test_trim.py (a mismatch in both directions must fail)
+     - ``.ci/run`` on a fresh clone at 581e2f8: the trim bench at tt ran its 100 kHz segment at
+       code 5, the code it printed from the timed edges (7.387 at 1 MHz, 9.736 at 100 kHz, rise
+       31.8%); the report's tests pass. Met.
+   * - R16
+     - Claims beyond the files: the unit array's groups are symmetric by index, but the columns'
+       uneven pitch puts the centroids of X, B3 and Y right of B0's centre; the model bench's
+       docstring quoted old figures.
+     - minor
+     - Say what is drawn: layout/gt_core.py computes each group's centroid in microns from B0's
+       centre, prints it on every build and holds it within 2 um in x and 0.01 um in y; the
+       datasheet's layout section gives the offsets; the docstring loses its figures.
+     - ``make layout`` (its printout); document read
+     - ``python3 layout/gt_core.py`` at 8f7056d: B0 and B1 +0.00, B2 +1.20, B3 +1.60, X +0.80,
+       Y +0.27 um in x, 0.00 in y, as the review found. Said in the datasheet; the pitch was not
+       evened (it would widen the array by about 6 um and lengthen X's and the bits' wires).
 
 Planted faults
 --------------
@@ -128,7 +223,8 @@ Planted faults
 Each is a patch that signoff applies to a copy of the project; its first lines say it is a
 deliberate test bug. Each was caught in the signoff runs at 39637b8 (gyrotrack.toml: faults 3 of
 3) and 38e13ba (gt_core.toml: faults 1 of 1), and again by ``.ci/run`` on a fresh clone at
-57f0671.
+57f0671. In ``.ci/run`` on a fresh clone at 581e2f8 gt_core.toml caught both of its faults
+(layout_vctrl_via by LVS, vco_starver_tenth by core_ratio: 3 of 3 corners outside); gyrotrack.toml's two faults were not reached in that run before the session closed (the spec group was still in its testmode run); they were last caught at 39637b8.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +236,12 @@ deliberate test bug. Each was caught in the signoff runs at 39637b8 (gyrotrack.t
      - why it is caught
    * - vco_starver_tenth
      - the VCO's starving NMOS at a tenth of its width
-     - clock_tt (clock bench, tt)
-     - the VCO needs a far higher VCTRL for 7.5 MHz, so the ratio at the default code leaves 6.75 .. 8.25
+     - core_ratio (gt_core.toml, core bench at each corner's code); clock_tt (clock bench, tt)
+       before df09110
+     - the VCO needs a far higher VCTRL for 7.5 MHz, so the ratio leaves 6.75 .. 8.25: on the drawn
+       core 4.60 at ff_hot, 3 of 3 corners outside (``signoff run signoff/gt_core.toml --only
+       faults``, 10:49 UTC, before the assist); moved from clock_tt because the clock bench now
+       runs ten to twenty CPU-minutes at tt against the core bench's two
    * - iup_mirror_diode
      - the I_UP mirror's output device drawn at L = 1, the VCO starver's length, in place of
        L = 4: about 11 nA, as much as the whole five-unit diode, five times I_UP

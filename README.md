@@ -14,7 +14,9 @@ with the VCO's starving NMOS in subthreshold, so a slower canary settles VCTRL l
 ratio grows. C_UP is 10 cap_mim_m3_1 units plus a 4-bit binary array of the same unit (TRIM3..0),
 C_DN is 6 units: C_UP/C_DN spans 1.67 to 4.17. The boost cell, discharge cell and VCO are drawn
 as one core (gt_core) by a gdstk script; every whole-generator bench simulates its extraction.
-A production test mode in SystemVerilog (gt_testmode) counts CLK over 64 canary cycles and shifts
+A start-up assist ramps VCTRL from a cold sleep until the VCO's first edge, so the clock is within
+10% of its final rate in under 20 us; asleep the IP opens its reference pins and every node rests
+at a rail. A production test mode in SystemVerilog (gt_testmode) counts CLK over 64 canary cycles and shifts
 the count out, so that a tester can pick the trim code; a Python model of the balance, fed from
 block runs at each corner, predicts the ratio at 1 MHz and 100 kHz, the mismatch spread after trim
 and an estimate of period jitter.
@@ -26,12 +28,15 @@ and an estimate of period jitter.
  WAKE ─►│ gt_canary │──┬──►│ gt_boost: φ1 MP1 VDD→X ; φ2 TG X→VCTRL                │
         │ 11-stage  │  │   │   C_UP = (10+TRIM)·Cu   C_CTRL 19.4 pF                │
         │ starved   │  │   │   I_UP = IUPREF/5 ≈ 2 nA; VCTRL reset while VRUN=0     │
-        └───────────┘  │   │   stop pull-up on VCTRL while WAKE=0 and VRUN=1        │
+        │ IREF open │  │   │   stop pull-up on VCTRL while WAKE=0 and VRUN=1        │
+        │ asleep    │  │   │   IUPREF open asleep; I_UP kick until the first boost  │
+        └───────────┘  │   │                                                       │
  TRIM[3:0] ────────────┼──►│ gt_discharge: φa MN3 Y→VCTRL ; φb MN4 Y→VSS           │
  IUPREF ───────────────┼──►│   C_DN = 6 Cu; C_UP and C_DN units in one             │
                        │   │   common-centroid array with a dummy ring             │
                        │   │ gt_vco: 5-stage ring starved both sides from VCTRL,   │
-                       │   │   Schmitt restore, glitch-free WAKE latch             ├─► VCO
+                       │   │   Schmitt restore, glitch-free WAKE latch,            ├─► VCO
+                       │   │   start-up ramp on VCTRL until the first VCO edge     │
  TEST ─►┌───────────┐  │   └───────────────────────────────────────────────────────┘
         │ gt_oscout │◄─┘                 VCO ─► gt_buffer (4 stages, taper ~3.4) ─► CLK (150 fF)
         └───────────┘─► OSCT (canary clock for production test, low unless TEST)
@@ -44,63 +49,70 @@ and an estimate of period jitter.
 
 ## Results
 
-From `signoff run signoff/gyrotrack.toml` at commit 39637b8 (2026-12-21, 04:36 to 05:00 UTC,
-SIGNOFF PASS: 22 of 22 specification items, 3 of 3 planted faults) and `signoff run
-signoff/gt_core.toml` at 38e13ba (05:04 UTC, SIGNOFF PASS: DRC in KLayout's and Magic's decks,
-LVS, extraction, the core row, the planted layout fault). Corners: tt (1.8 V, 27 C), ss_cold (ss,
-1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Source of each figure:
+Figures from `bash .ci/run` on a fresh clone of main at commit 581e2f8 (2026-12-21, 12:51 to
+14:30 UTC, empty HOME, shared/ copied beside the clone), whose `signoff run signoff/gt_core.toml`
+ended SIGNOFF PASS (DRC in both decks, LVS, extraction, core_ratio at three corners, both planted
+faults); its `signoff run signoff/gyrotrack.toml` ended SIGNOFF FAIL because the model bench stopped at tt
+and ff_hot (a start-up flag left undefined in the boost's block deck, design notes, model bench 7).
+The model and mismatch rows below come from `signoff sim` runs after the fix, at commit 038b1c3
+(`signoff sim signoff/gyrotrack.toml model --corner C` at tt, ss_cold and ff_hot, 13:57 to 14:06 UTC, and `signoff sim signoff/gyrotrack.toml mismatch --corner ss_cold --samples 40`, 14:00 to 14:25 UTC, three samples at a time; in it three of the 40 samples (28, 34, 35, the same in the CI run) stopped because the VCO deck's first run at 0.5 V was too short for five rising edges; the first run is 2.5 us since (HEAD), which those three samples' own decks pass); the real CI of the submission reruns everything. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Every whole-generator
+bench finds its corner's trim code in its own run, as a tester would (two steps from code 5), and
+measures there; the code is given beside each figure. Sources:
 
 - **extracted**: the whole generator with gt_core from its matched extraction (C only, Magic) and
   the canary, buffer and test output as hand-written netlists (signoff labels these rows
-  "schematic" because those three blocks have no layout);
+  "schematic" because those three blocks have no layout yet);
 - **core alone**: the extracted gt_core with OSC from a 1 MHz source through 1 kOhm and the buffer
-  into 150 fF. The model bench uses it in place of the whole generator: at tt, code 5, it gave
-  7.396 against the whole generator's 7.390 (trim bench), 0.08% apart;
+  into 150 fF (core bench; the model bench's transistor run);
 - **schematic**: the vco bench, which keeps gt_vco's own netlist;
 - **model**: model/gyrotrack_model.py fed from block runs at the corner, back-annotated with every
   capacitor of the extracted core (model bench);
-- **mismatch bench**: the same model fed from block runs of one mismatch sample each (the drawn
-  core's capacitance on schematic blocks with their device mismatch), 40 fixed seeds at ss_cold.
+- **mismatch bench**: the same model fed from block runs of one mismatch sample each, 40 fixed
+  seeds at ss_cold.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.390 (code 5) | 7.579 (code 13) | 7.729 (code 2) | extracted (trim) | met |
-| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 32.3 % (9.777) | - | - | extracted (trim) | met |
-| wake_settle: within 10% of final after wake | <= 100 us | 41.0 us | 51.1 us | 34.9 us | extracted (wake) | met |
-| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.41 % | 0.36 % | 0.51 % | extracted (wake) | met |
-| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 40/40 (codes 12 x20, 13 x20; 7.332 .. 7.672) | - | mismatch bench | met |
-| untrimmed_spread (reported) | - | - | sigma/mean 0.394 % (code 13) | - | mismatch bench | reported |
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.387 (code 5) | 7.557 (code 13) | 7.640 (code 2) | extracted (trim) | met |
+| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.8 % (9.736, code 5) | - | - | extracted (trim) | met |
+| wake_settle: within 10% of final after a cold wake | <= 100 us | 6.93 us (5) | 15.1 us (13) | 4.83 us (2) | extracted (wake) | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.05 % | 0.73 % | 0.66 % | extracted (wake) | met |
+| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 37 of 37 measured held (codes 13 x35, 12 x2; 7.332 .. 7.674); 3 samples stopped | - | mismatch bench | 37 of 40 run at 038b1c3; the deck fix at HEAD is not yet run on all 40 |
+| untrimmed_spread (reported) | - | - | sigma/mean 0.28 % (37 samples) | - | mismatch bench | reported |
 | vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic (vco) | met |
-| vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 323 MHz | schematic (vco) | met |
-| supply_current: VDD pin, 1 MHz canary, code 5 | <= 12 uA | 9.10 uA | (5.20) | (15.5) | extracted (clock) | met at tt (the row's corner) |
-| model_agreement: model against transistors, same code | <= 5 % | 0.84 % (code 5: 7.458 / 7.396) | 1.20 % (13: 7.663 / 7.573) | 1.15 % (1: 7.290 / 7.207) | model / core alone (model) | met |
-| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.400 | (5.231) | (9.504) | extracted (clock) | met at tt (the row's corner) |
-| clock_duty: CLK duty into 150 fF | 40 .. 60 % | 48.6 % | 50.0 % | 44.2 % | extracted (clock) | met |
-| sleep_current (stretch) | <= 50 nA | 6.38 nA | (0.26) | (1031) | extracted (sleep) | met |
-| jitter (stretch): period jitter, estimate from .noise | reported | 253 ps | 245 ps | 239 ps | model (.noise estimate) | reported |
-| core_area (stretch) | reported | 24 357 um2 | | | layout | reported |
-| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 60 | | | RTL (Icarus) | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 324 MHz | schematic (vco) | met |
+| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.06 uA (5) | (7.42, 13) | (12.39, 2) | extracted (clock) | met at tt (the row's corner) |
+| model_agreement: model against transistors, same code | <= 5 % | 0.87 % (code 5: 7.435 / 7.371) | 1.19 % (13: 7.643 / 7.553) | 0.87 % (2: 7.729 / 7.662) | model / core alone (model) | met |
+| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.377 | (5.232) | (9.429) | extracted (clock) | met at tt (the row's corner) |
+| clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.1 % (5) | 45.4 % (13) | 44.9 % (2) | extracted (clock) | met |
+| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.368 nA (5) | (0.314) | (5.78) | extracted (sleep) | met |
+| jitter (stretch): period jitter, estimate from .noise | reported | 248 ps | 240 ps | 221 ps | model (.noise estimate) | reported |
+| core_area (stretch) | reported | 27 466 um2 | | | layout | reported |
+| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 117 | | | RTL (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus) | met |
 | flow_violations: routed test mode | 0 | 0 (route DRC, antenna, KLayout DRC) | | | ORFS sky130hd | met |
-| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.059 ns (ss, 1.44 V, -40 C), 0.210 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block | met |
-| sleep_stop (project row, R4) | <= 1000 ns | 454 ns | 779 ns | 330 ns | extracted (sleep) | met |
-| sleep_early_stop (project row) | <= 15 us | 3.33 us | 9.95 us | 1.79 us | extracted (sleep_early) | met |
-| testmode_count (project row) | <= 1 count | 0.39 (474 against 473.61) | | | extracted + RTL in d_cosim (testmode) | met |
-| model_rise (project row) | 10 .. 60 % | 32.5 % | (31.6) | (46.0) | model | met |
-| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.396 (code 5) | 7.573 (code 13) | 7.716 (code 2) | core alone | met |
+| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.078 ns (ss, 1.44 V, -40 C), 0.216 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 456 ns | 760 ns | 345 ns | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | 1.71 us | 4.86 us | 0.73 us | extracted (sleep_early) | met |
+| sleep_total (project row): every pin asleep | <= 50 nA | 0.370 nA | 0.314 nA | 5.76 nA | extracted (sleep) | met |
+| wake_fast (project row): settle from a cold sleep | <= 20 us | 6.93 us | 15.1 us | 4.83 us | extracted (wake) | met |
+| wake_min_pulse (project row): narrowest CLK pulse after a cold wake | >= 40 % | 41.0 % | **37.6 %** | **38.7 %** | extracted (wake) | pending (signoff/pending) |
+| testmode_count (project row) | <= 1 count | not finished in that run (0.394 at 452ebb8 with the gated SCK, before the assist) | | | extracted + RTL in d_cosim (testmode) | met at 452ebb8 |
+| model_rise (project row) | 10 .. 60 % | 32.5 % | (31.5) | (38.2) | model | met |
+| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.371 (code 5) | 7.553 (code 13) | 7.662 (code 2) | core alone | met |
 
-Figures in brackets come from a bench at a corner where the row does not apply. testmode_count
-comes from `signoff sim signoff/gyrotrack.toml testmode --corner tt` after its START pulse was
-widened to two canary periods (05:30 UTC; 0.40 with one period in the signoff run). model_agreement
-comes from `.ci/run` on a fresh clone at 3692606 (06:31..06:51 UTC), after the model bench took
-the core bench's own deck for its transistor run: the core alone then reads 7.573 and 7.207 at
-ss_cold and ff_hot, as the core bench does, against 7.574 and 7.212 (1.18 and 1.09%) at 39637b8. Jitter is an
-estimate from .noise (ngspice has no periodic noise analysis). The four planted faults were caught:
-the VCO's starving NMOS at a tenth of its width (clock_tt), the I_UP mirror's output drawn at the
-starver's length (model_rise: 69.2% against 10..60%), one VCTRL via left out of the layout (LVS)
-and a 63-cycle test window (logic_tb). doc/datasheet.md is the reference manual (pins, the test
-mode's frame and sequence, the model, the trim table, curves); doc/design_review.rst holds each
-review finding with its covering test and result.
+Figures in brackets come from a bench at a corner where the row does not apply. The CLK edge into
+150 fF over the clock bench's last three canary cycles, where a tighter tolerance resolves it
+(about 11 ps a step at the edge; halving the step moved idd, duty and both edges by under 2% at
+every corner, design notes, set-up 6): rise 0.088 / 0.157 / 0.073 ns, fall 0.055 / 0.077 / 0.051
+ns. The narrowest CLK pulse misses 40% of the settled period at ss_cold and ff_hot in steady state,
+not during the start: the technique's boost ripple on a loop duty of 45..46%. The planted faults:
+the VCO's starving NMOS at a tenth of its width (core_ratio, gt_core.toml), one VCTRL via left
+out of the layout (LVS, gt_core.toml), both caught in that run; the I_UP mirror's output drawn at
+the starver's length (model_rise) and a 63-cycle test window (logic_tb) were not reached in that run (it was still in testmode when the session closed); both were caught at 39637b8.
+doc/datasheet.md is the reference manual (pins, the test mode's frame and sequence, the model, the
+trim table, curves); doc/design_review.rst holds each review finding with its covering test and
+result.
 
 ![VCTRL and fVCO after wake](doc/plots/wake_tt.png)
 
@@ -145,7 +157,7 @@ with pip first.
 | rtl/ | gt_testmode.sv, the production test mode; logic.mk (logic_tb, logic_reset) |
 | flow/ | the test mode through ORFS sky130hd: config.mk, corners.mk, constraint.sdc, sta.tcl (slack at each corner alone under a 5% derate), flow_report.py, flow.mk |
 | model/ | gyrotrack_model.py: the charge balance (C_UP, C_DN, V_CTRL, I_UP), the code choice and the period jitter conversion, with block results as its parameters |
-| benches/ | plain ngspice decks (vco, clock, wake, sleep, sleep_early, core, canary, buffer), their fixture and post scripts; the command benches trim, mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
+| benches/ | plain ngspice decks (vco, clock, wake, sleep, sleep_early, core, canary, buffer), their fixture and post scripts, and ctl/ the control-language snippets they include (vectors, IREF calibration runs, an IREF correction inside a run, the tester's trim step); the command benches trim, mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
 | signoff/ | gyrotrack.toml and gt_core.toml (the configurations), gyrotrack.limits.toml (the locked specification rows, copied unchanged), pending |
 | crossings/ | crossings.toml: the block benches at the crossings (outside CI) |
 | tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), crossings.mk and crossings_table.py |
@@ -154,28 +166,28 @@ with pip first.
 
 ## CPU time of each bench
 
-Time of each run in the signoff run of 04:36 UTC (commit 39637b8), one ngspice thread a run and up
-to eight runs at once on eight cores (about the CPU time of each run), against the plan's budget
-and each bench's time-out (`minutes`, at least twice the run):
+Time of each run in `.ci/run` on a fresh clone at 581e2f8 (12:51 UTC on), one ngspice thread a
+run and up to eight runs at once on eight cores (wall time of each run's folder, about its CPU
+time), against the plan's budget and each bench's time-out (`minutes`, at least twice the run):
 
 | bench | tt | ss_cold | ff_hot | budget (CPU-min a corner) | minutes |
 |---|---|---|---|---|---|
-| vco | 0.1 min | 0.1 min | 0.1 min | 0.5 | 30 (default) |
-| clock (3 calibration runs + 75 us) | 2.7 min | 2.4 min | 2.9 min | 3 | 20 |
-| wake (6 calibration runs + 115 us) | 4.5 min | 4.1 min | 4.9 min | 6 | 30 |
-| sleep (3 calibration runs + 135 us) | 4.1 min | 3.6 min | 4.5 min | 2 | 25 |
-| sleep_early (3 calibration runs + 40 us) | 1.2 min | 1.3 min | 1.2 min | - | 15 |
-| trim (canary calibration, 3 codes; at tt + 100 kHz) | 8.2 min | 3.5 min | 4.1 min | 10 | 60 |
-| model (block runs, the core alone at 1 MHz, .noise) | 2.1 min | 2.1 min | 2.2 min | 5 | 20 |
-| testmode (canary calibration, 137 us with the RTL in d_cosim) | 10.7 min | - | - | - | 30 |
-| mismatch (40 samples at ss_cold, every code measured) | - | 30 CPU-min, 0.8 min at most a sample | - | 40 x 1 | 10 a sample |
+| vco | 0.3 min | 0.3 min | 0.4 min | 0.5 | 30 (default) |
+| clock (IREF corrected in the run, code 5 to 70 us, two trim steps, 3 us at a tight tolerance; 123 us) | 16.0 min | 14.3 min | 16.9 min | 3 | 40 |
+| wake (6 calibration runs, two trim steps, a cold sleep, a second wake, the canary step; 127 us) | 24.7 min | 21.7 min | 27.0 min | 6 | 70 |
+| sleep (IREF in the run, two trim steps, two falls from a running clock) | 13.4 min | 11.8 min | 12.7 min | 2 | 45 |
+| sleep_early (IREF in the run, two trim steps, a fresh sleep, a wake and a fall 1 us later; 90 us) | 8.7 min | 7.8 min | 7.5 min | - | 40 |
+| trim (canary calibration, 3 codes; at tt + 100 kHz) | 35.5 min | 17.5 min | 19.7 min | 10 | 80 |
+| model (block runs, the core alone at 1 MHz, .noise) | 7.1 min | 7.2 min | 7.6 min (`signoff sim` at 038b1c3) | 5 | 20 |
+| testmode (canary calibration, 138 us with the RTL in d_cosim) | over 33 min (still running at 14:28) | - | - | - | 60 |
+| mismatch (40 samples at ss_cold, every code measured) | - | 75 CPU-min, 5.2 min at most a sample | - | 40 x 1 | 10 a sample |
 | logic_tb, logic_reset (Icarus) | seconds | - | - | - | 5 |
-| flow (ORFS on two cores, then OpenSTA at each corner) | 2.2 min (131 s wall, 149 s CPU) | - | - | 5 | 30 |
-| core (gt_core.toml, the core alone) | 1.2 min | 1.3 min | 1.2 min | 10 | 15 |
+| flow (ORFS on two cores, then OpenSTA at each corner) | 4.8 min (287 s wall, 280 s CPU) | - | - | 5 | 30 |
+| core (gt_core.toml, the core alone) | 7.1 min | 6.9 min | 7.5 min | 10 | 15 |
 
-The spec group of gyrotrack.toml took 1264 s of wall time and its three faults 155 s (in `.ci/run`
-on a fresh clone at 57f0671: 1169 s and 130 s, the whole of CI 30 minutes, the same figures); gt_core.toml
-about 2 minutes (DRC, LVS and extraction in seconds). The testmode deck alone took 5.0 minutes
-with nothing else running (design notes, test mode 6). Calibrating IREF on the canary alone cut
-the trim bench at tt from 22.9 to 11.6 minutes; a larger maximum step with tighter tolerances was
-slower than the 2 ns step (doc/design_notes.md, set-up 5).
+gt_core.toml took 19 minutes (its spec group 452 s, its two faults 639 s); gyrotrack.toml's spec
+group took about 80 minutes, testmode last. The whole of CI ran over 95 minutes (the fresh clone's run was still in its last bench, testmode, at 14:28), over the 45 minutes aimed at: since the start-up
+assist the VCO runs from the first microsecond of every run, calibration runs included, and each
+whole-generator bench now trims itself before it measures (design notes, whole generator 10). The
+clock and sleep decks correct IREF inside their main runs to win part of it back; the wake deck's
+version of that failed at ff_hot and was not kept.

@@ -48,6 +48,93 @@ ff_hot_rchigh 7.584), so the same rows miss; the tables below keep the first run
 The IP has no kit resistor (every resistor in the decks is a bench source impedance), so the res
 setting moves nothing; cap moves the MIM units (C_UP, C_DN, C_CTRL).
 
+## Run with the skew corners (this round)
+
+`make crossings` (tools/crossings.mk, one run at a time; then the mismatch runs again, two at a
+time, after the block decks' fix, design notes, model bench 7) on the cells of commit 581e2f8: the
+start-up assist, the reference switches and the long-channel sleep pfets included; the mismatch
+bench's runs with benches/blocks.py of 038b1c3. Runs from 2026-12-21 12:51 to 14:15 UTC (each
+log's first line gives its date and command); every figure is from the **schematic** blocks. The
+table is tools/crossings_table.py's build/crossings/table.md, which ended with status 1: the runs
+that exit 1 are those with a missed row below, none failed to run. The new corners: sf and fs
+(slow nmos with fast pmos, and the reverse) at 1.5 V and 1.98 V, 0 C and 70 C, typical passives.
+
+| corner | process | VDD | temp |
+|---|---|---|---|
+| sf_cold_1v5 / sf_hot_1v98 / sf_hot_1v5 / sf_cold_1v98 | sf | 1.5 / 1.98 / 1.5 / 1.98 V | 0 / 70 / 70 / 0 C |
+| fs_cold_1v5 / fs_hot_1v98 / fs_hot_1v5 / fs_cold_1v98 | fs | 1.5 / 1.98 / 1.5 / 1.98 V | 0 / 70 / 70 / 0 C |
+
+#### vco
+
+| row | limit | unit | tt | ss_cold | ff_hot | ss_cold_rctyp | ff_hot_1v5 | ss_cold_1v98 | ff_cold_1v5 | ss_cold_rclow | ff_hot_rchigh | sf_cold_1v5 | sf_hot_1v98 | sf_hot_1v5 | sf_cold_1v98 | fs_cold_1v5 | fs_hot_1v98 | fs_hot_1v5 | fs_cold_1v98 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| vco_low | <= 100000 | Hz | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 | 1e+04 |
+| vco_high | >= 1e+07 | Hz | 2.201e+08 | 1.049e+08 | 3.238e+08 | 1.048e+08 | 1.67e+08 | 2.318e+08 | 1.502e+08 | 1.048e+08 | 3.23e+08 | 1.296e+08 | 2.67e+08 | 1.291e+08 | 2.669e+08 | 1.392e+08 | 2.72e+08 | 1.47e+08 | 2.842e+08 |
+| vco_code | >= 2 and <= 13 |  | 5.001 | 11.75 | **1.44** (missed on the schematic) | 11.77 | 5.527 | 5.007 | 9.792 | 11.78 | **1.437** (missed on the schematic) | 9.019 | **0.8252** (missed on the schematic) | 4.723 | 3.367 | 12.69 | 2.948 | 7.99 | 5.652 |
+| vco_vctrl | reported | V | 0.45 | 0.4888 | 0.4013 | 0.489 | 0.3848 | 0.4952 | 0.4582 | 0.4892 | 0.4013 | 0.4456 | 0.3839 | 0.3698 | 0.4534 | 0.5028 | 0.4424 | 0.4284 | 0.511 |
+| vco_duty | >= 40 and <= 60 | % | 51.14 | 51.05 | 47.82 | 51.48 | 48.59 | 53 | 49.04 | 51.98 | 47.07 | 46.17 | 45.63 | 45.93 | 45.63 | 54.24 | 53.05 | 55.09 | 54.3 |
+| vco_current | <= 2.5 | uA | 1.625 | 1.149 | **2.966** (missed on the schematic) | 1.146 | 1.336 | 1.745 | 1.184 | 1.155 | **2.905** (missed on the schematic) | 1.145 | 2.307 | 1.251 | 1.883 | 1.195 | 2.45 | 1.27 | 2.009 |
+
+#### canary
+
+| row | limit | unit | tt | ss_cold | ff_hot | ss_cold_rctyp | ff_hot_1v5 | ss_cold_1v98 | ff_cold_1v5 | ss_cold_rclow | ff_hot_rchigh | sf_cold_1v5 | sf_hot_1v98 | sf_hot_1v5 | sf_cold_1v98 | fs_cold_1v5 | fs_hot_1v98 | fs_hot_1v5 | fs_cold_1v98 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| canary_current | <= 1.5 | uA | 0.4434 | 0.2832 | 0.6603 | 0.2833 | 0.3505 | 0.4983 | 0.2934 | 0.2829 | 0.6619 | 0.2845 | 0.6148 | 0.3264 | 0.5178 | 0.2892 | 0.629 | 0.3396 | 0.5275 |
+| canary_stop | <= 1000 | ns | 421.1 | 426.5 | 416.6 | 426.7 | 428.1 | 420.6 | 429.9 | 428.4 | 414.1 | 422.3 | 410.7 | 420.3 | 410.3 | 436.1 | 422.6 | 438.1 | 424.6 |
+| canary_last_high | >= 99 | % | 100 | 99.55 | 100.1 | 99.61 | 99.49 | 99.91 | 99.93 | 99.64 | 99.64 | 99.97 | 100.1 | 99.78 | 100.1 | 99.63 | 99.89 | 99.35 | 99.82 |
+| canary_iref_1m | reported | nA | 146.7 | 115.8 | 184.1 | 115.8 | 118.2 | 161.5 | 112.4 | 115.8 | 184.1 | 116.1 | 176.3 | 117.3 | 165.1 | 111.5 | 181.7 | 115.7 | 165.6 |
+| canary_iref_100k | reported | nA | 14.75 | 10.85 | 18.69 | 10.85 | 12.54 | 15.4 | 11.3 | 10.85 | 18.69 | 11.1 | 17.4 | 12.02 | 15.89 | 11.01 | 18.24 | 12.27 | 16.38 |
+| canary_duty | reported | % | 52.15 | 52.93 | 51.61 | 52.95 | 53.06 | 52.12 | 52.94 | 52.99 | 51.62 | 52.15 | 51 | 52.06 | 50.99 | 53.69 | 52.32 | 54.14 | 52.54 |
+| canary_start | reported | ns | 941.3 | 1108 | 829.2 | 1108 | 1015 | 914.1 | 1085 | 1108 | 829.1 | 1084 | 847.1 | 1032 | 895 | 1110 | 844.9 | 1045 | 898.5 |
+| canary_first_period | reported | % | 100 | 100 | 99.87 | 100 | 99.98 | 99.91 | 99.96 | 100 | 99.89 | 100 | 99.89 | 100 | 99.99 | 99.97 | 99.95 | 100 | 99.94 |
+| canary_sleep | reported | nA | 0.1313 | 0.06334 | 0.612 | 0.0006341 | 0.0004404 | 0.2586 | 0.1788 | -0.09654 | 0.1168 | 0.09647 | 0.1514 | 0.1151 | 0.3898 | 0.1896 | 0.217 | 0.01512 | 0.37 |
+
+#### buffer
+
+| row | limit | unit | tt | ss_cold | ff_hot | ss_cold_rctyp | ff_hot_1v5 | ss_cold_1v98 | ff_cold_1v5 | ss_cold_rclow | ff_hot_rchigh | sf_cold_1v5 | sf_hot_1v98 | sf_hot_1v5 | sf_cold_1v98 | fs_cold_1v5 | fs_hot_1v98 | fs_hot_1v5 | fs_cold_1v98 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| buffer_duty | >= 40 and <= 60 | % | 50.08 | 50.03 | 50.08 | 50.03 | 50.03 | 50.09 | 50.04 | 50.03 | 50.08 | 50.15 | 50.17 | 50.15 | 50.19 | 49.94 | 49.99 | 49.93 | 50 |
+| buffer_current | <= 4 | uA | **4.176** (missed on the schematic) | 3.399 | **4.846** (missed on the schematic) | 3.399 | 3.513 | **4.594** (missed on the schematic) | 3.395 | 3.399 | **4.846** (missed on the schematic) | 3.365 | **4.645** (missed on the schematic) | 3.433 | **4.555** (missed on the schematic) | 3.433 | **4.76** (missed on the schematic) | 3.511 | **4.633** (missed on the schematic) |
+| buffer_rise | reported | ns | 0.08943 | 0.1578 | 0.07501 | 0.1578 | 0.1124 | 0.08286 | 0.1182 | 0.1578 | 0.07501 | 0.1638 | 0.08634 | 0.1409 | 0.0852 | 0.1204 | 0.0759 | 0.1138 | 0.07295 |
+| buffer_fall | reported | ns | 0.05784 | 0.0797 | 0.0583 | 0.0797 | 0.0703 | 0.05613 | 0.06062 | 0.0797 | 0.0583 | 0.07113 | 0.05653 | 0.07404 | 0.0531 | 0.07131 | 0.05802 | 0.07697 | 0.05398 |
+| buffer_sleep | reported | nA | 0.01545 | 0.006267 | 0.3554 | 0.006267 | 0.217 | 0.0129 | 0.009251 | 0.006267 | 0.3554 | 0.007961 | 0.2104 | 0.1333 | 0.0187 | 0.006429 | 0.1527 | 0.1056 | 0.01611 |
+
+#### mismatch
+
+| row | limit | unit | tt | ss_cold | ff_hot | ss_cold_rctyp | ff_hot_1v5 | ss_cold_1v98 | ff_cold_1v5 | ss_cold_rclow | ff_hot_rchigh | sf_cold_1v5 | sf_hot_1v98 | sf_hot_1v5 | sf_cold_1v98 | fs_cold_1v5 | fs_hot_1v98 | fs_hot_1v5 | fs_cold_1v98 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mismatch_ratio | >= 6.75 and <= 8.25 |  | 7.263 | 7.413 | 7.694 | 7.449 | 7.56 | 7.255 | 7.412 | 7.495 | 7.552 | 7.68 | 7.26 | 7.404 | 7.627 | 7.439 | 7.348 | 7.411 | 7.467 |
+| mismatch_clamped | <= 0 |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| mismatch_code | >= 2 and <= 13 |  | 4 | 11 | **1** (missed on the schematic) | 11 | 5 | 4 | 9 | 11 | **1** (missed on the schematic) | 9 | **0** (missed on the schematic) | 4 | 3 | 12 | 2 | 7 | 5 |
+| mismatch_code0 | reported |  | 5.406 | 3.864 | 7.055 | 3.893 | 5.38 | 5.375 | 4.234 | 3.932 | 6.93 | 4.404 | 7.26 | 5.592 | 5.978 | 3.738 | 6.313 | 4.818 | 5.157 |
+| mismatch_code15 | reported |  | 12.13 | 8.647 | 15.51 | 8.689 | 11.62 | 12.21 | 9.465 | 8.733 | 15.36 | 9.794 | 16.11 | 12.08 | 13.55 | 8.38 | 13.84 | 10.23 | 11.8 |
+| mismatch_untrimmed | reported |  | 7.263 | 7.413 | 7.694 | 7.449 | 7.56 | 7.255 | 7.412 | 7.495 | 7.552 | 7.68 | 7.26 | 7.404 | 7.627 | 7.439 | 7.348 | 7.411 | 7.467 |
+| mismatch_vctrl | reported | V | 0.4499 | 0.4895 | 0.4024 | 0.4896 | 0.386 | 0.495 | 0.4586 | 0.4899 | 0.4017 | 0.4474 | 0.383 | 0.3703 | 0.4548 | 0.5032 | 0.4422 | 0.4289 | 0.5117 |
+| mismatch_room_up | >= 0 | % | 52.62 | 113.5 | 16.95 | 111.9 | 53.35 | 53.49 | 94.86 | 109.8 | 19.05 | 87.31 | 13.63 | 47.54 | 38 | 120.7 | 30.68 | 71.23 | 59.98 |
+| mismatch_room_down | >= 0 | % | 44.35 | 21.94 | 56.48 | 22.32 | 41.9 | 44.73 | 28.68 | 22.71 | 56.05 | 31.08 | 58.09 | 44.12 | 50.17 | 19.45 | 51.21 | 34.03 | 42.78 |
+
+**Duty at the skew corners.** The VCO alone near 7.5 MHz gives 45.6..46.2% at sf and 53.1..55.1%
+at fs (vco_duty), inside clock_duty's 40..60% everywhere; the 45..55% aim is missed by 0.09 points
+at fs, 1.5 V, 70 C (55.09%). The buffer keeps its input's duty within 0.2 points at every corner.
+The vco bench holds VCTRL at the VCO's pin near 7.5 MHz, which is where a trimmed part runs (the
+trim sets the ratio, and with it the VCO's frequency, not its VCTRL); on the extracted core in the
+loop the duty runs 2..5 points below the VCO alone (clock bench: 48.1 / 45.4 / 44.9% at tt /
+ss_cold / ff_hot), so at sf the loop's duty would sit near 41..43% by that difference (not run).
+
+**The trim's room.** mismatch_code is the code the balance model picks at each crossing;
+room_up is how far every code's ratio may still rise before code 0 lies above 8.25, room_down how
+far it may fall before code 15 lies below 6.75. The tightest are upward at the fast-nmos, hot and
+high-supply corners: 13.6% at sf, 1.98 V, 70 C (code 0 already picked, at 7.260), 17.0% at ff_hot
+and 19.1% at ff_hot with high passives (code 1); downward at slow-nmos, cold, 1.5 V: 19.5% at fs,
+1.5 V, 0 C (code 12) and 21.9% at ss_cold (code 11). The drawn core runs 5..7% below its
+schematic at the same code (code 5 at tt: 7.435 in the back-annotated model bench against 7.762
+here; code 13 at ss_cold 7.643 against 8.019; code 2 at ff_hot 7.729 against 8.267), so on the
+drawn core the upward room is larger and the downward smaller: 26% up at ff_hot and 18% down at
+ss_cold (model bench at 038b1c3, datasheet, trim). The untrimmed mismatch spread is 0.28% sigma
+(mismatch bench, 37 samples at 038b1c3); every crossing keeps more than ten times that.
+
+## Earlier run (cells of 6b6eab4 and 52c7982, before the drawn core's trim wiring was redrawn)
+
 ## Benches
 
 - **vco** (benches/vco.sp, the project's bench as it stands): gt_vco alone, loaded by gt_discharge

@@ -10,12 +10,11 @@ canary cycles so that a tester can pick the trim code.
 The loop core (boost cell, discharge cell, VCO: gt_core) is drawn by layout/gt_core.py and
 checked in Magic and netgen; the canary, the output buffer and the test output gate are
 hand-written netlists (not drawn); the test mode is RTL taken through the kit's stock OpenROAD
-flow on its own. Unless a line says otherwise, each figure comes from `signoff run
-signoff/gyrotrack.toml` at commit 39637b8 (2026-12-21, 04:36 to 05:00 UTC, SIGNOFF PASS: 22 of 22
-specification items, 3 of 3 planted faults) or `signoff run signoff/gt_core.toml` at 38e13ba
-(05:04 UTC, SIGNOFF PASS: DRC in both decks, LVS, extraction, the core row, the planted layout
-fault; 38e13ba changed only gt_core.toml's ff_hot code and the plot script), and names its
-source:
+flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run` on a fresh
+clone of main at commit 581e2f8 (2026-12-21 from 12:51 UTC: `signoff run signoff/gt_core.toml`
+SIGNOFF PASS; the whole-generator, vco, trim, logic and flow benches of `signoff run
+signoff/gyrotrack.toml`) or, for the model and mismatch benches, from `signoff sim` runs at
+038b1c3 after a fix to their block decks (README, results), and names its source:
 
 - **extracted**: the whole generator with gt_core from its matched extraction (C only) and the
   other blocks as netlists;
@@ -36,8 +35,8 @@ Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 .. 1.98 V | one ground; the substrate is VSS |
 | WAKE | in | CMOS, VDD | high: run; low: stop with CLK low, VCTRL reset, leakage only |
-| IREF | in (current) | into an NMOS diode, near 0.6 V awake | canary reference: 147 / 116 / 184 nA give 1 MHz at tt / ss_cold / ff_hot, 14.8 / 10.8 / 18.7 nA give 100 kHz (canary bench, schematic) |
-| IUPREF | in (current) | into an NMOS diode | 10 nA; I_UP = IUPREF / 5 |
+| IREF | in (current) | into an NMOS diode through a switch, near 0.6 V awake; open asleep | canary reference: 147 / 116 / 184 nA give 1 MHz at tt / ss_cold / ff_hot, 14.8 / 10.8 / 18.7 nA give 100 kHz (canary bench, schematic, before the switch); asleep the pin is open and rises to its source's compliance, so the source must tolerate an open load (any current mirror output does) |
+| IUPREF | in (current) | into an NMOS diode through a switch; open asleep | 10 nA; I_UP = IUPREF / 5; open asleep as IREF |
 | TRIM3..0 | in | CMOS, VDD, static | C_UP = 10 units + the code's bits against C_DN = 6 units |
 | CLK | out | rail to rail | converter clock into 150 fF; low while stopped |
 | TEST | in | CMOS, VDD | high: OSCT carries the canary clock and the test mode leaves reset |
@@ -59,58 +58,63 @@ grows. Each boost moves V_CTRL by about 10 mV, so fVCO within one canary cycle s
 +-15..20%: the technique's own ripple. Every ratio in this manual is averaged over whole canary
 cycles from timed edges.
 
-**Wake.** From WAKE rising V_CTRL climbs from 0 at about 14 mV/us; the VCO gives no edge until it
-reaches its running range, then the loop settles (wake_settle). **Sleep.** WAKE falling lets the
-running CLK phase finish, stops the clock low and then resets V_CTRL; if WAKE falls before the
-VCO's first edge, a weak pull-up on V_CTRL ends the stalled ring's last pulse first.
+**Wake.** From WAKE rising a start-up assist ramps V_CTRL (a pull-up of about 115 mV/us at tt,
+55 at ss_cold, 190 at ff_hot) until the VCO's first rising edge, and pulls I_UP's mirror on until
+the first boost; the loop then settles from 10..35 mV below balance (wake_fast, wake_settle).
+Without the assist V_CTRL climbed from 0 at about 13 mV a canary cycle and the loop took 35..51 us.
+**Sleep.** WAKE falling lets the running CLK phase finish, stops the clock low and then resets
+V_CTRL; if WAKE falls before the VCO's first edge, a weak pull-up on V_CTRL ends the stalled
+ring's last pulse first. Asleep every node rests at a rail, IREF and IUPREF are open (no reference
+current) and the pfets that are off asleep are drawn at L = 0.2 against subthreshold leakage.
 
 ## Results
 
 | row (specification) | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.390 (code 5) | 7.579 (code 13) | 7.729 (code 2) | extracted (trim) | met |
-| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 32.3 % (9.777) | - | - | extracted (trim) | met |
-| wake_settle: within 10% of final after wake | <= 100 us | 41.0 us | 51.1 us | 34.9 us | extracted (wake) | met |
-| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.41 % | 0.36 % | 0.51 % | extracted (wake) | met |
-| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 40/40 (codes 12 x20, 13 x20; 7.332 .. 7.672) | - | mismatch bench | met |
-| untrimmed_spread (reported) | - | - | sigma/mean 0.394 % (code 13) | - | mismatch bench | reported |
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.387 (code 5) | 7.557 (code 13) | 7.640 (code 2) | extracted (trim) | met |
+| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.8 % (9.736, code 5) | - | - | extracted (trim) | met |
+| wake_settle: within 10% of final after a cold wake | <= 100 us | 6.93 us (5) | 15.1 us (13) | 4.83 us (2) | extracted (wake) | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.05 % | 0.73 % | 0.66 % | extracted (wake) | met |
+| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 37 of 37 measured held (codes 13 x35, 12 x2; 7.332 .. 7.674); 3 samples stopped | - | mismatch bench | 37 of 40 run at 038b1c3; the deck fix at HEAD is not yet run on all 40 |
+| untrimmed_spread (reported) | - | - | sigma/mean 0.28 % (37 samples) | - | mismatch bench | reported |
 | vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic (vco) | met |
-| vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 323 MHz | schematic (vco) | met |
-| supply_current: VDD pin, 1 MHz canary, code 5 | <= 12 uA | 9.10 uA | (5.20) | (15.5) | extracted (clock) | met at tt (the row's corner) |
-| model_agreement: model against transistors, same code | <= 5 % | 0.84 % (code 5: 7.458 / 7.396) | 1.20 % (13: 7.663 / 7.573) | 1.15 % (1: 7.290 / 7.207) | model / core alone (model) | met |
-| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.400 | (5.231) | (9.504) | extracted (clock) | met at tt (the row's corner) |
-| clock_duty: CLK duty into 150 fF | 40 .. 60 % | 48.6 % | 50.0 % | 44.2 % | extracted (clock) | met |
-| sleep_current (stretch) | <= 50 nA | 6.38 nA | (0.26) | (1031) | extracted (sleep) | met |
-| jitter (stretch): period jitter, estimate from .noise | reported | 253 ps | 245 ps | 239 ps | model (.noise estimate) | reported |
-| core_area (stretch) | reported | 24 357 um2 | | | layout | reported |
-| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 60 | | | RTL (Icarus) | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 324 MHz | schematic (vco) | met |
+| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.06 uA (5) | (7.42, 13) | (12.39, 2) | extracted (clock) | met at tt (the row's corner) |
+| model_agreement: model against transistors, same code | <= 5 % | 0.87 % (code 5: 7.435 / 7.371) | 1.19 % (13: 7.643 / 7.553) | 0.87 % (2: 7.729 / 7.662) | model / core alone (model) | met |
+| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.377 | (5.232) | (9.429) | extracted (clock) | met at tt (the row's corner) |
+| clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.1 % (5) | 45.4 % (13) | 44.9 % (2) | extracted (clock) | met |
+| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.368 nA (5) | (0.314) | (5.78) | extracted (sleep) | met |
+| jitter (stretch): period jitter, estimate from .noise | reported | 248 ps | 240 ps | 221 ps | model (.noise estimate) | reported |
+| core_area (stretch) | reported | 27 466 um2 | | | layout | reported |
+| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 117 | | | RTL (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus) | met |
 | flow_violations: routed test mode | 0 | 0 (route DRC, antenna, KLayout DRC) | | | ORFS sky130hd | met |
-| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.059 ns (ss, 1.44 V, -40 C), 0.210 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block | met |
-| sleep_stop (project row, R4) | <= 1000 ns | 454 ns | 779 ns | 330 ns | extracted (sleep) | met |
-| sleep_early_stop (project row) | <= 15 us | 3.33 us | 9.95 us | 1.79 us | extracted (sleep_early) | met |
-| testmode_count (project row) | <= 1 count | 0.39 (474 against 473.61) | | | extracted + RTL in d_cosim (testmode) | met |
-| model_rise (project row) | 10 .. 60 % | 32.5 % | (31.6) | (46.0) | model | met |
-| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.396 (code 5) | 7.573 (code 13) | 7.716 (code 2) | core alone | met |
+| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.078 ns (ss, 1.44 V, -40 C), 0.216 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 456 ns | 760 ns | 345 ns | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | 1.71 us | 4.86 us | 0.73 us | extracted (sleep_early) | met |
+| sleep_total (project row): every pin asleep | <= 50 nA | 0.370 nA | 0.314 nA | 5.76 nA | extracted (sleep) | met |
+| wake_fast (project row): settle from a cold sleep | <= 20 us | 6.93 us | 15.1 us | 4.83 us | extracted (wake) | met |
+| wake_min_pulse (project row): narrowest CLK pulse after a cold wake | >= 40 % | 41.0 % | **37.6 %** | **38.7 %** | extracted (wake) | pending (signoff/pending) |
+| testmode_count (project row) | <= 1 count | not finished in that run (0.394 at 452ebb8 with the gated SCK, before the assist) | | | extracted + RTL in d_cosim (testmode) | met at 452ebb8 |
+| model_rise (project row) | 10 .. 60 % | 32.5 % | (31.5) | (38.2) | model | met |
+| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.371 (code 5) | 7.553 (code 13) | 7.662 (code 2) | core alone | met |
 
-Figures in brackets come from a bench at a corner where the row does not apply. testmode_count
-comes from `signoff sim signoff/gyrotrack.toml testmode --corner tt` after its START pulse was
-widened to two canary periods (05:30 UTC; 0.40 with one period in the signoff run). model_agreement
-comes from `.ci/run` on a fresh clone at 3692606 (06:31..06:51 UTC), after the model bench took
-the core bench's own deck for its transistor run: the core alone then reads 7.573 and 7.207 at
-ss_cold and ff_hot, as the core bench does, against 7.574 and 7.212 (1.18 and 1.09%) at 39637b8. The trim bench
-tried codes 5, 6, 7 at tt (7.390, 7.776, 8.200), 7, 12, 13 at ss_cold (5.810, 7.245, 7.579) and
-7, 1, 2 at ff_hot (10.493, 7.217, 7.729); none was clamped. The model compares at its own code,
-which at ff_hot is 1 (7.290 against the core's 7.207) where the trim bench on transistors picked
-2: both lie within 4% of 7.5. The core alone and the whole generator agree within 0.1% at tt, code
-5 (7.396 in the model bench, 7.390 in the trim bench), which is why the model bench simulates the
-core alone.
+Figures in brackets come from a bench at a corner where the row does not apply. Every
+whole-generator bench picks its corner's trim code in its own run (the ratio over ten canary
+cycles from the count of CLK edges, the code from R ~ (C_UP/C_DN)^0.9, two steps from code 5) and
+measures at it; the trim bench searched codes 5, 6, 7 at tt (7.387, 7.763, 8.180), 7, 12, 13 at
+ss_cold (5.799, 7.226, 7.557) and 7, 1, 2 at ff_hot (10.429, 7.152, 7.640), none clamped, and ran
+its 100 kHz segment at its printed code (review R15). The model compares at its own code, which is the trim bench's at every corner (5 / 13 / 2).
 
-Other figures of the same runs: supply current at the VDD pin 9.10 / 5.20 / 15.5 uA at code 5
-(clock bench); CLK edge 1.35 / 1.49 / 1.50 ns into 150 fF; VCTRL for 7.5 MHz on the VCO alone
-0.450 / 0.489 / 0.401 V (vco bench, schematic), and 0.478 / 0.518 / 0.430 V in the extracted core
-at its code (model bench); idle current at ff_hot 1.03 uA (mostly the output buffer's wide
-minimum-length devices, doc/design_notes.md, open observations).
+Other figures of the same runs: supply current at the VDD pin 9.06 / 7.42 / 12.39 uA at codes 5 /
+13 / 2 (clock bench; the row holds tt); CLK edge into 150 fF over the clock bench's last three
+canary cycles at a tolerance that resolves it (about 11 ps a step at the edge): rise 0.088 /
+0.157 / 0.073 ns, fall 0.055 / 0.077 / 0.051 ns (the 1.35..1.50 ns printed before was the 2 ns
+step, review R13); VCTRL for 7.5 MHz on the VCO alone 0.450 / 0.489 / 0.401 V (vco bench,
+schematic) and 0.479 / 0.519 / 0.433 V in the extracted core at its code (core bench); every pin
+asleep 0.37 / 0.31 / 5.8 nA, the reference pins under 0.005 nA each (sleep bench, review R14);
+the narrowest CLK pulse after a cold wake 41.0 / 37.6 / 38.7% of the settled period, in steady
+state (wake bench; the start stops below balance and gives no narrower pulse).
 
 ## Model and jitter
 
@@ -119,33 +123,30 @@ for every code at V_CTRL points about the balance, I_UP), the discharge cell (ch
 cycle) and the VCO (f against V_CTRL, loaded by the discharge cell and the buffer), each with every
 capacitor of the extracted core placed on its own nets; it solves the balance by bisection, picks
 the code nearest 7.5 (clamped to 0..15), predicts the ratio at 1 MHz and at 100 kHz, and in the
-same run simulates the extracted core alone at that code with OSC from a 1 MHz source. The core
-alone stands in for the whole generator: at tt and code 5 it gave 7.396 against the whole
-generator's 7.390 (trim bench, same run), and both gave 7.510 on the earlier layout (commits
-5ba5c68 and 6d365f9).
+same run simulates the extracted core alone at that code with OSC from a 1 MHz source (the core
+bench's deck). The core alone stands in for the whole generator: at tt and code 5 it reads 7.371
+(core bench in the CI run at 581e2f8) against the whole generator's 7.387 (trim bench, same run).
 
 **Period jitter is an estimate from .noise**, since ngspice has no periodic noise analysis and its
 devices are silent in transient: at the model's V_CTRL one VCO stage is held at the crossing of
 each of its edges, .noise gives the noise current on its output, the charge it gathers over one
 stage delay over the edge's current is the edge's time error, and the ten edges of a period add in
-power. Held so, the stage draws more than in the running ring, which puts the estimate about a
-fifth low; one stage stands for the larger first and last ones, which puts it high.
+power. Held so, the stage draws more current than in the running ring, which puts the estimate
+low; one stage stands for the larger first and last ones, which puts it high.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code (model's choice) | 5 | 13 | 1 |
-| ratio at 1 MHz: model / extracted core alone | 7.458 / 7.396 | 7.663 / 7.573 | 7.290 / 7.207 |
-| V_CTRL at 1 MHz: model / core | 0.475 / 0.478 V | 0.514 / 0.518 V | 0.427 / 0.430 V |
-| ratio at 100 kHz, model (rise over 1 MHz) | 9.885 (+32.5%) | 10.083 (+31.6%) | 10.644 (+46.0%) |
-| V_CTRL at 100 kHz, model | 0.405 V | 0.442 V | 0.356 V |
-| period jitter of CLK, estimate from .noise | 253 ps (0.19% of 134 ns) | 245 ps | 239 ps |
+| code (model's choice) | 5 | 13 | 2 |
+| ratio at 1 MHz: model / extracted core alone | 7.435 / 7.371 | 7.643 / 7.553 | 7.729 / 7.662 |
+| V_CTRL at 1 MHz: model / core | 0.476 / 0.479 V | 0.515 / 0.519 V | 0.430 / 0.433 V |
+| ratio at 100 kHz, model (rise over 1 MHz) | 9.849 (+32.5%) | 10.053 (+31.5%) | 10.678 (+38.2%) |
+| V_CTRL at 100 kHz, model | 0.406 V | 0.442 V | 0.357 V |
+| period jitter of CLK, estimate from .noise | 248 ps | 240 ps | 221 ps |
 
-The core-alone ratios at ss_cold and ff_hot are from the CI run at 3692606 (Results); the rest of
-the table from the signoff run at 39637b8.
-
-At tt the rise the model predicts (32.5%) is the trim bench's on transistors (32.3%). Back-annotation
-matters: the same model on the schematic blocks alone missed the extracted core by 3.2% at tt,
-4.5% at ss_cold and 5.8% at ff_hot (design notes, model).
+From `signoff sim signoff/gyrotrack.toml model --corner C` at 038b1c3 (13:57 to 14:06 UTC). At tt
+the rise the model predicts (32.5%) sits beside the trim bench's on transistors (31.8%, CI run at
+581e2f8). Back-annotation matters: the same model on the schematic blocks alone missed the
+extracted core by 3.2% at tt, 4.5% at ss_cold and 5.8% at ff_hot (design notes, model).
 
 
 ## Production test mode
@@ -249,25 +250,30 @@ commit 452ebb8, 24 minutes of wall time beside other runs).
 
 TRIM3..0 add 1, 2, 4 and 8 units to C_UP's base of 10 (C_DN is 6 units). On the drawn core each
 bit's plate also carries its wiring, so the weights are not exactly binary; every step rises at
-every corner. Ratio at a 1 MHz canary against code (model bench, back-annotated with the extracted
-core, same run):
+every corner. Ratio at a 1 MHz canary against code (model bench at 038b1c3, back-annotated with
+the extracted core):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.108 | 5.653 | 6.056 | 6.497 | 6.934 | 7.458 | 7.845 | 8.271 | 8.585 | 9.093 | 9.475 | 9.889 | 10.261 | 10.755 | 11.124 | 11.527 |
-| ss_cold | 3.652 | 4.027 | 4.319 | 4.629 | 4.943 | 5.304 | 5.584 | 5.883 | 6.130 | 6.480 | 6.757 | 7.049 | 7.321 | 7.663 | 7.932 | 8.217 |
-| ff_hot | 6.589 | 7.290 | 7.791 | 8.355 | 8.910 | 9.592 | 10.075 | 10.624 | 10.961 | 11.611 | 12.081 | 12.602 | 13.056 | 13.692 | 14.144 | 14.652 |
+| tt | 5.100 | 5.642 | 6.044 | 6.483 | 6.917 | 7.435 | 7.826 | 8.245 | 8.561 | 9.072 | 9.450 | 9.866 | 10.240 | 10.732 | 11.100 | 11.502 |
+| ss_cold | 3.644 | 4.017 | 4.309 | 4.618 | 4.932 | 5.290 | 5.572 | 5.868 | 6.107 | 6.460 | 6.734 | 7.027 | 7.301 | 7.643 | 7.911 | 8.196 |
+| ff_hot | 6.528 | 7.227 | 7.729 | 8.290 | 8.835 | 9.507 | 9.996 | 10.534 | 10.897 | 11.552 | 12.015 | 12.541 | 12.994 | 13.629 | 14.081 | 14.589 |
 
-Steps run from +3.2% to +7.7% except 0 to 1 (+10.3..10.7%), whose bit carries about 5 fF of
-fixed wiring. At ss_cold the chosen code (13) leaves two codes above it; at ff_hot code 1 or 2
-leaves one or two below. The test mode's count is 64 x the ratio, so the tester picks the code
+Steps run from +3.3% to +7.6% except 0 to 1 (+10.2..10.7%), whose bit carries about 5 fF of
+fixed wiring. The trim's room (how far every code's ratio may still move before an end code leaves
+the window): up 62 / 126 / 26% before code 0 passes 8.25, down 41 / 18 / 54% before code 15 falls
+below 6.75 at tt / ss_cold / ff_hot. The test mode's count is 64 x the ratio, so the tester picks the code
 whose count lies nearest 480.
 
 
 ## Curves
 
 Each plot is made by `make plots` (tools/plots.py) from simulations it runs; doc/plots/README.md
-names the run, netlist and corner behind each.
+names the run, netlist and corner behind each. The ratio, fVCO and mismatch curves were made before
+the start-up assist, the reference switches and the long-channel sleep pfets (2026-12-21 before
+05:30 UTC) and were not made again: at the trimmed codes the core's ratio has moved by -0.3..-0.8%
+since (core_ratio), and the wake plot shows the wake before the assist, which now settles in
+5..15 us (wake bench above).
 
 ![Ratio against canary frequency](plots/ratio_fosc.png)
 
@@ -281,12 +287,16 @@ names the run, netlist and corner behind each.
 
 ## Layout
 
-gt_core is 24 357 um2 (bounding box, 227.8 x 106.9 um): the C_UP and C_DN units in one
-common-centroid array with a ring of dummies over the switches, C_CTRL's ten 31 x 31 um MIM plates
-below, the VCO's starver and its mirror interdigitated, the blocks in five regions, every port
-labelled in the top cell. Checked by signoff (KLayout's and Magic's DRC decks, Magic and netgen
+gt_core is 27 466 um2 (bounding box, 256.9 x 106.9 um; 24 357 um2 before the start-up assist and
+the long-channel sleep pfets): the C_UP and C_DN units in one array with a ring of dummies over
+the switches, C_CTRL's ten 31 x 31 um MIM plates below, the VCO's starver and its mirror
+interdigitated, the blocks in five regions, every port labelled in the top cell. The array is
+common-centroid by index (each group symmetric about B0); in microns the columns' channels are as
+wide as their tracks, so the centroids lie off B0's centre in x by B2 +1.20, B3 +1.60, X +0.80 and
+Y +0.27 um, B0 and B1 0, every group 0 in y (printed by the layout script on each build, held
+within 2 um; review R16). Checked by signoff (KLayout's and Magic's DRC decks, Magic and netgen
 LVS, capacitance extraction). Its wiring lowers the ratio at a given code against the schematic
-(X carries 22.6 fF of wire against the plan's 3.8 fF); the trim takes it up.
+(X carries about 22.6 fF of wire against the plan's 3.8 fF); the trim takes it up.
 
 
 ## Not characterised
@@ -298,6 +308,6 @@ LVS, capacitance extraction). Its wiring lowers the ratio at a given code agains
   OSC's duty is left, which scratch runs found to move the ratio by under 0.1%.
 - The test mode's flow corners are the kit's sky130hd views (ss 1.44 V -40 C, ff 1.95 V -40 C);
   there is no view at 1.98 V, which the 5% derate covers.
-- Crossings of the specification's ranges were run on the schematic blocks before the core was
-  redrawn (doc/crossings.md).
+- Crossings of the specification's ranges run on the schematic blocks, not on the drawn core
+  (doc/crossings.md).
 
