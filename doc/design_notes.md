@@ -314,6 +314,13 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    an off bit's floating plate couples to the bits that are on. Fix: the boost deck measures all
    16 codes and the model takes each as measured; the departure is printed as superpos_pct.
 
+8. **Three samples at ss_cold stopped after the start-up assist and the sleep pfets** (28, 34, 35,
+   in `.ci/run` at 581e2f8 and again at 038b1c3): the VCO deck's first run at 0.5 V, 1.5 us long,
+   gave only four rising edges (first edge 0.5 us after the wake, then about 0.21..0.31 us
+   periods) where five are read. Fix: the first run is 2.5 us; the three samples' own decks with
+   it (ngspice on their folders' vco_sample.sp) measure every point. The whole 40 were not rerun
+   with it before this note.
+
 ## Crossings (make crossings)
 
 1. **The canary bench's WAKE fall meant for OSC's low phase landed in a high phase** at ff, 1.5 V:
