@@ -224,7 +224,7 @@ Each is a patch that signoff applies to a copy of the project; its first lines s
 deliberate test bug. Each was caught in the signoff runs at 39637b8 (gyrotrack.toml: faults 3 of
 3) and 38e13ba (gt_core.toml: faults 1 of 1), and again by ``.ci/run`` on a fresh clone at
 57f0671. In ``.ci/run`` on a fresh clone at 581e2f8 gt_core.toml caught both of its faults
-(layout_vctrl_via by LVS, vco_starver_tenth by core_ratio: 3 of 3 corners outside); gyrotrack.toml's two faults were not reached in that run before the session closed (the spec group was still in its testmode run); they were last caught at 39637b8.
+(layout_vctrl_via by LVS, vco_starver_tenth by core_ratio: 3 of 3 corners outside); of gyrotrack.toml's, testmode_window63 was caught (logic_bench) and iup_mirror_diode was not judged, since model_rise had no figure without the fault either (the model bench stopped, design notes, model bench 7); both were caught at 39637b8.
 
 .. list-table::
    :header-rows: 1

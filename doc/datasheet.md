@@ -75,7 +75,7 @@ current) and the pfets that are off asleep are drawn at L = 0.2 against subthres
 | ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.8 % (9.736, code 5) | - | - | extracted (trim) | met |
 | wake_settle: within 10% of final after a cold wake | <= 100 us | 6.93 us (5) | 15.1 us (13) | 4.83 us (2) | extracted (wake) | met |
 | loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.05 % | 0.73 % | 0.66 % | extracted (wake) | met |
-| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 37 of 37 measured held (codes 13 x35, 12 x2; 7.332 .. 7.674); 3 samples stopped | - | mismatch bench | 37 of 40 run at 038b1c3; the deck fix at HEAD is not yet run on all 40 |
+| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 37 of 37 measured held (codes 13 x35, 12 x2; 7.332 .. 7.674); 3 samples stopped | - | mismatch bench | 37 of 40 run at 038b1c3; the deck fix of ebedd45 not yet run on all 40 |
 | untrimmed_spread (reported) | - | - | sigma/mean 0.28 % (37 samples) | - | mismatch bench | reported |
 | vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic (vco) | met |
 | vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 324 MHz | schematic (vco) | met |
@@ -95,7 +95,7 @@ current) and the pfets that are off asleep are drawn at L = 0.2 against subthres
 | sleep_total (project row): every pin asleep | <= 50 nA | 0.370 nA | 0.314 nA | 5.76 nA | extracted (sleep) | met |
 | wake_fast (project row): settle from a cold sleep | <= 20 us | 6.93 us | 15.1 us | 4.83 us | extracted (wake) | met |
 | wake_min_pulse (project row): narrowest CLK pulse after a cold wake | >= 40 % | 41.0 % | **37.6 %** | **38.7 %** | extracted (wake) | pending (signoff/pending) |
-| testmode_count (project row) | <= 1 count | not finished in that run (0.394 at 452ebb8 with the gated SCK, before the assist) | | | extracted + RTL in d_cosim (testmode) | met at 452ebb8 |
+| testmode_count (project row) | <= 1 count | 0.57 (472 against 472.57, gated SCK) | | | extracted + RTL in d_cosim (testmode) | met |
 | model_rise (project row) | 10 .. 60 % | 32.5 % | (31.5) | (38.2) | model | met |
 | core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.371 (code 5) | 7.553 (code 13) | 7.662 (code 2) | core alone | met |
 
