@@ -116,7 +116,10 @@ XMPD4 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.
 * holds the diode's gate at VDD asleep
 XMPH upm VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output: one unit against the diode's five
-XMPO VCTRL upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO upo upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output cut while the kick runs (upm pulled low, five times I_UP and more) and asleep: on once
+* the first boost request has set kq (review R18)
+XMPOS VCTRL kqn upo VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * stopping (WAKE low, VRUN still high): a weak pull-up on VCTRL, so a ring stalled early in the
 * ramp reaches its last edge in microseconds, not by I_UP alone in a millisecond (design notes);
 * L = 4, about 3 uA: a settled loop's last cycle gains only about 20 mV

@@ -1,6 +1,6 @@
 * gt_canary: 11-stage ring starved both sides from IREF, Schmitt restore; stops with OSC low.
 * IREF sets the frequency close to proportionally (1 MHz at about 147 nA at tt).
-.subckt gt_canary VDD VSS WAKE IREF OSC
+.subckt gt_canary VDD VSS WAKE IREF OSC PB
 * sleep gate slp = nor(WAKE, OSC): a high phase always ends at its own edge, no runt on OSC;
 * run = its complement, L = 0.5 pmos against nA of leakage at ff_hot
 XMGP1 GX WAKE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -112,17 +112,4 @@ XMR2N vrb clk VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 * VRUN: the boost cell's reset and I_UP gates and the clamps above
 XMR3P VRUN vrb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3N VRUN vrb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* start-up assist: from a cold wake a pull-up ramps VCTRL until the VCO's first rising edge, then
-* the loop alone takes it the last few tens of mV. Edge flag qa: two inverters, set by VCO through
-* XQA1, cleared by vrb (asleep); the inverters' pmos L = 0.5 so that either minimum nmos wins
-XQA1 qan VCO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQA2 qa vrb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQA3 qan qa VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQA4 qan qa VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQA5 qa qan VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQA6 qa qan VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the ramp: on while VRUN is high and qa is clear. L = 5: about 55 / 115 / 190 mV/us at ss_cold /
-* tt / ff_hot, so the first edge comes 10..35 mV below balance (L = 4 ran past it at tt)
-XQR1 qr qa VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQR2 VCTRL vrb qr VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gt_vco

@@ -7,8 +7,9 @@ import sys
 import gdstk
 
 OUT = "build/gds/gt_core.gds"
-FILES = ["cells/gt_core.spice", "cells/gt_boost.spice", "cells/gt_discharge.spice", "cells/gt_vco.spice"]
-PORTS = "VDD VSS WAKE OSC TRIM0 TRIM1 TRIM2 TRIM3 IUPREF VCTRL VCO VRUN".split()
+FILES = ["cells/gt_core.spice", "cells/gt_boost.spice", "cells/gt_discharge.spice", "cells/gt_vco.spice",
+         "cells/gt_start.spice"]
+PORTS = "VDD VSS WAKE OSC TRIM0 TRIM1 TRIM2 TRIM3 IUPREF VCTRL VCO VRUN IBP".split()
 
 LAYER = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
              li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44),
@@ -249,7 +250,7 @@ def mim_unit(lay, x, y, w=CU, pitch=None):
 # from that row's rail, "=" lines both rows up; "A+B" is a series stack, and "@out@in" lines the
 # n and p stacks up on their output strip and input gate. Each row keeps its own x cursor, so a lone
 # device shares x with the other row; a pair starts both rows at one x.
-M = ["XMNR|XMPD0", "XMNM|XMPD1", "XMNE|XMPH", "XMNRS|XMPD2", "|XMPD3", "|XMPD4", "|XMPO"]
+M = ["XMNR|XMPD0", "XMNM|XMPD1", "XMNE|XMPH", "XMNRS|XMPD2", "|XMPD3", "|XMPD4"]
 V0 = ["starver|", "|XMPC1", "|XMPM", "|XMPB", "XMNB3|", "XMNB2|", "XMNB1|", "XMNCG|", "XMNC0|XMPC2",
       "XMNR2|XMPD2", "XMNR1|XMPD1", "XMNR3|XMPD3", "XMNR4|XMPD4"]
 V1 = ["XMN2+XMNC2+XMK2|XMP2+XMPS2@s2@s1", "XMN3+XMNC3|XMP3+XMPS3+XMK3@s3@s2",
@@ -258,18 +259,20 @@ V1 = ["XMN2+XMNC2+XMK2|XMP2+XMPS2@s2@s1", "XMN3+XMNC3|XMP3+XMPS3+XMK3@s3@s2",
       "XMT4|XMT1", "XMT5|XMT2", "XMT6|XMT3", "tie:VSS|tie:VDD", "XMB1N|XMB1P"]
 V2 = ["XMF3N|XMF3P", "XMW1N|XMW1P", "XMG1N|XMG1P", "XMG2N|XMG4P", "XMG4N|XMG2P",
       "XMG3N|", "=", "|XMG3P",
-      "XML2N|XML2P", "XML3N|XML3P", "XMR1N|XMR1P", "XMR2N|XMR2P", "XMR3N|XMR3P", "XMB2N|XMB2P",
-      "XQA1|", "XQA3|XQA4", "XQA5|XQA6", "XQA2|XQR2", "|XQR1"]
+      "XML2N|XML2P", "XML3N|XML3P", "XMR1N|XMR1P", "XMR2N|XMR2P", "XMR3N|XMR3P", "XMB2N|XMB2P"]
 D = ["XMNI|XMPI", "XMA1|XMA3", "XMA2|XMA4", "XMA5|XMA6", "XMA7|XMA8",
      "XMB1|XMB3", "XMB2|XMB4", "XMB5|XMB6", "XMB7|XMB8", "XMN4|", "XMN3|"]
 S = ["XMT0i|XMT0j", "XMT1i|XMT1j", "XMT0n|XMT0p", "XMT1n|XMT1p",
      "XMSN|XMSP", "|XMP1", "XMT2n|XMT2p", "XMT3n|XMT3p", "XMT2i|XMT2j", "XMT3i|XMT3j"]
 B = ["XMG1|XMG3", "XMG2|XMG4", "XMG5|XMG6", "XMp1a|XMp1c", "XMp1b|XMp1d", "XMp1e|XMp1f",
      "XMp1g|XMp1h", "XMp2a|XMp2c", "XMp2b|XMp2d", "XMp2e|XMp2f", "XMp2g|XMp2h", "XMX1|XMX2",
-     "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK",
+     "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK", "|XMPO", "|XMPOS",
      "XKA1|", "XKA3|XKA4", "XKA5|XKA6", "XKA2|", "XKP1|", "XKP2|"]
+# the start preset: reference and bleed stacks over the replica, then the mirrors
+ST = ["|XSA1+XSA2+XSA3+XSA4", "XDET1|", "XDET2|", "|XSB1+XSB2+XSB3+XSB4", "XDET3|", "XDET4|", "XDD|XRP",
+      "XDM1|XRO1", "XDM2|XRO2", "XDM3|XRO3", "|XRO4", "|XRO5", "|XRO6"]
 REGIONS = [[("xboost/", M), ("xvco/", V0)], [("xvco/", V1)], [("xvco/", V2)], [("xdis/", D), ("xboost/", S)],
-           [("xboost/", B)]]
+           [("xboost/", B)], [("xstart/", ST)]]
 ARRAY_OVER = 3                             # the unit array sits over this region's switches
 QUIET = ["xboost/X", "xdis/Y"]             # top tracks of that region, an empty one below each
 STARVER = ("xvco/XMNS", "xvco/XMNM")
