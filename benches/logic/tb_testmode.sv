@@ -22,6 +22,9 @@ module tb_testmode;
   int failures = 0;
   integer seed = 20261221;
 
+  // the canary's period: T_OSC, or slower than the tester's time base
+  real t_osc = T_OSC;
+
   // model of the ratio: fVCO = ratio x fOSC, or a ramp from 0 after a wake
   real ratio = 0.0;
   bit  ramping = 0;
@@ -38,7 +41,7 @@ module tb_testmode;
   initial begin
     OSC = 1'b0;
     #(313.0);
-    forever #(T_OSC / 2.0) OSC = ~OSC;
+    forever #(t_osc / 2.0) OSC = ~OSC;
   end
 
   initial begin
@@ -56,7 +59,7 @@ module tb_testmode;
     real f, need;
     VCO = 1'b0;
     forever begin
-      f = cur_ratio() / T_OSC;
+      f = cur_ratio() / t_osc;
       if (f <= 0.0 && VCO) f = f_last;
       if (f <= 0.0) #(5.0);
       else begin
@@ -80,8 +83,12 @@ module tb_testmode;
 
   // the OSC rising edge, counted from START's rise, on which DONE rises
   int osc_edges = 0;
-  always @(posedge START) osc_edges = 0;
-  always @(posedge OSC) osc_edges = osc_edges + 1;
+  int start_edges = 0;                     // OSC rising edges that saw START high
+  always @(posedge START) begin osc_edges = 0; start_edges = 0; end
+  always @(posedge OSC) begin
+    osc_edges = osc_edges + 1;
+    if (START) start_edges = start_edges + 1;
+  end
   always @(posedge dut.done) $display("DONE on OSC rising edge %0d after START's rise", osc_edges);
   always @(posedge dut.gate) ref_count = 0;
   always @(posedge VCO) if (dut.gate) ref_count = ref_count + 1;
@@ -210,6 +217,40 @@ module tb_testmode;
     osc_wait(2);
     START = 1'b0;
     osc_wait(85);
+    expect_count({name, ", the window it started"}, WINDOW * r, 1'b0);
+  endtask
+
+  // R21: START held just over two canary periods of the tester's time base (T_OSC) with the
+  // canary slow, rising 1 ns after an OSC edge, so that one OSC edge catches it; LOAD over n
+  // edges with its frame edge (the (n-2)th rising edge, whose samples the frame holds) `at` ns
+  // after START's rise. Every such frame is all zeros until the window it started has finished
+  task automatic short_start(input string name, input real at, input int n, input real r);
+    logic [12:0] fr, prev;
+    logic tail, done_at;
+    prev = last_frame;
+    ratio = r;
+    @(posedge OSC) #(1.0);
+    fork
+      begin
+        START = 1'b1;
+        #(2.01 * T_OSC);
+        START = 1'b0;
+      end
+      begin
+        #(at - T_BURST / 2.0 - (n - 3) * T_BURST);
+        read_frame_n(n, fr, tail);
+      end
+      begin
+        #(at);
+        done_at = dut.done;
+      end
+    join
+    $display("case %s: frame %b, previous %b; DONE %b at the frame edge, START on %0d OSC edge(s)",
+             name, fr, prev, done_at, start_edges);
+    check(start_edges == 1, {name, ": START caught by one OSC edge"});
+    check(fr === 13'd0 && tail === 1'b0 && prev[12] === 1'b1,
+          {name, ": VALID low and the frame all zeros, not the previous window's"});
+    osc_wait(90.0 * t_osc / T_OSC);
     expect_count({name, ", the window it started"}, WINDOW * r, 1'b0);
   endtask
 
@@ -471,6 +512,24 @@ module tb_testmode;
     expect_invalid("gated: slow VCO 0.6, LOAD inside the window");
     osc_wait(60);
     expect_count("gated: slow VCO 0.6", WINDOW * 0.6, 1'b0);
+
+    // R21: START 2.01 us with the canary 5% slow (edges 1049, 2099 and 3149 ns after START's
+    // rise, START falling at 2010 ns, DONE clearing on the third edge): the frame edge after
+    // START's fall and before the second edge, on either side of the second, and on either side
+    // of DONE's clearing; LOAD over three edges (the frame edge is the first) and over five
+    t_osc = 1.05 * T_OSC;
+    measure("gated, canary 5% slow: a finished window", 7.5, 90);
+    short_start("gated, canary 5% slow: short START, LOAD's first edge 30 ns after START falls", 2040.0, 3, 8.25);
+    short_start("gated, canary 5% slow: short START, LOAD's first edge 1 ns before the second OSC edge", 2098.0, 3, 7.5);
+    short_start("gated, canary 5% slow: short START, LOAD's first edge 1 ns after the second OSC edge", 2100.0, 3, 8.25);
+    short_start("gated, canary 5% slow: short START, LOAD's first edge 1 ns before DONE clears", 3148.0, 3, 7.5);
+    short_start("gated, canary 5% slow: short START, LOAD's first edge 1 ns after DONE clears", 3150.0, 3, 8.25);
+    short_start("gated, canary 5% slow: short START, LOAD over five edges, the third 30 ns after START falls", 2040.0, 5, 7.5);
+    // the canary 20% slow: edges 1249 and 2499 ns after START's rise
+    t_osc = 1.2 * T_OSC;
+    measure("gated, canary 20% slow: a finished window", 8.25, 90);
+    short_start("gated, canary 20% slow: short START, LOAD's first edge 300 ns after START falls", 2310.0, 3, 7.5);
+    t_osc = T_OSC;
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
