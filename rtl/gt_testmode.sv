@@ -51,18 +51,23 @@ module gt_testmode (
                          S_CLOSE = 3'd3,   // gate low, wait for the VCO side to acknowledge
                          S_DONE  = 3'd4;
 
-  logic [2:0] start_o;                     // two synchroniser stages, then the edge detector
+  // busy: START's first synchroniser stage, held from the first OSC edge that sees START high
+  // until the edge after the one that clears DONE, so that a START seen on one edge only still
+  // keeps VALID low in SCK until DONE has fallen
+  logic       busy;
+  logic [1:0] start_o;                     // busy's second synchroniser stage, then the edge detector
   logic [1:0] ack_o;                       // the VCO side's gate, back in OSC
   logic [2:0] state;
   logic [5:0] timer;
   logic       gate, done, seen;
-  logic       taken;                       // START has been high two edges: DONE already cleared
+  logic       taken;                       // DONE cleared for a START still seen high
   logic       start_rise_o;
 
-  assign start_rise_o = start_o[1] & ~start_o[2];
+  assign start_rise_o = start_o[0] & ~start_o[1];
 
   always_ff @(posedge OSC or negedge rst_o_n)
     if (!rst_o_n) begin
+      busy    <= 1'b0;
       start_o <= '0;
       ack_o   <= '0;
       state   <= S_IDLE;
@@ -72,10 +77,12 @@ module gt_testmode (
       seen    <= 1'b0;
       taken   <= 1'b0;
     end else begin
-      start_o <= {start_o[1:0], START};
+      // start_o[1] high: busy was high on the edge that cleared DONE, or earlier
+      busy    <= START | (busy & ~start_o[1]);
+      start_o <= {start_o[0], busy};
       ack_o   <= {ack_o[0], gate_v};
-      // rises one edge after START's edge clears DONE, falls one edge after start_o[1] falls
-      taken   <= start_o[1] & start_o[2];
+      // rises one edge after START's edge clears DONE, falls one edge after start_o[0] falls
+      taken   <= start_o[0] & start_o[1];
       if (start_rise_o) begin
         state <= S_ARM;
         gate  <= 1'b0;
@@ -130,27 +137,27 @@ module gt_testmode (
 
   // SCK domain: a gated SCK leaves each synchroniser at its level from the last burst, so a
   // frame loads only from LOAD's third rising edge on, when each holds what LOAD's first saw
-  logic [1:0]  done_s, start_s, ostart_s, taken_s;   // ostart_s: START as OSC has it (start_o[1])
+  logic [1:0]  done_s, start_s, busy_s, taken_s;
   logic [1:0]  lcnt;                       // LOAD edges so far, up to 2
   logic        pending, valid;
   logic [12:0] shreg;                      // frame, MSB first: VALID, OVERFLOW, COUNT[10:0]
 
-  // a START seen at the pin or in OSC before OSC has cleared DONE for it
-  assign pending = (start_s[1] | ostart_s[1]) & ~taken_s[1];
+  // a START seen at the pin, or busy in OSC, before OSC has cleared DONE for it
+  assign pending = (start_s[1] | busy_s[1]) & ~taken_s[1];
   assign valid   = done_s[1] & ~pending;
 
   always_ff @(posedge SCK or negedge rst_s_n)
     if (!rst_s_n) begin
       done_s   <= '0;
       start_s  <= '0;
-      ostart_s <= '0;
+      busy_s   <= '0;
       taken_s  <= '0;
       lcnt     <= '0;
       shreg    <= '0;
     end else begin
       done_s   <= {done_s[0], done};
       start_s  <= {start_s[0], START};
-      ostart_s <= {ostart_s[0], start_o[1]};
+      busy_s   <= {busy_s[0], busy};
       taken_s  <= {taken_s[0], taken};
       if (!LOAD) begin
         lcnt  <= '0;
