@@ -89,7 +89,11 @@ module tb_testmode;
     osc_edges = osc_edges + 1;
     if (START) start_edges = start_edges + 1;
   end
-  always @(posedge dut.done) $display("DONE on OSC rising edge %0d after START's rise", osc_edges);
+  int done_edge = 0;
+  always @(posedge dut.done) begin
+    done_edge = osc_edges;
+    $display("DONE on OSC rising edge %0d after START's rise", osc_edges);
+  end
   always @(posedge dut.gate) ref_count = 0;
   always @(posedge VCO) if (dut.gate) ref_count = ref_count + 1;
 
@@ -529,6 +533,22 @@ module tb_testmode;
     t_osc = 1.2 * T_OSC;
     measure("gated, canary 20% slow: a finished window", 8.25, 90);
     short_start("gated, canary 20% slow: short START, LOAD's first edge 300 ns after START falls", 2310.0, 3, 7.5);
+    // busy holds a short START three OSC edges: the datasheet's four periods low still let the
+    // next START restart the window; it rises inside the open window, whose gate closes first, so
+    // DONE comes two edges later than the 71st (a missed START would leave it near the 66th)
+    ratio = 8.25;
+    @(posedge OSC) #(1.0);
+    START = 1'b1;
+    #(2.01 * T_OSC);
+    START = 1'b0;
+    #(4.01 * T_OSC);
+    START = 1'b1;
+    #(2.01 * T_OSC);
+    START = 1'b0;
+    osc_wait(90.0 * t_osc / T_OSC);
+    check(done_edge >= 71 && done_edge <= 74,
+          $sformatf("gated, canary 20%% slow: a START 4.01 us after a short one fell: DONE on OSC edge %0d after its rise, 71..74", done_edge));
+    expect_count("gated, canary 20% slow: the window of a START 4.01 us after a short one", WINDOW * 8.25, 1'b0);
     t_osc = T_OSC;
 
     $display("checks = %0d", checks);
