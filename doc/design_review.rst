@@ -3,7 +3,7 @@ gyrotrack: design review table
 
 The plan's design review (one round, before any design work) found R1 to R10; a second set of
 cases, S1 and S2, came from a later reading of the plan and the specification; a review of the
-landed design (main at b70dbf4) found R11 to R16. Each finding is
+landed design (main at b70dbf4) found R11 to R16; R21 came from a later review. Each finding is
 kept here with its failing case, its severity, the fix taken, the test or run that covers it, and
 its result so far. Results name the run that made them; "extracted core" means the whole generator with gt_core
 from its matched extraction and the other blocks as hand-written netlists.
@@ -216,6 +216,27 @@ from its matched extraction and the other blocks as hand-written netlists.
      - ``python3 layout/gt_core.py`` at 8f7056d: B0 and B1 +0.00, B2 +1.20, B3 +1.60, X +0.80,
        Y +0.27 um in x, 0.00 in y, as the review found. Said in the datasheet; the pitch was not
        evened (it would widen the array by about 6 um and lengthen X's and the bits' wires).
+   * - R21
+     - Test mode: START held the datasheet's two canary periods with the canary a little slow can
+       be seen on one OSCT edge only; the SCK side's copy of START from OSCT (the second
+       synchroniser stage) then rose only after START had fallen, ``taken`` never rose, and a LOAD
+       whose frame edge fell in between read VALID 1 with the previous window's count.
+     - minor
+     - A busy state: START's first synchroniser stage in OSCT is a flop ``busy``, set by START and
+       held until the edge after the one that clears DONE; the SCK side synchronises busy in place
+       of the second stage, so from START's rise until DONE is low START at the pin or busy is
+       high. The minimum START stays two canary periods; the datasheet's START row and sequence
+       say so.
+     - logic_tb cases (gated SCK): START 2.01 us, canary 5% slow, one OSCT edge seeing it, LOAD's
+       frame edge 30 ns after START's fall, 1 ns either side of the second OSCT edge and of DONE's
+       clearing, over three and five LOAD edges; 300 ns after the fall at 20% slow; a START 4.01
+       us after a short one fell
+     - ``make logic_tb`` on the RTL before the fix (854a264): 4 failures of 158 checks (the frame
+       edges after START's fall and before the second OSCT edge read 480 or 528 with VALID 1). With
+       the fix (8684c2e, bench at dae93e9): 162 checks, 0 failures; logic_reset unknown_outputs 0;
+       testmode_window63 still applies and gives 36 failures. ``make flow`` at 8684c2e: 0
+       violations, slack 1.085 ns slow and 0.218 ns fast under the 5% derate. The testmode bench
+       (whole generator, d_cosim) was not rerun on the new RTL. Met in the logic bench.
 
 Planted faults
 --------------

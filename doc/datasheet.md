@@ -86,10 +86,10 @@ current) and the pfets that are off asleep are drawn at L = 0.2 against subthres
 | sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.368 nA (5) | (0.314) | (5.78) | extracted (sleep) | met |
 | jitter (stretch): period jitter, estimate from .noise | reported | 248 ps | 240 ps | 221 ps | model (.noise estimate) | reported |
 | core_area (stretch) | reported | 27 466 um2 | | | layout | reported |
-| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 117 | | | RTL (Icarus) | met |
-| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus) | met |
-| flow_violations: routed test mode | 0 | 0 (route DRC, antenna, KLayout DRC) | | | ORFS sky130hd | met |
-| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.078 ns (ss, 1.44 V, -40 C), 0.216 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block | met |
+| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 162 | | | RTL (Icarus), `make logic_tb` at dae93e9 (0 of 117 in the CI run, before R21) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus), `make logic_reset` at dae93e9 | met |
+| flow_violations: routed test mode | 0 | 0 (route DRC, antenna, KLayout DRC) | | | ORFS sky130hd, `make flow` at 8684c2e | met |
+| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.085 ns (ss, 1.44 V, -40 C), 0.218 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block, `make flow` at 8684c2e (1.078 and 0.216 ns in the CI run, before R21) | met |
 | sleep_stop (project row, R4) | <= 1000 ns | 456 ns | 760 ns | 345 ns | extracted (sleep) | met |
 | sleep_early_stop (project row) | <= 15 us | 1.71 us | 4.86 us | 0.73 us | extracted (sleep_early) | met |
 | sleep_total (project row): every pin asleep | <= 50 nA | 0.370 nA | 0.314 nA | 5.76 nA | extracted (sleep) | met |
@@ -163,7 +163,7 @@ leaves reset on two edges of its own clock.
 | RST_N | in | - | active-low reset, asynchronous assert, released in each domain by its own clock |
 | CLK | in | CLK | the converter clock, counted (VCO in the RTL) |
 | OSCT | in | OSCT | the canary clock while TEST is high (OSC in the RTL) |
-| START | in | OSCT, SCK | a rising edge clears the count and opens a new window; high for at least two canary periods, low for at least four before it rises again |
+| START | in | OSCT, SCK | a rising edge clears the count and opens a new window; high for at least two canary periods, low for at least four before it rises again. One OSCT rising edge that sees START high is enough: from it a busy state holds until the edge after the one that clears DONE, so VALID reads low from START's rise until the new window's DONE (design review R21) |
 | LOAD | in | SCK | high over at least three SCK rising edges (five for the first LOAD after a reset): the frame loads on each from the third on |
 | SCK | in | SCK | shift clock, up to 10 MHz; may stop low between bursts; during LOAD at least twice the canary frequency |
 | SDO | out | SCK | frame, MSB first: VALID after LOAD's last rising edge, then one bit after each SCK rising edge; read on the falling edge |
@@ -188,23 +188,26 @@ SCK edge.
 | step | what the tester does | timing |
 |---|---|---|
 | 1 | raise TEST, release RST_N, let the loop settle | wake_settle: at most 100 us (about 40 us on the typical part) |
-| 2 | raise START, then lower it | high for at least two canary periods |
+| 2 | raise START, then lower it | high for at least two canary periods (a slow canary may see it on one OSCT edge only; the busy state covers that); from START's rise every frame reads VALID low until step 3's DONE |
 | 3 | wait for the window and DONE | the window opens on the 4th OSCT rising edge after START's rise and closes on the 68th; DONE rises on the 71st with CLK from 6.75 to 40 x fOSC, later with a slow CLK (73rd or 74th at 0.6 x, 91st at 0.05 x: its acknowledge takes two CLK periods): at a ratio near 7.5 wait at least 72 canary periods from START's rise to LOAD's first SCK edge (the generator bench waits 75, the logic bench 85) |
 | 4 | raise LOAD with SCK low, give five SCK rising edges, lower LOAD on the fifth falling edge | the last three LOAD edges within one canary period (SCK at 2 MHz or more with a 1 MHz canary) |
 | 5 | read VALID on that falling edge, then 12 more rising edges, reading OVERFLOW and COUNT[10:0] MSB first on their falling edges | SCK up to 10 MHz; SCK may stop anywhere in the frame, the shift register holds |
 | 6 | a 13th shift edge puts out the zero fill; stop SCK; a second LOAD reads the same frame until the next START | - |
 
-How the frame is loaded: the SCK domain samples DONE and START through two-flop synchronisers
-that a gated SCK leaves at their levels from the last burst. So the frame loads only on LOAD's
-third SCK rising edge and on each later one while LOAD stays high, when each synchroniser holds
-what it sampled on the first; the one loaded last is shifted out. VALID is DONE as sampled there,
-unless a START is pending (seen at the pin or by the OSCT domain, and DONE not yet cleared for
-it). DONE rises only after the CLK domain has acknowledged the closed window, so the count is
-already still; START clears it in the OSCT domain on the third OSCT rising edge after its rise,
-and the count stays still for a canary period more, so a copy on the loading edge is always
-whole. After RST_N or TEST rises, the SCK domain leaves reset on SCK's first two rising edges:
-with SCK gated since, they are LOAD's first two, which is why the tester's LOAD spans five (three
-once SCK has run since the reset). A LOAD over fewer edges shifts an all-zero frame.
+How the frame is loaded: the SCK domain samples DONE and START through two-flop synchronisers that
+a gated SCK leaves at their levels from the last burst. So the frame loads only on LOAD's third SCK
+rising edge and on each later one while LOAD stays high, when each synchroniser holds what it
+sampled on the first; the one loaded last is shifted out. VALID is DONE as sampled there, unless a
+START is pending (seen at the pin or busy in the OSCT domain, and DONE not yet cleared for it).
+busy is START's first synchroniser stage in the OSCT domain, set on the first OSCT rising edge that
+sees START high and held until the edge after the one that clears DONE, however soon START falls:
+from START's rise until DONE is low, START at the pin or busy is high, and busy falls a canary
+period after DONE. DONE rises only after the CLK domain has acknowledged the closed window, so the
+count is already still; START clears it in the OSCT domain on the third OSCT rising edge after its
+rise, and the count stays still for a canary period more, so a copy on the loading edge is always
+whole. After RST_N or TEST rises, the SCK domain leaves reset on SCK's first two rising edges: with
+SCK gated since, they are LOAD's first two, which is why the tester's LOAD spans five (three once
+SCK has run since the reset). A LOAD over fewer edges shifts an all-zero frame.
 
 - A LOAD whose first SCK edge comes after START's rise reads VALID low until DONE rises for the
   new window: while START is high, straight after it, and inside the window.
@@ -212,27 +215,34 @@ once SCK has run since the reset). A LOAD over fewer edges shifts an all-zero fr
   the third-last LOAD edge, all zeros if it rises before; the new window runs as usual.
 - START held past its window's end: DONE rises as usual and a LOAD reads the new count.
 - A START that rises less than four canary periods after the last one fell may be missed, or may
-  let a LOAD read the previous window's frame before DONE falls.
+  let a LOAD read the previous window's frame before DONE falls. busy holds a START that one
+  OSCT edge saw for three OSCT edges; with the canary 20% slow a START 4.01 us after such a
+  one fell restarted the window (logic bench).
 - After each code change, wait for the loop to settle before the next START. The code to pick is
   the one whose COUNT lies nearest 480.
 
 **Verification.** The self-checking bench (benches/logic/tb_testmode.sv, Icarus, around a model of
-the ratio with asynchronous clocks, LOAD over five SCK edges) makes 117 checks. With a free-running
-SCK: ratios 7.5 at three start phases, 6.75 and 8.25, a second LOAD of the same frame, slow clocks
-(0.6 and 0.05 x fOSC, LOAD inside and after the window), a stopped clock, a clock stopping inside
-the window, START right after wake and right after reset and wake, 31.9 and 40 (saturation), LOAD
-while and straight after a second START, a START held past its window, reset and TEST low inside a
-window. With SCK gated (low between bursts of LOAD edges and 13 shift edges, START and reset with
-SCK low): LOAD after a finished window (7.5, 8.25), 30 us into a second window and after it, right
-after START held two canary periods (a random phase, and START rising 1 ns after and 1 ns before an
-OSCT edge), while START is high 0.3 us after its rise, START held past its window, START rising
-inside LOAD (after 1.3 and 3.7 SCK cycles), LOAD over three edges and over two, SCK stopped inside
-a frame with a START in the pause, the first LOAD after a reset (no START; after START; over three
-edges), a slow clock (0.6, inside and after the window); each case checks VALID and COUNT. The
-reset test (benches/logic/tb_reset.sv) counts outputs left unknown after reset, with the clocks
-running and with SCK stopped through reset and the window. After a reset the CLK domain leaves
-reset on the clock's own first two edges, so a window opened before a freshly woken clock runs may
-miss those edges (the bench allows 3 below there); wait for the loop to settle before START.
+the ratio with asynchronous clocks, LOAD over five SCK edges) makes 162 checks (`make logic_tb` at
+dae93e9, 0 failures). With a free-running SCK: ratios 7.5 at three start phases, 6.75 and 8.25, a
+second LOAD of the same frame, slow clocks (0.6 and 0.05 x fOSC, LOAD inside and after the window),
+a stopped clock, a clock stopping inside the window, START right after wake and right after reset
+and wake, 31.9 and 40 (saturation), LOAD while and straight after a second START, a START held past
+its window, reset and TEST low inside a window. With SCK gated (low between bursts of LOAD edges
+and 13 shift edges, START and reset with SCK low): LOAD after a finished window (7.5, 8.25), 30 us
+into a second window and after it, right after START held two canary periods (a random phase, and
+START rising 1 ns after and 1 ns before an OSCT edge), while START is high 0.3 us after its rise,
+START held past its window, START rising inside LOAD (after 1.3 and 3.7 SCK cycles), LOAD over
+three edges and over two, SCK stopped inside a frame with a START in the pause, the first LOAD
+after a reset (no START; after START; over three edges), a slow clock (0.6, inside and after the
+window); and, with the canary 5% slow, START held 2.01 us so that one OSCT edge sees it, LOAD's
+frame edge 30 ns after START falls, 1 ns either side of the second OSCT edge and 1 ns either side
+of DONE's clearing (LOAD over three edges; over five with the third edge 30 ns after the fall), the
+same 300 ns after the fall with the canary 20% slow, and a START 4.01 us after such a short one
+fell (review R21); each case checks VALID and COUNT. The reset test (benches/logic/tb_reset.sv)
+counts outputs left unknown after reset, with the clocks running and with SCK stopped through reset
+and the window. After a reset the CLK domain leaves reset on the clock's own first two edges, so a
+window opened before a freshly woken clock runs may miss those edges (the bench allows 3 below
+there); wait for the loop to settle before START.
 
 **On the generator.** The testmode bench runs the whole generator at tt, default code 5, with TEST
 high and the RTL in ngspice's d_cosim (Icarus), through the tester's sequence above with SCK gated:
@@ -241,9 +251,10 @@ low from reset through START (60 us, two canary periods) and the window, then on
 low. It read VALID 1, OVERFLOW 0, COUNT 474, against 474 CLK rising edges in the window and
 64 x 7.4001 = 473.61 from the run's own timed edges: count_error 0.394 (row testmode_count <= 1),
 18 SCK rising edges in the whole run (`signoff sim signoff/gyrotrack.toml testmode --corner tt` at
-commit 452ebb8, 24 minutes of wall time beside other runs).
+commit 452ebb8, 24 minutes of wall time beside other runs). That run used the RTL before the busy
+state of R21 and has not been repeated on it.
 
-**Implementation** (flow/, ORFS sky130hd, `make flow` at commit 4b8fab7): 56.51 x 56.51 um die (80% utilisation), no routing DRC, antenna or KLayout DRC violation; worst slack under a 5% derate 1.078 ns at ss, 1.44 V, -40 C (setup 17.24 ns) and 0.216 ns at ff, 1.95 V, -40 C (setup 23.55 ns); three asynchronous clock groups, the crossings bounded by max-delay. The flow took 208 s of wall time on two cores, beside a testmode run.
+**Implementation** (flow/, ORFS sky130hd, `make flow` at commit 8684c2e, with the busy state of R21): 56.18 x 56.18 um die (80% utilisation), no routing DRC, antenna or KLayout DRC violation; worst slack under a 5% derate 1.085 ns at ss, 1.44 V, -40 C (hold; setup 16.26 ns) and 0.218 ns at ff, 1.95 V, -40 C (hold; setup 23.31 ns); three asynchronous clock groups, the crossings bounded by max-delay. The flow took 106 s of wall time on two cores. Before R21 (4b8fab7): 56.51 um square, 1.078 and 0.216 ns, 208 s beside a testmode run.
 
 
 ## Trim

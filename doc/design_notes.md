@@ -418,6 +418,35 @@ name the run that showed them; "block bench" means a block simulated alone in a 
 10. **Flow.** The die grew from 54.76 to 56.51 um square at 80% utilisation with the added SCK
    synchronisers, LOAD counter and `taken` flop; slack 1.078 ns slow and 0.216 ns fast (4b8fab7),
    no constraint changed.
+11. **A START that one OSCT edge sees (review R21).** START held 2.01 us (just over two canary
+   periods of the tester's time base) with the canary 5% slow, rising 1 ns after an OSCT edge: the
+   next edges come 1049, 2099 and 3149 ns after its rise, so only the first sees START. The SCK
+   side took OSCT's copy of START from the second synchroniser stage, which rose on the second
+   edge, 89 ns after START fell, and `taken` never rose; a frame edge in between saw neither START
+   nor that copy while DONE was still high. The new logic_tb cases on the RTL of 854a264: 4
+   failures of 158 checks. LOAD's first edge 30 ns after START's fall and 1 ns before the second
+   edge, and the third of five LOAD edges 30 ns after the fall (canary 5% slow), and LOAD's first
+   edge 300 ns after the fall (20% slow) each read the previous window's frame with VALID 1
+   (1000111100000, 480 at 7.5, or 1001000010000, 528 at 8.25); 1 ns after the second edge and 1 ns
+   either side of DONE's clearing read zeros. Fix: START's first synchroniser stage in OSCT is a
+   flop `busy`, set by START and held until the edge after the one that clears DONE (`busy <= START
+   | busy & ~start_o[1]`), and the SCK side synchronises busy in place of the second stage. From
+   START's rise until DONE is low, START at the pin or busy is high, and busy falls a canary period
+   after DONE; a short START is held three OSCT edges, and `taken` rises for it too. With one edge
+   seeing START (START at least two canary periods of the tester, the canary T against the tester's
+   T0), that edge lies at least 2 T0 - T from either of START's edges, so busy's capture is clean;
+   this is reasoning, not a gate-level run. After the fix, `make logic_tb` at dae93e9: 162 checks,
+   0 failures, the R21 cases passing and every other case's frame, count and DONE edge as before;
+   the same bench on the RTL before the fix: 4 failures of 162, the four above. The case added
+   last, a START 4.01 us after a short one fell (20% slow), first expected DONE on the 71st edge
+   after its rise and read 73 on both the old and the new RTL: that START rises inside the window
+   the short one opened, which closes first (a bench slip, the check now takes 71..74; a scratch
+   copy with 1.01 us between missed the second START, DONE on the 69th, and failed it). `make
+   logic_reset`: unknown_outputs 0. tests/faults/testmode_window63.patch applies unchanged and
+   gives 36 failures of 162 on a copy. `make flow` at 8684c2e: violations 0, slack 1.085 ns slow
+   (hold; setup 16.26 ns) and 0.218 ns fast (hold; setup 23.31 ns) under the 5% derate, die 56.18
+   um square, 106 s of wall time on two cores. Not run on the new RTL: the testmode bench (whole
+   generator, d_cosim).
 
 ## Datasheet plots (make plots)
 
