@@ -77,7 +77,7 @@ module gt_testmode (
       seen    <= 1'b0;
       taken   <= 1'b0;
     end else begin
-      // start_o[1] high: busy was high on the edge that cleared DONE, or earlier
+      // start_o[1] high: DONE already cleared for the START that busy holds
       busy    <= START | (busy & ~start_o[1]);
       start_o <= {start_o[0], busy};
       ack_o   <= {ack_o[0], gate_v};
