@@ -10,7 +10,7 @@ drs iref rs dclamp
 .model dclamp d(is=1e-15)
 vwk wks 0 pwl(0 0 1u 0 1.001u {vdd})
 rwk wks wake 1k
-xdut vdd 0 wake iref osc gt_canary
+xdut vdd 0 wake iref osc pb gt_canary
 * boost cell awake with the canary (VRUN with WAKE), code 5; I_UP's reference on its own source
 xbst vddl 0 wake wake osc trim0 0 trim2 0 iupref vctrl gt_boost
 rt0 vddl trim0 1k

@@ -5,15 +5,15 @@ clock: the whole generator with a 1 MHz canary: the default code, then the corne
 .include $ROOT/benches/fixture.inc
 * the main run, started by run: an option set at a pause holds from the resume on (a run
 * started by tran would keep its first options)
-.tran 10n 123u 0 2n
+.tran 10n 73u 0 2n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 .include $ROOT/benches/ctl/vectors.inc
 alter @iref[pwl] = [ 0 $&ir 1 $&ir ]
-* IREF corrected in the run at 5, 9 and 13 us; the default code until 70 us (clock_tt reads it),
-* then two trim steps 25 us apart
+* IREF corrected in the run at 5, 9 and 13 us; the default code until 30 us (clock_tt reads it),
+* then two trim steps 18 us apart
 let cn = 5
 stop when time > 5u
 run
@@ -30,17 +30,17 @@ resume
 delete all
 let tnow = 13e-6
 .include $ROOT/benches/ctl/calstep.inc
+stop when time > 30u
+resume
+delete all
+let tnow = 30e-6
+.include $ROOT/benches/ctl/trimcode.inc
+stop when time > 48u
+resume
+delete all
+let tnow = 48e-6
+.include $ROOT/benches/ctl/trimcode.inc
 stop when time > 70u
-resume
-delete all
-let tnow = 70e-6
-.include $ROOT/benches/ctl/trimcode.inc
-stop when time > 95u
-resume
-delete all
-let tnow = 95e-6
-.include $ROOT/benches/ctl/trimcode.inc
-stop when time > 120u
 resume
 delete all
 * the last canary cycles: a tolerance at which the step at a CLK edge is about 11 ps at tt, and

@@ -12,8 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
 NCYC = 10
-T_TRIM = 70e-6          # the first trim step; code 5 until then
-T_FINE = 120e-6         # the fine window's start
+T_TRIM = 30e-6          # the first trim step; code 5 until then
+T_FINE = 70e-6          # the fine window's start
 DEFAULT = 5
 
 

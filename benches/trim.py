@@ -15,7 +15,7 @@ import measure as m  # noqa: E402
 
 MID = 7
 TARGET = 7.5
-T1, T2, T3 = 70e-6, 95e-6, 120e-6     # ends of the three 1 MHz segments
+T1, T2, T3 = 35e-6, 57e-6, 79e-6      # ends of the three 1 MHz segments
 T_LOW = 190e-6                        # the 100 kHz segment at tt (14 cycles to settle, 5 measured)
 
 # IREF calibration on the canary alone (the frequency is close to proportional to IREF); the
@@ -33,7 +33,7 @@ drs iref rs dclamp
 .model dclamp d(is=1e-15)
 vwk wks 0 pwl(0 0 1u 0 1.001u {{vdd}})
 rwk wks wake 1k
-xcan vdd 0 wake iref osc gt_canary
+xcan vdd 0 wake iref osc pb gt_canary
 * osc's loads in the generator: two minimum nand inputs (boost, test output) and 10 fF of wire
 vtst tst 0 0
 xl1 vdd 0 tst osc l1 gt_oscout

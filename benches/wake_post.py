@@ -1,12 +1,25 @@
-"""wake bench figures.
+"""wake bench figures, from the two waveforms benches/wake.py writes.
 
-code: the code in force at the second wake (the run's tester picked it before the sleep).
-settle_us: from the second WAKE edge, after a cold sleep, until fVCO of each canary cycle stays
-within 10% of its final value (the mean of the last 5 cycles before the canary step).
+wake.dat, the 1 MHz run: the tester's trim from code 5, the shortest sleep the datasheet allows
+(WAKE low T_SLEEP), a cold wake at the trimmed code, WAKE glitches in the settled loop, then the
+canary's step from 1 MHz to 500 kHz. wake_slow.dat: a cold wake at 100 kHz at the same code.
+
+code: the code in force at the second wake.
+settle_us: from the second WAKE edge until fVCO of each canary cycle stays within 10% of its final
+value (the mean of the last 5 cycles before the first glitch).
 min_pulse_pct: the narrowest CLK pulse, high or low, from the first CLK edge after the second wake
-to the end, as a share of the settled CLK period (1 / that final fVCO).
-overshoot_pct: after the canary's step from 1 MHz to 500 kHz at 82 us.
-vctrl_asleep_mv: VCTRL at the second wake edge (the sleep was cold if it is near 0).
+until the first glitch, as a share of the settled CLK period (1 / that final fVCO).
+peak: the largest fVCO of a canary cycle after a cold wake over its final value, the worse of the
+1 MHz and the 100 kHz wake (peak_1mhz, peak_100khz).
+runt_pct: the narrowest CLK pulse after a cold wake as a share of the settled period, the worse of
+1 MHz (min_pulse_pct) and 100 kHz (runt_100khz_pct, from the first edge to the end).
+slow_cycles: the 100 kHz wake's settling (10%, final the mean of its last 4 cycles) in canary
+cycles.
+glitch_peak, glitch_runt_pct: over the windows from each glitch to GLITCH_WINDOW after it, the
+largest fVCO of a canary cycle over the settled value, and the narrowest CLK pulse as a share of
+the settled period; each glitch's own figures too.
+overshoot_pct: after the canary's step from 1 MHz to 500 kHz.
+vctrl_asleep_mv: VCTRL at the second wake (a cold sleep if it is near 0).
 """
 import os
 import sys
@@ -14,15 +27,20 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
-T_STEP = 82e-6
+T_SLEEP = 2e-6          # WAKE low for the shortest sleep (datasheet)
+GLITCHES = (3e-9, 10e-9, 20e-9)   # WAKE low in the settled loop, in this order
+GLITCH_WINDOW = 7e-6    # each glitch's figures over this long after it
+T_STEP = 115e-6         # canary 1 MHz -> 500 kHz
 COLD_MV = 5.0           # VCTRL at the second wake above this: not a cold sleep
+WIDTH_TOL = 0.1         # a glitch's width at VDD/2 against its nominal
+COLS = ["v(xdut.osc)", "v(clk)", "v(wake)", "v(xdut.vctrl)"]
 
 
-def pulses(t, v, level, t_from):
-    """Widths of the pulses between successive crossings of `level` (either way) after t_from,
-    each with its start time and the level it sat at ('high' or 'low')."""
-    edges = sorted([(x, "rise") for x in m.crossings(t, v, level, "rise", t_from=t_from)] +
-                   [(x, "fall") for x in m.crossings(t, v, level, "fall", t_from=t_from)])
+def pulses(t, v, level, t_from, t_to=None):
+    """Widths of the pulses between successive crossings of `level` (either way) after t_from
+    (and starting before t_to), each with its start time and the level it sat at."""
+    edges = sorted([(x, "rise") for x in m.crossings(t, v, level, "rise", t_from=t_from, t_to=t_to)] +
+                   [(x, "fall") for x in m.crossings(t, v, level, "fall", t_from=t_from, t_to=t_to)])
     if len(edges) < 3:
         raise m.MeasureError(f"{len(edges)} CLK edges after {t_from:.4g} s, 3 needed")
     for a, b in zip(edges, edges[1:]):
@@ -31,61 +49,113 @@ def pulses(t, v, level, t_from):
     return [(b[0] - a[0], a[0], "high" if a[1] == "rise" else "low") for a, b in zip(edges, edges[1:])]
 
 
-def figures(d, vdd):
+def fast(d, vdd):
+    """Figures of the 1 MHz run."""
     t = d["time"]
     rises = m.crossings(t, d["v(wake)"], vdd / 2, "rise")
     falls = m.crossings(t, d["v(wake)"], vdd / 2, "fall")
-    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
-        raise m.MeasureError(f"WAKE rises at {rises} and falls at {falls}: one wake, one sleep and a "
-                             "second wake expected")
+    if len(rises) != 2 + len(GLITCHES) or len(falls) != 1 + len(GLITCHES):
+        raise m.MeasureError(f"WAKE rises {len(rises)} and falls {len(falls)} times: a wake, a sleep, "
+                             f"a second wake and {len(GLITCHES)} glitches expected")
+    if not rises[0] < falls[0] < rises[1] < falls[1]:
+        raise m.MeasureError("WAKE's first edges are not a wake, a sleep and a second wake")
+    asleep = rises[1] - falls[0]
+    if abs(asleep / T_SLEEP - 1) > WIDTH_TOL:
+        raise m.MeasureError(f"asleep {asleep * 1e6:.3f} us, not {T_SLEEP * 1e6:.3f} us")
     t_wake = rises[1]
-    if not t_wake < T_STEP:
-        raise m.MeasureError("the second wake comes after the canary step")
+    glitches = list(zip(falls[1:], rises[2:]))
+    for (a, b), w in zip(glitches, GLITCHES):
+        if abs((b - a) / w - 1) > WIDTH_TOL:
+            raise m.MeasureError(f"glitch at {a * 1e6:.3f} us: {(b - a) * 1e9:.2f} ns, not {w * 1e9:.0f} ns")
+    t_g = glitches[0][0]
+    if not t_g < glitches[-1][1] + GLITCH_WINDOW < T_STEP:
+        raise m.MeasureError("the glitches' windows reach the canary step")
     segs = m.code_segments(t, [d[f"v(trim{i})"] for i in range(4)], vdd)
-    last = segs[-1]
-    if last[1] > falls[0]:
-        raise m.MeasureError(f"the code changed at {last[1]:.4g} s, after WAKE fell")
-    out = {"code": last[0]}
+    if segs[-1][1] > falls[0]:
+        raise m.MeasureError(f"the code changed at {segs[-1][1]:.4g} s, after WAKE fell")
+    out = {"code": segs[-1][0]}
     out["vctrl_asleep_mv"] = 1e3 * m.value_at(t, d["v(xdut.vctrl)"], t_wake)
     if out["vctrl_asleep_mv"] > COLD_MV:
         raise m.MeasureError(f"VCTRL at {out['vctrl_asleep_mv']:.1f} mV at the second wake: not a cold sleep")
     oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise", t_from=t_wake)
     ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise", t_from=t_wake)
     per = m.fvco_per_cycle(oe, ce)
-    before = [c for c in per if c[1] <= T_STEP]
-    settle, f1 = m.settle_time(before, t_wake, 0.10, 5)
-    over, fa, fb = m.overshoot_pct(per, T_STEP, 5)
-    fosc2 = m.frequency([e for e in oe if e > T_STEP], 10)
-    if abs(fosc2 / 0.5e6 - 1) > 0.01:
-        raise m.MeasureError(f"canary at {fosc2:.4g} Hz after the step, not 500 kHz within 1%")
+    start = [c for c in per if c[1] <= t_g]
+    settle, f1 = m.settle_time(start, t_wake, 0.10, 5)
     fosc1 = m.frequency([e for e in oe if e <= T_STEP], 10)
     if abs(fosc1 / 1e6 - 1) > 0.01:
         raise m.MeasureError(f"canary at {fosc1:.4g} Hz before the step, not 1 MHz within 1%")
-    narrow = min(pulses(t, d["v(clk)"], vdd / 2, t_wake))
+    fosc2 = m.frequency([e for e in oe if e > T_STEP], 10)
+    if abs(fosc2 / 0.5e6 - 1) > 0.01:
+        raise m.MeasureError(f"canary at {fosc2:.4g} Hz after the step, not 500 kHz within 1%")
+    narrow = min(pulses(t, d["v(clk)"], vdd / 2, t_wake, t_g))
     out["settle_us"] = settle * 1e6
+    out["peak_1mhz"] = max(c[2] for c in start) / f1
     out["min_pulse_pct"] = 100 * narrow[0] * f1
-    out["min_pulse_ns"] = narrow[0] * 1e9
     out["min_pulse_at_us"] = narrow[1] * 1e6
     out["fvco_1mhz_mhz"] = f1 / 1e6
+    for (a, b), w in zip(glitches, GLITCHES):
+        cyc = [c for c in per if c[1] > a and c[0] < a + GLITCH_WINDOW]
+        if not cyc:
+            raise m.MeasureError(f"no canary cycle after the glitch at {a * 1e6:.3f} us")
+        name = f"glitch{w * 1e9:.0f}"
+        out[f"{name}_peak"] = max(c[2] for c in cyc) / f1
+        out[f"{name}_runt_pct"] = 100 * min(pulses(t, d["v(clk)"], vdd / 2, a - 0.2e-6, a + GLITCH_WINDOW))[0] * f1
+    out["glitch_peak"] = max(out[f"glitch{w * 1e9:.0f}_peak"] for w in GLITCHES)
+    out["glitch_runt_pct"] = min(out[f"glitch{w * 1e9:.0f}_runt_pct"] for w in GLITCHES)
+    late = [c for c in per if c[0] >= glitches[-1][1] + GLITCH_WINDOW]
+    over, fa, fb = m.overshoot_pct(late, T_STEP, 5)
     out["fvco_500khz_mhz"] = fb / 1e6
     out["overshoot_pct"] = over
-    return out, narrow[2]
+    return out
 
 
-def main():
-    d = m.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.dat"),
-                      ["v(xdut.osc)", "v(clk)", "v(wake)", "v(xdut.vctrl)"] +
-                      [f"v(trim{i})" for i in range(4)])
-    out, _ = figures(d, float(os.environ["SIGNOFF_VDD"]))
-    print(f"code = {out['code']}")
-    print(f"settle_us = {out['settle_us']:.3f}")
-    print(f"min_pulse_pct = {out['min_pulse_pct']:.2f}")
-    print(f"min_pulse_ns = {out['min_pulse_ns']:.2f}")
-    print(f"min_pulse_at_us = {out['min_pulse_at_us']:.3f}")
-    print(f"fvco_1mhz_mhz = {out['fvco_1mhz_mhz']:.4f}")
-    print(f"fvco_500khz_mhz = {out['fvco_500khz_mhz']:.4f}")
-    print(f"overshoot_pct = {out['overshoot_pct']:.3f}")
-    print(f"vctrl_asleep_mv = {out['vctrl_asleep_mv']:.2f}")
+def slow(d, vdd):
+    """Figures of the 100 kHz cold wake."""
+    t = d["time"]
+    rises = m.crossings(t, d["v(wake)"], vdd / 2, "rise")
+    if len(rises) != 1 or m.crossings(t, d["v(wake)"], vdd / 2, "fall"):
+        raise m.MeasureError("the 100 kHz run: one WAKE rise and no fall expected")
+    t_wake = rises[0]
+    if 1e3 * m.value_at(t, d["v(xdut.vctrl)"], t_wake) > COLD_MV:
+        raise m.MeasureError("the 100 kHz run does not start cold")
+    oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise", t_from=t_wake)
+    ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise", t_from=t_wake)
+    fosc = m.frequency(oe, 10)
+    if abs(fosc / 1e5 - 1) > 0.01:
+        raise m.MeasureError(f"the 100 kHz run: canary at {fosc:.4g} Hz, not 100 kHz within 1%")
+    per = m.fvco_per_cycle(oe, ce)
+    settle, f = m.settle_time(per, t_wake, 0.10, 4)
+    return {"slow_cycles": settle * fosc, "peak_100khz": max(c[2] for c in per) / f,
+            "runt_100khz_pct": 100 * min(pulses(t, d["v(clk)"], vdd / 2, t_wake))[0] * f,
+            "fvco_100khz_mhz": f / 1e6}
+
+
+def figures(d1, d2, vdd):
+    out = fast(d1, vdd)
+    out.update(slow(d2, vdd))
+    out["peak"] = max(out["peak_1mhz"], out["peak_100khz"])
+    out["runt_pct"] = min(out["min_pulse_pct"], out["runt_100khz_pct"])
+    return out
+
+
+ORDER = ["code", "settle_us", "min_pulse_pct", "min_pulse_at_us", "peak", "peak_1mhz", "peak_100khz",
+         "runt_pct", "runt_100khz_pct", "slow_cycles", "glitch_peak", "glitch_runt_pct"] + \
+        [f"glitch{w * 1e9:.0f}_{k}" for w in GLITCHES for k in ("peak", "runt_pct")] + \
+        ["fvco_1mhz_mhz", "fvco_100khz_mhz", "fvco_500khz_mhz", "overshoot_pct", "vctrl_asleep_mv"]
+
+
+def report(out):
+    return [f"{k} = {out[k]}" if k == "code" else f"{k} = {out[k]:.4f}" for k in ORDER]
+
+
+def main(wd=None):
+    wd = wd or os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d1 = m.read_wrdata(os.path.join(wd, "wake.dat"), COLS + [f"v(trim{i})" for i in range(4)])
+    d2 = m.read_wrdata(os.path.join(wd, "wake_slow.dat"), COLS)
+    for line in report(figures(d1, d2, vdd)):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -9,9 +9,8 @@ import measure as m  # noqa: E402
 import wake_post as wp  # noqa: E402
 
 VDD = 1.8
-COLS = ["time", "v(xdut.osc)", "v(clk)", "v(wake)", "v(xdut.vctrl)",
-        "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)"]
 F1 = 7.5e6
+GL = [(86e-6, 3e-9), (94e-6, 10e-9), (102e-6, 20e-9)]
 
 
 def clock_edges(segments):
@@ -30,96 +29,173 @@ def level(edges, t):
     return sum(1 for e in edges if e <= t) % 2
 
 
-def write(tmp_path, narrow=(), vctrl_at_wake=0.0, second_wake=True, slow_until=57e-6):
-    """Wake at 1 us, asleep 47..52 us, awake again; CLK at F1/2 from 53 us to slow_until, then F1;
-    the canary steps from 1 MHz to 500 kHz at 82 us, CLK to 4.0 MHz for 4 us, then 4.5 MHz.
-    narrow: (t, width, 'high' or 'low') pulses planted at the first such pulse after t."""
-    osc = clock_edges([(0, 82e-6, 1e6), (82e-6, 127e-6, 0.5e6)])
-    clk = clock_edges([(1e-6, 47e-6, F1), (53e-6, slow_until, F1 / 2), (slow_until, 82e-6, F1),
-                       (82e-6, 86e-6, 4.0e6), (86e-6, 127e-6, 4.5e6)])
-    # keep an even count before each new stretch so each starts low
+def plant(clk, narrow):
+    """narrow: (t, width, 'high' or 'low') pulses put at the first such pulse after t."""
     for t, w, lev in narrow:
         k = next(i for i, e in enumerate(clk) if e > t and (i % 2 == 0) == (lev == "high"))
         clk[k + 1] = clk[k] + w
-    wake_edges = [1e-6, 47e-6, 52e-6] if second_wake else [1e-6, 47e-6]
-    edges = sorted(set(osc + clk + wake_edges + [25e-6, 48e-6, 53e-6]))
-    grid = sorted(set([k * 1e-6 for k in range(128)] + [e + s for e in edges for s in (-0.1e-9, 0.1e-9)]))
+    return clk
+
+
+def table(path, cols, rows):
+    path.write_text(" ".join(cols) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in r) for r in rows) + "\n")
+
+
+def write_fast(tmp_path, narrow=(), vctrl_at_wake=0.0, glitches=GL, slow_until=63e-6, fast=None,
+               asleep=2e-6):
+    """Wake at 1 us, asleep 56 us for `asleep`, awake again; CLK at F1/2 from the second wake to
+    slow_until, then F1; glitches (t, width) on WAKE; `fast` (t0, t1, f) a stretch of CLK at f;
+    the canary steps from 1 MHz to 500 kHz at 115 us, CLK to 4.0 MHz for 4 us, then 4.5 MHz."""
+    t2 = 56e-6 + asleep
+    osc = clock_edges([(0, 115e-6, 1e6), (115e-6, 160e-6, 0.5e6)])
+    mid = [(slow_until, 115e-6, F1)]
+    if fast:
+        mid = [(slow_until, fast[0], F1), fast, (fast[1], 115e-6, F1)]
+    clk = plant(clock_edges([(1e-6, 56e-6, F1), (t2, slow_until, F1 / 2)] + mid +
+                            [(115e-6, 119e-6, 4.0e6), (119e-6, 160e-6, 4.5e6)]), narrow)
+    wake = [1e-6, 56e-6, t2] + [x for (a, w) in glitches for x in (a, a + w)]
+    edges = sorted(set(osc + clk + wake + [25e-6]))
+    grid = sorted(set([k * 1e-6 for k in range(161)] + [e + s for e in edges for s in (-0.1e-9, 0.1e-9)]))
     rows = []
     for t in grid:
-        w = level(wake_edges, t)
-        vc = 0.45 if t < 48e-6 or t >= 53e-6 else (vctrl_at_wake if t >= 51e-6 else 0.0)
+        vc = 0.45 if t < 57e-6 or t >= t2 + 1e-6 else (vctrl_at_wake if t >= t2 - 0.5e-6 else 0.0)
         code = 5 if t < 25e-6 else 13
-        bits = [(code >> i) & 1 for i in range(4)]
-        rows.append([t, VDD * level(osc, t), VDD * level(clk, t), VDD * w, vc] + [VDD * b for b in bits])
-    (tmp_path / "wake.dat").write_text(
-        " ".join(COLS) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in r) for r in rows) + "\n")
+        rows.append([t, VDD * level(osc, t), VDD * level(clk, t), VDD * level(wake, t), vc] +
+                    [VDD * ((code >> i) & 1) for i in range(4)])
+    table(tmp_path / "wake.dat", ["time"] + wp.COLS + [f"v(trim{i})" for i in range(4)], rows)
+
+
+def write_slow(tmp_path, slow_until=60e-6, narrow=(), f_osc=1e5, peak=None):
+    """A cold wake at 1 us with the canary at f_osc: CLK at 0.375 MHz until slow_until, then
+    0.75 MHz; `peak` (t0, t1, f) a stretch of CLK at f."""
+    osc = clock_edges([(0, 230e-6, f_osc)])
+    mid = [(slow_until, 230e-6, 0.75e6)]
+    if peak:
+        mid = [(slow_until, peak[0], 0.75e6), peak, (peak[1], 230e-6, 0.75e6)]
+    clk = plant(clock_edges([(1e-6, slow_until, 0.375e6)] + mid), narrow)
+    edges = sorted(set(osc + clk + [1e-6]))
+    grid = sorted(set([k * 1e-6 for k in range(231)] + [e + s for e in edges for s in (-0.1e-9, 0.1e-9)]))
+    rows = [[t, VDD * level(osc, t), VDD * level(clk, t), VDD * level([1e-6], t), 0.0 if t < 2e-6 else 0.35]
+            for t in grid]
+    table(tmp_path / "wake_slow.dat", ["time"] + wp.COLS, rows)
 
 
 def run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    wp.main()
+    wp.main(str(tmp_path))
     return {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in capsys.readouterr().out.split("\n") if ln}
 
 
-def test_known_settle_pulse_code_and_overshoot(tmp_path, monkeypatch, capsys):
-    write(tmp_path, narrow=[(70e-6, 40e-9, "high")])
+def test_known_figures(tmp_path, monkeypatch, capsys):
+    write_fast(tmp_path, narrow=[(76e-6, 40e-9, "high")])
+    write_slow(tmp_path)
     out = run(tmp_path, monkeypatch, capsys)
     assert out["code"] == 13
-    # canary rises at k + 0.5 us: the last cycle with half-speed CLK in it ends at 57.5 us, 5.5 us
+    # canary rises at k + 0.5 us: the last cycle with half-speed CLK in it ends at 63.5 us, 5.5 us
     # after the second wake
     assert out["settle_us"] == pytest.approx(5.5, abs=0.01)
     assert out["min_pulse_pct"] == pytest.approx(30.0, abs=0.1)
-    assert out["min_pulse_at_us"] == pytest.approx(70.0, abs=0.2)
+    assert out["min_pulse_at_us"] == pytest.approx(76.0, abs=0.2)
     assert out["fvco_1mhz_mhz"] == pytest.approx(7.5, rel=1e-3)
+    assert out["peak_1mhz"] == pytest.approx(1.0, abs=0.01)
     # 4.0 MHz against a final 4.5 MHz after a step from 7.5: a sixth of the step
     assert out["overshoot_pct"] == pytest.approx(100 / 6, abs=0.3)
     assert out["vctrl_asleep_mv"] == pytest.approx(0.0, abs=1e-6)
+    # 100 kHz: rises at 5 + 10k us; the last half-speed cycle ends at 65 us, 6.4 cycles after 1 us
+    assert out["slow_cycles"] == pytest.approx(6.4, abs=0.01)
+    assert out["fvco_100khz_mhz"] == pytest.approx(0.75, rel=1e-3)
+    assert out["runt_100khz_pct"] == pytest.approx(50.0, abs=0.1)
+    assert out["runt_pct"] == pytest.approx(30.0, abs=0.1)
+    assert out["glitch_peak"] == pytest.approx(1.0, abs=0.01)
+    assert out["glitch_runt_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_a_fast_stretch_after_a_glitch(tmp_path, monkeypatch, capsys):
+    write_fast(tmp_path, fast=(95.5e-6, 97.5e-6, 1.2 * F1), narrow=[(98e-6, 20e-9, "low")])
+    write_slow(tmp_path)
+    out = run(tmp_path, monkeypatch, capsys)
+    # the whole canary cycle 96.5..97.5 us runs at 1.2 x
+    assert out["glitch10_peak"] == pytest.approx(1.2, abs=0.01)
+    assert out["glitch3_peak"] == pytest.approx(1.0, abs=0.01)
+    assert out["glitch_peak"] == pytest.approx(1.2, abs=0.01)
+    assert out["glitch10_runt_pct"] == pytest.approx(15.0, abs=0.1)
+    assert out["glitch20_runt_pct"] == pytest.approx(50.0, abs=0.1)
+    assert out["glitch_runt_pct"] == pytest.approx(15.0, abs=0.1)
+
+
+@pytest.mark.parametrize("fast_peak, slow_peak", [(1.4, 1.2), (1.2, 1.4)])
+def test_the_worse_peak_of_the_two_wakes(tmp_path, monkeypatch, capsys, fast_peak, slow_peak):
+    write_fast(tmp_path, fast=(66.5e-6, 68.5e-6, fast_peak * F1))
+    write_slow(tmp_path, peak=(105e-6, 125e-6, slow_peak * 0.75e6))
+    out = run(tmp_path, monkeypatch, capsys)
+    # a whole canary cycle inside each stretch; the stretch's ends put the rest within 1%
+    assert out["peak_1mhz"] == pytest.approx(fast_peak, abs=0.02)
+    assert out["peak_100khz"] == pytest.approx(slow_peak, abs=0.02)
+    assert out["peak"] == pytest.approx(1.4, abs=0.02)
+
+
+@pytest.mark.parametrize("fast_w, slow_w", [(30e-9, 400e-9), (45e-9, 200e-9)])
+def test_the_narrower_runt_of_the_two_wakes(tmp_path, monkeypatch, capsys, fast_w, slow_w):
+    write_fast(tmp_path, narrow=[(71e-6, fast_w, "high")])
+    write_slow(tmp_path, narrow=[(150e-6, slow_w, "low")])
+    out = run(tmp_path, monkeypatch, capsys)
+    assert out["min_pulse_pct"] == pytest.approx(100 * fast_w * F1, abs=0.1)
+    assert out["runt_100khz_pct"] == pytest.approx(100 * slow_w * 0.75e6, abs=0.1)
+    assert out["runt_pct"] == pytest.approx(min(100 * fast_w * F1, 100 * slow_w * 0.75e6), abs=0.1)
 
 
 def test_settle_follows_the_slow_stretch(tmp_path, monkeypatch, capsys):
-    write(tmp_path, slow_until=62e-6)
-    assert run(tmp_path, monkeypatch, capsys)["settle_us"] == pytest.approx(10.5, abs=0.01)
-
-
-def test_a_low_pulse_counts_as_a_high_one(tmp_path, monkeypatch, capsys):
-    write(tmp_path, narrow=[(70e-6, 40e-9, "low")])
-    assert run(tmp_path, monkeypatch, capsys)["min_pulse_pct"] == pytest.approx(30.0, abs=0.1)
-
-
-@pytest.mark.parametrize("first, second", [(30e-9, 45e-9), (45e-9, 30e-9)])
-def test_the_narrowest_of_two_in_either_order(tmp_path, monkeypatch, capsys, first, second):
-    write(tmp_path, narrow=[(65e-6, first, "high"), (75e-6, second, "low")])
+    write_fast(tmp_path, slow_until=68e-6)
+    write_slow(tmp_path, slow_until=100e-6)
     out = run(tmp_path, monkeypatch, capsys)
-    assert out["min_pulse_pct"] == pytest.approx(22.5, abs=0.1)
-    assert out["min_pulse_at_us"] == pytest.approx(65.0 if first < second else 75.0, abs=0.2)
-
-
-def test_no_narrow_pulse_gives_the_half_period(tmp_path, monkeypatch, capsys):
-    write(tmp_path)
-    # the narrowest is a half period at 4.5 MHz or 7.5 MHz: 50% of the settled period
-    assert run(tmp_path, monkeypatch, capsys)["min_pulse_pct"] == pytest.approx(50.0, abs=0.1)
+    assert out["settle_us"] == pytest.approx(10.5, abs=0.01)
+    assert out["slow_cycles"] == pytest.approx(10.4, abs=0.01)
 
 
 def test_a_warm_sleep_fails(tmp_path, monkeypatch, capsys):
-    write(tmp_path, vctrl_at_wake=0.3)
+    write_fast(tmp_path, vctrl_at_wake=0.3)
+    write_slow(tmp_path)
     with pytest.raises(m.MeasureError, match="not a cold sleep"):
         run(tmp_path, monkeypatch, capsys)
 
 
-def test_no_second_wake_fails(tmp_path, monkeypatch, capsys):
-    write(tmp_path, second_wake=False)
-    with pytest.raises(m.MeasureError, match="second wake"):
+def test_a_longer_sleep_fails(tmp_path, monkeypatch, capsys):
+    write_fast(tmp_path, asleep=3e-6)
+    write_slow(tmp_path)
+    with pytest.raises(m.MeasureError, match="asleep"):
         run(tmp_path, monkeypatch, capsys)
 
 
-def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):
+def test_a_glitch_of_the_wrong_width_fails(tmp_path, monkeypatch, capsys):
+    write_fast(tmp_path, glitches=[(86e-6, 3e-9), (94e-6, 12e-9), (102e-6, 20e-9)])
+    write_slow(tmp_path)
+    with pytest.raises(m.MeasureError, match="not 10 ns"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_a_missing_glitch_fails(tmp_path, monkeypatch, capsys):
+    write_fast(tmp_path, glitches=GL[:2])
+    write_slow(tmp_path)
+    with pytest.raises(m.MeasureError, match="glitches expected"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_a_canary_off_100khz_fails(tmp_path, monkeypatch, capsys):
+    write_fast(tmp_path)
+    write_slow(tmp_path, f_osc=1.03e5)
+    with pytest.raises(m.MeasureError, match="not 100 kHz"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_missing_slow_waveform_fails(tmp_path, monkeypatch, capsys):
+    write_fast(tmp_path)
     with pytest.raises(m.MeasureError, match="no waveform"):
         run(tmp_path, monkeypatch, capsys)
 
 
 def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
-    write(tmp_path)
+    write_fast(tmp_path)
+    write_slow(tmp_path)
     p = tmp_path / "wake.dat"
     lines = p.read_text().splitlines()
     lines[50] = lines[50].replace("e", "x", 1)

@@ -17,7 +17,8 @@ vt2 t2s 0 {vdd*b2}
 rt2 t2s trim2 1k
 vt3 t3s 0 {vdd*b3}
 rt3 t3s trim3 1k
-xdut vdd 0 wake osc trim0 trim1 trim2 trim3 iupref vctrl vco vrun gt_core
+* IBP at VDD: the start preset off, VCTRL starts at vic
+xdut vdd 0 wake osc trim0 trim1 trim2 trim3 iupref vctrl vco vrun vdd gt_core
 xbuf vdd 0 vco clk gt_buffer
 cload clk 0 150f
 * s1 held high at the start so the ring leaves its balanced point at once

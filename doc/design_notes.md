@@ -211,6 +211,52 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    stopped the build. Fix: the search for C_CTRL's drop also keeps it and its VSS drop 0.9 um from
    every array drop.
 
+## Start preset (cells/gt_start.spice, review R17-R20)
+
+Scratch whole-generator decks on the schematic (fixture of the benches, IREF from canary-alone
+calibrations: 146.6 / 115.7 / 184.3 nA at 1 MHz and 14.74 / 10.84 / 18.72 nA at 100 kHz at tt /
+ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the project's benches.
+
+1. **The first-edge ramp could not follow the canary (R17), its kick added charge (R18), and its
+   flags were armed by a WAKE glitch (R19) or came up set at power-up (R20).** The ramp stopped at
+   the VCO's first edge, which knows nothing of the canary rate. Fix: the ramp and its flag qa
+   are gone from gt_vco; gt_start lifts VCTRL only while a replica of the VCO's starving nmos
+   (L = 1, as XMNS) carries less than IREF/4 taken from the canary's pmos bias (IBP). The canary's
+   rate and the balance both follow IREF, so the preset's knee sits a few tens of mV under the
+   balance at every rate and corner; there is no state, so a glitch or a supply ramp leaves
+   nothing armed. The kick stays (I_UP's diode comes up in 2 us, not 12), but I_UP's output is
+   cut (XMPOS on kqn) until the first boost request ends it.
+2. **First cut: the reference at L = 8 carried IREF/64, not IREF/8.** A W 1, L 8 pfet on the
+   canary's W 1, L 1 diode gave 2.3 nA at 147 nA (moderate inversion, the longer device's higher
+   threshold): the knee fell to 0.37 V, the ramp to 0.23 uA, and the clock came within 10% only
+   30 us after a 1 MHz wake at tt. Fix: the reference is a series stack of four of the diode's own
+   unit, a ratio that holds from weak to strong inversion.
+3. **With IREF whole against a 16 um replica the knee sat at the balance** (0.445 V against
+   0.45 V at tt, 1 MHz): the preset added charge in the low part of every boost's ripple and the
+   ratio read 7.77 against 7.56..7.76 with the knee far below. Fix: IREF/4 against 8 um: the
+   ramp stops 25 / 28 / 40 mV under the final VCTRL at 1 MHz (tt / ss_cold / ff_hot).
+4. **After the stop the pmos diode's tail reached VCTRL x20.** With no current left, rm crept
+   back toward VDD for tens of us (still 0.64 V under VDD 13 us after the stop at ss_cold) and the
+   output copy passed twenty times its diode's falling current onto VCTRL. Fix: a bleed of IREF/4
+   (a copy of the reference stack) into rm lifts it to VDD once the excess stops; rm then sits at
+   VDD from 15 us on at every corner.
+5. **At 100 kHz the ramp took 7 canary cycles** (x10 then x20 mirrors, 78 nA): 10.9 / 13.1 / 15.8
+   cycles to settle (tt / ss_cold / ff_hot). Fix: the first mirror x20: 10.9 / 9.1 / 12.8 cycles;
+   at 1 MHz 10.1 / 10.3 / 12.9 us; the per-cycle peak 1.003..1.010 of the final value at both
+   rates; the narrowest CLK pulse 34.7% (ss_cold, 100 kHz, in steady state).
+6. **WAKE glitches.** 3, 10 and 20 ns, each 20 ns after a CLK fall in the settled 1 MHz loop
+   (the VCO's enable latch is transparent while CLK is low, so VRUN falls each time): VCTRL loses
+   3..38 mV to the reset, fVCO dips to 0.40..0.74 of the settled value and climbs back; the largest
+   per-cycle fVCO after a glitch 0.98..1.08 of the settled value (the loop's own ripple), the
+   narrowest CLK pulse 39.0 / 39.1 / 40.6% (tt / ss_cold / ff_hot).
+7. **Power-up with WAKE high** (VDD from 0 in 10 us, WAKE and TRIM following it, references on):
+   within 10% 8.8 / 9.5 / 10.2 us after VDD reached 90%, no pulse under 38.9% of the period.
+8. **Rejected ways.** A flag cleared only after a long VRUN low, or by VCTRL near 0, keeps state
+   and needs a delay or a level detector of its own; a preset from a capacitor charged to VDD moves
+   with VDD the wrong way (design notes, whole generator 9); a larger share capacitor for the first
+   canary cycles moves VCTRL about 90 mV a cycle near balance. A replica against the canary's own
+   bias needs no state and follows the rate by construction.
+
 ## Layout of the core (layout/gt_core.py)
 
 1. **C_CTRL's VSS drop** started 0.2 um from a 31 um met4 plate (wide-metal spacing 0.4 um) and had
