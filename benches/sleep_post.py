@@ -1,11 +1,22 @@
-"""sleep bench figures: the code in force, stop_ns (the longer of the two stops) and the current
-of every pin asleep (idd_na, iref_na, iupref_na, wake_na, test_na, trim0_na..trim3_na, total_na),
-drawn by the IP positive, over 5..10 us after the second fall."""
+"""sleep bench figures.
+
+From sleep.dat (the trimmed part): code, the code in force after the tester's last step;
+stop_clk_high_ns, stop_clk_low_ns and stop_ns (the longer), from each WAKE fall from the running
+clock until CLK, the VCO output, OSC and VCTRL rest at ground; the current of every pin asleep
+(idd_na, iref_na, iupref_na, wake_na, test_na, trim0_na..trim3_na, total_na), drawn by the IP
+positive, over 5..10 us after the second fall; early_stop_us, the same stop after WAKE falls 1 us
+after a wake from that fresh sleep, before the VCO's first edge.
+From powerup.dat (VDD from 0 with WAKE high, same code): powerup_settle_us, from VDD reaching 90%
+until fVCO of each canary cycle stays within 10% of its final value (the mean of the last 5
+cycles); powerup_runt_pct, the narrowest CLK pulse from the first CLK edge after that point, as a
+share of the settled period.
+"""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
+from wake_post import pulses  # noqa: E402
 
 NODES = ["v(clk)", "v(xdut.vco)", "v(xdut.osc)", "v(xdut.vctrl)"]
 TRIMS = [f"v(trim{i})" for i in range(4)]
@@ -17,6 +28,10 @@ PINS = [("idd_na", "i(vdd)", -1), ("iref_na", "i(vpiref)", 1), ("iupref_na", "i(
        [(f"trim{i}_na", f"i(vt{i})", -1) for i in range(4)]
 T_ASLEEP = (5e-6, 10e-6)
 T_TRIM = 46e-6          # the tester's second step lands just after 45 us; its code holds from here
+T_EARLY = 1e-6          # the early fall, after the third wake
+COLD_MV = 5.0           # VCTRL at a wake above this: not a cold start
+NFINAL = 5
+SETTLED = 0.01          # the 5 cycles before the final 5 within this of the final value
 
 
 def time_to_rest(t, d, t_fall, t_end, band):
@@ -64,36 +79,118 @@ def pin_currents(t, d, t0, t1):
     return out
 
 
-def main():
-    d = m.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sleep.dat"),
-                      ["v(wake)"] + NODES + TRIMS + [vec for _, vec, _ in PINS])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def canary_1mhz(edges, where):
+    """The canary over its last 10 periods in `edges`; MeasureError unless 1 MHz within 1%."""
+    f = m.frequency(edges, 10)
+    if abs(f / 1e6 - 1) > 0.01:
+        raise m.MeasureError(f"canary at {f:.4g} Hz {where}, not 1 MHz within 1%")
+    return f
+
+
+def sleep_figures(d, vdd):
+    """Figures of the wake, the two falls from the running clock, the sleep and the early fall."""
     t = d["time"]
-    falls = m.crossings(t, d["v(wake)"], vdd / 2, "fall")
     rises = m.crossings(t, d["v(wake)"], vdd / 2, "rise")
-    if len(falls) != 2 or len(rises) != 2:
-        raise m.MeasureError(f"{len(rises)} WAKE rises and {len(falls)} falls, 2 and 2 expected")
+    falls = m.crossings(t, d["v(wake)"], vdd / 2, "fall")
+    if len(rises) != 3 or len(falls) != 3 or \
+            not rises[0] < falls[0] < rises[1] < falls[1] < rises[2] < falls[2]:
+        raise m.MeasureError(f"WAKE rises at {rises} and falls at {falls}: three wakes, each "
+                             "followed by a fall, expected")
     if falls[0] < T_TRIM:
         raise m.MeasureError(f"WAKE fell at {falls[0]:.3g} s, before the tester's last step")
-    code = trimmed_code(t, d, vdd, T_TRIM)
-    # which CLK phase each fall came in
+    if abs(falls[2] - rises[2] - T_EARLY) > 0.05e-6:
+        raise m.MeasureError(f"the early fall came {falls[2] - rises[2]:.3g} s after its wake, "
+                             f"not {T_EARLY:.3g} s")
+    out = {"code": trimmed_code(t, d, vdd, T_TRIM)}
+    oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise")
+    canary_1mhz([e for e in oe if e <= falls[0]], "before the first fall")
+    # the two falls from the running clock, one in each CLK phase
     phases = []
-    for tf in falls:
+    for tf in falls[:2]:
         k = max(i for i, tk in enumerate(t) if tk <= tf)
         phases.append("high" if d["v(clk)"][k] > vdd / 2 else "low")
+        if len(m.crossings(t, d["v(clk)"], vdd / 2, "rise", t_from=tf - 1e-6, t_to=tf)) < 2:
+            raise m.MeasureError(f"CLK not running in the microsecond before the fall at {tf:.4g} s")
     if sorted(phases) != ["high", "low"]:
         raise m.MeasureError(f"WAKE fell with CLK {phases}, one in each phase expected")
-    stops = []
-    for i, tf in enumerate(falls):
-        t_end = rises[1] if i == 0 else t[-1]
-        stops.append(time_to_rest(t, d, tf, t_end, 0.05 * vdd))
-    pins = pin_currents(t, d, falls[1] + T_ASLEEP[0], falls[1] + T_ASLEEP[1])
-    print(f"code = {code}")
-    for ph, s in zip(phases, stops):
-        print(f"stop_clk_{ph}_ns = {s * 1e9:.2f}")
-    print(f"stop_ns = {max(stops) * 1e9:.2f}")
-    for name, value in pins.items():
-        print(f"{name} = {value:.4f}")
+    for i, ph in enumerate(phases):
+        out[f"stop_clk_{ph}_ns"] = 1e9 * time_to_rest(t, d, falls[i], rises[i + 1], 0.05 * vdd)
+    out["stop_ns"] = max(out["stop_clk_high_ns"], out["stop_clk_low_ns"])
+    t0, t1 = falls[1] + T_ASLEEP[0], falls[1] + T_ASLEEP[1]
+    if t1 > rises[2]:
+        raise m.MeasureError("the third wake comes before the sleep current's window ends")
+    out.update(pin_currents(t, d, t0, t1))
+    # the early fall: a cold wake from the fresh sleep, no CLK edge before WAKE falls again
+    vctrl_mv = 1e3 * m.value_at(t, d["v(xdut.vctrl)"], rises[2])
+    if vctrl_mv > COLD_MV:
+        raise m.MeasureError(f"VCTRL at {vctrl_mv:.1f} mV at the third wake: not a cold start")
+    ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise", t_from=rises[2])
+    ve = m.crossings(t, d["v(xdut.vco)"], vdd / 2, "rise", t_from=rises[2])
+    if any(e < falls[2] for e in ce + ve):
+        raise m.MeasureError("the VCO had an edge before the early fall: not the early case")
+    out["early_stop_us"] = 1e6 * time_to_rest(t, d, falls[2], t[-1], 0.05 * vdd)
+    out["early_clk_pulses"] = len(ce)
+    return out
+
+
+def powerup_figures(d, vdd, code):
+    """Figures of the power-up run at `code`."""
+    t, v = d["time"], d["v(vdd)"]
+    if v[0] > 0.01 * vdd or any(d[n][0] > 0.01 * vdd for n in NODES + ["v(wake)"] + TRIMS):
+        raise m.MeasureError("the power-up does not start with VDD and every node at 0 V")
+    if abs(v[-1] / vdd - 1) > 0.01:
+        raise m.MeasureError(f"VDD ends at {v[-1]:.4g} V, not {vdd:.4g} V")
+    t90 = m.crossings(t, v, 0.9 * vdd, "rise")
+    if len(t90) != 1 or m.crossings(t, v, 0.9 * vdd, "fall"):
+        raise m.MeasureError("VDD does not cross 90% once, rising")
+    t90 = t90[0]
+    if any(w < 0.9 * vk - 0.01 for w, vk in zip(d["v(wake)"], v)):
+        raise m.MeasureError("WAKE does not follow VDD")
+    got = trimmed_code(t, d, vdd, t90)
+    if got != code:
+        raise m.MeasureError(f"code {got} on the TRIM pins after the power-up, {code} trimmed")
+    oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise")
+    ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise")
+    canary_1mhz(oe, "at the end of the power-up")
+    # fVCO over each canary cycle that ends after the 90% point; a cycle the VCO's edges do not
+    # span (no clock yet) counts as out of band
+    spanned = {(a, b): f for a, b, f in m.fvco_per_cycle(oe, ce)}
+    cycles = [(a, b, spanned.get((a, b))) for a, b in zip(oe, oe[1:]) if b > t90]
+    if len(cycles) < 2 * NFINAL + 1 or any(f is None for _, _, f in cycles[-2 * NFINAL:]):
+        raise m.MeasureError(f"{len(cycles)} canary cycles after VDD's 90% point, the last "
+                             f"{2 * NFINAL} with VCO edges needed")
+    final = sum(f for _, _, f in cycles[-NFINAL:]) / NFINAL
+    before = sum(f for _, _, f in cycles[-2 * NFINAL:-NFINAL]) / NFINAL
+    if abs(before / final - 1) > SETTLED:
+        raise m.MeasureError(f"fVCO moves {100 * (before / final - 1):+.2f}% over the last "
+                             f"{2 * NFINAL} cycles: the run ends before the loop has settled")
+    out_of_band = [b for a, b, f in cycles if f is None or abs(f / final - 1) > 0.10]
+    if cycles[0][0] > t90:
+        out_of_band.append(cycles[0][0])    # no canary at the 90% point: nothing settled before
+    settle = max(out_of_band) - t90 if out_of_band else 0.0
+    if settle >= cycles[-NFINAL][0] - t90:
+        raise m.MeasureError("fVCO is out of band within the final cycles")
+    narrow = min(pulses(t, d["v(clk)"], vdd / 2, t90))
+    return {"powerup_settle_us": 1e6 * settle, "powerup_runt_pct": 100 * narrow[0] * final,
+            "powerup_runt_ns": 1e9 * narrow[0], "powerup_runt_at_us": 1e6 * narrow[1],
+            "powerup_fvco_mhz": final / 1e6}
+
+
+def main():
+    wd = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(os.path.join(wd, "sleep.dat"),
+                      ["v(wake)"] + NODES + TRIMS + [vec for _, vec, _ in PINS])
+    out = sleep_figures(d, vdd)
+    p = m.read_wrdata(os.path.join(wd, "powerup.dat"), ["v(vdd)", "v(wake)"] + NODES + TRIMS)
+    out.update(powerup_figures(p, vdd, out["code"]))
+    for name, value in out.items():
+        if name in ("code", "early_clk_pulses"):
+            print(f"{name} = {value}")
+        elif name.endswith("_na"):
+            print(f"{name} = {value:.4f}")
+        else:
+            print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":
