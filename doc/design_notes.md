@@ -210,6 +210,32 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    (attempt 2 above widened the switch region and moved the array): the script's spacing check
    stopped the build. Fix: the search for C_CTRL's drop also keeps it and its VSS drop 0.9 um from
    every array drop.
+15. **Trim steps moved earlier picked code 6 at tt.** The merged sleep deck's first version (steps
+   at 18 and 34 us; `signoff sim signoff/gyrotrack.toml sleep` at each corner): tt read 6.4 at
+   code 5 and went to 8, then read 8.5 there and went to 6; ff_hot read 7.4 against a settled 9.4.
+   Cause: after a cold wake the preset and the loop bring fVCO within 10% in 10..13 us, but the
+   last 2% take about 10 us more (ratio per canary cycle at code 5, tt: 6.76 at 11 us after the
+   wake, 7.23 at 16 us, about 7.39 settled), and from code 8 the step's (C_UP/C_DN)^0.9 rule,
+   whose exponent between codes 5 and 8 is about 0.77 on this core, lands on 6 where a settled
+   read at code 5 gives 5. ss_cold's step from 5 to 13 took 8..10 cycles to settle within 1%. Fix:
+   the first step at 28 us (its window 17..28 us), the second at 45 us, 6 cycles after the first:
+   codes 5 / 13 / 2 at tt / ss_cold / ff_hot.
+16. **Asleep, the supply current depends on the canary's phase at the stop** (open). The merged
+   sleep deck read idd_na 10.8 nA at tt (code 5) where its first version read 0.40 nA (code 6),
+   and 19.4 nA at ff_hot (5.8 nA at 581e2f8); at tt the mean over each microsecond after the
+   second fall was 7.6, 4.3, 6.3, 10.0, 11.7, 11.7, 11.1, 10.3, 9.5 nA. Cause (a scratch copy of
+   the deck at tt with every node saved, run by ngspice alone): VRUN falls within 0.1 us of WAKE,
+   so the VCTRL reset starts while the canary is still high and IBP still at its bias (0.84 V) for
+   another 0.4 us; gt_start sees VCTRL below its trip and charges dt to 0.41 V; once IBP goes to
+   VDD, dt keeps that charge and leaks only through its diode XDD (0.29 V 10 us later), XDM draws
+   rm down to about 1.1 V, and XRO passes 20 times XDM's current onto VCTRL, which the reset
+   sinks. The rows still hold (sleep_total 19.3 nA at ff_hot, sleep_current 10.8 nA at tt, both
+   against 50 nA). Not fixed in the bench's files: dt wants a clamp to VSS while VRUN is low, or
+   gt_start's reference a cut on VRUN.
+17. **ngspice 45 says "dc value used for op instead of transient time=0 value"** for a DC source
+   given a pwl by `alter`, yet the initial transient solution takes the pwl's value at 0 (a
+   two-node scratch deck: VDD and its RC node at 0 V). The power-up run sets dc = 0 beside each
+   pwl, so both agree and the note is gone.
 
 ## Layout of the core (layout/gt_core.py)
 
