@@ -113,12 +113,15 @@ def sleep_figures(d, vdd):
             raise m.MeasureError(f"CLK not running in the microsecond before the fall at {tf:.4g} s")
     if sorted(phases) != ["high", "low"]:
         raise m.MeasureError(f"WAKE fell with CLK {phases}, one in each phase expected")
-    for i, ph in enumerate(phases):
-        out[f"stop_clk_{ph}_ns"] = 1e9 * time_to_rest(t, d, falls[i], rises[i + 1], 0.05 * vdd)
-    out["stop_ns"] = max(out["stop_clk_high_ns"], out["stop_clk_low_ns"])
+    stops = [time_to_rest(t, d, falls[i], rises[i + 1], 0.05 * vdd) for i in range(2)]
+    for ph, stop in zip(phases, stops):
+        out[f"stop_clk_{ph}_ns"] = 1e9 * stop
+    out["stop_ns"] = 1e9 * max(stops)
     t0, t1 = falls[1] + T_ASLEEP[0], falls[1] + T_ASLEEP[1]
     if t1 > rises[2]:
         raise m.MeasureError("the third wake comes before the sleep current's window ends")
+    if falls[1] + stops[1] > t0:
+        raise m.MeasureError("a node still moves in the sleep current's window")
     out.update(pin_currents(t, d, t0, t1))
     # the early fall: a cold wake from the fresh sleep, no CLK edge before WAKE falls again
     vctrl_mv = 1e3 * m.value_at(t, d["v(xdut.vctrl)"], rises[2])

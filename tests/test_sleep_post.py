@@ -224,6 +224,12 @@ def test_warm_third_wake_fails(tmp_path, monkeypatch, capsys, good_powerup):
         run(tmp_path, monkeypatch, capsys, sleep_run(vctrl_wake3=0.02), good_powerup)
 
 
+def test_sleep_not_fresh_at_the_third_wake_fails(tmp_path, monkeypatch, capsys, good_powerup):
+    # the clock of the second run still going in the sleep current's window
+    with pytest.raises(m.MeasureError, match="still moves"):
+        run(tmp_path, monkeypatch, capsys, sleep_run(runs_on=(300e-9, 12e-6)), good_powerup)
+
+
 def test_early_stop_beyond_the_run_fails(tmp_path, monkeypatch, capsys, good_powerup):
     text = sleep_run(early_pulse=(84.6e-6, 99e-6))
     with pytest.raises(m.MeasureError, match="still away"):
