@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""trim search at 1 MHz in one run (mid code, computed code, its neighbour), then 100 kHz at tt.
+"""trim search at 1 MHz in one run (mid code, computed code, its neighbour), then at tt a cold wake
+at 100 kHz at the code picked.
 
 The run pauses after each code's segment to set the next code; the figures come from the
 waveform: each code's ratio over the last 10 canary cycles it was in force, read from the TRIM pins.
+The 100 kHz run starts asleep from its operating point; its ratio is the mean of its last 5 cycles,
+which must lie within SETTLED_PCT of the 5 before them.
 """
 import math
 import os
@@ -16,7 +19,11 @@ import measure as m  # noqa: E402
 MID = 7
 TARGET = 7.5
 T1, T2, T3 = 35e-6, 57e-6, 79e-6      # ends of the three 1 MHz segments
-T_LOW = 190e-6                        # the 100 kHz segment at tt (14 cycles to settle, 5 measured)
+T_LOW = 250e-6                        # the 100 kHz run at tt: 25 canary cycles; the ratio was
+# still 1.5% under its final one 12 cycles after the wake (170 us: rise 26.8% against 31.9%)
+SETTLED_PCT = 1.0                     # the last 5 cycles against the 5 before them
+# its largest step: fVCO near 1 MHz; 8 ns against 4 ns moved fVCO by 0.01% (design notes, set-up 7)
+TMAX_LOW = 8e-9
 
 # IREF calibration on the canary alone (the frequency is close to proportional to IREF); the
 # whole generator would cost a 2 ns step over every calibration run
@@ -124,7 +131,7 @@ def control(low, ir1, ir2):
          "let v0 = 0", "let v1 = 0", "let v2 = 0", "let v3 = 0", "let ts = 0", "let ts2 = 0",
          "let tw = 0",
          f"let ir1 = {ir1:.6g}", f"let ir2 = {ir2:.6g}"]
-    t_end = T3 + (T_LOW if low else 0)
+    t_end = T3 + (1e-6 if low else 0)       # at tt the pause at T3 picks the code for 100 kHz
     c += ["alter @iref[pwl] = [ 0 $&ir1 1 $&ir1 ]",
           f"stop when time > {T1:.4g}",
           f"tran 10n {t_end:.4g} 0 2n",
@@ -159,19 +166,22 @@ def control(low, ir1, ir2):
               "let best = abs(ln(r7/7.5))",
               "if abs(ln(r2/7.5)) < best\n  let cn = c2\n  let best = abs(ln(r2/7.5))\nend",
               "if abs(ln(r3/7.5)) < best\n  let cn = c3\nend",
-              SETCODE,
-              "let ts = time[length(time)-1] + 1n",
-              "let ts2 = ts + 1n",
-              "alter @iref[pwl] = [ 0 $&ir1 $&ts $&ir1 $&ts2 $&ir2 1 $&ir2 ]"]
+              SETCODE]
     c += ["resume",
           "wrdata trim.dat v(xdut.osc) v(clk) v(trim0) v(trim1) v(trim2) v(trim3)"]
+    if low:
+        c += ["alter @iref[pwl] = [ 0 $&ir2 1 $&ir2 ]",
+              f"tran 10n {T_LOW:.4g} 0 {TMAX_LOW * 1e9:.4g}n",
+              "wrdata trim_slow.dat v(xdut.osc) v(clk) v(trim0) v(trim1) v(trim2) v(trim3)"]
     return "\n".join(c)
 
 
 def canary_deck(low):
     cal1 = CALIBRATE.format(tcal="25u", f="1e6", name="ir1", r1=5, r2=15, nper=10)
+    # from ir1/10, near proportional to the rate, two runs reach the 1% the figures need
     cal2 = (CALIBRATE.format(tcal="75u", f="1e5", name="ir2", r1=3, r2=6, nper=3)
-            .replace("let k = 0", "let ir = ir1/10\nlet k = 0", 1)) if low else ""
+            .replace("let k = 0", "let ir = ir1/10\nlet k = 0", 1)
+            .replace("while k < 3", "while k < 2", 1)) if low else ""
     return CANARY.format(hdr=os.environ["SIGNOFF_HEADER"], net=os.environ["SIGNOFF_NETLIST"],
                          cal1=cal1, cal2=cal2)
 
@@ -197,8 +207,9 @@ def calibrated(log, name):
     return v
 
 
-def analyse(d, vdd, low):
-    """Figures from the waveform: {code: ratio at 1 MHz}, and at tt (code, ratio at 100 kHz)."""
+def analyse(d, vdd, low, d_low=None):
+    """Figures from the waveforms: {code: ratio at 1 MHz}, and at tt (code, ratio at 100 kHz) from
+    the 100 kHz run's own waveform d_low."""
     t = d["time"]
     oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise")
     ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise")
@@ -218,12 +229,22 @@ def analyse(d, vdd, low):
         raise m.MeasureError(f"codes measured: {sorted(results)}")
     low_result = None
     if low:
-        edges = [e for e in oe if e > T3]
+        if d_low is None:
+            raise m.MeasureError("no 100 kHz waveform")
+        tl = d_low["time"]
+        edges = m.crossings(tl, d_low["v(xdut.osc)"], vdd / 2, "rise")
         fosc = m.frequency(edges, 5)
         if abs(fosc / 1e5 - 1) > 0.01:
-            raise m.MeasureError(f"100 kHz segment: canary at {fosc:.4g} Hz, not 100 kHz within 1%")
-        code_low = segs[-1][0]
-        low_result = (code_low, m.mean_ratio(edges, ce, 5)[0])
+            raise m.MeasureError(f"100 kHz run: canary at {fosc:.4g} Hz, not 100 kHz within 1%")
+        segs_low = m.code_segments(tl, [d_low[f"v(trim{i})"] for i in range(4)], vdd)
+        if len(segs_low) != 1:
+            raise m.MeasureError(f"the code changed during the 100 kHz run: {segs_low}")
+        ce_low = m.crossings(tl, d_low["v(clk)"], vdd / 2, "rise")
+        r100, t0, _ = m.mean_ratio(edges, ce_low, 5)
+        before = m.mean_ratio([e for e in edges if e <= t0], ce_low, 5)[0]
+        if abs(r100 / before - 1) * 100 > SETTLED_PCT:
+            raise m.MeasureError(f"100 kHz run not settled: ratio {before:.4f} then {r100:.4f}")
+        low_result = (segs_low[0][0], r100)
     return results, low_result
 
 
@@ -237,7 +258,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = m.read_wrdata(os.path.join(wd, "trim.dat"),
                       ["v(xdut.osc)", "v(clk)"] + [f"v(trim{i})" for i in range(4)])
-    results, low_result = analyse(d, vdd, low)
+    d_low = m.read_wrdata(os.path.join(wd, "trim_slow.dat"),
+                          ["v(xdut.osc)", "v(clk)"] + [f"v(trim{i})" for i in range(4)]) if low else None
+    results, low_result = analyse(d, vdd, low, d_low)
     for line in report(results, low_result):
         print(line)
 

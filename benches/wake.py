@@ -42,12 +42,53 @@ def canary_deck():
     return text.replace('echo "cal_ir2 = $&ir2"\n', 'echo "cal_ir2 = $&ir2"\n' + CANARY_ECHO)
 
 
-def wake_pwl(glitches):
-    """WAKE's source: the wake, the sleep, the second wake, then each glitch (a, w) placed."""
+GLITCH_GEN = """\
+* WAKE's glitches: in a window from each arming time, the first CLK fall clocks a flop 20 ns
+* later, whose rise and its copy delayed by the glitch's width make WAKE's low pulse; the windows
+* keep the flops' events to a few hundred ns. The base sequence vwk and the pulses meet in a gate
+* and reach WAKE through a 1 ns bridge and the fixture's 1 kOhm
+{windows}
+aadc [wkb {wins}] [dwk {dwins}] gadc
+.model gadc adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}})
+{flops}
+.model gdff d_dff(clk_delay=20n set_delay=1p reset_delay=1p)
+.model ginv d_inverter(rise_delay=1p fall_delay=1p)
+.model gand d_and(rise_delay=1p fall_delay=1p)
+.model gnor d_nor(rise_delay=1p fall_delay=1p)
+ahi ghi ghigh
+.model ghigh d_pullup
+alo glo glow
+.model glow d_pulldown
+anor [{pulses}] gnone gnor
+awk [dwk gnone] dwake gand
+adac [dwake] [wks] gdac
+.model gdac dac_bridge(out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n)
+"""
+
+
+def glitch_gen():
+    windows, flops, wins, dwins, pulses = [], [], [], [], []
+    for k, (arm, w) in enumerate(zip(T_ARM, wp.GLITCHES)):
+        windows += [f"vwin{k} win{k} 0 pwl(0 0 {arm:.6g} 0 {arm + 1e-9:.6g} 1 {arm + 0.3e-6:.6g} 1 "
+                    f"{arm + 0.301e-6:.6g} 0)",
+                    f"bgc{k} gc{k} 0 v=v(clk)*v(win{k})"]
+        wins.append(f"gc{k}")
+        dwins.append(f"dgc{k}")
+        flops += [f"agi{k} dgc{k} dgcb{k} ginv",
+                  f"aff{k} ghi dgcb{k} glo glo q{k} nq{k} gdff",
+                  f"agd{k} q{k} qd{k} gdl{k}",
+                  f".model gdl{k} d_buffer(rise_delay={w:.6g} fall_delay={w:.6g})",
+                  f"agn{k} qd{k} qdb{k} ginv",
+                  f"agp{k} [q{k} qdb{k}] p{k} gand"]
+        pulses.append(f"p{k}")
+    return GLITCH_GEN.format(windows="\n".join(windows), wins=" ".join(wins), dwins=" ".join(dwins),
+                             flops="\n".join(flops), pulses=" ".join(pulses))
+
+
+def wake_pwl():
+    """WAKE's base sequence: the wake, the sleep, the second wake."""
     s = [0, 0, "1u", 0, "1.001u", "$&vd", f"{T_FALL:.6g}", "$&vd", f"{T_FALL + 1e-9:.6g}", 0,
          f"{T_FALL + wp.T_SLEEP:.6g}", 0, f"{T_FALL + wp.T_SLEEP + 1e-9:.6g}", "$&vd"]
-    for k in range(glitches):
-        s += [f"$&ga{k}", "$&vd", f"$&gb{k}", 0, f"$&gc{k}", 0, f"$&gd{k}", "$&vd"]
     return "alter @vwk[pwl] = [ " + " ".join(str(x) for x in s) + " ]"
 
 
@@ -55,34 +96,24 @@ def control(ir1, ir2, ir3):
     t_step = wp.T_STEP
     c = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
          f".include {ROOT}/benches/ctl/vectors.inc",
-         f"let ir1 = {ir1:.6g}", f"let ir2 = {ir2:.6g}", f"let ir3 = {ir3:.6g}"]
-    c += [f"let g{x}{k} = 0" for k in range(len(T_ARM)) for x in "abcd"]
-    c += [f"alter @iref[pwl] = [ 0 $&ir1 {t_step:.6g} $&ir1 {t_step + 1e-9:.6g} $&ir2 1 $&ir2 ]",
-          wake_pwl(0),
-          "let cn = 5",
-          f"stop when time > {T_TRIM[0]:.6g}",
-          f"tran 10n {T_END:.6g} 0 2n"]
+         f"let ir1 = {ir1:.6g}", f"let ir2 = {ir2:.6g}", f"let ir3 = {ir3:.6g}",
+         f"alter @iref[pwl] = [ 0 $&ir1 {t_step:.6g} $&ir1 {t_step + 1e-9:.6g} $&ir2 1 $&ir2 ]",
+         wake_pwl(),
+         "let cn = 5",
+         f"stop when time > {T_TRIM[0]:.6g}",
+         f"tran 10n {T_END:.6g} 0 2n"]
     for k, tt in enumerate(T_TRIM):
         if k:
             c += [f"stop when time > {tt:.6g}", "resume"]
         c += ["delete all", f"let tnow = {tt:.6g}", f".include {ROOT}/benches/ctl/trimcode.inc"]
-    c += ['echo "code = $&cn"']
-    for k, (arm, w) in enumerate(zip(T_ARM, wp.GLITCHES)):
-        # each pause waits for an edge: first CLK high, then its fall
-        c += [f"stop when time > {arm:.6g}", "resume", "delete all",
-              "stop when clk > $&vh", "resume", "delete all",
-              "stop when clk < $&vh", "resume", "delete all",
-              f"let ga{k} = time[length(time)-1] + 20n",
-              f"let gb{k} = ga{k} + 1n",
-              f"let gc{k} = ga{k} + {w:.6g}",
-              f"let gd{k} = gc{k} + 1n",
-              wake_pwl(k + 1)]
-    c += ["resume",
+    c += ['echo "code = $&cn"',
+          "resume",
           "wrdata wake.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl) v(trim0) v(trim1) v(trim2) v(trim3)",
           "* run 2: asleep from the operating point, a cold wake with the canary at 100 kHz",
           "alter @iref[pwl] = [ 0 $&ir3 1 $&ir3 ]",
-          "alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd ]",
-          f"tran 10n {T_SLOW:.6g} 0 {TMAX_SLOW * 1e9:.6g}n",
+          "alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd ]"]
+    c += [f"alter @vwin{k}[pwl] = [ 0 0 1 0 ]" for k in range(len(T_ARM))]
+    c += [f"tran 10n {T_SLOW:.6g} 0 {TMAX_SLOW * 1e9:.6g}n",
           "wrdata wake_slow.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl)"]
     return "\n".join(c)
 
@@ -90,6 +121,10 @@ def control(ir1, ir2, ir3):
 def deck(ir1, ir2, ir3):
     with open(os.path.join(HERE, "fixture.inc")) as fh:
         fixture = fh.read().replace("$ROOT", ROOT)
+    base = "vwk wks 0 pwl(0 0 {twake} 0 {twake+1n} {vdd})\n"
+    if base not in fixture:
+        raise m.MeasureError("benches/fixture.inc: no WAKE source to drive the glitch generator")
+    fixture = fixture.replace(base, base.replace("vwk wks", "vwk wkb") + glitch_gen())
     return ("wake: trim, the shortest sleep, a cold wake, WAKE glitches, a canary step; a cold wake "
             "at 100 kHz\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"

@@ -19,7 +19,8 @@ glitch_peak, glitch_runt_pct: over the windows from each glitch to GLITCH_WINDOW
 largest fVCO of a canary cycle over the settled value, and the narrowest CLK pulse as a share of
 the settled period; each glitch's own figures too.
 overshoot_pct: after the canary's step from 1 MHz to 500 kHz.
-vctrl_asleep_mv: VCTRL at the second wake (a cold sleep if it is near 0).
+vctrl_asleep_mv: VCTRL at the second wake (a cold sleep if it is near 0); CLK must be low from
+T_STOP after WAKE fell until then.
 """
 import os
 import sys
@@ -32,6 +33,7 @@ GLITCHES = (3e-9, 10e-9, 20e-9)   # WAKE low in the settled loop, in this order
 GLITCH_WINDOW = 7e-6    # each glitch's figures over this long after it
 T_STEP = 115e-6         # canary 1 MHz -> 500 kHz
 COLD_MV = 5.0           # VCTRL at the second wake above this: not a cold sleep
+T_STOP = 1e-6           # CLK low from this long after WAKE falls (the sleep_stop row's bound)
 WIDTH_TOL = 0.1         # a glitch's width at VDD/2 against its nominal
 COLS = ["v(xdut.osc)", "v(clk)", "v(wake)", "v(xdut.vctrl)"]
 
@@ -63,6 +65,10 @@ def fast(d, vdd):
     if abs(asleep / T_SLEEP - 1) > WIDTH_TOL:
         raise m.MeasureError(f"asleep {asleep * 1e6:.3f} us, not {T_SLEEP * 1e6:.3f} us")
     t_wake = rises[1]
+    late = [e for x in ("rise", "fall") for e in m.crossings(t, d["v(clk)"], vdd / 2, x, t_from=falls[0] + T_STOP)
+            if e < t_wake]
+    if late or m.value_at(t, d["v(clk)"], t_wake) > vdd / 2:
+        raise m.MeasureError(f"CLK not low from {T_STOP * 1e9:.0f} ns after WAKE fell until the second wake")
     glitches = list(zip(falls[1:], rises[2:]))
     for (a, b), w in zip(glitches, GLITCHES):
         if abs((b - a) / w - 1) > WIDTH_TOL:

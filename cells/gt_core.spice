@@ -5,5 +5,5 @@
 xboost VDD VSS WAKE VRUN OSC TRIM0 TRIM1 TRIM2 TRIM3 IUPREF VCTRL gt_boost
 xdis VDD VSS VCO VCTRL gt_discharge
 xvco VDD VSS WAKE VCTRL VCO VRUN gt_vco
-xstart VDD VSS IBP VCTRL gt_start
+xstart VDD VSS IBP VCTRL VRUN gt_start
 .ends gt_core

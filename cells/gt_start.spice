@@ -4,7 +4,7 @@
 * canary's rate, so the trip follows the balance with the rate and the corner, and the start
 * stops below balance at 100 kHz as at 1 MHz. No flag: a glitch or a supply ramp leaves
 * nothing armed.
-.subckt gt_start VDD VSS IBP VCTRL
+.subckt gt_start VDD VSS IBP VCTRL VRUN
 * reference IREF/4: four of the canary's pmos starver unit (W 1, L 1, carries IREF) in series,
 * a ratio that holds from weak to strong inversion; IBP rests at VDD asleep, so all is off then
 XSA1 sa1 IBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,6 +17,11 @@ XDET1 dt VCTRL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4
 XDET2 dt VCTRL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDET3 dt VCTRL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDET4 dt VCTRL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dt held at VSS while VRUN is low: a reset under way with the canary still running charged dt,
+* which then leaked out through its diode x400 onto VCTRL asleep (10.8 nA at tt, sleep bench)
+XIP vrs VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN vrs VRUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCL dt vrs VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the excess into a diode, x20 into a pmos diode, x20 onto VCTRL: about 4 uA, 200 mV/us at
 * 1 MHz, and a tenth of that at 100 kHz (at half that the ramp took 7 canary cycles at 100 kHz)
 XDD dt dt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

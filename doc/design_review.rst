@@ -3,7 +3,8 @@ gyrotrack: design review table
 
 The plan's design review (one round, before any design work) found R1 to R10; a second set of
 cases, S1 and S2, came from a later reading of the plan and the specification; a review of the
-landed design (main at b70dbf4) found R11 to R16; R21 came from a later review. Each finding is
+landed design (main at b70dbf4) found R11 to R16; a review of the start-up assist (main at
+372d326) found R17 to R21. Each finding is
 kept here with its failing case, its severity, the fix taken, the test or run that covers it, and
 its result so far. Results name the run that made them; "extracted core" means the whole generator with gt_core
 from its matched extraction and the other blocks as hand-written netlists.
@@ -216,6 +217,43 @@ from its matched extraction and the other blocks as hand-written netlists.
      - ``python3 layout/gt_core.py`` at 8f7056d: B0 and B1 +0.00, B2 +1.20, B3 +1.60, X +0.80,
        Y +0.27 um in x, 0.00 in y, as the review found. Said in the datasheet; the pitch was not
        evened (it would widen the array by about 6 um and lengthen X's and the bits' wires).
+   * - R17
+     - The start-up ramp stopped at the VCO's first edge whatever the canary did: a cold wake at
+       100 kHz ran CLK at 7.9 / 4.4 / 9.4 times its final rate over a canary cycle, gave pulses
+       down to 0.1% of the settled period and settled in 50..87 us.
+     - serious
+     - The ramp and its flag are gone; gt_start lifts VCTRL while a replica of the VCO's starving
+       nmos carries less than IREF/4 from the canary's pmos bias, so the stop follows the balance
+       of the canary rate in use (the canary's rate and the trip both follow IREF).
+     - wake bench at every corner: a cold wake at 1 MHz and at 100 kHz at the corner's code
+       (wake_fast, wake_slow, wake_peak, wake_runt)
+     - RESULT_R17
+   * - R18
+     - The I_UP kick pulled the mirror's diode down until the canary's first high phase, so I_UP
+       ran at a fifth of the kick's microamps and lifted VCTRL 36..84 mV before the first boost.
+     - serious
+     - I_UP's output is cut (XMPOS, on the kick's flag) while the kick runs.
+     - the same 100 kHz and 1 MHz wakes (wake_peak)
+     - RESULT_R18
+   * - R19
+     - A WAKE glitch in a settled loop cleared the assist's flags while VCTRL was barely reset, and
+       the ramp and kick ran again: up to 4.45 times the settled rate and 1.4% pulses.
+     - serious
+     - No flag arms the start any more: a WAKE low caught by the VCO's latch stops the clock low
+       and starts the reset, and the restart begins from the VCTRL left, lifted back to the preset's
+       trip if under it. The datasheet gives 2 us as the shortest sleep.
+     - wake bench at every corner: WAKE low for 3, 10 and 20 ns, each 20 ns after a CLK fall in the
+       settled 1 MHz loop (glitch_peak, glitch_runt); the bench's own sleep is the 2 us one, with
+       CLK low, VCTRL under 5 mV at the wake and the cold wake's rows after it
+     - RESULT_R19
+   * - R20
+     - Power-up with WAKE high left the assist's flags set, so the clock settled 38..69 us after
+       VDD reached 90%; XQR2 at L = 0.15 was off asleep with VDD across it.
+     - minor
+     - The preset has no state; XQR2 is gone (gt_start's pfets are L = 1).
+     - sleep bench at every corner: VDD from 0 in 10 us with WAKE, TRIM and the references on
+       (powerup_settle, powerup_runt)
+     - RESULT_R20
    * - R21
      - Test mode: START held the datasheet's two canary periods with the canary a little slow can
        be seen on one OSCT edge only; the SCK side's copy of START from OSCT (the second

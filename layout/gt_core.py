@@ -269,7 +269,8 @@ B = ["XMG1|XMG3", "XMG2|XMG4", "XMG5|XMG6", "XMp1a|XMp1c", "XMp1b|XMp1d", "XMp1e
      "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK", "|XMPO", "|XMPOS",
      "XKA1|", "XKA3|XKA4", "XKA5|XKA6", "XKA2|", "XKP1|", "XKP2|"]
 # the start preset: reference and bleed stacks over the replica, then the mirrors
-ST = ["|XSA1+XSA2+XSA3+XSA4", "XDET1|", "XDET2|", "|XSB1+XSB2+XSB3+XSB4", "XDET3|", "XDET4|", "XDD|XRP",
+ST = ["XIN|XIP", "XCL|", "|XSA1+XSA2+XSA3+XSA4", "XDET1|", "XDET2|", "|XSB1+XSB2+XSB3+XSB4", "XDET3|", "XDET4|",
+      "XDD|XRP",
       "XDM1|XRO1", "XDM2|XRO2", "XDM3|XRO3", "|XRO4", "|XRO5", "|XRO6"]
 REGIONS = [[("xboost/", M), ("xvco/", V0)], [("xvco/", V1)], [("xvco/", V2)], [("xdis/", D), ("xboost/", S)],
            [("xboost/", B)], [("xstart/", ST)]]

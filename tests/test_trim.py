@@ -5,6 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure as m  # noqa: E402
 import trim  # noqa: E402
 
 
@@ -95,3 +96,47 @@ def test_report_fails_when_the_100k_code_is_not_the_picked_one():
 def test_report_needs_the_mid_code():
     with pytest.raises(trim.m.MeasureError):
         trim.report({5: 7.42, 4: 7.2}, None)
+
+
+def _clock(t0, t1, f):
+    out, te = [], t0
+    while te + 0.5 / f < t1:
+        te += 0.5 / f
+        out.append(te)
+    return out
+
+
+def _wave(segs, f_osc, t_end, vdd=1.8):
+    """A waveform dict: OSC at f_osc, CLK at ratio x f_osc and TRIM at code over each (t0, t1,
+    code, ratio) stretch."""
+    osc = _clock(0, t_end, f_osc)
+    clk = [e for (t0, t1, c, r) in segs for e in _clock(t0, t1, r * f_osc)]
+    grid = sorted(set([k * 0.5e-6 for k in range(int(t_end / 0.5e-6) + 1)] +
+                      [e + s for e in osc + clk + [s0[0] for s0 in segs] for s in (-0.1e-9, 0.1e-9)]))
+    lv = lambda edges, t: sum(1 for e in edges if e <= t) % 2
+    code = lambda t: next((c for (t0, t1, c, r) in segs if t0 <= t < t1), segs[-1][2])
+    d = {"time": grid, "v(xdut.osc)": [vdd * lv(osc, t) for t in grid], "v(clk)": [vdd * lv(clk, t) for t in grid]}
+    for i in range(4):
+        d[f"v(trim{i})"] = [vdd * ((code(t) >> i) & 1) for t in grid]
+    return d
+
+
+def test_analyse_reads_each_code_and_the_100khz_run():
+    d = _wave([(0, trim.T1, 7, 8.0), (trim.T1, trim.T2, 6, 7.7), (trim.T2, trim.T3, 5, 7.4)], 1e6, trim.T3)
+    d_low = _wave([(0, trim.T_LOW, 5, 9.75)], 1e5, trim.T_LOW)
+    results, low = trim.analyse(d, 1.8, True, d_low)
+    assert results[7] == pytest.approx(8.0, rel=2e-3) and results[5] == pytest.approx(7.4, rel=2e-3)
+    assert low[0] == 5 and low[1] == pytest.approx(9.75, rel=2e-3)
+
+
+def test_analyse_fails_without_or_with_a_moving_100khz_run():
+    d = _wave([(0, trim.T1, 7, 8.0), (trim.T1, trim.T2, 6, 7.7), (trim.T2, trim.T3, 5, 7.4)], 1e6, trim.T3)
+    with pytest.raises(m.MeasureError, match="no 100 kHz waveform"):
+        trim.analyse(d, 1.8, True, None)
+    d_low = _wave([(0, 60e-6, 5, 9.75), (60e-6, trim.T_LOW, 6, 9.9)], 1e5, trim.T_LOW)
+    with pytest.raises(m.MeasureError, match="code changed"):
+        trim.analyse(d, 1.8, True, d_low)
+    # still rising by 3% over the last ten cycles
+    d_low = _wave([(0, 200e-6, 5, 9.4), (200e-6, trim.T_LOW, 5, 9.7)], 1e5, trim.T_LOW)
+    with pytest.raises(m.MeasureError, match="not settled"):
+        trim.analyse(d, 1.8, True, d_low)

@@ -51,8 +51,10 @@ def write_fast(tmp_path, narrow=(), vctrl_at_wake=0.0, glitches=GL, slow_until=6
     mid = [(slow_until, 115e-6, F1)]
     if fast:
         mid = [(slow_until, fast[0], F1), fast, (fast[1], 115e-6, F1)]
-    clk = plant(clock_edges([(1e-6, 56e-6, F1), (t2, slow_until, F1 / 2)] + mid +
-                            [(115e-6, 119e-6, 4.0e6), (119e-6, 160e-6, 4.5e6)]), narrow)
+    awake = clock_edges([(1e-6, 56e-6, F1)])
+    awake = awake[:len(awake) // 2 * 2]          # CLK stops low
+    clk = plant(awake + clock_edges([(t2, slow_until, F1 / 2)] + mid +
+                                    [(115e-6, 119e-6, 4.0e6), (119e-6, 160e-6, 4.5e6)]), narrow)
     wake = [1e-6, 56e-6, t2] + [x for (a, w) in glitches for x in (a, a + w)]
     edges = sorted(set(osc + clk + wake + [25e-6]))
     grid = sorted(set([k * 1e-6 for k in range(161)] + [e + s for e in edges for s in (-0.1e-9, 0.1e-9)]))
@@ -156,6 +158,19 @@ def test_a_warm_sleep_fails(tmp_path, monkeypatch, capsys):
     write_fast(tmp_path, vctrl_at_wake=0.3)
     write_slow(tmp_path)
     with pytest.raises(m.MeasureError, match="not a cold sleep"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_a_clock_running_asleep_fails(tmp_path, monkeypatch, capsys):
+    write_fast(tmp_path, asleep=2e-6, fast=None)
+    write_slow(tmp_path)
+    p = tmp_path / "wake.dat"
+    rows = [ln.split() for ln in p.read_text().splitlines()]
+    for r in rows[1:]:
+        if 56.9e-6 < float(r[0]) < 57.1e-6:
+            r[2] = f"{VDD:.12e}"
+    p.write_text("\n".join(" ".join(r) for r in rows) + "\n")
+    with pytest.raises(m.MeasureError, match="CLK not low"):
         run(tmp_path, monkeypatch, capsys)
 
 

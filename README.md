@@ -14,9 +14,11 @@ with the VCO's starving NMOS in subthreshold, so a slower canary settles VCTRL l
 ratio grows. C_UP is 10 cap_mim_m3_1 units plus a 4-bit binary array of the same unit (TRIM3..0),
 C_DN is 6 units: C_UP/C_DN spans 1.67 to 4.17. The boost cell, discharge cell and VCO are drawn
 as one core (gt_core) by a gdstk script; every whole-generator bench simulates its extraction.
-A start-up assist ramps VCTRL from a cold sleep until the VCO's first edge, so the clock is within
-10% of its final rate in under 20 us; asleep the IP opens its reference pins and every node rests
-at a rail. A production test mode in SystemVerilog (gt_testmode) counts CLK over 64 canary cycles and shifts
+A start-up preset (gt_start) lifts VCTRL from a cold sleep to a few tens of mV under the balance
+of the canary rate in use, set by the same IREF that sets the canary, so the clock comes within
+10% of its final rate in a dozen canary cycles at 100 kHz as at 1 MHz without running past it,
+and a WAKE glitch or a supply ramp leaves nothing armed; asleep the IP opens its reference pins
+and every node rests at a rail. A production test mode in SystemVerilog (gt_testmode) counts CLK over 64 canary cycles and shifts
 the count out, so that a tester can pick the trim code; a Python model of the balance, fed from
 block runs at each corner, predicts the ratio at 1 MHz and 100 kHz, the mismatch spread after trim
 and an estimate of period jitter.
@@ -29,14 +31,15 @@ and an estimate of period jitter.
         │ 11-stage  │  │   │   C_UP = (10+TRIM)·Cu   C_CTRL 19.4 pF                │
         │ starved   │  │   │   I_UP = IUPREF/5 ≈ 2 nA; VCTRL reset while VRUN=0     │
         │ IREF open │  │   │   stop pull-up on VCTRL while WAKE=0 and VRUN=1        │
-        │ asleep    │  │   │   IUPREF open asleep; I_UP kick until the first boost  │
+        │ asleep    │  │   │   IUPREF open asleep; I_UP cut until the first boost   │
+        │           │ IBP  │ gt_start: replica of the VCO starver against IREF/4   │
+        │ pmos bias ├──┼──►│   lifts VCTRL to 20..40 mV under balance, any rate    │
         └───────────┘  │   │                                                       │
  TRIM[3:0] ────────────┼──►│ gt_discharge: φa MN3 Y→VCTRL ; φb MN4 Y→VSS           │
  IUPREF ───────────────┼──►│   C_DN = 6 Cu; C_UP and C_DN units in one             │
                        │   │   common-centroid array with a dummy ring             │
                        │   │ gt_vco: 5-stage ring starved both sides from VCTRL,   │
-                       │   │   Schmitt restore, glitch-free WAKE latch,            ├─► VCO
-                       │   │   start-up ramp on VCTRL until the first VCO edge     │
+                       │   │   Schmitt restore, glitch-free WAKE latch             ├─► VCO
  TEST ─►┌───────────┐  │   └───────────────────────────────────────────────────────┘
         │ gt_oscout │◄─┘                 VCO ─► gt_buffer (4 stages, taper ~3.4) ─► CLK (150 fF)
         └───────────┘─► OSCT (canary clock for production test, low unless TEST)

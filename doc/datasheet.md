@@ -58,10 +58,26 @@ grows. Each boost moves V_CTRL by about 10 mV, so fVCO within one canary cycle s
 +-15..20%: the technique's own ripple. Every ratio in this manual is averaged over whole canary
 cycles from timed edges.
 
-**Wake.** From WAKE rising a start-up assist ramps V_CTRL (a pull-up of about 115 mV/us at tt,
-55 at ss_cold, 190 at ff_hot) until the VCO's first rising edge, and pulls I_UP's mirror on until
-the first boost; the loop then settles from 10..35 mV below balance (wake_fast, wake_settle).
-Without the assist V_CTRL climbed from 0 at about 13 mV a canary cycle and the loop took 35..51 us.
+**Wake.** From WAKE rising the start preset gt_start lifts V_CTRL while a replica of the VCO's
+starving nmos carries less than IREF/4, taken from the canary's pmos bias: about 4 uA (some
+200 mV/us) at 1 MHz and a tenth of that at 100 kHz, easing off over the last tens of mV. IREF sets
+the canary's rate and the replica's trip alike, so the preset stops some 20..40 mV under the
+balance of the canary rate in use, at 100 kHz as at 1 MHz, and the loop closes the rest without
+running past its final rate (rows wake_fast, wake_slow, wake_peak, wake_runt). The preset has no
+state: it acts whenever V_CTRL is under its trip and the canary runs, and adds nothing above it.
+I_UP's diode is pulled on from the wake until the first boost request, with I_UP's output cut
+meanwhile, so I_UP comes up in about 2 us and adds no charge before its time.
+**Glitches and the shortest sleep.** WAKE low for any time while CLK is low reaches the VCO's
+enable latch: the clock stops low, VRUN falls and V_CTRL's reset starts; when WAKE returns the ring
+restarts from the V_CTRL left, and the preset lifts V_CTRL back to its trip if it fell under it.
+A short WAKE pulse thus ends in a clean stop and restart, with fVCO at or below its settled value
+and no runt (rows glitch_peak and glitch_runt: 3, 10 and 20 ns in CLK's low phase); while CLK is
+high a pulse that ends before the clock's next low does not stop the clock (the canary and the
+boost, which take WAKE directly, pause for its length). WAKE low for 2 us or more is a
+sleep: the clock stops low, V_CTRL is reset to under 5 mV and the next wake is a cold one (the
+wake bench sleeps exactly 2 us before its cold wake).
+**Power-up.** A supply ramp with WAKE high starts as a wake: no flag to come up in a wrong state
+(rows powerup_settle and powerup_runt, VDD from 0 in 10 us).
 **Sleep.** WAKE falling lets the running CLK phase finish, stops the clock low and then resets
 V_CTRL; if WAKE falls before the VCO's first edge, a weak pull-up on V_CTRL ends the stalled
 ring's last pulse first. Asleep every node rests at a rail, IREF and IUPREF are open (no reference
