@@ -25,7 +25,7 @@ def square(f, duty, tr, t_end, t0=0.5e-6):
     return pts
 
 
-def wave(code_change=70e-6, codes=(5, 6), r=(7.4, 7.5), duty=0.48, tr=0.1e-9, t_end=123.5e-6):
+def wave(code_change=30e-6, codes=(5, 6), r=(7.4, 7.5), duty=0.48, tr=0.1e-9, t_end=73.5e-6):
     """osc at 1 MHz, clk at r[0] x 1 MHz until code_change and r[1] after, TRIM pins codes[0]
     then codes[1], VDD current 9 uA; the time points are every corner of every wave"""
     osc = square(1e6, 0.5, 2e-9, t_end)
@@ -55,8 +55,8 @@ def test_known_answer():
 
 
 def test_unchanged_code_reads_the_default_before_the_trim_step():
-    # the code stays 5: ratio still comes from the cycles before 70 us, not from the end
-    f = cp.figures(wave(code_change=100e-6, codes=(5, 5), r=(7.3, 7.6)), VDD)
+    # the code stays 5: ratio still comes from the cycles before 30 us, not from the end
+    f = cp.figures(wave(code_change=45e-6, codes=(5, 5), r=(7.3, 7.6)), VDD)
     assert f["ratio"] == pytest.approx(7.3, rel=2e-3)
     assert f["ratio_trim"] == pytest.approx(7.6, rel=2e-3)
     assert f["code"] == 5
@@ -70,9 +70,9 @@ def test_wrong_start_code_fails():
 def test_late_code_change_fails():
     # the last code set 10 us before the fine window has not settled
     with pytest.raises(m.MeasureError):
-        cp.figures(wave(code_change=110e-6), VDD)
+        cp.figures(wave(code_change=60e-6), VDD)
 
 
 def test_no_fine_window_fails():
     with pytest.raises(m.MeasureError):
-        cp.figures(wave(t_end=119e-6), VDD)
+        cp.figures(wave(t_end=69e-6), VDD)

@@ -60,6 +60,14 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    (-0.02 / -0.9%), duty 45.417 -> 45.390 and 44.902 -> 44.911%, rise 0.1574 -> 0.1568 and 0.0729
    -> 0.0726 ns, fall 0.0766 -> 0.0758 and 0.0514 -> 0.0510 ns (-1.1 / -0.8%).
 
+7. **The 100 kHz runs at an 8 ns largest step** (review R17, wake_slow; the trim bench's 100 kHz
+   ratio). At 100 kHz fVCO is near 1 MHz, so the 2 ns step of the 1 MHz runs buys nothing: the wake
+   bench's cold wake at 100 kHz at tt (extracted core, code 5; its 2 ns run at 96a6f33 and scratch
+   copies of it with only the step changed): slow_cycles 10.8818 / 10.8847 / 10.8852 at 2 / 4 / 8
+   ns, peak 1.0071 / 1.0068 / 1.0065, narrowest pulse 39.91 / 40.21 / 40.27% of the period, fVCO
+   0.9684 / 0.9686 / 0.9685 MHz: from 8 ns to 4 ns each moved by under 0.15%. The 230 us run took
+   212 CPU-s at 4 ns and 140 at 8 ns (shared machine).
+
 ## gt_canary (block bench)
 
 1. **Upper Schmitt trip within 20 mV of VDD.** A feedback device fed from a rail sits one VGS
@@ -236,6 +244,19 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    given a pwl by `alter`, yet the initial transient solution takes the pwl's value at 0 (a
    two-node scratch deck: VDD and its RC node at 0 V). The power-up run sets dc = 0 beside each
    pwl, so both agree and the note is gone.
+
+18. **A WAKE glitch placed by altering WAKE's source at a pause came out 2.40 ns for 3** (wake
+   bench at tt, 96a6f33; its post script checks each glitch's width at VDD/2 within 10% and
+   stopped). The pause found the CLK fall, but the altered source's corners were not the
+   simulator's breakpoints and a 2 ns step cut across them. Fix: the bench's glitch generator is
+   a flop clocked by the first CLK fall inside a 300 ns window from each arming time, whose rise
+   and a copy delayed by the glitch's width make the pulse (XSPICE gates, events on the
+   simulator's own breakpoints), through a 1 ns bridge and the fixture's 1 kOhm to WAKE.
+19. **From a cold wake at 100 kHz the trim bench read a rise of 26.8% against 31.9%** (trim bench at
+   tt, 9524e1a's first form, 170 us): 12 canary cycles after the wake the ratio was still about
+   1.5% under its final one (9.37 against about 9.69; the 10% band of wake_slow is reached in
+   about 11). Fix: 250 us, and the bench fails when its last 5 cycles differ from the 5 before by
+   more than 1%.
 
 ## Start preset (cells/gt_start.spice, review R17-R20)
 
