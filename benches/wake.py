@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""wake bench: the canary calibrated alone (1 MHz, 500 kHz, 100 kHz), then one deck of two runs.
+"""wake bench: the canary calibrated alone (1 MHz, 500 kHz, 100 kHz), then two decks.
 
-Run 1, 1 MHz: wake from code 5, the tester's two trim steps, the shortest sleep (WAKE low
-T_SLEEP), a cold wake at the trimmed code, WAKE low for 3, 10 and 20 ns each 20 ns after a CLK
-fall (the VCO's enable latch is transparent while CLK is low), then the canary's step from 1 MHz to
-500 kHz. Run 2, a fresh start from the operating point asleep: a cold wake at 100 kHz at the same
-code. Figures: benches/wake_post.py.
+wake.sp, run 1 at 1 MHz: wake from code 5, the tester's two trim steps, the shortest sleep (WAKE
+low T_SLEEP), a cold wake at the trimmed code, then the canary's step from 1 MHz to 500 kHz. Run 2,
+a fresh start from the operating point asleep: a cold wake at 100 kHz at the same code.
+glitch.sp, at the code run 1 picked: a cold wake at 1 MHz, then WAKE low for 3, 10 and 20 ns each
+20 ns after a CLK fall (the VCO's enable latch is transparent while CLK is low), from a flop in
+XSPICE gates; its own deck, since the gates double the simulator's time a step.
+Figures: benches/wake_post.py.
 """
 import os
 import sys
@@ -19,8 +21,9 @@ import wake_post as wp  # noqa: E402
 
 T_TRIM = (26e-6, 44e-6)                 # the tester's steps from code 5
 T_FALL = 56e-6                          # the sleep; the second wake T_SLEEP later
-T_ARM = (86e-6, 94e-6, 102e-6)          # each glitch 20 ns after the first CLK fall past these
-T_END = 155e-6
+T_END = 122e-6
+T_ARM = (22e-6, 29e-6, 36e-6)           # glitch.sp: each glitch 20 ns after the first CLK fall past these
+T_GLITCH_END = 44e-6
 T_SLOW = 230e-6                         # the 100 kHz run: 23 canary cycles
 # its largest step: fVCO near 1 MHz; 8 ns against 4 ns moved slow_cycles, peak and runt by
 # 0.005, 0.03 and 0.14% at tt (design notes, set-up 7)
@@ -112,31 +115,48 @@ def control(ir1, ir2, ir3):
           "* run 2: asleep from the operating point, a cold wake with the canary at 100 kHz",
           "alter @iref[pwl] = [ 0 $&ir3 1 $&ir3 ]",
           "alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd ]"]
-    c += [f"alter @vwin{k}[pwl] = [ 0 0 1 0 ]" for k in range(len(T_ARM))]
     c += [f"tran 10n {T_SLOW:.6g} 0 {TMAX_SLOW * 1e9:.6g}n",
           "wrdata wake_slow.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl)"]
     return "\n".join(c)
 
 
-def deck(ir1, ir2, ir3):
+def fixture():
     with open(os.path.join(HERE, "fixture.inc")) as fh:
-        fixture = fh.read().replace("$ROOT", ROOT)
-    base = "vwk wks 0 pwl(0 0 {twake} 0 {twake+1n} {vdd})\n"
-    if base not in fixture:
-        raise m.MeasureError("benches/fixture.inc: no WAKE source to drive the glitch generator")
-    fixture = fixture.replace(base, base.replace("vwk wks", "vwk wkb") + glitch_gen())
-    return ("wake: trim, the shortest sleep, a cold wake, WAKE glitches, a canary step; a cold wake "
-            "at 100 kHz\n"
+        return fh.read().replace("$ROOT", ROOT)
+
+
+def deck(ir1, ir2, ir3):
+    return ("wake: trim, the shortest sleep, a cold wake, a canary step; a cold wake at 100 kHz\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".param iref0={ir1:.6g} twake=1u b0=1 b1=0 b2=1 b3=0\n{fixture}\n"
+            f".param iref0={ir1:.6g} twake=1u b0=1 b1=0 b2=1 b3=0\n{fixture()}\n"
             ".control\n" + control(ir1, ir2, ir3) + "\n.endc\n.end\n")
+
+
+def glitch_deck(ir1, code):
+    fx = fixture()
+    base = "vwk wks 0 pwl(0 0 {twake} 0 {twake+1n} {vdd})\n"
+    if base not in fx:
+        raise m.MeasureError("benches/fixture.inc: no WAKE source to drive the glitch generator")
+    fx = fx.replace(base, base.replace("vwk wks", "vwk wkb") + glitch_gen())
+    bits = " ".join(f"b{i}={(code >> i) & 1}" for i in range(4))
+    return ("wake glitches: a cold wake at the trimmed code, then WAKE low for 3, 10 and 20 ns\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".param iref0={ir1:.6g} twake=1u {bits}\n{fx}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran 10n {T_GLITCH_END:.6g} 0 2n\n"
+            "wrdata glitch.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl) v(trim0) v(trim1) v(trim2) v(trim3)\n"
+            ".endc\n.end\n")
 
 
 def main():
     wd = os.environ.get("SIGNOFF_DIR", ".")
     log = m.run_ngspice(wd, "canary", canary_deck())
     irs = [trim.calibrated(log, f"cal_ir{k}") for k in (1, 2, 3)]
-    m.run_ngspice(wd, "wake", deck(*irs))
+    log = m.run_ngspice(wd, "wake", deck(*irs))
+    code = m.echoed(log, "code")
+    if code != int(code) or not 0 <= code <= 15:
+        raise m.MeasureError(f"run 1 echoed code {code}")
+    m.run_ngspice(wd, "glitch", glitch_deck(irs[0], int(code)))
     wp.main(wd)
 
 

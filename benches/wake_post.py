@@ -1,14 +1,15 @@
-"""wake bench figures, from the two waveforms benches/wake.py writes.
+"""wake bench figures, from the three waveforms benches/wake.py writes.
 
 wake.dat, the 1 MHz run: the tester's trim from code 5, the shortest sleep the datasheet allows
-(WAKE low T_SLEEP), a cold wake at the trimmed code, WAKE glitches in the settled loop, then the
-canary's step from 1 MHz to 500 kHz. wake_slow.dat: a cold wake at 100 kHz at the same code.
+(WAKE low T_SLEEP), a cold wake at the trimmed code, then the canary's step from 1 MHz to 500 kHz.
+wake_slow.dat: a cold wake at 100 kHz at the same code. glitch.dat: a cold wake at 1 MHz at the
+same code, then WAKE glitches in the settled loop.
 
 code: the code in force at the second wake.
 settle_us: from the second WAKE edge until fVCO of each canary cycle stays within 10% of its final
-value (the mean of the last 5 cycles before the first glitch).
+value (the mean of the last 5 cycles before the canary step).
 min_pulse_pct: the narrowest CLK pulse, high or low, from the first CLK edge after the second wake
-until the first glitch, as a share of the settled CLK period (1 / that final fVCO).
+until the canary step, as a share of the settled CLK period (1 / that final fVCO).
 peak: the largest fVCO of a canary cycle after a cold wake over its final value, the worse of the
 1 MHz and the 100 kHz wake (peak_1mhz, peak_100khz).
 runt_pct: the narrowest CLK pulse after a cold wake as a share of the settled period, the worse of
@@ -16,8 +17,9 @@ runt_pct: the narrowest CLK pulse after a cold wake as a share of the settled pe
 slow_cycles: the 100 kHz wake's settling (10%, final the mean of its last 4 cycles) in canary
 cycles.
 glitch_peak, glitch_runt_pct: over the windows from each glitch to GLITCH_WINDOW after it, the
-largest fVCO of a canary cycle over the settled value, and the narrowest CLK pulse as a share of
-the settled period; each glitch's own figures too.
+largest fVCO of a canary cycle over the settled value (the mean of the 5 cycles before the first
+glitch), and the narrowest CLK pulse as a share of the settled period; each glitch's own figures
+too.
 overshoot_pct: after the canary's step from 1 MHz to 500 kHz.
 vctrl_asleep_mv: VCTRL at the second wake (a cold sleep if it is near 0); CLK must be low from
 T_STOP after WAKE fell until then.
@@ -31,7 +33,7 @@ import measure as m  # noqa: E402
 T_SLEEP = 2e-6          # WAKE low for the shortest sleep (datasheet)
 GLITCHES = (3e-9, 10e-9, 20e-9)   # WAKE low in the settled loop, in this order
 GLITCH_WINDOW = 7e-6    # each glitch's figures over this long after it
-T_STEP = 115e-6         # canary 1 MHz -> 500 kHz
+T_STEP = 82e-6          # canary 1 MHz -> 500 kHz
 COLD_MV = 5.0           # VCTRL at the second wake above this: not a cold sleep
 T_STOP = 1e-6           # CLK low from this long after WAKE falls (the sleep_stop row's bound)
 WIDTH_TOL = 0.1         # a glitch's width at VDD/2 against its nominal
@@ -56,11 +58,9 @@ def fast(d, vdd):
     t = d["time"]
     rises = m.crossings(t, d["v(wake)"], vdd / 2, "rise")
     falls = m.crossings(t, d["v(wake)"], vdd / 2, "fall")
-    if len(rises) != 2 + len(GLITCHES) or len(falls) != 1 + len(GLITCHES):
-        raise m.MeasureError(f"WAKE rises {len(rises)} and falls {len(falls)} times: a wake, a sleep, "
-                             f"a second wake and {len(GLITCHES)} glitches expected")
-    if not rises[0] < falls[0] < rises[1] < falls[1]:
-        raise m.MeasureError("WAKE's first edges are not a wake, a sleep and a second wake")
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1] < T_STEP:
+        raise m.MeasureError(f"WAKE rises at {rises} and falls at {falls}: a wake, a sleep and a "
+                             "second wake before the canary step expected")
     asleep = rises[1] - falls[0]
     if abs(asleep / T_SLEEP - 1) > WIDTH_TOL:
         raise m.MeasureError(f"asleep {asleep * 1e6:.3f} us, not {T_SLEEP * 1e6:.3f} us")
@@ -69,13 +69,6 @@ def fast(d, vdd):
             if e < t_wake]
     if late or m.value_at(t, d["v(clk)"], t_wake) > vdd / 2:
         raise m.MeasureError(f"CLK not low from {T_STOP * 1e9:.0f} ns after WAKE fell until the second wake")
-    glitches = list(zip(falls[1:], rises[2:]))
-    for (a, b), w in zip(glitches, GLITCHES):
-        if abs((b - a) / w - 1) > WIDTH_TOL:
-            raise m.MeasureError(f"glitch at {a * 1e6:.3f} us: {(b - a) * 1e9:.2f} ns, not {w * 1e9:.0f} ns")
-    t_g = glitches[0][0]
-    if not t_g < glitches[-1][1] + GLITCH_WINDOW < T_STEP:
-        raise m.MeasureError("the glitches' windows reach the canary step")
     segs = m.code_segments(t, [d[f"v(trim{i})"] for i in range(4)], vdd)
     if segs[-1][1] > falls[0]:
         raise m.MeasureError(f"the code changed at {segs[-1][1]:.4g} s, after WAKE fell")
@@ -86,7 +79,7 @@ def fast(d, vdd):
     oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise", t_from=t_wake)
     ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise", t_from=t_wake)
     per = m.fvco_per_cycle(oe, ce)
-    start = [c for c in per if c[1] <= t_g]
+    start = [c for c in per if c[1] <= T_STEP]
     settle, f1 = m.settle_time(start, t_wake, 0.10, 5)
     fosc1 = m.frequency([e for e in oe if e <= T_STEP], 10)
     if abs(fosc1 / 1e6 - 1) > 0.01:
@@ -94,25 +87,54 @@ def fast(d, vdd):
     fosc2 = m.frequency([e for e in oe if e > T_STEP], 10)
     if abs(fosc2 / 0.5e6 - 1) > 0.01:
         raise m.MeasureError(f"canary at {fosc2:.4g} Hz after the step, not 500 kHz within 1%")
-    narrow = min(pulses(t, d["v(clk)"], vdd / 2, t_wake, t_g))
+    narrow = min(pulses(t, d["v(clk)"], vdd / 2, t_wake, T_STEP))
     out["settle_us"] = settle * 1e6
     out["peak_1mhz"] = max(c[2] for c in start) / f1
     out["min_pulse_pct"] = 100 * narrow[0] * f1
     out["min_pulse_at_us"] = narrow[1] * 1e6
     out["fvco_1mhz_mhz"] = f1 / 1e6
+    over, fa, fb = m.overshoot_pct(per, T_STEP, 5)
+    out["fvco_500khz_mhz"] = fb / 1e6
+    out["overshoot_pct"] = over
+    return out
+
+
+def glitch(d, vdd):
+    """Figures of the glitch run."""
+    t = d["time"]
+    rises = m.crossings(t, d["v(wake)"], vdd / 2, "rise")
+    falls = m.crossings(t, d["v(wake)"], vdd / 2, "fall")
+    if len(rises) != 1 + len(GLITCHES) or len(falls) != len(GLITCHES) or not rises[0] < falls[0]:
+        raise m.MeasureError(f"WAKE rises {len(rises)} and falls {len(falls)} times in the glitch run: "
+                             f"a wake and {len(GLITCHES)} glitches expected")
+    glitches = list(zip(falls, rises[1:]))
+    for (a, b), w in zip(glitches, GLITCHES):
+        if abs((b - a) / w - 1) > WIDTH_TOL:
+            raise m.MeasureError(f"glitch at {a * 1e6:.3f} us: {(b - a) * 1e9:.2f} ns, not {w * 1e9:.0f} ns")
+        if m.value_at(t, d["v(clk)"], a) > vdd / 2:
+            raise m.MeasureError(f"glitch at {a * 1e6:.3f} us: CLK high, not in its low phase")
+    if glitches[-1][1] + GLITCH_WINDOW > t[-1]:
+        raise m.MeasureError("the run ends inside the last glitch's window")
+    segs = m.code_segments(t, [d[f"v(trim{i})"] for i in range(4)], vdd)
+    if len(segs) != 1:
+        raise m.MeasureError(f"the code changed in the glitch run: {segs}")
+    oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise", t_from=rises[0])
+    ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise", t_from=rises[0])
+    per = m.fvco_per_cycle(oe, ce)
+    before = [c[2] for c in per if c[1] <= glitches[0][0]][-5:]
+    if len(before) < 5:
+        raise m.MeasureError("under 5 canary cycles before the first glitch")
+    f0 = sum(before) / 5
+    out = {"glitch_code": segs[0][0], "fvco_glitch_ref_mhz": f0 / 1e6}
     for (a, b), w in zip(glitches, GLITCHES):
         cyc = [c for c in per if c[1] > a and c[0] < a + GLITCH_WINDOW]
         if not cyc:
             raise m.MeasureError(f"no canary cycle after the glitch at {a * 1e6:.3f} us")
         name = f"glitch{w * 1e9:.0f}"
-        out[f"{name}_peak"] = max(c[2] for c in cyc) / f1
-        out[f"{name}_runt_pct"] = 100 * min(pulses(t, d["v(clk)"], vdd / 2, a - 0.2e-6, a + GLITCH_WINDOW))[0] * f1
+        out[f"{name}_peak"] = max(c[2] for c in cyc) / f0
+        out[f"{name}_runt_pct"] = 100 * min(pulses(t, d["v(clk)"], vdd / 2, a - 0.2e-6, a + GLITCH_WINDOW))[0] * f0
     out["glitch_peak"] = max(out[f"glitch{w * 1e9:.0f}_peak"] for w in GLITCHES)
     out["glitch_runt_pct"] = min(out[f"glitch{w * 1e9:.0f}_runt_pct"] for w in GLITCHES)
-    late = [c for c in per if c[0] >= glitches[-1][1] + GLITCH_WINDOW]
-    over, fa, fb = m.overshoot_pct(late, T_STEP, 5)
-    out["fvco_500khz_mhz"] = fb / 1e6
-    out["overshoot_pct"] = over
     return out
 
 
@@ -137,9 +159,12 @@ def slow(d, vdd):
             "fvco_100khz_mhz": f / 1e6}
 
 
-def figures(d1, d2, vdd):
+def figures(d1, d2, d3, vdd):
     out = fast(d1, vdd)
     out.update(slow(d2, vdd))
+    out.update(glitch(d3, vdd))
+    if out["glitch_code"] != out["code"]:
+        raise m.MeasureError(f"the glitch run at code {out['glitch_code']}, the trim picked {out['code']}")
     out["peak"] = max(out["peak_1mhz"], out["peak_100khz"])
     out["runt_pct"] = min(out["min_pulse_pct"], out["runt_100khz_pct"])
     return out
@@ -148,7 +173,8 @@ def figures(d1, d2, vdd):
 ORDER = ["code", "settle_us", "min_pulse_pct", "min_pulse_at_us", "peak", "peak_1mhz", "peak_100khz",
          "runt_pct", "runt_100khz_pct", "slow_cycles", "glitch_peak", "glitch_runt_pct"] + \
         [f"glitch{w * 1e9:.0f}_{k}" for w in GLITCHES for k in ("peak", "runt_pct")] + \
-        ["fvco_1mhz_mhz", "fvco_100khz_mhz", "fvco_500khz_mhz", "overshoot_pct", "vctrl_asleep_mv"]
+        ["fvco_1mhz_mhz", "fvco_100khz_mhz", "fvco_500khz_mhz", "fvco_glitch_ref_mhz", "overshoot_pct",
+         "vctrl_asleep_mv"]
 
 
 def report(out):
@@ -160,7 +186,8 @@ def main(wd=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     d1 = m.read_wrdata(os.path.join(wd, "wake.dat"), COLS + [f"v(trim{i})" for i in range(4)])
     d2 = m.read_wrdata(os.path.join(wd, "wake_slow.dat"), COLS)
-    for line in report(figures(d1, d2, vdd)):
+    d3 = m.read_wrdata(os.path.join(wd, "glitch.dat"), COLS + [f"v(trim{i})" for i in range(4)])
+    for line in report(figures(d1, d2, d3, vdd)):
         print(line)
 
 
