@@ -5,8 +5,8 @@ wake.sp, run 1 at 1 MHz: wake from code 5, the tester's two trim steps, the shor
 low T_SLEEP), a cold wake at the trimmed code, then the canary's step from 1 MHz to 500 kHz. Run 2,
 a fresh start from the operating point asleep: a cold wake at 100 kHz at the same code.
 glitch.sp, at the code run 1 picked: a cold wake at 1 MHz, then WAKE low for 3, 10 and 20 ns each
-20 ns after a CLK fall (the VCO's enable latch is transparent while CLK is low), from a flop in
-XSPICE gates; its own deck, since the gates double the simulator's time a step.
+20 ns after a CLK fall (the VCO's enable latch is transparent while CLK is low), from XSPICE
+analog one-shots.
 Figures: benches/wake_post.py.
 """
 import os
@@ -46,46 +46,33 @@ def canary_deck():
 
 
 GLITCH_GEN = """\
-* WAKE's glitches: in a window from each arming time, the first CLK fall clocks a flop 20 ns
-* later, whose rise and its copy delayed by the glitch's width make WAKE's low pulse; the windows
-* keep the flops' events to a few hundred ns. The base sequence vwk and the pulses meet in a gate
-* and reach WAKE through a 1 ns bridge and the fixture's 1 kOhm
-{windows}
-aadc [wkb {wins}] [dwk {dwins}] gadc
-.model gadc adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}})
-{flops}
-.model gdff d_dff(clk_delay=20n set_delay=1p reset_delay=1p)
-.model ginv d_inverter(rise_delay=1p fall_delay=1p)
-.model gand d_and(rise_delay=1p fall_delay=1p)
-.model gnor d_nor(rise_delay=1p fall_delay=1p)
-ahi ghi ghigh
-.model ghigh d_pullup
-alo glo glow
-.model glow d_pulldown
-anor [{pulses}] gnone gnor
-awk [dwk gnone] dwake gand
-adac [dwake] [wks] gdac
-.model gdac dac_bridge(out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n)
+* WAKE's glitches: from each arming time a window lets CLK's first fall trigger a one-shot that
+* masks the rest of the window (300 ns) and, 20 ns after the fall, a second one-shot whose pulse
+* takes WAKE low (XSPICE analog one-shots: their edges are the simulator's breakpoints); the
+* pulse at VDD/2 is its pw plus 1 ns, so pw is the width less 1 ns. WAKE reaches the pin through
+* the fixture's 1 kOhm with 1 ns edges
+{parts}
+.model gmask oneshot(cntl_array=[-1 1] pw_array=[300n 300n] clk_trig={{0.5*vdd}} pos_edge_trig=false
++ out_low=0 out_high=1 rise_time=1n fall_time=1n rise_delay=20n fall_delay=1p retrig=false)
+bwk wks 0 v=v(wkb)*(1-{pulses})
 """
 
 
 def glitch_gen():
-    windows, flops, wins, dwins, pulses = [], [], [], [], []
+    parts, pulses = [], []
     for k, (arm, w) in enumerate(zip(T_ARM, wp.GLITCHES)):
-        windows += [f"vwin{k} win{k} 0 pwl(0 0 {arm:.6g} 0 {arm + 1e-9:.6g} 1 {arm + 0.3e-6:.6g} 1 "
-                    f"{arm + 0.301e-6:.6g} 0)",
-                    f"bgc{k} gc{k} 0 v=v(clk)*v(win{k})"]
-        wins.append(f"gc{k}")
-        dwins.append(f"dgc{k}")
-        flops += [f"agi{k} dgc{k} dgcb{k} ginv",
-                  f"aff{k} ghi dgcb{k} glo glo q{k} nq{k} gdff",
-                  f"agd{k} q{k} qd{k} gdl{k}",
-                  f".model gdl{k} d_buffer(rise_delay={w:.6g} fall_delay={w:.6g})",
-                  f"agn{k} qd{k} qdb{k} ginv",
-                  f"agp{k} [q{k} qdb{k}] p{k} gand"]
-        pulses.append(f"p{k}")
-    return GLITCH_GEN.format(windows="\n".join(windows), wins=" ".join(wins), dwins=" ".join(dwins),
-                             flops="\n".join(flops), pulses=" ".join(pulses))
+        pw = w - 1e-9
+        parts += [f"vwin{k} win{k} 0 pwl(0 0 {arm:.6g} 0 {arm + 1e-9:.6g} 1 {arm + 0.3e-6:.6g} 1 "
+                  f"{arm + 0.301e-6:.6g} 0)",
+                  f"* CLK inside the window, above VDD outside it: only falls in the window trigger",
+                  f"bgc{k} gc{k} 0 v=v(clk)+{{vdd}}*(1-v(win{k}))",
+                  f"agm{k} gc{k} NULL NULL qm{k} gmask",
+                  f"agp{k} qm{k} NULL NULL p{k} gpulse{k}",
+                  f".model gpulse{k} oneshot(cntl_array=[-1 1] pw_array=[{pw:.6g} {pw:.6g}] clk_trig=0.5",
+                  "+ pos_edge_trig=true out_low=0 out_high=1 rise_time=1n fall_time=1n rise_delay=1p",
+                  "+ fall_delay=1p retrig=false)"]
+        pulses.append(f"v(p{k})")
+    return GLITCH_GEN.format(parts="\n".join(parts), pulses="-".join(pulses))
 
 
 def wake_pwl():
