@@ -6,7 +6,7 @@ low T_SLEEP), a cold wake at the trimmed code, then the canary's step from 1 MHz
 a fresh start from the operating point asleep: a cold wake at 100 kHz at the same code.
 glitch.sp, at the code run 1 picked: a cold wake at 1 MHz, then WAKE low for 3, 10 and 20 ns each
 20 ns after a CLK fall (the VCO's enable latch is transparent while CLK is low), from XSPICE
-analog one-shots.
+analog one-shots; a deck of its own, since any code model doubles the simulator's time a step.
 Figures: benches/wake_post.py.
 """
 import os

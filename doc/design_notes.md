@@ -258,6 +258,15 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    about 11). Fix: 250 us, and the bench fails when its last 5 cycles differ from the 5 before by
    more than 1%.
 
+20. **Any XSPICE code model in a deck doubled the simulator's time a step.** Scratch copies of the
+   wake deck at tt (15 us, extracted core, two runs at a time on the shared machine): 30 CPU-s as
+   it is, 33 with the glitch window's B-source, 72 with only an adc and a dac bridge on WAKE,
+   73 with one idle analog one-shot, 61 with the whole one-shot generator, 70 with the digital
+   one. Fix: the glitches have a deck of their own (a cold wake at the trimmed code, 44 us); the
+   1 MHz and 100 kHz runs carry no code model. The one-shots stay there: their edges are
+   breakpoints, so each glitch is its width to 0.1 ns at VDD/2 (pw plus 1 ns: pw is set to the
+   width less 1 ns); native elements alone would put no breakpoint at a glitch's edges.
+
 ## Start preset (cells/gt_start.spice, review R17-R20)
 
 Scratch whole-generator decks on the schematic (fixture of the benches, IREF from canary-alone
