@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot VCTRL and fVCO (each canary cycle, over its final value) after a cold wake at 1 MHz and at
 100 kHz, against canary cycles, from the wake bench's folder (wake.dat: the second wake, until the
-first glitch; wake_slow.dat). Usage: plot_start.py WAKE_DIR OUT_PNG [TITLE]"""
+canary step; wake_slow.dat). Usage: plot_start.py WAKE_DIR OUT_PNG [TITLE]"""
 import os
 import sys
 
@@ -12,14 +12,14 @@ import wake_post as wp  # noqa: E402
 
 def start(d, vdd, second):
     """(cycles, VCTRL), (cycle ends, fVCO/final) from the wake edge on; `second`: the second wake,
-    up to the first glitch."""
+    up to the canary step."""
     t = d["time"]
     rises = m.crossings(t, d["v(wake)"], vdd / 2, "rise")
     t0 = rises[1] if second else rises[0]
-    t1 = m.crossings(t, d["v(wake)"], vdd / 2, "fall", t_from=t0)[0] if second else t[-1]
+    t1 = wp.T_STEP if second else t[-1]
     oe = m.crossings(t, d["v(xdut.osc)"], vdd / 2, "rise", t_from=t0)
     ce = m.crossings(t, d["v(clk)"], vdd / 2, "rise", t_from=t0)
-    fosc = m.frequency(oe, 5)
+    fosc = m.frequency([e for e in oe if e <= t1], 5)
     per = [c for c in m.fvco_per_cycle(oe, ce) if c[1] <= t1]
     final = sum(c[2] for c in per[-4:]) / 4
     k = [i for i, x in enumerate(t) if t0 <= x <= t1]
