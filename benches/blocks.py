@@ -25,7 +25,7 @@ import gyrotrack_model as gm  # noqa: E402
 F_OSC = 1e6
 F_DN = 7.5e6
 # the generator's leaf blocks in the order gyrotrack.spice and gt_core.spice instantiate them
-ORDER = ("gt_canary", "gt_boost", "gt_discharge", "gt_vco", "gt_buffer")
+ORDER = ("gt_canary", "gt_boost", "gt_discharge", "gt_vco", "gt_start", "gt_buffer")
 BOOST_CODES = (0, 1, 2, 4, 8, 15)
 ALL_CODES = tuple(range(16))
 V_START = 0.50          # first VCO run; then the log-f secant towards the target
@@ -43,11 +43,16 @@ C_METER = 0.1e-12       # charge meters: volts to coulombs
 # estimated wire loads of the schematic top level (gt_core, gyrotrack), in F
 WIRES = {"vco": 11e-15, "vrun": 6e-15, "osc": 10e-15}
 CORE_PORTS = ("VDD", "VSS", "WAKE", "OSC", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IUPREF",
-              "VCTRL", "VCO", "VRUN")
+              "VCTRL", "VCO", "VRUN", "IBP")
 # the core's children and the prefix the extraction gives their nets
-CHILDREN = {"xboost_": "gt_boost", "xdis_": "gt_discharge", "xvco_": "gt_vco"}
-# core ports that the block decks hold from a source: a wire between two of them moves nothing
-HELD = {"VDD", "VSS", "VCTRL", "WAKE", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IUPREF"}
+CHILDREN = {"xboost_": "gt_boost", "xdis_": "gt_discharge", "xvco_": "gt_vco",
+            "xstart_": "gt_start"}
+# the start preset is in no block deck: once the loop runs it rests (dt at VSS, rm and the
+# stacks at VDD), so a capacitor to one of its nets is one to ground for the other side
+QUIET = {"gt_start"}
+# core ports that the block decks hold from a source, or that rest (IBP, the canary's bias): a
+# wire between two of them moves nothing
+HELD = {"VDD", "VSS", "VCTRL", "WAKE", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IUPREF", "IBP"}
 
 
 class BenchError(Exception):
@@ -98,11 +103,14 @@ def instances(boost, dis, vco, wires=None):
              else "the extracted core's wires on the VCO and VRUN nets")
     return "\n".join([
         "* canary asleep: here only so that the blocks after it take the generator's draws",
-        "xcan vdd 0 0 ican osc_c gt_canary",
+        "xcan vdd 0 0 ican osc_c pb_c gt_canary",
         "ican 0 ican dc 0",
         f"xboost vdd 0 {boost} gt_boost",
         f"xdis vdd 0 {dis} gt_discharge",
         f"xvco vdd 0 {vco} gt_vco",
+        "* start preset off on its own nodes, for the buffer's draws alone",
+        "xstart vdd 0 vdd vctrl_s gt_start",
+        "vst vctrl_s 0 0",
         "xbuf vdd 0 vco out gt_buffer",
         "cout out 0 150f",
         f"* {label}",
@@ -484,9 +492,11 @@ def back_annotate(text, cells):
     ports, goes into that child between the same nets; between nets of two children, or to a port
     the child lacks, each child's side goes to its VSS. Between two core ports it lands on the
     VCO, VRUN or OSC side as a wire of the deck (wires); between two held ports (supplies, VCTRL,
-    static inputs) it moves nothing in a block deck and is left out, and so is the side of a
-    capacitor on an unnamed stack node (bias stacks). Returns ({child: annotated text},
-    wires {vco, vrun, osc}, tally {placed, top, left_out} in F)."""
+    static inputs, IBP) it moves nothing in a block deck and is left out, and so is the side of a
+    capacitor on an unnamed stack node (bias stacks) or on a net of a quiet child (the start
+    preset, in no block deck, at rest while the loop runs: its other side is placed as if to
+    ground). Returns ({child: annotated text} of the children that are not quiet, wires {vco,
+    vrun, osc}, tally {placed, top, left_out} in F)."""
     caps = flat_core(text)
     subs = {child: subckt_text(t, child) for child, t in cells.items()}
     if set(subs) != set(CHILDREN.values()):
@@ -508,10 +518,18 @@ def back_annotate(text, cells):
         """n inside child: its own net, its port, else VSS."""
         return n if n.upper() not in CORE_PORTS or n.upper() in ports[child] else "VSS"
 
+    def grounded(child, n):
+        """A quiet child's net, checked and then taken as ground: (None, None)."""
+        if child in QUIET:
+            if n.lower() not in known[child]:
+                raise BenchError(f"extracted net {n} has no counterpart in {child}")
+            return None, None
+        return child, n
+
     for a, b, c in caps:
         if not c > 0:
             raise BenchError(f"capacitor {a} {b} of {c} F")
-        (ca, na), (cb, nb) = place(a), place(b)
+        (ca, na), (cb, nb) = grounded(*place(a)), grounded(*place(b))
         if ca is None and cb is None:
             moving = [n.lower() for n in (na, nb) if n and n not in HELD]
             for n in moving:
@@ -531,6 +549,8 @@ def back_annotate(text, cells):
             add(child, local(child, na), local(child, nb), c)
     out = {}
     for child, sub in subs.items():
+        if child in QUIET:
+            continue
         lines = sub.splitlines()
         note = "* the drawn core's wires, back-annotated from its extraction"
         lines[-1:-1] = [note] + extra[child]
@@ -554,7 +574,7 @@ def annotate(netlist, wd):
     if "gt_core" not in have:
         raise BenchError(f"{netlist} defines neither gt_core nor its blocks")
     cells = {}
-    for c in LEAVES:
+    for c in CHILDREN.values():
         with open(os.path.join(ROOT, "cells", f"{c}.spice")) as fh:
             cells[c] = fh.read()
     out, wires, tally = back_annotate(text, cells)

@@ -42,7 +42,7 @@ def test_includes_take_missing_blocks_from_cells(tmp_path):
     inc = bl.includes(str(net)).splitlines()
     assert inc[0] == f".include {net}"
     names = [os.path.basename(x) for x in inc[1:]]
-    assert names == ["gt_canary.spice", "gt_discharge.spice", "gt_buffer.spice"]
+    assert names == ["gt_canary.spice", "gt_discharge.spice", "gt_start.spice", "gt_buffer.spice"]
     # a core netlist that defines none of them: every child comes from cells/
     net.write_text(".subckt gt_core A B\n.ends\n")
     assert len(bl.includes(str(net)).splitlines()) == 1 + len(bl.ORDER)
@@ -272,3 +272,28 @@ def test_room_known_ends():
 def test_room_needs_both_end_codes():
     with pytest.raises(bl.BenchError):
         mm.room_pct({0: 6.6, 7: 7.5})
+
+
+def ports_in_cells():
+    out = {}
+    for c in bl.ORDER:
+        with open(os.path.join(bl.ROOT, "cells", f"{c}.spice")) as fh:
+            head = bl.subckt_text(fh.read(), c).splitlines()[0].split()
+        out[c] = len(head) - 2
+    return out
+
+
+@pytest.mark.parametrize("deck", [
+    lambda: bl.vco_deck("h.spice", ""),
+    lambda: bl.boost_deck("h.spice", "", 1.5, 0.49, 0.50)])
+def test_block_decks_instantiate_each_block_with_its_ports_in_the_generators_order(deck):
+    ports = ports_in_cells()
+    seen = []
+    for ln in deck().splitlines():
+        p = ln.split()
+        if p and p[0].lower().startswith("x"):
+            assert p[-1] in ports, ln
+            assert len(p) - 2 == ports[p[-1]], ln
+            seen.append(p[-1])
+    # the generator's order, so that each device takes its draw (gt_start only for the buffer's)
+    assert seen == list(bl.ORDER)

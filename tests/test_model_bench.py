@@ -17,7 +17,7 @@ CHILDREN = ("gt_boost", "gt_discharge", "gt_vco")
 
 def cells():
     out = {}
-    for c in CHILDREN:
+    for c in CHILDREN + ("gt_start",):
         with open(os.path.join(ROOT, "cells", f"{c}.spice")) as fh:
             out[c] = fh.read()
     return out
@@ -38,8 +38,10 @@ def test_back_annotation_places_each_wire():
     with open(os.path.join(CASES, "model_flat_core.spice")) as fh:
         out, wires, tally = bl.back_annotate(fh.read(), cells())
     boost, dis, vco = (added(out[c]) for c in CHILDREN)
+    # the start preset is in no block deck: its nets are ground for the other side
+    assert set(out) == set(CHILDREN)
     # inside one block, or to one of its ports: between the same nets
-    assert boost[("x", "vss")] == pytest.approx(10e-15 + 3e-15)
+    assert boost[("x", "vss")] == pytest.approx(10e-15 + 3e-15 + 0.4e-15)
     assert boost[("x", "vctrl")] == pytest.approx(1e-15)
     assert boost[("b1", "b3")] == pytest.approx(2e-15)
     # between two blocks: each side to its VSS; to a port the block lacks (OSC): to VSS
@@ -47,19 +49,21 @@ def test_back_annotation_places_each_wire():
     # an unnamed stack node: only the named side, to VSS
     assert vco == {("vg", "vss"): pytest.approx(0.3e-15)}
     # between core ports: on the moving nets as the deck's wires; held pairs are left out
-    assert wires["vco"] == pytest.approx(3e-15)
+    # (a start net to VCO is VCO's wire; to VCTRL, to IBP or between two start nets, nothing)
+    assert wires["vco"] == pytest.approx(3e-15 + 0.6e-15)
     assert wires["vrun"] == pytest.approx(1e-15)
     assert wires["osc"] == 0.0
-    assert tally["placed"] == pytest.approx(19.8e-15)
-    assert tally["top"] == pytest.approx(4e-15)
-    assert tally["left_out"] == pytest.approx(100.2e-15)
+    assert tally["placed"] == pytest.approx(19.8e-15 + 0.4e-15)
+    assert tally["top"] == pytest.approx(4e-15 + 0.6e-15)
+    assert tally["left_out"] == pytest.approx(100.2e-15 + 1.5e-15 + 2e-15 + 1e-15)
     # the blocks keep their devices and end as they did
     for c in CHILDREN:
         assert out[c].rstrip().lower().endswith(f".ends {c}")
         assert out[c].count("\nXM") == cells()[c].count("\nXM")
 
 
-@pytest.mark.parametrize("name", ["model_flat_garbled.spice", "model_flat_stranger.spice"])
+@pytest.mark.parametrize("name", ["model_flat_garbled.spice", "model_flat_stranger.spice",
+                                  "model_flat_stranger_start.spice", "model_flat_oldports.spice"])
 def test_back_annotation_refuses_what_it_cannot_place(name):
     with open(os.path.join(CASES, name)) as fh:
         text = fh.read()
@@ -104,11 +108,12 @@ def test_annotate_writes_the_drawn_blocks(tmp_path):
     with open(path) as fh:
         text = fh.read()
     assert bl.defined(text) == set(CHILDREN)
-    assert wires["vco"] == pytest.approx(3e-15)
-    # the deck takes the core's netlist, the drawn blocks, then the canary from cells/
+    assert wires["vco"] == pytest.approx(3.6e-15)
+    # the deck takes the core's netlist, the drawn blocks, then the canary and the start preset
+    # (for the draws of the blocks after them) from cells/
     inc = bl.includes(os.path.join(CASES, "model_flat_core.spice"), (path,)).splitlines()
     assert [os.path.basename(x.split()[1]) for x in inc] == [
-        "model_flat_core.spice", "blocks_drawn.spice", "gt_canary.spice"]
+        "model_flat_core.spice", "blocks_drawn.spice", "gt_canary.spice", "gt_start.spice"]
 
 
 def test_held_vco_cuts_stages_3_and_4_from_the_ring():
