@@ -27,6 +27,7 @@ import json
 import math
 import os
 import sys
+import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -48,6 +49,8 @@ STAGES = 5
 # every code: on the drawn core the bits do not add up (an off bit's floating plate couples to
 # the bits that are on), so no code is taken as code 0 plus its bits
 CODES = tuple(range(16))
+# the core bench's configuration, whose corners give the canary's 1 MHz IREF
+CORE_CONFIG = os.path.join(os.path.dirname(HERE), "signoff", "gt_core.toml")
 
 
 def merged(vdd, regions, name):
@@ -67,9 +70,36 @@ def gap(b, v):
     return min(abs(v - p) for p, _ in b.q_dn)
 
 
-def core_deck(header, inc, code, flat):
-    """benches/core.sp (the core bench of gt_core.toml) at the model's code: the core alone with OSC
-    from a 1 MHz source and the buffer into 150 fF; the buffer comes with the netlist here."""
+def core_iref(env, path=CORE_CONFIG):
+    """The canary's 1 MHz IREF at this corner, the core bench's own parameter: the corner of the
+    same name in gt_core.toml, which must have this corner's process, supply and temperature."""
+    name = env.get("SIGNOFF_CORNER")
+    try:
+        with open(path, "rb") as fh:
+            corners = tomllib.load(fh).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise bl.BenchError(f"{path}: {e}") from None
+    found = [c for c in corners if c.get("name") == name]
+    if len(found) != 1:
+        raise bl.BenchError(f"{path}: {len(found)} corners named {name!r}, not one")
+    c = found[0]
+    same = (c.get("process") == env.get("SIGNOFF_PROCESS")
+            and math.isclose(float(c.get("vdd", "nan")), float(env.get("SIGNOFF_VDD", "nan")))
+            and math.isclose(float(c.get("temp", "nan")), float(env.get("SIGNOFF_TEMP", "nan")),
+                             abs_tol=1e-9))
+    if not same:
+        raise bl.BenchError(f"{path}: corner {name} is not this run's process, supply and "
+                            "temperature")
+    iref = c.get("params", {}).get("iref")
+    if not isinstance(iref, (int, float)) or not 1e-9 < iref < 1e-5:
+        raise bl.BenchError(f"{path}: corner {name} has no iref in A ({iref!r})")
+    return float(iref)
+
+
+def core_deck(header, inc, code, iref, flat):
+    """benches/core.sp (the core bench of gt_core.toml) at the model's code and the corner's IREF:
+    the core alone with OSC from a 1 MHz source and the buffer into 150 fF; the buffer comes with
+    the netlist here."""
     with open(os.path.join(HERE, "core.sp")) as fh:
         body = fh.read().split("\n", 1)[1]
     own = ".include $ROOT/cells/gt_buffer.spice\n"
@@ -79,7 +109,7 @@ def core_deck(header, inc, code, flat):
     if not flat:
         body = body.replace("v(xdut.xvco_en)", "v(xdut.xvco.en)")
     return (f"model: gt_core alone at code {code}, OSC from a 1 MHz source through 1 kOhm\n"
-            f".include {header}\n{inc}\n.param code={code}\n{body}")
+            f".include {header}\n{inc}\n.param code={code} iref={iref:.6g}\n{body}")
 
 
 def core_results(d, vdd):
@@ -226,7 +256,8 @@ def main():
                        dn_vco=fast["dn_vco"] + slow["dn_vco"]), fh, indent=1)
 
     # the transistors at the model's code
-    m.run_ngspice(wd, "core", core_deck(header, bl.includes(netlist), code, bool(drawn)))
+    m.run_ngspice(wd, "core", core_deck(header, bl.includes(netlist), code,
+                                         core_iref(os.environ), bool(drawn)))
     dc = m.read_wrdata(os.path.join(wd, "core.dat"), ["v(osc)", "v(vco)", "v(vctrl)"])
     r_core, v_core = core_results(dc, vdd)
 

@@ -177,15 +177,50 @@ def test_core_with_a_wrong_canary_or_no_vco_fails():
 
 
 def test_core_deck_is_the_core_bench_at_the_code():
-    deck = mo.core_deck("h.spice", ".include n.spice", 12, True)
+    deck = mo.core_deck("h.spice", ".include n.spice", 12, 146.6e-9, True)
     with open(os.path.join(ROOT, "benches", "core.sp")) as fh:
         bench = fh.read()
-    assert ".param code=12\n" in deck and ".param code=5\n" not in deck
+    assert ".param code=12 iref=1.466e-07\n" in deck and ".param code=5" not in deck
     # core.sp's own lines from the trim bits on, without its buffer include
     assert bench.split("\n", 1)[1].replace(".include $ROOT/cells/gt_buffer.spice\n", "") in deck
     assert "$ROOT" not in deck
     assert ".ic v(xdut.xvco_en)=0" in deck
-    assert ".ic v(xdut.xvco.en)=0" in mo.core_deck("h", "i", 5, False)
+    assert ".ic v(xdut.xvco.en)=0" in mo.core_deck("h", "i", 5, 1e-7, False)
+    # the core's last port is the canary's pmos bias, from the bench's own diode at IREF
+    assert " vrun ibp gt_core" in deck and "{iref}" in deck
+
+
+ENV = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.5",
+       "SIGNOFF_TEMP": "0"}
+
+
+def test_core_iref_is_the_core_benchs_own_corner_param():
+    assert mo.core_iref(ENV) == pytest.approx(115.7e-9)
+    assert mo.core_iref(dict(ENV, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8",
+                             SIGNOFF_TEMP="27")) == pytest.approx(146.6e-9)
+
+
+@pytest.mark.parametrize("change", [{"SIGNOFF_CORNER": "nosuch"}, {"SIGNOFF_VDD": "1.8"},
+                                    {"SIGNOFF_PROCESS": "ff"}, {"SIGNOFF_TEMP": "27"}])
+def test_core_iref_of_another_corner_fails(change):
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(dict(ENV, **change))
+
+
+def test_core_iref_missing_or_garbled_fails(tmp_path):
+    cfg = tmp_path / "core.toml"
+    cfg.write_text('[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.5\ntemp = 0\n'
+                   'params = {code = 13}\n')
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(ENV, str(cfg))
+    cfg.write_text(cfg.read_text().replace("{code = 13}", '{code = 13, iref = "115n"}'))
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(ENV, str(cfg))
+    cfg.write_text("[[corner]\nname = ")
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(ENV, str(cfg))
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(ENV, str(tmp_path / "none.toml"))
 
 
 def region(v, f, q0, i_up=2e-9):
