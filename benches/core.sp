@@ -39,7 +39,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(vco) v(vctrl) v(ibp) i(vdd)
-tran 10n 75u 0 2n
+* the preset settles the loop 25..35 us after the wake: the last 20 canary cycles are settled
+tran 10n 50u 0 2n
 wrdata core.dat v(osc) v(vco) v(vctrl) v(ibp) i(vdd)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""core bench figures: ratio fVCO/fOSC over the last 10 OSC cycles, VCTRL, and the VDD current of the core with its buffer into 150 fF."""
+"""core bench figures: ratio fVCO/fOSC over the last 10 OSC cycles (settled: within 0.5% of the 10 before), VCTRL, and the VDD current of the core with its buffer into 150 fF."""
 import os
 import sys
 
@@ -6,12 +6,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
 NCYC = 10
+SETTLED_PCT = 0.5       # last NCYC canary cycles against the NCYC before them
+VECTORS = ["v(osc)", "v(vco)", "v(vctrl)", "i(vdd)"]
 
 
-def main():
-    d = m.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "core.dat"),
-                      ["v(osc)", "v(vco)", "v(vctrl)", "i(vdd)"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def figures(d, vdd):
+    """[(name, value)] from the core bench's waveform; MeasureError if OSC is not at 1 MHz or the
+    ratio still moves."""
     t = d["time"]
     oe = m.crossings(t, d["v(osc)"], vdd / 2, "rise")
     ve = m.crossings(t, d["v(vco)"], vdd / 2, "rise")
@@ -19,14 +20,25 @@ def main():
     if abs(fosc / 1e6 - 1) > 0.001:
         raise m.MeasureError(f"OSC at {fosc:.6g} Hz, not 1 MHz")
     ratio, t0, t1 = m.mean_ratio(oe, ve, NCYC)
-    print(f"ratio = {ratio:.5f}")
-    print(f"vctrl_v = {m.mean_over(t, d['v(vctrl)'], t0, t1):.5f}")
-    print(f"idd_ua = {-m.mean_over(t, d['i(vdd)'], t0, t1) * 1e6:.4f}")
+    before = m.mean_ratio([e for e in oe if e <= t0], ve, NCYC)[0]
+    drift = abs(ratio / before - 1) * 100
+    if drift > SETTLED_PCT:
+        raise m.MeasureError(f"not settled: ratio {before:.4f} then {ratio:.4f}")
+    return [("ratio", f"{ratio:.5f}"),
+            ("drift_pct", f"{drift:.3f}"),
+            ("vctrl_v", f"{m.mean_over(t, d['v(vctrl)'], t0, t1):.5f}"),
+            ("idd_ua", f"{-m.mean_over(t, d['i(vdd)'], t0, t1) * 1e6:.4f}")]
+
+
+def main():
+    d = m.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "core.dat"), VECTORS)
+    for name, value in figures(d, float(os.environ["SIGNOFF_VDD"])):
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except m.MeasureError as e:
+    except (m.MeasureError, KeyError, ValueError) as e:
         print(f"core_post: {e}", file=sys.stderr)
         sys.exit(1)
