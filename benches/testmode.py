@@ -22,12 +22,15 @@ WINDOW = 64
 FRAME = 13                  # VALID, OVERFLOW, COUNT[10:0], MSB first
 OPEN_EDGE = 4               # the RTL opens the window on the 4th OSCT rising edge after START
 T_RST = 3e-6                # RST_N released
-T_START = 60e-6             # START, once the loop has settled (wake settles in about 40 us)
+T_START = 25e-6             # START, once the loop has settled (the preset: about 15 us from the
+                            # wake at 1 us, within 0.5% by about 25 us)
 T_START_HIGH = 2e-6         # two canary periods, as the datasheet asks of a tester
 LOAD_EDGES = 5              # SCK rising edges under LOAD (the first two release SCK's reset)
-T_BURST = 135e-6            # the burst's first SCK rising edge; SCK low before and after it
+T_WAIT = 75e-6              # START's rise to the burst: DONE comes on the 71st canary edge
+T_BURST = T_START + T_WAIT  # the burst's first SCK rising edge; SCK low before and after it
 T_SCK = 100e-9              # 10 MHz inside the burst
-T_END = 138e-6
+T_END = T_BURST + 3e-6      # the burst's 18 edges take 1.8 us
+NDRIFT = 10                 # the window's first and last cycles, for its drift
 
 DECK = """\
 testmode: the whole generator at the default code, TEST high, the test mode in d_cosim
@@ -142,7 +145,8 @@ def decode(bits):
 
 
 def window(t, osct, clk, start, vdd):
-    """(64 x the timed-edge ratio, CLK rising edges counted) over the window's OSCT cycles."""
+    """(64 x the timed-edge ratio, CLK rising edges counted, drift) over the window's OSCT cycles;
+    drift is how far (%) the ratio of its last NDRIFT cycles lies from that of its first."""
     h = vdd / 2
     st = m.crossings(t, start, h, "rise")
     if len(st) != 1:
@@ -155,7 +159,9 @@ def window(t, osct, clk, start, vdd):
     ce = m.crossings(t, clk, h, "rise")
     ratio = m.mean_ratio(win, ce, WINDOW)[0]
     edges = sum(1 for e in ce if win[0] < e <= win[-1])
-    return WINDOW * ratio, edges
+    first = m.mean_ratio(win[:NDRIFT + 1], ce, NDRIFT)[0]
+    last = m.mean_ratio(win, ce, NDRIFT)[0]
+    return WINDOW * ratio, edges, 100 * (last / first - 1)
 
 
 def main():
@@ -173,13 +179,14 @@ def main():
     if n_sck != LOAD_EDGES + FRAME:
         raise m.MeasureError(f"SCK rose {n_sck} times, not the burst's {LOAD_EDGES + FRAME}")
     valid, overflow, count = decode(read_frame(t, d["v(sck)"], d["v(load)"], d["v(sdo)"], vdd))
-    expect, edges = window(t, d["v(osct)"], d["v(clk)"], d["v(start)"], vdd)
+    expect, edges, drift = window(t, d["v(osct)"], d["v(clk)"], d["v(start)"], vdd)
     print(f"valid = {valid}")
     print(f"overflow = {overflow}")
     print(f"count = {count}")
     print(f"count_edges = {edges}")
     print(f"count_wave = {expect:.3f}")
     print(f"ratio_wave = {expect / WINDOW:.5f}")
+    print(f"window_drift_pct = {drift:.3f}")
     if not valid or overflow:
         raise m.MeasureError(f"frame with VALID {valid}, OVERFLOW {overflow}: no count to judge")
     print(f"count_error = {abs(count - expect):.3f}")

@@ -113,9 +113,40 @@ def test_window_counts_known_ratio():
     osct = square(t, 1e-6, 0.2e-6)
     clk = square(t, 1e-6 / 7.5, 0.31e-6)
     start = [VDD if 2e-6 <= x < 3e-6 else 0.0 for x in t]
-    expect, edges = tm.window(t, osct, clk, start, VDD)
+    expect, edges, drift = tm.window(t, osct, clk, start, VDD)
     assert expect == pytest.approx(480, abs=0.05)
     assert edges == 480
+    assert drift == pytest.approx(0, abs=0.05)
+
+
+def chirp(t, f0, per_us, t0):
+    """A square wave from t0 whose frequency f0 grows by per_us (a fraction) each us."""
+    out = []
+    for x in t:
+        u = max(0.0, x - t0)
+        ph = f0 * (u + 0.5 * per_us * 1e6 * u * u)
+        out.append(VDD if x >= t0 and ph % 1.0 < 0.5 else 0.0)
+    return out
+
+
+def test_window_drift_known_answer():
+    # CLK 0.01% faster each us: the window's last ten cycles lie 54 us after its first ten
+    t = grid(80e-6, 2e-9)
+    osct = square(t, 1e-6, 0.2e-6)
+    clk = chirp(t, 7.5e6, 1e-4, 0.31e-6)
+    start = [VDD if 2e-6 <= x < 3e-6 else 0.0 for x in t]
+    expect, edges, drift = tm.window(t, osct, clk, start, VDD)
+    assert drift == pytest.approx(0.54, abs=0.03)
+    assert abs(expect - edges) <= 1
+
+
+def test_the_schedule_waits_for_done_and_ends_after_the_frame():
+    # LOAD's first SCK edge at least 72 canary periods after START (datasheet, test mode step 3)
+    assert tm.T_BURST - tm.T_START >= 72e-6
+    # START after the reset's release and the wake; the run ends after the last SCK fall
+    assert tm.T_START > tm.T_RST
+    last_fall = tm.T_BURST + (tm.LOAD_EDGES + tm.FRAME - 1) * tm.T_SCK + tm.T_SCK / 2
+    assert tm.T_END > last_fall + 0.5e-6
 
 
 def test_window_too_short_fails():
