@@ -30,6 +30,10 @@ BOOST_CODES = (0, 1, 2, 4, 8, 15)
 ALL_CODES = tuple(range(16))
 V_START = 0.50          # first VCO run; then the log-f secant towards the target
 T_FIRST = 2.5e-6        # its length: five rises at 0.5 V for the slowest samples at ss_cold
+# largest steps: the VCO's at 7.5 MHz (scaled with its period), the boost deck's. Halved, each
+# moved f by under 0.8% and the charges by under 0.03% (design notes, mismatch bench 9)
+T_MAX_VCO = 4e-9
+T_MAX_BOOST = 80e-9
 V_STEP = 0.012          # VCO points either side of the target's estimate
 V_BOOST = 0.004         # boost and discharge points either side of it (see boost_results)
 V_MERGE = 0.004         # the first VCO run is dropped when it lies this near a later one
@@ -119,7 +123,7 @@ def instances(boost, dis, vco, wires=None):
 
 
 def vco_deck(header, inc, f_target=F_DN, v_start=V_START, t_first=T_FIRST, wires=None,
-             prefix="vcorun", tmax=2e-9):
+             prefix="vcorun", tmax=T_MAX_VCO):
     """VCO runs from sleep: one at v_start (t_first long), one at the V that 35 mV per e-fold
     gives for f_target, then V* -+ V_STEP, V* from the log-f secant of the first two; tmax is
     the simulator's largest step."""
@@ -145,6 +149,8 @@ rwk wks wake 1k
 fqd qd 0 vvd 1
 cqd qd 0 0.1p
 rqd qd 0 1e15
+* KLU: the same figures as Sparse to the last digit, in about 15% less time
+.options klu
 .ic v(xvco.en)=0 v(qd)=0
 .control
 set num_threads=1
@@ -303,6 +309,7 @@ rqb qb 0 1e15
 fqd qd 0 vcd 1
 cqd qd 0 0.1p
 rqd qd 0 1e15
+.options klu
 * the start-up kick's flag as it stands once running (set by the first boost): kick off
 .ic v(xvco.en)=0 v(qb)=0 v(qd)=0 v(xboost.kqn)=0
 .control
@@ -310,7 +317,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(qb) v(qd)
-tran 2n {t_stop:.6g} 0 20n
+tran 2n {t_stop:.6g} 0 {T_MAX_BOOST * 1e9:.6g}n
 wrdata boost.dat v(qb) v(qd)
 .endc
 .end
@@ -359,9 +366,9 @@ def measure_region(header, inc, vdd, wd, tag, f_target=F_DN, v_start=V_START,
                    t_first=T_FIRST, wires=None, codes=BOOST_CODES):
     """The vco runs towards f_target, then the boost deck V_BOOST either side of the V found:
     the raw tables {vco, dn_vco, q_up, i_up, q_dn}. The VCO's largest step scales with its
-    period, 2 ns at 7.5 MHz."""
+    period from T_MAX_VCO at 7.5 MHz."""
     prefix = "vcorun" if tag in ("sample", "nominal") else f"vcorun_{tag}_"
-    tmax = 2e-9 * max(1.0, F_DN / f_target)
+    tmax = T_MAX_VCO * max(1.0, F_DN / f_target)
     log = m.run_ngspice(wd, f"vco_{tag}", vco_deck(header, inc, f_target, v_start, t_first,
                                                    wires, prefix, tmax))
     vco, dn_vco = vco_results(wd, log, vdd, prefix)
