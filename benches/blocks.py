@@ -25,11 +25,15 @@ import gyrotrack_model as gm  # noqa: E402
 F_OSC = 1e6
 F_DN = 7.5e6
 # the generator's leaf blocks in the order gyrotrack.spice and gt_core.spice instantiate them
-ORDER = ("gt_canary", "gt_boost", "gt_discharge", "gt_vco", "gt_buffer")
+ORDER = ("gt_canary", "gt_boost", "gt_discharge", "gt_vco", "gt_start", "gt_buffer")
 BOOST_CODES = (0, 1, 2, 4, 8, 15)
 ALL_CODES = tuple(range(16))
 V_START = 0.50          # first VCO run; then the log-f secant towards the target
 T_FIRST = 2.5e-6        # its length: five rises at 0.5 V for the slowest samples at ss_cold
+# largest steps: the VCO's at 7.5 MHz (scaled with its period), the boost deck's. Halved, each
+# moved f by under 0.8% and the charges by under 0.03% (design notes, mismatch bench 9)
+T_MAX_VCO = 4e-9
+T_MAX_BOOST = 80e-9
 V_STEP = 0.012          # VCO points either side of the target's estimate
 V_BOOST = 0.004         # boost and discharge points either side of it (see boost_results)
 V_MERGE = 0.004         # the first VCO run is dropped when it lies this near a later one
@@ -43,11 +47,16 @@ C_METER = 0.1e-12       # charge meters: volts to coulombs
 # estimated wire loads of the schematic top level (gt_core, gyrotrack), in F
 WIRES = {"vco": 11e-15, "vrun": 6e-15, "osc": 10e-15}
 CORE_PORTS = ("VDD", "VSS", "WAKE", "OSC", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IUPREF",
-              "VCTRL", "VCO", "VRUN")
+              "VCTRL", "VCO", "VRUN", "IBP")
 # the core's children and the prefix the extraction gives their nets
-CHILDREN = {"xboost_": "gt_boost", "xdis_": "gt_discharge", "xvco_": "gt_vco"}
-# core ports that the block decks hold from a source: a wire between two of them moves nothing
-HELD = {"VDD", "VSS", "VCTRL", "WAKE", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IUPREF"}
+CHILDREN = {"xboost_": "gt_boost", "xdis_": "gt_discharge", "xvco_": "gt_vco",
+            "xstart_": "gt_start"}
+# the start preset is in no block deck: once the loop runs it rests (dt at VSS, rm and the
+# stacks at VDD), so a capacitor to one of its nets is one to ground for the other side
+QUIET = {"gt_start"}
+# core ports that the block decks hold from a source, or that rest (IBP, the canary's bias): a
+# wire between two of them moves nothing
+HELD = {"VDD", "VSS", "VCTRL", "WAKE", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IUPREF", "IBP"}
 
 
 class BenchError(Exception):
@@ -98,11 +107,14 @@ def instances(boost, dis, vco, wires=None):
              else "the extracted core's wires on the VCO and VRUN nets")
     return "\n".join([
         "* canary asleep: here only so that the blocks after it take the generator's draws",
-        "xcan vdd 0 0 ican osc_c gt_canary",
+        "xcan vdd 0 0 ican osc_c pb_c gt_canary",
         "ican 0 ican dc 0",
         f"xboost vdd 0 {boost} gt_boost",
         f"xdis vdd 0 {dis} gt_discharge",
         f"xvco vdd 0 {vco} gt_vco",
+        "* start preset off on its own nodes, for the buffer's draws alone",
+        "xstart vdd 0 vdd vctrl_s gt_start",
+        "vst vctrl_s 0 0",
         "xbuf vdd 0 vco out gt_buffer",
         "cout out 0 150f",
         f"* {label}",
@@ -111,7 +123,7 @@ def instances(boost, dis, vco, wires=None):
 
 
 def vco_deck(header, inc, f_target=F_DN, v_start=V_START, t_first=T_FIRST, wires=None,
-             prefix="vcorun", tmax=2e-9):
+             prefix="vcorun", tmax=T_MAX_VCO):
     """VCO runs from sleep: one at v_start (t_first long), one at the V that 35 mV per e-fold
     gives for f_target, then V* -+ V_STEP, V* from the log-f secant of the first two; tmax is
     the simulator's largest step."""
@@ -137,6 +149,8 @@ rwk wks wake 1k
 fqd qd 0 vvd 1
 cqd qd 0 0.1p
 rqd qd 0 1e15
+* KLU: the same figures as Sparse to the last digit, in about 15% less time
+.options klu
 .ic v(xvco.en)=0 v(qd)=0
 .control
 set num_threads=1
@@ -295,6 +309,7 @@ rqb qb 0 1e15
 fqd qd 0 vcd 1
 cqd qd 0 0.1p
 rqd qd 0 1e15
+.options klu
 * the start-up kick's flag as it stands once running (set by the first boost): kick off
 .ic v(xvco.en)=0 v(qb)=0 v(qd)=0 v(xboost.kqn)=0
 .control
@@ -302,7 +317,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(qb) v(qd)
-tran 2n {t_stop:.6g} 0 20n
+tran 2n {t_stop:.6g} 0 {T_MAX_BOOST * 1e9:.6g}n
 wrdata boost.dat v(qb) v(qd)
 .endc
 .end
@@ -351,9 +366,9 @@ def measure_region(header, inc, vdd, wd, tag, f_target=F_DN, v_start=V_START,
                    t_first=T_FIRST, wires=None, codes=BOOST_CODES):
     """The vco runs towards f_target, then the boost deck V_BOOST either side of the V found:
     the raw tables {vco, dn_vco, q_up, i_up, q_dn}. The VCO's largest step scales with its
-    period, 2 ns at 7.5 MHz."""
+    period from T_MAX_VCO at 7.5 MHz."""
     prefix = "vcorun" if tag in ("sample", "nominal") else f"vcorun_{tag}_"
-    tmax = 2e-9 * max(1.0, F_DN / f_target)
+    tmax = T_MAX_VCO * max(1.0, F_DN / f_target)
     log = m.run_ngspice(wd, f"vco_{tag}", vco_deck(header, inc, f_target, v_start, t_first,
                                                    wires, prefix, tmax))
     vco, dn_vco = vco_results(wd, log, vdd, prefix)
@@ -484,9 +499,11 @@ def back_annotate(text, cells):
     ports, goes into that child between the same nets; between nets of two children, or to a port
     the child lacks, each child's side goes to its VSS. Between two core ports it lands on the
     VCO, VRUN or OSC side as a wire of the deck (wires); between two held ports (supplies, VCTRL,
-    static inputs) it moves nothing in a block deck and is left out, and so is the side of a
-    capacitor on an unnamed stack node (bias stacks). Returns ({child: annotated text},
-    wires {vco, vrun, osc}, tally {placed, top, left_out} in F)."""
+    static inputs, IBP) it moves nothing in a block deck and is left out, and so is the side of a
+    capacitor on an unnamed stack node (bias stacks) or on a net of a quiet child (the start
+    preset, in no block deck, at rest while the loop runs: its other side is placed as if to
+    ground). Returns ({child: annotated text} of the children that are not quiet, wires {vco,
+    vrun, osc}, tally {placed, top, left_out} in F)."""
     caps = flat_core(text)
     subs = {child: subckt_text(t, child) for child, t in cells.items()}
     if set(subs) != set(CHILDREN.values()):
@@ -508,10 +525,18 @@ def back_annotate(text, cells):
         """n inside child: its own net, its port, else VSS."""
         return n if n.upper() not in CORE_PORTS or n.upper() in ports[child] else "VSS"
 
+    def grounded(child, n):
+        """A quiet child's net, checked and then taken as ground: (None, None)."""
+        if child in QUIET:
+            if n.lower() not in known[child]:
+                raise BenchError(f"extracted net {n} has no counterpart in {child}")
+            return None, None
+        return child, n
+
     for a, b, c in caps:
         if not c > 0:
             raise BenchError(f"capacitor {a} {b} of {c} F")
-        (ca, na), (cb, nb) = place(a), place(b)
+        (ca, na), (cb, nb) = grounded(*place(a)), grounded(*place(b))
         if ca is None and cb is None:
             moving = [n.lower() for n in (na, nb) if n and n not in HELD]
             for n in moving:
@@ -531,6 +556,8 @@ def back_annotate(text, cells):
             add(child, local(child, na), local(child, nb), c)
     out = {}
     for child, sub in subs.items():
+        if child in QUIET:
+            continue
         lines = sub.splitlines()
         note = "* the drawn core's wires, back-annotated from its extraction"
         lines[-1:-1] = [note] + extra[child]
@@ -554,7 +581,7 @@ def annotate(netlist, wd):
     if "gt_core" not in have:
         raise BenchError(f"{netlist} defines neither gt_core nor its blocks")
     cells = {}
-    for c in LEAVES:
+    for c in CHILDREN.values():
         with open(os.path.join(ROOT, "cells", f"{c}.spice")) as fh:
             cells[c] = fh.read()
     out, wires, tally = back_annotate(text, cells)

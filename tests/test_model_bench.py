@@ -17,7 +17,7 @@ CHILDREN = ("gt_boost", "gt_discharge", "gt_vco")
 
 def cells():
     out = {}
-    for c in CHILDREN:
+    for c in CHILDREN + ("gt_start",):
         with open(os.path.join(ROOT, "cells", f"{c}.spice")) as fh:
             out[c] = fh.read()
     return out
@@ -38,8 +38,10 @@ def test_back_annotation_places_each_wire():
     with open(os.path.join(CASES, "model_flat_core.spice")) as fh:
         out, wires, tally = bl.back_annotate(fh.read(), cells())
     boost, dis, vco = (added(out[c]) for c in CHILDREN)
+    # the start preset is in no block deck: its nets are ground for the other side
+    assert set(out) == set(CHILDREN)
     # inside one block, or to one of its ports: between the same nets
-    assert boost[("x", "vss")] == pytest.approx(10e-15 + 3e-15)
+    assert boost[("x", "vss")] == pytest.approx(10e-15 + 3e-15 + 0.4e-15)
     assert boost[("x", "vctrl")] == pytest.approx(1e-15)
     assert boost[("b1", "b3")] == pytest.approx(2e-15)
     # between two blocks: each side to its VSS; to a port the block lacks (OSC): to VSS
@@ -47,19 +49,21 @@ def test_back_annotation_places_each_wire():
     # an unnamed stack node: only the named side, to VSS
     assert vco == {("vg", "vss"): pytest.approx(0.3e-15)}
     # between core ports: on the moving nets as the deck's wires; held pairs are left out
-    assert wires["vco"] == pytest.approx(3e-15)
+    # (a start net to VCO is VCO's wire; to VCTRL, to IBP or between two start nets, nothing)
+    assert wires["vco"] == pytest.approx(3e-15 + 0.6e-15)
     assert wires["vrun"] == pytest.approx(1e-15)
     assert wires["osc"] == 0.0
-    assert tally["placed"] == pytest.approx(19.8e-15)
-    assert tally["top"] == pytest.approx(4e-15)
-    assert tally["left_out"] == pytest.approx(100.2e-15)
+    assert tally["placed"] == pytest.approx(19.8e-15 + 0.4e-15)
+    assert tally["top"] == pytest.approx(4e-15 + 0.6e-15)
+    assert tally["left_out"] == pytest.approx(100.2e-15 + 1.5e-15 + 2e-15 + 1e-15)
     # the blocks keep their devices and end as they did
     for c in CHILDREN:
         assert out[c].rstrip().lower().endswith(f".ends {c}")
         assert out[c].count("\nXM") == cells()[c].count("\nXM")
 
 
-@pytest.mark.parametrize("name", ["model_flat_garbled.spice", "model_flat_stranger.spice"])
+@pytest.mark.parametrize("name", ["model_flat_garbled.spice", "model_flat_stranger.spice",
+                                  "model_flat_stranger_start.spice", "model_flat_oldports.spice"])
 def test_back_annotation_refuses_what_it_cannot_place(name):
     with open(os.path.join(CASES, name)) as fh:
         text = fh.read()
@@ -104,11 +108,12 @@ def test_annotate_writes_the_drawn_blocks(tmp_path):
     with open(path) as fh:
         text = fh.read()
     assert bl.defined(text) == set(CHILDREN)
-    assert wires["vco"] == pytest.approx(3e-15)
-    # the deck takes the core's netlist, the drawn blocks, then the canary from cells/
+    assert wires["vco"] == pytest.approx(3.6e-15)
+    # the deck takes the core's netlist, the drawn blocks, then the canary and the start preset
+    # (for the draws of the blocks after them) from cells/
     inc = bl.includes(os.path.join(CASES, "model_flat_core.spice"), (path,)).splitlines()
     assert [os.path.basename(x.split()[1]) for x in inc] == [
-        "model_flat_core.spice", "blocks_drawn.spice", "gt_canary.spice"]
+        "model_flat_core.spice", "blocks_drawn.spice", "gt_canary.spice", "gt_start.spice"]
 
 
 def test_held_vco_cuts_stages_3_and_4_from_the_ring():
@@ -172,15 +177,50 @@ def test_core_with_a_wrong_canary_or_no_vco_fails():
 
 
 def test_core_deck_is_the_core_bench_at_the_code():
-    deck = mo.core_deck("h.spice", ".include n.spice", 12, True)
+    deck = mo.core_deck("h.spice", ".include n.spice", 12, 146.6e-9, True)
     with open(os.path.join(ROOT, "benches", "core.sp")) as fh:
         bench = fh.read()
-    assert ".param code=12\n" in deck and ".param code=5\n" not in deck
+    assert ".param code=12 iref=1.466e-07\n" in deck and ".param code=5" not in deck
     # core.sp's own lines from the trim bits on, without its buffer include
     assert bench.split("\n", 1)[1].replace(".include $ROOT/cells/gt_buffer.spice\n", "") in deck
     assert "$ROOT" not in deck
     assert ".ic v(xdut.xvco_en)=0" in deck
-    assert ".ic v(xdut.xvco.en)=0" in mo.core_deck("h", "i", 5, False)
+    assert ".ic v(xdut.xvco.en)=0" in mo.core_deck("h", "i", 5, 1e-7, False)
+    # the core's last port is the canary's pmos bias, from the bench's own diode at IREF
+    assert " vrun ibp gt_core" in deck and "{iref}" in deck
+
+
+ENV = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.5",
+       "SIGNOFF_TEMP": "0"}
+
+
+def test_core_iref_is_the_core_benchs_own_corner_param():
+    assert mo.core_iref(ENV) == pytest.approx(115.7e-9)
+    assert mo.core_iref(dict(ENV, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8",
+                             SIGNOFF_TEMP="27")) == pytest.approx(146.6e-9)
+
+
+@pytest.mark.parametrize("change", [{"SIGNOFF_CORNER": "nosuch"}, {"SIGNOFF_VDD": "1.8"},
+                                    {"SIGNOFF_PROCESS": "ff"}, {"SIGNOFF_TEMP": "27"}])
+def test_core_iref_of_another_corner_fails(change):
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(dict(ENV, **change))
+
+
+def test_core_iref_missing_or_garbled_fails(tmp_path):
+    cfg = tmp_path / "core.toml"
+    cfg.write_text('[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.5\ntemp = 0\n'
+                   'params = {code = 13}\n')
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(ENV, str(cfg))
+    cfg.write_text(cfg.read_text().replace("{code = 13}", '{code = 13, iref = "115n"}'))
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(ENV, str(cfg))
+    cfg.write_text("[[corner]\nname = ")
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(ENV, str(cfg))
+    with pytest.raises(bl.BenchError):
+        mo.core_iref(ENV, str(tmp_path / "none.toml"))
 
 
 def region(v, f, q0, i_up=2e-9):
