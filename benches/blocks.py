@@ -113,7 +113,7 @@ def instances(boost, dis, vco, wires=None):
         f"xdis vdd 0 {dis} gt_discharge",
         f"xvco vdd 0 {vco} gt_vco",
         "* start preset off on its own nodes, for the buffer's draws alone",
-        "xstart vdd 0 vdd vctrl_s gt_start",
+        "xstart vdd 0 vdd vctrl_s 0 gt_start",
         "vst vctrl_s 0 0",
         "xbuf vdd 0 vco out gt_buffer",
         "cout out 0 150f",
