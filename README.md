@@ -155,15 +155,15 @@ with pip first.
 
 | path | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: gt_canary, gt_boost, gt_discharge, gt_vco, gt_buffer, gt_oscout; gt_core (the drawn core's schematic) and gyrotrack (the top, with estimated wire loads on OSC and VCO) |
-| layout/ | gt_core.py, the gdstk script that draws the core (devices and nets read from the four schematic files, placement and tracks fixed in the script); layout.mk |
+| cells/ | one block a file, hand-written SPICE: gt_canary, gt_boost, gt_discharge, gt_vco, gt_start, gt_buffer, gt_oscout; gt_core (the drawn core's schematic) and gyrotrack (the top, with estimated wire loads on OSC and VCO) |
+| layout/ | gt_core.py, the gdstk script that draws the core (devices and nets read from the five schematic files, placement and tracks fixed in the script); layout.mk |
 | rtl/ | gt_testmode.sv, the production test mode; logic.mk (logic_tb, logic_reset) |
 | flow/ | the test mode through ORFS sky130hd: config.mk, corners.mk, constraint.sdc, sta.tcl (slack at each corner alone under a 5% derate), flow_report.py, flow.mk |
 | model/ | gyrotrack_model.py: the charge balance (C_UP, C_DN, V_CTRL, I_UP), the code choice and the period jitter conversion, with block results as its parameters |
-| benches/ | plain ngspice decks (vco, clock, wake, sleep, sleep_early, core, canary, buffer), their fixture and post scripts, and ctl/ the control-language snippets they include (vectors, IREF calibration runs, an IREF correction inside a run, the tester's trim step); the command benches trim, mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
+| benches/ | plain ngspice decks (vco, clock, sleep, core, canary, buffer), their fixture and post scripts, and ctl/ the control-language snippets they include (vectors, IREF calibration runs, an IREF correction inside a run, the tester's trim step); the command benches trim, wake (its figures in wake_post.py), mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
 | signoff/ | gyrotrack.toml and gt_core.toml (the configurations), gyrotrack.limits.toml (the locked specification rows, copied unchanged), pending |
 | crossings/ | crossings.toml: the block benches at the crossings (outside CI) |
-| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), crossings.mk and crossings_table.py |
+| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), plot_start.py (the cold wakes at 1 MHz and 100 kHz), crossings.mk and crossings_table.py, cpu_table.py (each bench run's time, printed by CI) |
 | tests/ | pytest tests of the project's own code; tests/cases/ inputs written here; tests/faults/ the planted faults |
 | doc/ | datasheet.md (reference manual), design_review.rst (review findings, their tests and results; the planted faults), design_notes.md (failures met), crossings.md, plots/ |
 
