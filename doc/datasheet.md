@@ -295,18 +295,21 @@ whose count lies nearest 480.
 
 ## Curves
 
-Each plot is made by `make plots` (tools/plots.py) from simulations it runs; doc/plots/README.md
-names the run, netlist and corner behind each. The ratio, fVCO and mismatch curves were made before
-the start-up assist, the reference switches and the long-channel sleep pfets (2026-12-21 before
-05:30 UTC) and were not made again: at the trimmed codes the core's ratio has moved by -0.3..-0.8%
-since (core_ratio), and the wake plot shows the wake before the assist, which now settles in
-5..15 us (wake bench above).
+Each plot names its run in doc/plots/README.md. The ratio, fVCO and mismatch curves were made by
+`make plots` before the start-up assist, the reference switches, the long-channel sleep pfets and
+the start preset (2026-12-21 before 05:30 UTC) and were not made again; wake_tt.png shows a 1 MHz
+wake with the first-edge ramp that the preset replaced. start_tt.png is the preset: VCTRL and fVCO
+after a cold wake at 1 MHz and at 100 kHz, against canary cycles, from the wake bench at tt (code
+5, extracted core): the two rates come within 10% after about 11 canary cycles alike, and no
+cycle runs above 1.007 of its final value.
+
+![Cold wake at 1 MHz and 100 kHz, tt](plots/start_tt.png)
 
 ![Ratio against canary frequency](plots/ratio_fosc.png)
 
 ![fVCO against VCTRL](plots/vco_vctrl.png)
 
-![Wake at tt](plots/wake_tt.png)
+![Wake at tt, first-edge ramp](plots/wake_tt.png)
 
 ![Mismatch after trim](plots/mismatch_ss_cold.png)
 
