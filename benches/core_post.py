@@ -1,4 +1,6 @@
-"""core bench figures: ratio fVCO/fOSC over the last 10 OSC cycles (settled: within 0.5% of the 10 before), VCTRL, and the VDD current of the core with its buffer into 150 fF."""
+"""core bench figures: ratio fVCO/fOSC over the last 10 OSC cycles, drift_pct, how far it lies from the
+10 before (row core_settled holds it within SETTLED_PCT), VCTRL, and the VDD current of the core with
+its buffer into 150 fF."""
 import os
 import sys
 
@@ -6,13 +8,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
 NCYC = 10
-SETTLED_PCT = 0.5       # last NCYC canary cycles against the NCYC before them
+SETTLED_PCT = 0.5       # core_settled's bound in signoff/gt_core.toml: last NCYC cycles against the NCYC before
 VECTORS = ["v(osc)", "v(vco)", "v(vctrl)", "i(vdd)"]
 
 
 def figures(d, vdd):
-    """[(name, value)] from the core bench's waveform; MeasureError if OSC is not at 1 MHz or the
-    ratio still moves."""
+    """[(name, value)] from the core bench's waveform; MeasureError if OSC is not at 1 MHz or there
+    are too few cycles. A ratio still moving is printed with its drift, which a row judges, so that
+    a slip that leaves the loop far from 7.5 still reads as a ratio."""
     t = d["time"]
     oe = m.crossings(t, d["v(osc)"], vdd / 2, "rise")
     ve = m.crossings(t, d["v(vco)"], vdd / 2, "rise")
@@ -22,8 +25,6 @@ def figures(d, vdd):
     ratio, t0, t1 = m.mean_ratio(oe, ve, NCYC)
     before = m.mean_ratio([e for e in oe if e <= t0], ve, NCYC)[0]
     drift = abs(ratio / before - 1) * 100
-    if drift > SETTLED_PCT:
-        raise m.MeasureError(f"not settled: ratio {before:.4f} then {ratio:.4f}")
     return [("ratio", f"{ratio:.5f}"),
             ("drift_pct", f"{drift:.3f}"),
             ("vctrl_v", f"{m.mean_over(t, d['v(vctrl)'], t0, t1):.5f}"),

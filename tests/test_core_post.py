@@ -37,10 +37,11 @@ def test_known_answer():
     assert float(f["idd_ua"]) == pytest.approx(9.0)
 
 
-def test_a_core_that_still_moves_fails():
-    # 0.1% a us: the last ten cycles lie 1% above the ten before
-    with pytest.raises(m.MeasureError):
-        cp.figures(waves(7.5e6, drift=1e-3), VDD)
+def test_a_core_that_still_moves_prints_its_drift():
+    # 0.1% a us: the last ten cycles lie 1% above the ten before, past core_settled's bound
+    f = dict(cp.figures(waves(7.5e6, drift=1e-3), VDD))
+    assert float(f["drift_pct"]) == pytest.approx(1.0, abs=0.1)
+    assert float(f["drift_pct"]) > cp.SETTLED_PCT
 
 
 def test_a_wrong_canary_or_a_short_run_or_no_vco_fails():
