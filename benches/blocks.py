@@ -24,8 +24,10 @@ import gyrotrack_model as gm  # noqa: E402
 
 F_OSC = 1e6
 F_DN = 7.5e6
-# the generator's leaf blocks in the order gyrotrack.spice and gt_core.spice instantiate them
-ORDER = ("gt_canary", "gt_boost", "gt_discharge", "gt_vco", "gt_start", "gt_buffer")
+# the generator's leaf blocks in the order gyrotrack.spice and gt_core.spice instantiate them,
+# but gt_start (after the VCO): it rests while the loop runs, and the blocks before it keep their
+# draws; only the buffer takes those that gt_start takes in the generator
+ORDER = ("gt_canary", "gt_boost", "gt_discharge", "gt_vco", "gt_buffer")
 BOOST_CODES = (0, 1, 2, 4, 8, 15)
 ALL_CODES = tuple(range(16))
 V_START = 0.50          # first VCO run; then the log-f secant towards the target
@@ -37,6 +39,9 @@ T_MAX_BOOST = 80e-9
 V_STEP = 0.012          # VCO points either side of the target's estimate
 V_BOOST = 0.004         # boost and discharge points either side of it (see boost_results)
 V_MERGE = 0.004         # the first VCO run is dropped when it lies this near a later one
+T_PAUSE = 0.6           # the first run pauses at this share of its length (five rises at 0.5 V
+                        # by then in most samples); the others where the estimate puts their
+                        # 11th rise, and run on to their end only if it has not come
 T_OSC = 1e-6
 T_DN = 1 / F_DN
 T_QUIET = 2e-6          # OSC low at the start: I_UP at the low V
@@ -112,9 +117,6 @@ def instances(boost, dis, vco, wires=None):
         f"xboost vdd 0 {boost} gt_boost",
         f"xdis vdd 0 {dis} gt_discharge",
         f"xvco vdd 0 {vco} gt_vco",
-        "* start preset off on its own nodes, for the buffer's draws alone",
-        "xstart vdd 0 vdd vctrl_s gt_start",
-        "vst vctrl_s 0 0",
         "xbuf vdd 0 vco out gt_buffer",
         "cout out 0 150f",
         f"* {label}",
@@ -130,6 +132,19 @@ def vco_deck(header, inc, f_target=F_DN, v_start=V_START, t_first=T_FIRST, wires
     body = instances("wkb vrb oscb 0 0 0 0 iupb vcb", "vco vvd", "wake vv vco vrun", wires)
     ft = re.sub(r"e\+0*(\d)", r"e\1", f"{f_target:.6g}")
     tm = f"{tmax * 1e9:.6g}n"
+
+    def run(t_pause, t_stop, need):
+        """A run to t_stop that pauses at t_pause and goes on only if the VCO has not yet risen
+        `need` times: the steps up to the pause are the whole run's, so are the figures."""
+        return f"""stop when time > {t_pause}
+tran 1n {t_stop} 0 {tm}
+delete all
+let hi = v(vco) gt vh
+let nn = length(hi)
+let nrise = mean((hi[1,nn-1] - hi[0,nn-2]) gt 0.5)*(nn-1)
+if nrise < {need - 0.5}
+  resume
+end"""
     return f"""mismatch: vco runs
 .include {header}
 {inc}
@@ -161,7 +176,7 @@ save v(vco) v(qd)
 set vs = {v_start:.6g}
 alter vv dc = $vs
 alter vvd dc = $vs
-tran 1n {t_first * 1e6:.6g}u 0 {tm}
+{run(f"{T_PAUSE * t_first * 1e6:.6g}u", f"{t_first * 1e6:.6g}u", 5)}
 echo "vco_run 0 = $vs"
 wrdata {prefix}0 v(vco) v(qd)
 meas tran ta when v(vco)=vh rise=2
@@ -175,11 +190,13 @@ if abs(vn - $v0) < 0.006
   let vn = $v0 - 0.01
 end
 let tn = 0.25e-6 + 11.5/(0.8*fa*exp((vn - $v0)/0.035))
+let tp = 0.25e-6 + 11.5/(fa*exp((vn - $v0)/0.035))
 set vs = "$&vn"
 set tst = "$&tn"
+set tps = "$&tp"
 alter vv dc = $vs
 alter vvd dc = $vs
-tran 1n $tst 0 {tm}
+{run("$tps", "$tst", 11)}
 echo "vco_run 1 = $vs"
 wrdata {prefix}1 v(vco) v(qd)
 meas tran ta when v(vco)=vh rise=3
@@ -191,18 +208,22 @@ let vn = vc - {V_STEP}
 let tn = 0.25e-6 + 11.5/(0.8*{ft}*exp(-{V_STEP}/sl))
 let vn3 = vc + {V_STEP}
 let tn3 = 0.25e-6 + 11.5/(0.8*{ft}*exp({V_STEP}/sl))
+let tp = 0.25e-6 + 11.5/({ft}*exp(-{V_STEP}/sl))
+let tp3 = 0.25e-6 + 11.5/({ft}*exp({V_STEP}/sl))
 set vs = "$&vn"
 set tst = "$&tn"
+set tps = "$&tp"
 set vs3 = "$&vn3"
 set tst3 = "$&tn3"
+set tps3 = "$&tp3"
 alter vv dc = $vs
 alter vvd dc = $vs
-tran 1n $tst 0 {tm}
+{run("$tps", "$tst", 11)}
 echo "vco_run 2 = $vs"
 wrdata {prefix}2 v(vco) v(qd)
 alter vv dc = $vs3
 alter vvd dc = $vs3
-tran 1n $tst3 0 {tm}
+{run("$tps3", "$tst3", 11)}
 echo "vco_run 3 = $vs3"
 wrdata {prefix}3 v(vco) v(qd)
 .endc

@@ -1,6 +1,7 @@
 """Tests of the block decks and their results (benches/blocks.py) and of the mismatch bench's
 figures (benches/mismatch.py): no simulation."""
 import os
+import re
 import sys
 
 import pytest
@@ -42,7 +43,7 @@ def test_includes_take_missing_blocks_from_cells(tmp_path):
     inc = bl.includes(str(net)).splitlines()
     assert inc[0] == f".include {net}"
     names = [os.path.basename(x) for x in inc[1:]]
-    assert names == ["gt_canary.spice", "gt_discharge.spice", "gt_start.spice", "gt_buffer.spice"]
+    assert names == ["gt_canary.spice", "gt_discharge.spice", "gt_buffer.spice"]
     # a core netlist that defines none of them: every child comes from cells/
     net.write_text(".subckt gt_core A B\n.ends\n")
     assert len(bl.includes(str(net)).splitlines()) == 1 + len(bl.ORDER)
@@ -276,7 +277,7 @@ def test_room_needs_both_end_codes():
 
 def ports_in_cells():
     out = {}
-    for c in bl.ORDER:
+    for c in bl.ORDER + ("gt_start",):
         with open(os.path.join(bl.ROOT, "cells", f"{c}.spice")) as fh:
             head = bl.subckt_text(fh.read(), c).splitlines()[0].split()
         out[c] = len(head) - 2
@@ -295,5 +296,21 @@ def test_block_decks_instantiate_each_block_with_its_ports_in_the_generators_ord
             assert p[-1] in ports, ln
             assert len(p) - 2 == ports[p[-1]], ln
             seen.append(p[-1])
-    # the generator's order, so that each device takes its draw (gt_start only for the buffer's)
+    # the generator's order, so that each device takes its draw (gt_start, which rests while the
+    # loop runs, is in no deck)
     assert seen == list(bl.ORDER)
+    assert "gt_start" not in seen
+
+
+def test_vco_deck_pauses_and_goes_on_only_short_of_its_edges():
+    deck = bl.vco_deck("h.spice", "")
+    control = deck.split(".control", 1)[1]
+    # every run pauses before its end and resumes only when its rises fall short
+    assert control.count("\ntran ") == 4
+    assert control.count("stop when time > ") == 4 == control.count("delete all")
+    assert control.count("\nif nrise < 4.5\n  resume\nend") == 1
+    assert control.count("\nif nrise < 10.5\n  resume\nend") == 3
+    assert "stop when time > 1.5u\ntran 1n 2.5u 0 4n" in control
+    # no vector takes the name of an operator of the control language (ne, eq, gt, lt, ...)
+    names = re.findall(r"^let (\w+)", control, re.M)
+    assert names and not set(names) & {"ne", "eq", "gt", "lt", "ge", "le", "and", "or", "not"}

@@ -109,11 +109,10 @@ def test_annotate_writes_the_drawn_blocks(tmp_path):
         text = fh.read()
     assert bl.defined(text) == set(CHILDREN)
     assert wires["vco"] == pytest.approx(3.6e-15)
-    # the deck takes the core's netlist, the drawn blocks, then the canary and the start preset
-    # (for the draws of the blocks after them) from cells/
+    # the deck takes the core's netlist, the drawn blocks, then the canary from cells/
     inc = bl.includes(os.path.join(CASES, "model_flat_core.spice"), (path,)).splitlines()
     assert [os.path.basename(x.split()[1]) for x in inc] == [
-        "model_flat_core.spice", "blocks_drawn.spice", "gt_canary.spice", "gt_start.spice"]
+        "model_flat_core.spice", "blocks_drawn.spice", "gt_canary.spice"]
 
 
 def test_held_vco_cuts_stages_3_and_4_from_the_ring():
