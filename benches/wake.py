@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""wake bench: the canary calibrated alone (1 MHz, 500 kHz, 100 kHz), then one deck of two runs.
+"""wake bench: the canary calibrated alone (1 MHz, 500 kHz, 100 kHz), then two decks.
 
-Run 1, 1 MHz: wake from code 5, the tester's two trim steps, the shortest sleep (WAKE low
-T_SLEEP), a cold wake at the trimmed code, WAKE low for 3, 10 and 20 ns each 20 ns after a CLK
-fall (the VCO's enable latch is transparent while CLK is low), then the canary's step from 1 MHz to
-500 kHz. Run 2, a fresh start from the operating point asleep: a cold wake at 100 kHz at the same
-code. Figures: benches/wake_post.py.
+wake.sp, run 1 at 1 MHz: wake from code 5, the tester's two trim steps, the shortest sleep (WAKE
+low T_SLEEP), a cold wake at the trimmed code, then the canary's step from 1 MHz to 500 kHz. Run 2,
+a fresh start from the operating point asleep: a cold wake at 100 kHz at the same code.
+glitch.sp, at the code run 1 picked: a cold wake at 1 MHz, then WAKE low for 3, 10 and 20 ns each
+20 ns after a CLK fall (the VCO's enable latch is transparent while CLK is low), from XSPICE
+analog one-shots; a deck of its own, since any code model doubles the simulator's time a step.
+Figures: benches/wake_post.py.
 """
 import os
 import sys
@@ -19,8 +21,9 @@ import wake_post as wp  # noqa: E402
 
 T_TRIM = (26e-6, 44e-6)                 # the tester's steps from code 5
 T_FALL = 56e-6                          # the sleep; the second wake T_SLEEP later
-T_ARM = (86e-6, 94e-6, 102e-6)          # each glitch 20 ns after the first CLK fall past these
-T_END = 155e-6
+T_END = 122e-6
+T_ARM = (22e-6, 29e-6, 36e-6)           # glitch.sp: each glitch 20 ns after the first CLK fall past these
+T_GLITCH_END = 44e-6
 T_SLOW = 230e-6                         # the 100 kHz run: 23 canary cycles
 # its largest step: fVCO near 1 MHz; 8 ns against 4 ns moved slow_cycles, peak and runt by
 # 0.005, 0.03 and 0.14% at tt (design notes, set-up 7)
@@ -42,12 +45,40 @@ def canary_deck():
     return text.replace('echo "cal_ir2 = $&ir2"\n', 'echo "cal_ir2 = $&ir2"\n' + CANARY_ECHO)
 
 
-def wake_pwl(glitches):
-    """WAKE's source: the wake, the sleep, the second wake, then each glitch (a, w) placed."""
+GLITCH_GEN = """\
+* WAKE's glitches: from each arming time a window lets CLK's first fall trigger a one-shot that
+* masks the rest of the window (300 ns) and, 20 ns after the fall, a second one-shot whose pulse
+* takes WAKE low (XSPICE analog one-shots: their edges are the simulator's breakpoints); the
+* pulse at VDD/2 is its pw plus 1 ns, so pw is the width less 1 ns. WAKE reaches the pin through
+* the fixture's 1 kOhm with 1 ns edges
+{parts}
+.model gmask oneshot(cntl_array=[-1 1] pw_array=[300n 300n] clk_trig={{0.5*vdd}} pos_edge_trig=false
++ out_low=0 out_high=1 rise_time=1n fall_time=1n rise_delay=20n fall_delay=1p retrig=false)
+bwk wks 0 v=v(wkb)*(1-{pulses})
+"""
+
+
+def glitch_gen():
+    parts, pulses = [], []
+    for k, (arm, w) in enumerate(zip(T_ARM, wp.GLITCHES)):
+        pw = w - 1e-9
+        parts += [f"vwin{k} win{k} 0 pwl(0 0 {arm:.6g} 0 {arm + 1e-9:.6g} 1 {arm + 0.3e-6:.6g} 1 "
+                  f"{arm + 0.301e-6:.6g} 0)",
+                  f"* CLK inside the window, above VDD outside it: only falls in the window trigger",
+                  f"bgc{k} gc{k} 0 v=v(clk)+{{vdd}}*(1-v(win{k}))",
+                  f"agm{k} gc{k} NULL NULL qm{k} gmask",
+                  f"agp{k} qm{k} NULL NULL p{k} gpulse{k}",
+                  f".model gpulse{k} oneshot(cntl_array=[-1 1] pw_array=[{pw:.6g} {pw:.6g}] clk_trig=0.5",
+                  "+ pos_edge_trig=true out_low=0 out_high=1 rise_time=1n fall_time=1n rise_delay=1p",
+                  "+ fall_delay=1p retrig=false)"]
+        pulses.append(f"v(p{k})")
+    return GLITCH_GEN.format(parts="\n".join(parts), pulses="-".join(pulses))
+
+
+def wake_pwl():
+    """WAKE's base sequence: the wake, the sleep, the second wake."""
     s = [0, 0, "1u", 0, "1.001u", "$&vd", f"{T_FALL:.6g}", "$&vd", f"{T_FALL + 1e-9:.6g}", 0,
          f"{T_FALL + wp.T_SLEEP:.6g}", 0, f"{T_FALL + wp.T_SLEEP + 1e-9:.6g}", "$&vd"]
-    for k in range(glitches):
-        s += [f"$&ga{k}", "$&vd", f"$&gb{k}", 0, f"$&gc{k}", 0, f"$&gd{k}", "$&vd"]
     return "alter @vwk[pwl] = [ " + " ".join(str(x) for x in s) + " ]"
 
 
@@ -55,53 +86,64 @@ def control(ir1, ir2, ir3):
     t_step = wp.T_STEP
     c = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
          f".include {ROOT}/benches/ctl/vectors.inc",
-         f"let ir1 = {ir1:.6g}", f"let ir2 = {ir2:.6g}", f"let ir3 = {ir3:.6g}"]
-    c += [f"let g{x}{k} = 0" for k in range(len(T_ARM)) for x in "abcd"]
-    c += [f"alter @iref[pwl] = [ 0 $&ir1 {t_step:.6g} $&ir1 {t_step + 1e-9:.6g} $&ir2 1 $&ir2 ]",
-          wake_pwl(0),
-          "let cn = 5",
-          f"stop when time > {T_TRIM[0]:.6g}",
-          f"tran 10n {T_END:.6g} 0 2n"]
+         f"let ir1 = {ir1:.6g}", f"let ir2 = {ir2:.6g}", f"let ir3 = {ir3:.6g}",
+         f"alter @iref[pwl] = [ 0 $&ir1 {t_step:.6g} $&ir1 {t_step + 1e-9:.6g} $&ir2 1 $&ir2 ]",
+         wake_pwl(),
+         "let cn = 5",
+         f"stop when time > {T_TRIM[0]:.6g}",
+         f"tran 10n {T_END:.6g} 0 2n"]
     for k, tt in enumerate(T_TRIM):
         if k:
             c += [f"stop when time > {tt:.6g}", "resume"]
         c += ["delete all", f"let tnow = {tt:.6g}", f".include {ROOT}/benches/ctl/trimcode.inc"]
-    c += ['echo "code = $&cn"']
-    for k, (arm, w) in enumerate(zip(T_ARM, wp.GLITCHES)):
-        # each pause waits for an edge: first CLK high, then its fall
-        c += [f"stop when time > {arm:.6g}", "resume", "delete all",
-              "stop when clk > $&vh", "resume", "delete all",
-              "stop when clk < $&vh", "resume", "delete all",
-              f"let ga{k} = time[length(time)-1] + 20n",
-              f"let gb{k} = ga{k} + 1n",
-              f"let gc{k} = ga{k} + {w:.6g}",
-              f"let gd{k} = gc{k} + 1n",
-              wake_pwl(k + 1)]
-    c += ["resume",
+    c += ['echo "code = $&cn"',
+          "resume",
           "wrdata wake.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl) v(trim0) v(trim1) v(trim2) v(trim3)",
           "* run 2: asleep from the operating point, a cold wake with the canary at 100 kHz",
           "alter @iref[pwl] = [ 0 $&ir3 1 $&ir3 ]",
-          "alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd ]",
-          f"tran 10n {T_SLOW:.6g} 0 {TMAX_SLOW * 1e9:.6g}n",
+          "alter @vwk[pwl] = [ 0 0 1u 0 1.001u $&vd ]"]
+    c += [f"tran 10n {T_SLOW:.6g} 0 {TMAX_SLOW * 1e9:.6g}n",
           "wrdata wake_slow.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl)"]
     return "\n".join(c)
 
 
-def deck(ir1, ir2, ir3):
+def fixture():
     with open(os.path.join(HERE, "fixture.inc")) as fh:
-        fixture = fh.read().replace("$ROOT", ROOT)
-    return ("wake: trim, the shortest sleep, a cold wake, WAKE glitches, a canary step; a cold wake "
-            "at 100 kHz\n"
+        return fh.read().replace("$ROOT", ROOT)
+
+
+def deck(ir1, ir2, ir3):
+    return ("wake: trim, the shortest sleep, a cold wake, a canary step; a cold wake at 100 kHz\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".param iref0={ir1:.6g} twake=1u b0=1 b1=0 b2=1 b3=0\n{fixture}\n"
+            f".param iref0={ir1:.6g} twake=1u b0=1 b1=0 b2=1 b3=0\n{fixture()}\n"
             ".control\n" + control(ir1, ir2, ir3) + "\n.endc\n.end\n")
+
+
+def glitch_deck(ir1, code):
+    fx = fixture()
+    base = "vwk wks 0 pwl(0 0 {twake} 0 {twake+1n} {vdd})\n"
+    if base not in fx:
+        raise m.MeasureError("benches/fixture.inc: no WAKE source to drive the glitch generator")
+    fx = fx.replace(base, base.replace("vwk wks", "vwk wkb") + glitch_gen())
+    bits = " ".join(f"b{i}={(code >> i) & 1}" for i in range(4))
+    return ("wake glitches: a cold wake at the trimmed code, then WAKE low for 3, 10 and 20 ns\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".param iref0={ir1:.6g} twake=1u {bits}\n{fx}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran 10n {T_GLITCH_END:.6g} 0 2n\n"
+            "wrdata glitch.dat v(xdut.osc) v(clk) v(wake) v(xdut.vctrl) v(trim0) v(trim1) v(trim2) v(trim3)\n"
+            ".endc\n.end\n")
 
 
 def main():
     wd = os.environ.get("SIGNOFF_DIR", ".")
     log = m.run_ngspice(wd, "canary", canary_deck())
     irs = [trim.calibrated(log, f"cal_ir{k}") for k in (1, 2, 3)]
-    m.run_ngspice(wd, "wake", deck(*irs))
+    log = m.run_ngspice(wd, "wake", deck(*irs))
+    code = m.echoed(log, "code")
+    if code != int(code) or not 0 <= code <= 15:
+        raise m.MeasureError(f"run 1 echoed code {code}")
+    m.run_ngspice(wd, "glitch", glitch_deck(irs[0], int(code)))
     wp.main(wd)
 
 

@@ -14,9 +14,11 @@ with the VCO's starving NMOS in subthreshold, so a slower canary settles VCTRL l
 ratio grows. C_UP is 10 cap_mim_m3_1 units plus a 4-bit binary array of the same unit (TRIM3..0),
 C_DN is 6 units: C_UP/C_DN spans 1.67 to 4.17. The boost cell, discharge cell and VCO are drawn
 as one core (gt_core) by a gdstk script; every whole-generator bench simulates its extraction.
-A start-up assist ramps VCTRL from a cold sleep until the VCO's first edge, so the clock is within
-10% of its final rate in under 20 us; asleep the IP opens its reference pins and every node rests
-at a rail. A production test mode in SystemVerilog (gt_testmode) counts CLK over 64 canary cycles and shifts
+A start-up preset (gt_start) lifts VCTRL from a cold sleep to a few tens of mV under the balance
+of the canary rate in use, set by the same IREF that sets the canary, so the clock comes within
+10% of its final rate in a dozen canary cycles at 100 kHz as at 1 MHz without running past it,
+and a WAKE glitch or a supply ramp leaves nothing armed; asleep the IP opens its reference pins
+and every node rests at a rail. A production test mode in SystemVerilog (gt_testmode) counts CLK over 64 canary cycles and shifts
 the count out, so that a tester can pick the trim code; a Python model of the balance, fed from
 block runs at each corner, predicts the ratio at 1 MHz and 100 kHz, the mismatch spread after trim
 and an estimate of period jitter.
@@ -29,14 +31,15 @@ and an estimate of period jitter.
         │ 11-stage  │  │   │   C_UP = (10+TRIM)·Cu   C_CTRL 19.4 pF                │
         │ starved   │  │   │   I_UP = IUPREF/5 ≈ 2 nA; VCTRL reset while VRUN=0     │
         │ IREF open │  │   │   stop pull-up on VCTRL while WAKE=0 and VRUN=1        │
-        │ asleep    │  │   │   IUPREF open asleep; I_UP kick until the first boost  │
+        │ asleep    │  │   │   IUPREF open asleep; I_UP cut until the first boost   │
+        │           │ IBP  │ gt_start: replica of the VCO starver against IREF/4   │
+        │ pmos bias ├──┼──►│   lifts VCTRL to 20..40 mV under balance, any rate    │
         └───────────┘  │   │                                                       │
  TRIM[3:0] ────────────┼──►│ gt_discharge: φa MN3 Y→VCTRL ; φb MN4 Y→VSS           │
  IUPREF ───────────────┼──►│   C_DN = 6 Cu; C_UP and C_DN units in one             │
                        │   │   common-centroid array with a dummy ring             │
                        │   │ gt_vco: 5-stage ring starved both sides from VCTRL,   │
-                       │   │   Schmitt restore, glitch-free WAKE latch,            ├─► VCO
-                       │   │   start-up ramp on VCTRL until the first VCO edge     │
+                       │   │   Schmitt restore, glitch-free WAKE latch             ├─► VCO
  TEST ─►┌───────────┐  │   └───────────────────────────────────────────────────────┘
         │ gt_oscout │◄─┘                 VCO ─► gt_buffer (4 stages, taper ~3.4) ─► CLK (150 fF)
         └───────────┘─► OSCT (canary clock for production test, low unless TEST)
@@ -152,15 +155,15 @@ with pip first.
 
 | path | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: gt_canary, gt_boost, gt_discharge, gt_vco, gt_buffer, gt_oscout; gt_core (the drawn core's schematic) and gyrotrack (the top, with estimated wire loads on OSC and VCO) |
-| layout/ | gt_core.py, the gdstk script that draws the core (devices and nets read from the four schematic files, placement and tracks fixed in the script); layout.mk |
+| cells/ | one block a file, hand-written SPICE: gt_canary, gt_boost, gt_discharge, gt_vco, gt_start, gt_buffer, gt_oscout; gt_core (the drawn core's schematic) and gyrotrack (the top, with estimated wire loads on OSC and VCO) |
+| layout/ | gt_core.py, the gdstk script that draws the core (devices and nets read from the five schematic files, placement and tracks fixed in the script); layout.mk |
 | rtl/ | gt_testmode.sv, the production test mode; logic.mk (logic_tb, logic_reset) |
 | flow/ | the test mode through ORFS sky130hd: config.mk, corners.mk, constraint.sdc, sta.tcl (slack at each corner alone under a 5% derate), flow_report.py, flow.mk |
 | model/ | gyrotrack_model.py: the charge balance (C_UP, C_DN, V_CTRL, I_UP), the code choice and the period jitter conversion, with block results as its parameters |
-| benches/ | plain ngspice decks (vco, clock, wake, sleep, sleep_early, core, canary, buffer), their fixture and post scripts, and ctl/ the control-language snippets they include (vectors, IREF calibration runs, an IREF correction inside a run, the tester's trim step); the command benches trim, mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
+| benches/ | plain ngspice decks (vco, clock, sleep, core, canary, buffer), their fixture and post scripts, and ctl/ the control-language snippets they include (vectors, IREF calibration runs, an IREF correction inside a run, the tester's trim step); the command benches trim, wake (its figures in wake_post.py), mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
 | signoff/ | gyrotrack.toml and gt_core.toml (the configurations), gyrotrack.limits.toml (the locked specification rows, copied unchanged), pending |
 | crossings/ | crossings.toml: the block benches at the crossings (outside CI) |
-| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), crossings.mk and crossings_table.py |
+| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), plot_start.py (the cold wakes at 1 MHz and 100 kHz), crossings.mk and crossings_table.py, cpu_table.py (each bench run's time, printed by CI) |
 | tests/ | pytest tests of the project's own code; tests/cases/ inputs written here; tests/faults/ the planted faults |
 | doc/ | datasheet.md (reference manual), design_review.rst (review findings, their tests and results; the planted faults), design_notes.md (failures met), crossings.md, plots/ |
 

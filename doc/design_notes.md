@@ -60,6 +60,14 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    (-0.02 / -0.9%), duty 45.417 -> 45.390 and 44.902 -> 44.911%, rise 0.1574 -> 0.1568 and 0.0729
    -> 0.0726 ns, fall 0.0766 -> 0.0758 and 0.0514 -> 0.0510 ns (-1.1 / -0.8%).
 
+7. **The 100 kHz runs at an 8 ns largest step** (review R17, wake_slow; the trim bench's 100 kHz
+   ratio). At 100 kHz fVCO is near 1 MHz, so the 2 ns step of the 1 MHz runs buys nothing: the wake
+   bench's cold wake at 100 kHz at tt (extracted core, code 5; its 2 ns run at 96a6f33 and scratch
+   copies of it with only the step changed): slow_cycles 10.8818 / 10.8847 / 10.8852 at 2 / 4 / 8
+   ns, peak 1.0071 / 1.0068 / 1.0065, narrowest pulse 39.91 / 40.21 / 40.27% of the period, fVCO
+   0.9684 / 0.9686 / 0.9685 MHz: from 8 ns to 4 ns each moved by under 0.15%. The 230 us run took
+   212 CPU-s at 4 ns and 140 at 8 ns (shared machine).
+
 ## gt_canary (block bench)
 
 1. **Upper Schmitt trip within 20 mV of VDD.** A feedback device fed from a rail sits one VGS
@@ -210,6 +218,54 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    (attempt 2 above widened the switch region and moved the array): the script's spacing check
    stopped the build. Fix: the search for C_CTRL's drop also keeps it and its VSS drop 0.9 um from
    every array drop.
+15. **Trim steps moved earlier picked code 6 at tt.** The merged sleep deck's first version (steps
+   at 18 and 34 us; `signoff sim signoff/gyrotrack.toml sleep` at each corner): tt read 6.4 at
+   code 5 and went to 8, then read 8.5 there and went to 6; ff_hot read 7.4 against a settled 9.4.
+   Cause: after a cold wake the preset and the loop bring fVCO within 10% in 10..13 us, but the
+   last 2% take about 10 us more (ratio per canary cycle at code 5, tt: 6.76 at 11 us after the
+   wake, 7.23 at 16 us, about 7.39 settled), and from code 8 the step's (C_UP/C_DN)^0.9 rule,
+   whose exponent between codes 5 and 8 is about 0.77 on this core, lands on 6 where a settled
+   read at code 5 gives 5. ss_cold's step from 5 to 13 took 8..10 cycles to settle within 1%. Fix:
+   the first step at 28 us (its window 17..28 us), the second at 45 us, 6 cycles after the first:
+   codes 5 / 13 / 2 at tt / ss_cold / ff_hot.
+16. **Asleep, the supply current depends on the canary's phase at the stop** (open). The merged
+   sleep deck read idd_na 10.8 nA at tt (code 5) where its first version read 0.40 nA (code 6),
+   and 19.4 nA at ff_hot (5.8 nA at 581e2f8); at tt the mean over each microsecond after the
+   second fall was 7.6, 4.3, 6.3, 10.0, 11.7, 11.7, 11.1, 10.3, 9.5 nA. Cause (a scratch copy of
+   the deck at tt with every node saved, run by ngspice alone): VRUN falls within 0.1 us of WAKE,
+   so the VCTRL reset starts while the canary is still high and IBP still at its bias (0.84 V) for
+   another 0.4 us; gt_start sees VCTRL below its trip and charges dt to 0.41 V; once IBP goes to
+   VDD, dt keeps that charge and leaks only through its diode XDD (0.29 V 10 us later), XDM draws
+   rm down to about 1.1 V, and XRO passes 20 times XDM's current onto VCTRL, which the reset
+   sinks. The rows still hold (sleep_total 19.3 nA at ff_hot, sleep_current 10.8 nA at tt, both
+   against 50 nA). Not fixed in the bench's files: dt wants a clamp to VSS while VRUN is low, or
+   gt_start's reference a cut on VRUN.
+17. **ngspice 45 says "dc value used for op instead of transient time=0 value"** for a DC source
+   given a pwl by `alter`, yet the initial transient solution takes the pwl's value at 0 (a
+   two-node scratch deck: VDD and its RC node at 0 V). The power-up run sets dc = 0 beside each
+   pwl, so both agree and the note is gone.
+
+18. **A WAKE glitch placed by altering WAKE's source at a pause came out 2.40 ns for 3** (wake
+   bench at tt, 96a6f33; its post script checks each glitch's width at VDD/2 within 10% and
+   stopped). The pause found the CLK fall, but the altered source's corners were not the
+   simulator's breakpoints and a 2 ns step cut across them. Fix: the bench's glitch generator is
+   a flop clocked by the first CLK fall inside a 300 ns window from each arming time, whose rise
+   and a copy delayed by the glitch's width make the pulse (XSPICE gates, events on the
+   simulator's own breakpoints), through a 1 ns bridge and the fixture's 1 kOhm to WAKE.
+19. **From a cold wake at 100 kHz the trim bench read a rise of 26.8% against 31.9%** (trim bench at
+   tt, 9524e1a's first form, 170 us): 12 canary cycles after the wake the ratio was still about
+   1.5% under its final one (9.37 against about 9.69; the 10% band of wake_slow is reached in
+   about 11). Fix: 250 us, and the bench fails when its last 5 cycles differ from the 5 before by
+   more than 1%.
+
+20. **Any XSPICE code model in a deck doubled the simulator's time a step.** Scratch copies of the
+   wake deck at tt (15 us, extracted core, two runs at a time on the shared machine): 30 CPU-s as
+   it is, 33 with the glitch window's B-source, 72 with only an adc and a dac bridge on WAKE,
+   73 with one idle analog one-shot, 61 with the whole one-shot generator, 70 with the digital
+   one. Fix: the glitches have a deck of their own (a cold wake at the trimmed code, 44 us); the
+   1 MHz and 100 kHz runs carry no code model. The one-shots stay there: their edges are
+   breakpoints, so each glitch is its width to 0.1 ns at VDD/2 (pw plus 1 ns: pw is set to the
+   width less 1 ns); native elements alone would put no breakpoint at a glitch's edges.
 
 ## Start preset (cells/gt_start.spice, review R17-R20)
 
