@@ -31,6 +31,7 @@ T_BURST = T_START + T_WAIT  # the burst's first SCK rising edge; SCK low before 
 T_SCK = 100e-9              # 10 MHz inside the burst
 T_END = T_BURST + 3e-6      # the burst's 18 edges take 1.8 us
 NDRIFT = 10                 # the window's first and last cycles, for its drift
+VVP = "gt_testmode.vvp"     # the compiled RTL, in the run folder (ngspice's working folder)
 
 DECK = """\
 testmode: the whole generator at the default code, TEST high, the test mode in d_cosim
@@ -57,6 +58,7 @@ cin_clk clk 0 2f
 abr [rst_n test clk osct sck start load] [d_rst_n d_test d_clk d_osct d_sck d_start d_load] tm_in
 .model tm_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 atm [d_rst_n d_test d_clk d_osct d_sck d_start d_load] [d_sdo] tm_rtl
+* the compiled RTL by its name in the run folder: ngspice lowers the case of the deck's strings
 .model tm_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
 * the tester's SDO input
 abo [d_sdo] [sdo] tm_out
@@ -76,7 +78,7 @@ wrdata testmode.dat v(osct) v(clk) v(start) v(sck) v(load) v(sdo)
 
 def compile_rtl(wd):
     """The test mode's RTL compiled for Icarus into wd; its path."""
-    vvp = os.path.join(wd, "gt_testmode.vvp")
+    vvp = os.path.join(wd, VVP)
     p = subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "rtl", "gt_testmode.sv")],
                        capture_output=True, text=True)
     if p.returncode != 0 or not os.path.isfile(vvp):
@@ -95,7 +97,16 @@ def sck_burst(t0, n, period):
     return " ".join(f"{x:.10g} {y}" for x, y in pts)
 
 
-def deck(ir, vvp):
+def cosim_loaded(log):
+    """MeasureError if ngspice's log shows that d_cosim ran without the test mode: it then warns
+    and goes on with SDO held low, and the frame reads all zeros."""
+    bad = [ln.strip() for ln in log.splitlines()
+           if "unable to open" in ln.lower() or "co-simulator" in ln.lower()]
+    if bad:
+        raise m.MeasureError(f"d_cosim did not load the test mode: {bad[:2]}")
+
+
+def deck(ir):
     with open(os.path.join(HERE, "fixture.inc")) as fh:
         fixture = fh.read().replace("$ROOT", ROOT)
     # TEST high: the fixture's test source from 0 to VDD
@@ -103,7 +114,7 @@ def deck(ir, vvp):
         raise m.MeasureError("fixture.inc: no 'vtst tsts 0 0' line to raise TEST")
     fixture = fixture.replace("vtst tsts 0 0\n", "vtst tsts 0 {vdd}\n")
     return DECK.format(hdr=os.environ["SIGNOFF_HEADER"], net=os.environ["SIGNOFF_NETLIST"],
-                       ir=ir, fixture=fixture, vvp=vvp,
+                       ir=ir, fixture=fixture, vvp=VVP,
                        t_rst=T_RST, t_rst1=T_RST + 1e-9,
                        t_start=T_START, t_start1=T_START + 1e-9,
                        t_start2=T_START + T_START_HIGH, t_start3=T_START + T_START_HIGH + 1e-9,
@@ -169,8 +180,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     log = m.run_ngspice(wd, "canary", trim.canary_deck(False))
     ir = trim.calibrated(log, "cal_ir1")
-    vvp = compile_rtl(wd)
-    m.run_ngspice(wd, "testmode", deck(ir, vvp))
+    compile_rtl(wd)
+    cosim_loaded(m.run_ngspice(wd, "testmode", deck(ir)))
     d = m.read_wrdata(os.path.join(wd, "testmode.dat"),
                       ["v(osct)", "v(clk)", "v(start)", "v(sck)", "v(load)", "v(sdo)"])
     t = d["time"]

@@ -156,3 +156,22 @@ def test_window_too_short_fails():
     start = [VDD if 2e-6 <= x < 3e-6 else 0.0 for x in t]
     with pytest.raises(m.MeasureError):
         tm.window(t, osct, clk, start, VDD)
+
+
+def test_the_deck_names_the_rtl_by_its_name_in_the_run_folder(monkeypatch):
+    # ngspice lowers the case of the deck's strings, so no folder path goes into sim_args
+    monkeypatch.setenv("SIGNOFF_HEADER", "/Some/Header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/Some/Cells.spice")
+    text = tm.deck(1.466e-7)
+    line = next(ln for ln in text.splitlines() if ln.startswith(".model tm_rtl"))
+    assert 'sim_args=["gt_testmode.vvp"]' in line
+
+
+def test_a_cosim_that_did_not_load_fails():
+    good = "Initial Transient Solution\nNo. of Data Rows : 133804\n"
+    tm.cosim_loaded(good)
+    for bad in ["/work/x/f_tm/gt_testmode.vvp: Unable to open input file.\n",
+                "Instance: atm   Message: Warning: mismatched XSPICE/co-simulator input counts: "
+                "7/0.\n"]:
+        with pytest.raises(m.MeasureError):
+            tm.cosim_loaded(good + bad)
