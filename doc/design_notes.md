@@ -423,6 +423,34 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    it (ngspice on their folders' vco_sample.sp) measure every point. The whole 40 were not rerun
    with it before this note.
 
+9. **The bench took about 75 CPU-minutes for its 40 samples** (README, `.ci/run` at 581e2f8).
+   Each sample runs the VCO deck and the boost deck twice (the sample, then mismatch off for the
+   nominal code); at 2 ns (VCO) and 20 ns (boost) both cost about 5 ms a time point (the idle
+   canary, boost or VCO sit in every deck for the generator's draws). Step study on sample 1's own
+   decks (ngspice on copies of its folder, dabb843's cells, ss_cold): KLU in place of Sparse gave
+   every f, Q_up, I_UP and Q_dn to the last printed digit; the VCO's largest step at 2 / 4 / 8 ns
+   gave f within 0.25 / 0.50 / 1.9% of the 1 ns table (4 against 2 ns, the halving: 0.75%), and
+   8 ns cost no less than 4; the boost deck at 20 / 40 / 80 ns gave every Q_up within 0.01%, Q_dn
+   within 0.03% and I_UP within 0.001% of 10 ns; the model's ratios, VCO and boost steps together
+   (2 and 20, 4 and 40, 8 and 80 ns), within 0.04 / 0.06 / 0.17% of 1 and 10 ns. Kept: KLU, the VCO
+   at 4 ns (scaled with its period as before), the boost deck at 80 ns. Then each VCO run pauses
+   where its last rise should have come and runs on only if it has not (the first run spent 46% of
+   its points after its fifth rise): 13% fewer VCO points, the ratios within 0.03%; and gt_start,
+   first put idle before the buffer so that the buffer would take the generator's draws, left out
+   of the decks again (5..11% of each deck's time). Six samples (1, 2, 3 and the slow 28, 34, 35),
+   mismatch.py run on each seed's header with signoff's environment (a scratch wrapper, three at a
+   time beside other runs): ratio_trimmed 7.63606 / 7.64424 / 7.64224 / 7.67100 / 7.65785 /
+   7.65346 before, 7.63143 / 7.64400 / 7.64301 / 7.67217 / 7.66451 / 7.65710 with KLU and the
+   steps, 7.63270 / 7.64483 / 7.64112 / 7.67199 / 7.65895 / 7.65788 with the pause too (at most
+   0.09% and 0.06% from before; code 13 and held 1 in all); 74..80 CPU-s a sample before, 50..58
+   with KLU and the steps, 40..53 with the pause too. Tried and not kept: `.options bypass=1`
+   (about 40% less time in one run, but I_UP moved 1.1% at one point and the ratios up to 0.11%),
+   and Gear integration (slower: 21.9 against 14.4 CPU-s for one VCO deck). The whole bench then
+   (`signoff sim signoff/gyrotrack.toml mismatch --corner ss_cold --samples 40`, two samples at a
+   time, at d1e71f3, gt_start with its VRUN hold): 40 of 40 held, ratio_trimmed 7.331..7.671
+   (codes 12 and 13), untrimmed_spread 0.383%, 1760 CPU-s (29 CPU-minutes, signoff's own part
+   included); with KLU and the steps alone, at 5e94b00, it had taken 2329 CPU-s beside more load.
+
 ## Crossings (make crossings)
 
 1. **The canary bench's WAKE fall meant for OSC's low phase landed in a high phase** at ff, 1.5 V:
@@ -475,6 +503,38 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    block deck starts the flag set (`.ic v(xboost.kqn)=0`), as it stands once the loop runs.
    After (`signoff sim ... model` at 038b1c3): agree_pct 0.87 / 1.19 / 0.87% at tt / ss_cold /
    ff_hot, model_rise 32.5% at tt; at ss_cold, where the CI run had not stopped, it had read 1.20%.
+
+8. **The core bench's IBP source fed the pmos diode through its compliance diode.** With the start
+   preset the core takes the canary's pmos bias (IBP); the core bench stands in with a pmos diode
+   like the canary's (W 1, L 1) sinking the corner's 1 MHz IREF, and its first cut put the
+   compliance diode from the rail at VDD - 0.5 V into IBP, as the other benches' sources have it
+   from their pin to that rail. IBP sits 0.85..1.0 V below VDD, so that diode was forward-biased:
+   an operating point of the bias alone gave 27.3 / 17.3 / 50.9 nA through it of 146.6 / 115.7 /
+   184.3 nA (tt / ss_cold / ff_hot), IBP 12.7 / 9.0 / 22.3 mV high, and gt_start's reference
+   15..28% low; the first `signoff sim signoff/gt_core.toml core` runs read 7.370 / 7.558 / 7.665
+   with it, the preset stopping lower (first VCO edge 4.1 / 4.4 / 4.1 us against 3.5 / 4.1 /
+   3.2 us after). Fix: the diode from IBP to the rail, reverse-biased by 0.35..0.5 V.
+9. **The core run was cut from 75 to 50 us** now that the preset settles the loop about 15 us after
+   the wake. The 75 us runs, each corner's last 10 canary cycles against the 10 before (the settled
+   check, now in core_post too): within 0.5% for every window ending from 38 / 35 / 44 us on (tt /
+   ss_cold / ff_hot), ff_hot still 0.9% at 40 us as it settles from above. At 50 us the check reads
+   0.018 / 0.020 / 0.174%. core_ratio 7.3788 / 7.5580 / 7.6674 at 75 us, 7.3761 / 7.5545 / 7.6620 at
+   50 us (-0.04 / -0.05 / -0.07%); 167..170 CPU-s a corner at 75 us, 87..89 at 50 (the 75 us runs
+   beside more of the machine's load). KLU on the core moved idd_ua by 1.9% and saved no time; the
+   core keeps Sparse.
+10. **The model bench after the core cut and the lighter block decks** (mismatch bench 9), against
+   the same bench with the 75 us core and the old block decks (`signoff sim signoff/gyrotrack.toml
+   model --corner C`, tt / ss_cold / ff_hot): agree_pct 0.762 / 1.105 / 0.800 before, 0.724 /
+   1.174 / 0.762 after; ratio_model 7.43498 / 7.64154 / 7.72878 before, 7.42942 / 7.64320 /
+   7.72039 after (-0.07 / +0.02 / -0.11%), the code 5 / 13 / 2 in both; rise_pct_model 32.339 /
+   31.484 / 38.104 before, 32.356 / 31.335 / 38.333 after; jitter_ps 248.20 / 239.82 / 220.54
+   before, 247.48 / 240.06 / 219.77 after; 273 / 270 / 282 CPU-s (user and system) before, 157 /
+   165 / 173 after, each set of three run together beside other runs. At d1e71f3 (gt_start with
+   its VRUN hold, the pause in the VCO runs, gt_start out of the block decks): agree_pct 0.770 /
+   1.093 / 0.789, ratio_model 7.43077 / 7.64140 / 7.72386 against ratio_core 7.37396 / 7.55877 /
+   7.66338, rise_pct_model 32.297 / 31.389 / 38.132, jitter_ps 247.66 / 239.77 / 220.09; 116 /
+   119 / 138 CPU-s; the core bench alone 7.3740 / 7.5588 / 7.6634 (drift_pct 0.050 / 0.101 /
+   0.079), 76 / 78 / 77 CPU-s.
 
 ## Test mode (rtl/gt_testmode.sv, logic_tb, logic_reset, flow, testmode)
 
@@ -549,6 +609,25 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    (hold; setup 16.26 ns) and 0.218 ns fast (hold; setup 23.31 ns) under the 5% derate, die 56.18
    um square, 106 s of wall time on two cores. Not run on the new RTL: the testmode bench (whole
    generator, d_cosim).
+12. **The testmode bench simulated 138 us, START at 60 us** for a loop that took about 40 us to
+   settle. With the start preset START rises at 25 us (24 us after the wake), the burst 75 canary
+   periods later as before, and the run ends 3 us after it: 103 us. `signoff sim
+   signoff/gyrotrack.toml testmode --corner tt` at the cells of dabb843 with the RTL of ab1b1b9
+   (busy state), both beside other runs: the 138 us deck read count 473 against 472.62 from its
+   timed edges (count_error 0.383), 1248 CPU-s; the 103 us deck 472 against 472.63 (0.629), the
+   window's last 10 canary cycles 0.053% from its first 10 (window_drift_pct), 908 CPU-s. Both
+   frames VALID 1, OVERFLOW 0; the two windows hold 472 and 473 CLK edges, the same ratio to 0.003%
+   (7.3846 / 7.3848) at a different phase of CLK against OSCT.
+13. **A run folder with capitals left the test mode out of the co-simulation.** The testmode bench
+   at d1e71f3 with `--out` in a folder named with capitals: ngspice lowers the case of the deck's
+   strings, so d_cosim's path to the compiled RTL named a folder that does not exist; ngspice only
+   warned ("Unable to open input file", "mismatched XSPICE/co-simulator input counts: 7/0"), ran
+   the 103 us with SDO low, and the bench stopped on a frame with VALID 0 and COUNT 0 (472 CLK
+   edges in the window): caught, but under the wrong cause. Fix: the RTL compiled into the run
+   folder, where ngspice runs, and named by its file name alone; the bench fails on those warnings
+   with that cause. The same bench after the fix, in a folder with capitals: VALID 1, count 472
+   against 472.62 (count_error 0.62), window_drift_pct 0.058, 640 CPU-s. signoff's own folders
+   (build/signoff/...) are lower case, so the runs of notes 6 and 12 were not touched.
 
 ## Datasheet plots (make plots)
 
