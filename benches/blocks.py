@@ -135,7 +135,8 @@ def vco_deck(header, inc, f_target=F_DN, v_start=V_START, t_first=T_FIRST, wires
 
     def run(t_pause, t_stop, need):
         """A run to t_stop that pauses at t_pause and goes on only if the VCO has not yet risen
-        `need` times: the steps up to the pause are the whole run's, so are the figures."""
+        `need` times. The steps up to the pause are the whole run's; after a resume they differ a
+        little (the ratios within 0.03%, design notes, mismatch bench 9)."""
         return f"""stop when time > {t_pause}
 tran 1n {t_stop} 0 {tm}
 delete all
