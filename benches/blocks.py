@@ -332,8 +332,7 @@ fqd qd 0 vcd 1
 cqd qd 0 0.1p
 rqd qd 0 1e15
 .options klu
-* the start-up kick's flag as it stands once running (set by the first boost): kick off
-.ic v(xvco.en)=0 v(qb)=0 v(qd)=0 v(xboost.kqn)=0
+.ic v(xvco.en)=0 v(qb)=0 v(qd)=0
 .control
 set num_threads=1
 set wr_singlescale

@@ -115,11 +115,10 @@ XMPD3 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.
 XMPD4 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the diode's gate at VDD asleep
 XMPH upm VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output: one unit against the diode's five
-XMPO upo upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output cut while the kick runs (upm pulled low, five times I_UP and more) and asleep: on once
-* the first boost request has set kq (review R18)
-XMPOS VCTRL kqn upo VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* output: one unit against the diode's five; asleep and after any VRUN low XMPH parks upm at VDD
+* and IUPREF's copy brings it down in about 14 us (no kick: its flag was cleared by a WAKE glitch
+* and its release put up to 10 mV on VCTRL, review R18, R19)
+XMPO VCTRL upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stopping (WAKE low, VRUN still high): a weak pull-up on VCTRL, so a ring stalled early in the
 * ramp reaches its last edge in microseconds, not by I_UP alone in a millisecond (design notes);
 * L = 4, about 3 uA: a settled loop's last cycle gains only about 20 mV
@@ -130,18 +129,4 @@ XMK4 km wakeb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 XMK5 stopb VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK6 stopb wakeb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPK VCTRL stopb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* I_UP start: asleep upm rests at VDD, and IUPREF's 10 nA alone would take it down to the diode's
-* level in about 12 us, so that I_UP and the ratio came up late. From the wake until the first
-* boost request (r2) a weak pull-down takes upm below that level, and the diode brings it back
-* up within a couple of microseconds. Flag kq: two inverters, set by r2 through XKA1, cleared by
-* vrunb (asleep); the inverters' pmos L = 0.5 so that either minimum nmos wins
-XKA1 kqn r2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKA2 kq vrunb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKA3 kqn kq VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKA4 kqn kq VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKA5 kq kqn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKA6 kq kqn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the pull-down: L = 4, a few uA against the diode's five units
-XKP1 upm VRUN xkp VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKP2 xkp kqn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gt_boost

@@ -227,14 +227,22 @@ from its matched extraction and the other blocks as hand-written netlists.
        of the canary rate in use (the canary's rate and the trip both follow IREF).
      - wake bench at every corner: a cold wake at 1 MHz and at 100 kHz at the corner's code
        (wake_fast, wake_slow, wake_peak, wake_runt)
-     - RESULT_R17
+     - ``.ci/run`` on a fresh clone at fac3592, wake bench on the extracted core at each corner's code
+       (5 / 13 / 2): settled within 10% 11.07 / 10.28 / 12.93 us after a cold wake at 1 MHz and
+       10.9 / 9.1 / 13.8 canary cycles at 100 kHz (wake_fast <= 20 us, wake_slow <= 20 cycles);
+       the largest per-cycle fVCO 1.007 / 1.008 / 1.025 of its final value, the worse of the two
+       rates (wake_peak <= 1.2); the narrowest CLK pulse 39.9 / 35.7 / 39.5% of the settled period
+       (wake_runt >= 30%), in steady state, not in the start. Met.
    * - R18
      - The I_UP kick pulled the mirror's diode down until the canary's first high phase, so I_UP
        ran at a fifth of the kick's microamps and lifted VCTRL 36..84 mV before the first boost.
      - serious
      - I_UP's output is cut (XMPOS, on the kick's flag) while the kick runs.
      - the same 100 kHz and 1 MHz wakes (wake_peak)
-     - RESULT_R18
+     - The same runs: no cycle after either cold wake above 1.025 of its final value (wake_peak).
+       Met. A WAKE glitch re-arms the kick (VRUN low clears its flag), and at ff_hot the 3 ns
+       glitch left VCTRL 4.7 mV up and fVCO 1.12 times the settled value over one cycle
+       (glitch_peak <= 1.2; design notes, start preset 9).
    * - R19
      - A WAKE glitch in a settled loop cleared the assist's flags while VCTRL was barely reset, and
        the ramp and kick ran again: up to 4.45 times the settled rate and 1.4% pulses.
@@ -245,7 +253,10 @@ from its matched extraction and the other blocks as hand-written netlists.
      - wake bench at every corner: WAKE low for 3, 10 and 20 ns, each 20 ns after a CLK fall in the
        settled 1 MHz loop (glitch_peak, glitch_runt); the bench's own sleep is the 2 us one, with
        CLK low, VCTRL under 5 mV at the wake and the cold wake's rows after it
-     - RESULT_R19
+     - The same runs: after 3, 10 and 20 ns the largest per-cycle fVCO 0.99 / 1.03 / 1.12 of the
+       settled value and the narrowest CLK pulse 42.1 / 37.1 / 35.2% of its period (glitch_peak,
+       glitch_runt); the 2 us sleep left CLK low and VCTRL at 0.11 / 1.29 / 0.04 mV, and the cold
+       wake after it gives R17's figures. Met.
    * - R20
      - Power-up with WAKE high left the assist's flags set, so the clock settled 38..69 us after
        VDD reached 90%; XQR2 at L = 0.15 was off asleep with VDD across it.
@@ -253,7 +264,9 @@ from its matched extraction and the other blocks as hand-written netlists.
      - The preset has no state; XQR2 is gone (gt_start's pfets are L = 1).
      - sleep bench at every corner: VDD from 0 in 10 us with WAKE, TRIM and the references on
        (powerup_settle, powerup_runt)
-     - RESULT_R20
+     - The same run, sleep bench: within 10% 8.8 / 9.5 / 10.2 us after VDD reached 90%
+       (powerup_settle <= 30 us), the narrowest CLK pulse 40.7 / 37.1 / 38.8% of the settled period
+       (powerup_runt >= 30%). Met.
    * - R21
      - Test mode: START held the datasheet's two canary periods with the canary a little slow can
        be seen on one OSCT edge only; the SCK side's copy of START from OSCT (the second

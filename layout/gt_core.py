@@ -266,8 +266,7 @@ S = ["XMT0i|XMT0j", "XMT1i|XMT1j", "XMT0n|XMT0p", "XMT1n|XMT1p",
      "XMSN|XMSP", "|XMP1", "XMT2n|XMT2p", "XMT3n|XMT3p", "XMT2i|XMT2j", "XMT3i|XMT3j"]
 B = ["XMG1|XMG3", "XMG2|XMG4", "XMG5|XMG6", "XMp1a|XMp1c", "XMp1b|XMp1d", "XMp1e|XMp1f",
      "XMp1g|XMp1h", "XMp2a|XMp2c", "XMp2b|XMp2d", "XMp2e|XMp2f", "XMp2g|XMp2h", "XMX1|XMX2",
-     "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK", "|XMPO", "|XMPOS",
-     "XKA1|", "XKA3|XKA4", "XKA5|XKA6", "XKA2|", "XKP1|", "XKP2|"]
+     "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK", "|XMPO"]
 # the start preset: reference and bleed stacks over the replica, then the mirrors
 ST = ["XIN|XIP", "XCL|", "|XSA1+XSA2+XSA3+XSA4", "XDET1|", "XDET2|", "|XSB1+XSB2+XSB3+XSB4", "XDET3|", "XDET4|",
       "XDD|XRP",

@@ -52,22 +52,19 @@ and an estimate of period jitter.
 
 ## Results
 
-Figures from `bash .ci/run` on a fresh clone of main at commit 581e2f8 (2026-12-21, 12:51 to
-14:26 UTC, empty HOME, shared/ copied beside the clone), whose `signoff run signoff/gt_core.toml`
-ended SIGNOFF PASS (DRC in both decks, LVS, extraction, core_ratio at three corners, both planted
-faults); its `signoff run signoff/gyrotrack.toml` ended SIGNOFF FAIL (spec 21 of 25, 4526 s): the model bench stopped at tt
-and ff_hot and 26 of 40 mismatch samples (a start-up flag left undefined in the boost's block deck, design notes, model bench 7).
-The model and mismatch rows below come from `signoff sim` runs after the fix, at commit 038b1c3
-(`signoff sim signoff/gyrotrack.toml model --corner C` at tt, ss_cold and ff_hot, 13:57 to 14:06 UTC, and `signoff sim signoff/gyrotrack.toml mismatch --corner ss_cold --samples 40`, 14:00 to 14:25 UTC, three samples at a time; in it three of the 40 samples (28, 34, 35, the same in the CI run) stopped because the VCO deck's first run at 0.5 V was too short for five rising edges; the first run is 2.5 us since commit ebedd45, which those three samples' own decks pass); the real CI of the submission reruns everything. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Every whole-generator
-bench finds its corner's trim code in its own run, as a tester would (two steps from code 5), and
-measures there; the code is given beside each figure. Sources:
+Figures from `bash .ci/run` on a fresh clone of main at commit fac3592 (2026-12-21 from 21:10
+UTC, empty HOME, shared/ copied beside the clone): `signoff run signoff/gt_core.toml` ended
+CI_GTCORE and `signoff run signoff/gyrotrack.toml` ended CI_GYRO; the commits after fac3592 change
+documents only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot (ff,
+1.98 V, 70 C, passives low). Every whole-generator bench finds its corner's trim code in its own
+run, as a tester would (two steps from code 5), and measures there: codes 5 / 13 / 2. Sources:
 
 - **extracted**: the whole generator with gt_core from its matched extraction (C only, Magic) and
   the canary, buffer and test output as hand-written netlists (signoff labels these rows
   "schematic" because those three blocks have no layout yet);
-- **core alone**: the extracted gt_core with OSC from a 1 MHz source through 1 kOhm and the buffer
-  into 150 fF (core bench; the model bench's transistor run);
+- **core alone**: the extracted gt_core with OSC from a 1 MHz source through 1 kOhm, IBP from a
+  bench pmos diode at the corner's 1 MHz IREF, and the buffer into 150 fF (core bench; the model
+  bench's transistor run);
 - **schematic**: the vco bench, which keeps gt_vco's own netlist;
 - **model**: model/gyrotrack_model.py fed from block runs at the corner, back-annotated with every
   capacitor of the extracted core (model bench);

@@ -139,9 +139,10 @@ for every code at V_CTRL points about the balance, I_UP), the discharge cell (ch
 cycle) and the VCO (f against V_CTRL, loaded by the discharge cell and the buffer), each with every
 capacitor of the extracted core placed on its own nets; it solves the balance by bisection, picks
 the code nearest 7.5 (clamped to 0..15), predicts the ratio at 1 MHz and at 100 kHz, and in the
-same run simulates the extracted core alone at that code with OSC from a 1 MHz source (the core
-bench's deck). The core alone stands in for the whole generator: at tt and code 5 it reads 7.371
-(core bench in the CI run at 581e2f8) against the whole generator's 7.387 (trim bench, same run).
+same run simulates the extracted core alone at that code with OSC from a 1 MHz source and IBP
+from a bench pmos diode at the corner's 1 MHz IREF (the core bench's deck). The core alone stands
+in for the whole generator: at tt and code 5 it reads 7.374 (core bench in the CI run at fac3592)
+against the whole generator's 7.376 (trim bench, same run).
 
 **Period jitter is an estimate from .noise**, since ngspice has no periodic noise analysis and its
 devices are silent in transient: at the model's V_CTRL one VCO stage is held at the crossing of
@@ -153,15 +154,14 @@ low; one stage stands for the larger first and last ones, which puts it high.
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code (model's choice) | 5 | 13 | 2 |
-| ratio at 1 MHz: model / extracted core alone | 7.435 / 7.371 | 7.643 / 7.553 | 7.729 / 7.662 |
+| ratio at 1 MHz: model / extracted core alone | 7.431 / 7.374 | 7.641 / 7.559 | 7.724 / 7.663 |
 | V_CTRL at 1 MHz: model / core | 0.476 / 0.479 V | 0.515 / 0.519 V | 0.430 / 0.433 V |
-| ratio at 100 kHz, model (rise over 1 MHz) | 9.849 (+32.5%) | 10.053 (+31.5%) | 10.678 (+38.2%) |
+| ratio at 100 kHz, model (rise over 1 MHz) | 9.831 (+32.3%) | 10.040 (+31.4%) | 10.669 (+38.1%) |
 | V_CTRL at 100 kHz, model | 0.406 V | 0.442 V | 0.357 V |
-| period jitter of CLK, estimate from .noise | 248 ps | 240 ps | 221 ps |
+| period jitter of CLK, estimate from .noise | 248 ps | 240 ps | 220 ps |
 
-From `signoff sim signoff/gyrotrack.toml model --corner C` at 038b1c3 (13:57 to 14:06 UTC). At tt
-the rise the model predicts (32.5%) sits beside the trim bench's on transistors (31.8%, CI run at
-581e2f8). Back-annotation matters: the same model on the schematic blocks alone missed the
+From the model bench in `.ci/run` on a fresh clone at fac3592. At tt the rise the model predicts
+(32.3%) sits beside the trim bench's on transistors (31.8%, same run). Back-annotation matters: the same model on the schematic blocks alone missed the
 extracted core by 3.2% at tt, 4.5% at ss_cold and 5.8% at ff_hot (design notes, model).
 
 
@@ -277,18 +277,18 @@ state of R21 and has not been repeated on it.
 
 TRIM3..0 add 1, 2, 4 and 8 units to C_UP's base of 10 (C_DN is 6 units). On the drawn core each
 bit's plate also carries its wiring, so the weights are not exactly binary; every step rises at
-every corner. Ratio at a 1 MHz canary against code (model bench at 038b1c3, back-annotated with
-the extracted core):
+every corner. Ratio at a 1 MHz canary against code (model bench in the CI run at fac3592,
+back-annotated with the extracted core):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.100 | 5.642 | 6.044 | 6.483 | 6.917 | 7.435 | 7.826 | 8.245 | 8.561 | 9.072 | 9.450 | 9.866 | 10.240 | 10.732 | 11.100 | 11.502 |
-| ss_cold | 3.644 | 4.017 | 4.309 | 4.618 | 4.932 | 5.290 | 5.572 | 5.868 | 6.107 | 6.460 | 6.734 | 7.027 | 7.301 | 7.643 | 7.911 | 8.196 |
-| ff_hot | 6.528 | 7.227 | 7.729 | 8.290 | 8.835 | 9.507 | 9.996 | 10.534 | 10.897 | 11.552 | 12.015 | 12.541 | 12.994 | 13.629 | 14.081 | 14.589 |
+| tt | 5.097 | 5.639 | 6.041 | 6.478 | 6.914 | 7.431 | 7.821 | 8.241 | 8.556 | 9.066 | 9.441 | 9.860 | 10.233 | 10.724 | 11.092 | 11.492 |
+| ss_cold | 3.642 | 4.015 | 4.307 | 4.616 | 4.930 | 5.289 | 5.571 | 5.868 | 6.107 | 6.460 | 6.734 | 7.027 | 7.302 | 7.641 | 7.909 | 8.192 |
+| ff_hot | 6.527 | 7.223 | 7.724 | 8.284 | 8.828 | 9.498 | 9.987 | 10.525 | 10.887 | 11.543 | 12.006 | 12.532 | 12.985 | 13.620 | 14.074 | 14.581 |
 
 Steps run from +3.3% to +7.6% except 0 to 1 (+10.2..10.7%), whose bit carries about 5 fF of
 fixed wiring. The trim's room (how far every code's ratio may still move before an end code leaves
-the window): up 62 / 126 / 26% before code 0 passes 8.25, down 41 / 18 / 54% before code 15 falls
+the window): up 62 / 127 / 26% before code 0 passes 8.25, down 41 / 18 / 54% before code 15 falls
 below 6.75 at tt / ss_cold / ff_hot. The test mode's count is 64 x the ratio, so the tester picks the code
 whose count lies nearest 480.
 
@@ -317,10 +317,11 @@ cycle runs above 1.007 of its final value.
 
 ## Layout
 
-gt_core is 27 466 um2 (bounding box, 256.9 x 106.9 um; 24 357 um2 before the start-up assist and
-the long-channel sleep pfets): the C_UP and C_DN units in one array with a ring of dummies over
-the switches, C_CTRL's ten 31 x 31 um MIM plates below, the VCO's starver and its mirror
-interdigitated, the blocks in five regions, every port labelled in the top cell. The array is
+gt_core is 30 393 um2 (bounding box, core_area in the CI run at fac3592; 27 466 um2 with the
+first-edge ramp in place of the start preset): the C_UP and C_DN units in one array with a ring of
+dummies over the switches, C_CTRL's ten 31 x 31 um MIM plates below, the VCO's starver and its
+mirror interdigitated, the blocks in six regions (the start preset the last, at the right end),
+every port labelled in the top cell. The array is
 common-centroid by index (each group symmetric about B0); in microns the columns' channels are as
 wide as their tracks, so the centroids lie off B0's centre in x by B2 +1.20, B3 +1.60, X +0.80 and
 Y +0.27 um, B0 and B1 0, every group 0 in y (printed by the layout script on each build, held

@@ -312,6 +312,14 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    with VDD the wrong way (design notes, whole generator 9); a larger share capacitor for the first
    canary cycles moves VCTRL about 90 mV a cycle near balance. A replica against the canary's own
    bias needs no state and follows the rate by construction.
+9. **A 3 ns WAKE glitch at ff_hot lifted VCTRL 4.7 mV** (wake bench's glitch deck, `signoff sim` at
+   b8b9f32, extracted core, code 2): fVCO 1.12 times the settled value over the next canary cycle,
+   back within 2% six cycles later; the 10 and 20 ns glitches only lowered VCTRL (3 / 19 / 38 mV
+   of reset at ff_hot). Likely cause, not traced node by node: the glitch reached the VCO's latch,
+   VRUN fell for a few ns and cleared the kick's flag, the kick pulled upm down until the next boost
+   request with I_UP's output cut, and I_UP then ran above its value until the diode recovered.
+   Inside glitch_peak's 1.2 at every corner; not mended (a kick that stops at upm's own level
+   would end it).
 
 ## Layout of the core (layout/gt_core.py)
 
