@@ -46,13 +46,15 @@ def canary_deck():
 
 
 GLITCH_GEN = """\
-* WAKE's glitches: from each arming time a window lets CLK's first fall trigger a one-shot that
-* masks the rest of the window (300 ns) and, 20 ns after the fall, a second one-shot whose pulse
-* takes WAKE low (XSPICE analog one-shots: their edges are the simulator's breakpoints); the
-* pulse at VDD/2 is its pw plus 1 ns, so pw is the width less 1 ns. WAKE reaches the pin through
-* the fixture's 1 kOhm with 1 ns edges
+* WAKE's glitches, from XSPICE analog one-shots (their edges are the simulator's breakpoints): in a
+* window from each arming time, CLK's first rise starts a 300 ns mask, CLK's next fall inside the
+* mask starts a second 300 ns mask, and 20 ns after that fall a third gives the pulse that takes
+* WAKE low. The pulse at VDD/2 is its pw plus 1 ns, so pw is the width less 1 ns. WAKE reaches the
+* pin through the fixture's 1 kOhm with 1 ns edges
 {parts}
-.model gmask oneshot(cntl_array=[-1 1] pw_array=[300n 300n] clk_trig={{0.5*vdd}} pos_edge_trig=false
+.model grise oneshot(cntl_array=[-1 1] pw_array=[300n 300n] clk_trig={{0.5*vdd}} pos_edge_trig=true
++ out_low=0 out_high=1 rise_time=1n fall_time=1n rise_delay=1p fall_delay=1p retrig=false)
+.model gfall oneshot(cntl_array=[-1 1] pw_array=[300n 300n] clk_trig={{0.5*vdd}} pos_edge_trig=false
 + out_low=0 out_high=1 rise_time=1n fall_time=1n rise_delay=20n fall_delay=1p retrig=false)
 bwk wks 0 v=v(wkb)*(1-{pulses})
 """
@@ -64,10 +66,13 @@ def glitch_gen():
         pw = w - 1e-9
         parts += [f"vwin{k} win{k} 0 pwl(0 0 {arm:.6g} 0 {arm + 1e-9:.6g} 1 {arm + 0.3e-6:.6g} 1 "
                   f"{arm + 0.301e-6:.6g} 0)",
-                  f"* CLK inside the window, above VDD outside it: only falls in the window trigger",
-                  f"bgc{k} gc{k} 0 v=v(clk)+{{vdd}}*(1-v(win{k}))",
-                  f"agm{k} gc{k} NULL NULL qm{k} gmask",
-                  f"agp{k} qm{k} NULL NULL p{k} gpulse{k}",
+                  "* CLK inside the window (a rise there, or the window opening on a high CLK, starts qr);",
+                  "* CLK while qr is high, VDD otherwise (only a CLK fall then starts qf)",
+                  f"bgr{k} gr{k} 0 v=v(clk)*v(win{k})",
+                  f"agr{k} gr{k} NULL NULL qr{k} grise",
+                  f"bgf{k} gf{k} 0 v=v(clk)*v(qr{k})+{{vdd}}*(1-v(qr{k}))",
+                  f"agf{k} gf{k} NULL NULL qf{k} gfall",
+                  f"agp{k} qf{k} NULL NULL p{k} gpulse{k}",
                   f".model gpulse{k} oneshot(cntl_array=[-1 1] pw_array=[{pw:.6g} {pw:.6g}] clk_trig=0.5",
                   "+ pos_edge_trig=true out_low=0 out_high=1 rise_time=1n fall_time=1n rise_delay=1p",
                   "+ fall_delay=1p retrig=false)"]

@@ -1,13 +1,14 @@
 * gt_boost: canary-synchronized V_CTRL boost; phase 1 (OSC low) precharges X to VDD, phase 2
-* (OSC high) shares X onto VCTRL. Rests in phase 1 while WAKE is low.
+* (OSC high) shares X onto VCTRL. Rests in phase 1 asleep, where the canary holds OSC low.
 .subckt gt_boost VDD VSS WAKE VRUN OSC TRIM0 TRIM1 TRIM2 TRIM3 IUPREF VCTRL
 * pfets that are off asleep at L = 0.2 and 1.2x wide (G6, p1f, p2h, T*j, P1, SP): at L = 0.15
 * each leaked about 21 nA per 0.84 um at ff_hot (design notes)
-* phase request r2 = OSC and WAKE; minimum devices, 1 MHz into a few fF
-XMG1 r1 OSC g1m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG2 g1m WAKE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* phase request r2 = OSC: the canary parks OSC low asleep and always ends its high phase, so the
+* boost rests in phase 1 asleep; WAKE in this gate let a WAKE glitch inside OSC's high phase end
+* phase 2 and start a second share in the same canary cycle (up to 11 mV on VCTRL, review R19).
+* Minimum devices, 1 MHz into a few fF
+XMG1 r1 OSC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3 r1 OSC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG4 r1 WAKE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG5 r2 r1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG6 r2 r1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * non-overlap: p1 = nor(r2, p2d), p2 = nor(r1, p1d); nor pmos stacks 4x for even edges

@@ -264,7 +264,7 @@ D = ["XMNI|XMPI", "XMA1|XMA3", "XMA2|XMA4", "XMA5|XMA6", "XMA7|XMA8",
      "XMB1|XMB3", "XMB2|XMB4", "XMB5|XMB6", "XMB7|XMB8", "XMN4|", "XMN3|"]
 S = ["XMT0i|XMT0j", "XMT1i|XMT1j", "XMT0n|XMT0p", "XMT1n|XMT1p",
      "XMSN|XMSP", "|XMP1", "XMT2n|XMT2p", "XMT3n|XMT3p", "XMT2i|XMT2j", "XMT3i|XMT3j"]
-B = ["XMG1|XMG3", "XMG2|XMG4", "XMG5|XMG6", "XMp1a|XMp1c", "XMp1b|XMp1d", "XMp1e|XMp1f",
+B = ["XMG1|XMG3", "XMG5|XMG6", "XMp1a|XMp1c", "XMp1b|XMp1d", "XMp1e|XMp1f",
      "XMp1g|XMp1h", "XMp2a|XMp2c", "XMp2b|XMp2d", "XMp2e|XMp2f", "XMp2g|XMp2h", "XMX1|XMX2",
      "XMV1|XMV2", "XMRST|", "XMK1|XMK2", "XMK4|XMK6", "XMK3|XMK5", "|XMPK", "|XMPO"]
 # the start preset: reference and bleed stacks over the replica, then the mirrors
