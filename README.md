@@ -31,7 +31,7 @@ and an estimate of period jitter.
         │ 11-stage  │  │   │   C_UP = (10+TRIM)·Cu   C_CTRL 19.4 pF                │
         │ starved   │  │   │   I_UP = IUPREF/5 ≈ 2 nA; VCTRL reset while VRUN=0     │
         │ IREF open │  │   │   stop pull-up on VCTRL while WAKE=0 and VRUN=1        │
-        │ asleep    │  │   │   IUPREF open asleep; I_UP cut until the first boost   │
+        │ asleep    │  │   │   IUPREF open asleep; phases from OSC alone            │
         │           │ IBP  │ gt_start: replica of the VCO starver against IREF/4   │
         │ pmos bias ├──┼──►│   lifts VCTRL to 20..40 mV under balance, any rate    │
         └───────────┘  │   │                                                       │

@@ -65,15 +65,16 @@ the canary's rate and the replica's trip alike, so the preset stops some 20..40 
 balance of the canary rate in use, at 100 kHz as at 1 MHz, and the loop closes the rest without
 running past its final rate (rows wake_fast, wake_slow, wake_peak, wake_runt). The preset has no
 state: it acts whenever V_CTRL is under its trip and the canary runs, and adds nothing above it.
-I_UP's diode is pulled on from the wake until the first boost request, with I_UP's output cut
-meanwhile, so I_UP comes up in about 2 us and adds no charge before its time.
+I_UP's mirror rests at VDD asleep and comes on by IUPREF's own copy in about 14 us after the wake
+(about 1% of the charge at 1 MHz, a tenth at 100 kHz), with no kick to add charge.
 **Glitches and the shortest sleep.** WAKE low for any time while CLK is low reaches the VCO's
 enable latch: the clock stops low, VRUN falls and V_CTRL's reset starts; when WAKE returns the ring
 restarts from the V_CTRL left, and the preset lifts V_CTRL back to its trip if it fell under it.
 A short WAKE pulse thus ends in a clean stop and restart, with fVCO at or below its settled value
 and no runt (rows glitch_peak and glitch_runt: 3, 10 and 20 ns in CLK's low phase); while CLK is
-high a pulse that ends before the clock's next low does not stop the clock (the canary and the
-boost, which take WAKE directly, pause for its length). WAKE low for 2 us or more is a
+high a pulse that ends before the clock's next low does not stop the clock. The boost's phases
+follow OSC alone (the canary ends its own high phase and rests low asleep), so a glitch cannot
+start a second share in a canary cycle; the canary pauses for a glitch that comes while OSC is low. WAKE low for 2 us or more is a
 sleep: the clock stops low, V_CTRL is reset to under 5 mV and the next wake is a cold one (the
 wake bench sleeps exactly 2 us before its cold wake).
 **Power-up.** A supply ramp with WAKE high starts as a wake: no flag to come up in a wrong state

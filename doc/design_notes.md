@@ -312,14 +312,18 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    with VDD the wrong way (design notes, whole generator 9); a larger share capacitor for the first
    canary cycles moves VCTRL about 90 mV a cycle near balance. A replica against the canary's own
    bias needs no state and follows the rate by construction.
-9. **A 3 ns WAKE glitch at ff_hot lifted VCTRL 4.7 mV** (wake bench's glitch deck, `signoff sim` at
-   b8b9f32, extracted core, code 2): fVCO 1.12 times the settled value over the next canary cycle,
-   back within 2% six cycles later; the 10 and 20 ns glitches only lowered VCTRL (3 / 19 / 38 mV
-   of reset at ff_hot). Likely cause, not traced node by node: the glitch reached the VCO's latch,
-   VRUN fell for a few ns and cleared the kick's flag, the kick pulled upm down until the next boost
-   request with I_UP's output cut, and I_UP then ran above its value until the diode recovered.
-   Inside glitch_peak's 1.2 at every corner; not mended (a kick that stops at upm's own level
-   would end it).
+9. **WAKE glitches lifted VCTRL in the fresh-clone run** (`.ci/run` at fac3592, glitch deck with
+   the one-shot generator): glitch_peak 1.29 at tt and 1.35 at ff_hot, glitch_runt 27.6% at ff_hot,
+   after the 10 ns glitch, VCTRL 9..10 mV up (the digital generator's earlier run at b8b9f32 had
+   put its glitches elsewhere in CLK's low phase and read 0.99 and 1.12). Attempt 1: the I_UP kick
+   removed (a glitch cleared its flag, and its release ran I_UP high while upm recovered): at
+   8fa7d53 ff_hot still read 1.37 and 26.7% (the 20 ns glitch: VCTRL +11 mV, one whole boost
+   packet). Cause: the boost's phase request was OSC AND WAKE, so a glitch inside OSC's high phase
+   ended phase 2, precharged X and shared it again in the same canary cycle. Fix (attempt 2): the
+   phase request follows OSC alone; the canary already parks OSC low asleep and ends each high phase
+   itself. At 8fa7d53 the tt bench also stopped on a glitch in CLK's high phase: the window had
+   opened late in a low phase and the one-shot fired on the opening; the generator now waits for a
+   CLK rise in the window and takes the fall after it.
 
 ## Layout of the core (layout/gt_core.py)
 
