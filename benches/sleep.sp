@@ -112,7 +112,7 @@ alter @vt2[pwl] = [ 0 0 10u $&v2 1 $&v2 ]
 alter vt3 dc = 0
 alter @vt3[pwl] = [ 0 0 10u $&v3 1 $&v3 ]
 save v(vdd) v(wake) v(clk) v(xdut.osc) v(xdut.vctrl) v(xdut.vco) v(trim0) v(trim1) v(trim2) v(trim3)
-tran 10n 35u 0 2n
+tran 10n 50u 0 2n
 wrdata powerup.dat v(vdd) v(wake) v(clk) v(xdut.osc) v(xdut.vctrl) v(xdut.vco) v(trim0) v(trim1) v(trim2) v(trim3)
 .endc
 .end

@@ -227,36 +227,40 @@ from its matched extraction and the other blocks as hand-written netlists.
        of the canary rate in use (the canary's rate and the trip both follow IREF).
      - wake bench at every corner: a cold wake at 1 MHz and at 100 kHz at the corner's code
        (wake_fast, wake_slow, wake_peak, wake_runt)
-     - ``.ci/run`` on a fresh clone at fac3592, wake bench on the extracted core at each corner's code
-       (5 / 13 / 2): settled within 10% 11.07 / 10.28 / 12.93 us after a cold wake at 1 MHz and
-       10.9 / 9.1 / 13.8 canary cycles at 100 kHz (wake_fast <= 20 us, wake_slow <= 20 cycles);
-       the largest per-cycle fVCO 1.007 / 1.008 / 1.025 of its final value, the worse of the two
-       rates (wake_peak <= 1.2); the narrowest CLK pulse 39.9 / 35.7 / 39.5% of the settled period
+     - ``.ci/run`` on a fresh clone at e681ce1, wake bench on the extracted core at each corner's code
+       (5 / 13 / 2): settled within 10% 11.07 / 10.29 / 12.93 us after a cold wake at 1 MHz and
+       10.9 / 9.1 / 12.8 canary cycles at 100 kHz (wake_fast <= 20 us, wake_slow <= 20 cycles);
+       the largest per-cycle fVCO 1.007 / 1.007 / 1.007 of its final value, the worse of the two
+       rates (wake_peak <= 1.2); the narrowest CLK pulse 39.9 / 35.9 / 39.3% of the settled period
        (wake_runt >= 30%), in steady state, not in the start. Met.
    * - R18
      - The I_UP kick pulled the mirror's diode down until the canary's first high phase, so I_UP
        ran at a fifth of the kick's microamps and lifted VCTRL 36..84 mV before the first boost.
      - serious
-     - I_UP's output is cut (XMPOS, on the kick's flag) while the kick runs.
+     - No kick: I_UP's mirror comes on by IUPREF's own copy (an output cut during the kick was
+       tried first; a WAKE glitch still re-armed it).
      - the same 100 kHz and 1 MHz wakes (wake_peak)
-     - The same runs: no cycle after either cold wake above 1.025 of its final value (wake_peak).
-       Met. A WAKE glitch re-arms the kick (VRUN low clears its flag), and at ff_hot the 3 ns
-       glitch left VCTRL 4.7 mV up and fVCO 1.12 times the settled value over one cycle
-       (glitch_peak <= 1.2; design notes, start preset 9).
+     - The kick is gone (its flag was cleared by a WAKE glitch, and its release put up to 10 mV on
+       VCTRL: glitch_peak 1.35 at ff_hot in the fresh-clone run at fac3592); I_UP's mirror comes on
+       by IUPREF's copy in about 14 us. The same runs as R17: no cycle after either cold wake above
+       1.007 of its final value (wake_peak). Met.
    * - R19
      - A WAKE glitch in a settled loop cleared the assist's flags while VCTRL was barely reset, and
        the ramp and kick ran again: up to 4.45 times the settled rate and 1.4% pulses.
      - serious
      - No flag arms the start any more: a WAKE low caught by the VCO's latch stops the clock low
        and starts the reset, and the restart begins from the VCTRL left, lifted back to the preset's
-       trip if under it. The datasheet gives 2 us as the shortest sleep.
+       trip if under it; no kick; the boost's phase request follows OSC alone, so a glitch cannot
+       start a second share inside a canary cycle. The datasheet gives 2 us as the shortest sleep.
      - wake bench at every corner: WAKE low for 3, 10 and 20 ns, each 20 ns after a CLK fall in the
        settled 1 MHz loop (glitch_peak, glitch_runt); the bench's own sleep is the 2 us one, with
        CLK low, VCTRL under 5 mV at the wake and the cold wake's rows after it
-     - The same runs: after 3, 10 and 20 ns the largest per-cycle fVCO 0.99 / 1.03 / 1.12 of the
-       settled value and the narrowest CLK pulse 42.1 / 37.1 / 35.2% of its period (glitch_peak,
-       glitch_runt); the 2 us sleep left CLK low and VCTRL at 0.11 / 1.29 / 0.04 mV, and the cold
-       wake after it gives R17's figures. Met.
+     - The same run, glitch deck: after 3, 10 and 20 ns the largest per-cycle fVCO 1.007 / 0.988 /
+       1.002 of the settled value and the narrowest CLK pulse 41.9 / 38.7 / 39.5% of its period
+       (glitch_peak, glitch_runt); the 2 us sleep left CLK low and VCTRL at 0.08 / 1.26 / 0.04 mV,
+       and the cold wake after it gives R17's figures. Met, after two repairs the first fresh-clone
+       run (fac3592: 1.29 / 1.35, 27.6% at ff_hot) called for: the kick removed, and the boost's
+       phases taken from OSC alone (a glitch inside OSC's high phase had started a second share).
    * - R20
      - Power-up with WAKE high left the assist's flags set, so the clock settled 38..69 us after
        VDD reached 90%; XQR2 at L = 0.15 was off asleep with VDD across it.
@@ -265,7 +269,7 @@ from its matched extraction and the other blocks as hand-written netlists.
      - sleep bench at every corner: VDD from 0 in 10 us with WAKE, TRIM and the references on
        (powerup_settle, powerup_runt)
      - The same run, sleep bench: within 10% 8.8 / 9.5 / 10.2 us after VDD reached 90%
-       (powerup_settle <= 30 us), the narrowest CLK pulse 40.7 / 37.1 / 38.8% of the settled period
+       (powerup_settle <= 30 us), the narrowest CLK pulse 40.9 / 37.1 / 38.8% of the settled period
        (powerup_runt >= 30%). Met.
    * - R21
      - Test mode: START held the datasheet's two canary periods with the canary a little slow can

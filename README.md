@@ -52,9 +52,9 @@ and an estimate of period jitter.
 
 ## Results
 
-Figures from `bash .ci/run` on a fresh clone of main at commit fac3592 (2026-12-21 from 21:10
+Figures from `bash .ci/run` on a fresh clone of main at commit e681ce1 (2026-12-21 from 22:03
 UTC, empty HOME, shared/ copied beside the clone): `signoff run signoff/gt_core.toml` ended
-CI_GTCORE and `signoff run signoff/gyrotrack.toml` ended CI_GYRO; the commits after fac3592 change
+CI_GTCORE and `signoff run signoff/gyrotrack.toml` ended CI_GYRO; the commits after e681ce1 change
 documents only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot (ff,
 1.98 V, 70 C, passives low). Every whole-generator bench finds its corner's trim code in its own
 run, as a tester would (two steps from code 5), and measures there: codes 5 / 13 / 2. Sources:
@@ -166,28 +166,11 @@ with pip first.
 
 ## CPU time of each bench
 
-Time of each run in `.ci/run` on a fresh clone at 581e2f8 (12:51 UTC on), one ngspice thread a
-run and up to eight runs at once on eight cores (wall time of each run's folder, about its CPU
-time), against the plan's budget and each bench's time-out (`minutes`, at least twice the run):
+Time of each run in `bash .ci/run` on a fresh clone at e681ce1, as CI printed it
+(tools/cpu_table.py: the wall time of each run's folder, one ngspice thread a run and up to eight
+runs at once on eight cores, so about the run's CPU time), against each bench's time-out
+(`minutes` in the configuration, at least twice the run):
 
-| bench | tt | ss_cold | ff_hot | budget (CPU-min a corner) | minutes |
-|---|---|---|---|---|---|
-| vco | 0.3 min | 0.3 min | 0.4 min | 0.5 | 30 (default) |
-| clock (IREF corrected in the run, code 5 to 70 us, two trim steps, 3 us at a tight tolerance; 123 us) | 16.0 min | 14.3 min | 16.9 min | 3 | 40 |
-| wake (6 calibration runs, two trim steps, a cold sleep, a second wake, the canary step; 127 us) | 24.7 min | 21.7 min | 27.0 min | 6 | 70 |
-| sleep (IREF in the run, two trim steps, two falls from a running clock) | 13.4 min | 11.8 min | 12.7 min | 2 | 45 |
-| sleep_early (IREF in the run, two trim steps, a fresh sleep, a wake and a fall 1 us later; 90 us) | 8.7 min | 7.8 min | 7.5 min | - | 40 |
-| trim (canary calibration, 3 codes; at tt + 100 kHz) | 35.5 min | 17.5 min | 19.7 min | 10 | 80 |
-| model (block runs, the core alone at 1 MHz, .noise) | 7.1 min | 7.2 min | 7.6 min (`signoff sim` at 038b1c3) | 5 | 20 |
-| testmode (canary calibration, 138 us with the RTL in d_cosim) | 34.6 min | - | - | - | 60 |
-| mismatch (40 samples at ss_cold, every code measured) | - | 75 CPU-min, 5.2 min at most a sample | - | 40 x 1 | 10 a sample |
-| logic_tb, logic_reset (Icarus) | seconds | - | - | - | 5 |
-| flow (ORFS on two cores, then OpenSTA at each corner) | 4.8 min (287 s wall, 280 s CPU) | - | - | 5 | 30 |
-| core (gt_core.toml, the core alone) | 7.1 min | 6.9 min | 7.5 min | 10 | 15 |
+CPU_TABLE
 
-gt_core.toml took 19 minutes (its spec group 452 s, its two faults 639 s); gyrotrack.toml's spec
-group took 4526 s, testmode last. The whole of CI ran 95 minutes (gyrotrack.toml's spec group 75 minutes, its faults 65 s), over the 45 minutes aimed at: since the start-up
-assist the VCO runs from the first microsecond of every run, calibration runs included, and each
-whole-generator bench now trims itself before it measures (design notes, whole generator 10). The
-clock and sleep decks correct IREF inside their main runs to win part of it back; the wake deck's
-version of that failed at ff_hot and was not kept.
+CPU_SUMMARY

@@ -7,14 +7,13 @@ processor clock, by canary-synchronized V_CTRL boosting used as a charge-balance
 loop, and raises the multiple as the canary slows. A production test mode counts CLK over 64
 canary cycles so that a tester can pick the trim code.
 
-The loop core (boost cell, discharge cell, VCO: gt_core) is drawn by layout/gt_core.py and
-checked in Magic and netgen; the canary, the output buffer and the test output gate are
-hand-written netlists (not drawn); the test mode is RTL taken through the kit's stock OpenROAD
-flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run` on a fresh
-clone of main at commit 581e2f8 (2026-12-21 from 12:51 UTC: `signoff run signoff/gt_core.toml`
-SIGNOFF PASS; the whole-generator, vco, trim, logic and flow benches of `signoff run
-signoff/gyrotrack.toml`) or, for the model and mismatch benches, from `signoff sim` runs at
-038b1c3 after a fix to their block decks (README, results), and names its source:
+The loop core (boost cell, discharge cell, VCO and start preset: gt_core) is drawn by
+layout/gt_core.py and checked in Magic and netgen; the canary, the output buffer and the test
+output gate are hand-written netlists (not drawn); the test mode is RTL taken through the kit's
+stock OpenROAD flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run`
+on a fresh clone of main at commit e681ce1 (2026-12-21 from 22:03 UTC: `signoff run
+signoff/gt_core.toml` and `signoff run signoff/gyrotrack.toml`, README, results) and names its
+source:
 
 - **extracted**: the whole generator with gt_core from its matched extraction (C only) and the
   other blocks as netlists;
@@ -142,8 +141,8 @@ capacitor of the extracted core placed on its own nets; it solves the balance by
 the code nearest 7.5 (clamped to 0..15), predicts the ratio at 1 MHz and at 100 kHz, and in the
 same run simulates the extracted core alone at that code with OSC from a 1 MHz source and IBP
 from a bench pmos diode at the corner's 1 MHz IREF (the core bench's deck). The core alone stands
-in for the whole generator: at tt and code 5 it reads 7.374 (core bench in the CI run at fac3592)
-against the whole generator's 7.376 (trim bench, same run).
+in for the whole generator: at tt and code 5 it reads 7.367 (the model bench's core run in the CI
+run at e681ce1) against the whole generator's 7.376 (trim bench, same run).
 
 **Period jitter is an estimate from .noise**, since ngspice has no periodic noise analysis and its
 devices are silent in transient: at the model's V_CTRL one VCO stage is held at the crossing of
@@ -155,14 +154,14 @@ low; one stage stands for the larger first and last ones, which puts it high.
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code (model's choice) | 5 | 13 | 2 |
-| ratio at 1 MHz: model / extracted core alone | 7.431 / 7.374 | 7.641 / 7.559 | 7.724 / 7.663 |
-| V_CTRL at 1 MHz: model / core | 0.476 / 0.479 V | 0.515 / 0.519 V | 0.430 / 0.433 V |
-| ratio at 100 kHz, model (rise over 1 MHz) | 9.831 (+32.3%) | 10.040 (+31.4%) | 10.669 (+38.1%) |
-| V_CTRL at 100 kHz, model | 0.406 V | 0.442 V | 0.357 V |
-| period jitter of CLK, estimate from .noise | 248 ps | 240 ps | 220 ps |
+| ratio at 1 MHz: model / extracted core alone | 7.429 / 7.367 | 7.646 / 7.557 | 7.723 / 7.668 |
+| V_CTRL at 1 MHz: model / core | 0.477 / 0.479 V | 0.515 / 0.519 V | 0.431 / 0.433 V |
+| ratio at 100 kHz, model (rise over 1 MHz) | 9.854 (+32.6%) | 10.039 (+31.3%) | 10.724 (+38.9%) |
+| V_CTRL at 100 kHz, model | 0.406 V | 0.443 V | 0.357 V |
+| period jitter of CLK, estimate from .noise | 247 ps | 240 ps | 220 ps |
 
-From the model bench in `.ci/run` on a fresh clone at fac3592. At tt the rise the model predicts
-(32.3%) sits beside the trim bench's on transistors (31.8%, same run). Back-annotation matters: the same model on the schematic blocks alone missed the
+From the model bench in `.ci/run` on a fresh clone at e681ce1. At tt the rise the model predicts
+(32.6%) sits beside the trim bench's on transistors (31.8%, same run). Back-annotation matters: the same model on the schematic blocks alone missed the
 extracted core by 3.2% at tt, 4.5% at ss_cold and 5.8% at ff_hot (design notes, model).
 
 
@@ -278,18 +277,18 @@ state of R21 and has not been repeated on it.
 
 TRIM3..0 add 1, 2, 4 and 8 units to C_UP's base of 10 (C_DN is 6 units). On the drawn core each
 bit's plate also carries its wiring, so the weights are not exactly binary; every step rises at
-every corner. Ratio at a 1 MHz canary against code (model bench in the CI run at fac3592,
+every corner. Ratio at a 1 MHz canary against code (model bench in the CI run at e681ce1,
 back-annotated with the extracted core):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.097 | 5.639 | 6.041 | 6.478 | 6.914 | 7.431 | 7.821 | 8.241 | 8.556 | 9.066 | 9.441 | 9.860 | 10.233 | 10.724 | 11.092 | 11.492 |
-| ss_cold | 3.642 | 4.015 | 4.307 | 4.616 | 4.930 | 5.289 | 5.571 | 5.868 | 6.107 | 6.460 | 6.734 | 7.027 | 7.302 | 7.641 | 7.909 | 8.192 |
-| ff_hot | 6.527 | 7.223 | 7.724 | 8.284 | 8.828 | 9.498 | 9.987 | 10.525 | 10.887 | 11.543 | 12.006 | 12.532 | 12.985 | 13.620 | 14.074 | 14.581 |
+| tt | 5.113 | 5.643 | 6.041 | 6.479 | 6.913 | 7.429 | 7.818 | 8.238 | 8.553 | 9.064 | 9.442 | 9.858 | 10.233 | 10.725 | 11.095 | 11.497 |
+| ss_cold | 3.652 | 4.019 | 4.310 | 4.619 | 4.934 | 5.293 | 5.575 | 5.871 | 6.112 | 6.464 | 6.738 | 7.030 | 7.306 | 7.646 | 7.916 | 8.199 |
+| ff_hot | 6.553 | 7.226 | 7.723 | 8.281 | 8.824 | 9.492 | 9.980 | 10.516 | 10.878 | 11.533 | 11.996 | 12.522 | 12.974 | 13.609 | 14.062 | 14.569 |
 
 Steps run from +3.3% to +7.6% except 0 to 1 (+10.2..10.7%), whose bit carries about 5 fF of
 fixed wiring. The trim's room (how far every code's ratio may still move before an end code leaves
-the window): up 62 / 127 / 26% before code 0 passes 8.25, down 41 / 18 / 54% before code 15 falls
+the window): up 61 / 126 / 26% before code 0 passes 8.25, down 41 / 18 / 54% before code 15 falls
 below 6.75 at tt / ss_cold / ff_hot. The test mode's count is 64 x the ratio, so the tester picks the code
 whose count lies nearest 480.
 
@@ -318,7 +317,7 @@ cycle runs above 1.007 of its final value.
 
 ## Layout
 
-gt_core is 30 393 um2 (bounding box, core_area in the CI run at fac3592; 27 466 um2 with the
+gt_core is CORE_AREA um2 (bounding box, core_area in the CI run at e681ce1; 27 466 um2 with the
 first-edge ramp in place of the start preset): the C_UP and C_DN units in one array with a ring of
 dummies over the switches, C_CTRL's ten 31 x 31 um MIM plates below, the VCO's starver and its
 mirror interdigitated, the blocks in six regions (the start preset the last, at the right end),

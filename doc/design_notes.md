@@ -267,6 +267,11 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    breakpoints, so each glitch is its width to 0.1 ns at VDD/2 (pw plus 1 ns: pw is set to the
    width less 1 ns); native elements alone would put no breakpoint at a glitch's edges.
 
+21. **Without the kick the power-up run ended before the loop settled at ff_hot** (`.ci/run` at
+   e681ce1: fVCO still rising 1.25% over the last ten canary cycles of the 35 us run, so the sleep
+   bench gave no figure there). I_UP now comes on by IUPREF's copy about 14 us after the supply is
+   up and lifts VCTRL late in the run. Fix: the power-up run is 50 us.
+
 ## Start preset (cells/gt_start.spice, review R17-R20)
 
 Scratch whole-generator decks on the schematic (fixture of the benches, IREF from canary-alone
@@ -323,7 +328,9 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    phase request follows OSC alone; the canary already parks OSC low asleep and ends each high phase
    itself. At 8fa7d53 the tt bench also stopped on a glitch in CLK's high phase: the window had
    opened late in a low phase and the one-shot fired on the opening; the generator now waits for a
-   CLK rise in the window and takes the fall after it.
+   CLK rise in the window and takes the fall after it. With both (`signoff sim` at 403bb6b, wake bench at each
+   corner): glitch_peak 1.007 / 0.988 / 1.002 and glitch_runt 41.9 / 38.7 / 39.5% (tt / ss_cold /
+   ff_hot); the glitches now only lower VCTRL, by the reset while VRUN is low.
 
 ## Layout of the core (layout/gt_core.py)
 
