@@ -227,7 +227,7 @@ from its matched extraction and the other blocks as hand-written netlists.
        of the canary rate in use (the canary's rate and the trip both follow IREF).
      - wake bench at every corner: a cold wake at 1 MHz and at 100 kHz at the corner's code
        (wake_fast, wake_slow, wake_peak, wake_runt)
-     - ``.ci/run`` on a fresh clone at e681ce1, wake bench on the extracted core at each corner's code
+     - ``.ci/run`` on a fresh clone at a955922, wake bench on the extracted core at each corner's code
        (5 / 13 / 2): settled within 10% 11.07 / 10.29 / 12.93 us after a cold wake at 1 MHz and
        10.9 / 9.1 / 12.8 canary cycles at 100 kHz (wake_fast <= 20 us, wake_slow <= 20 cycles);
        the largest per-cycle fVCO 1.007 / 1.007 / 1.007 of its final value, the worse of the two

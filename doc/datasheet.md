@@ -11,7 +11,7 @@ The loop core (boost cell, discharge cell, VCO and start preset: gt_core) is dra
 layout/gt_core.py and checked in Magic and netgen; the canary, the output buffer and the test
 output gate are hand-written netlists (not drawn); the test mode is RTL taken through the kit's
 stock OpenROAD flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run`
-on a fresh clone of main at commit e681ce1 (2026-12-21 from 22:03 UTC: `signoff run
+on a fresh clone of main at commit a955922 (2026-12-21 from 22:33 UTC: `signoff run
 signoff/gt_core.toml` and `signoff run signoff/gyrotrack.toml`, README, results) and names its
 source:
 
@@ -142,7 +142,7 @@ the code nearest 7.5 (clamped to 0..15), predicts the ratio at 1 MHz and at 100 
 same run simulates the extracted core alone at that code with OSC from a 1 MHz source and IBP
 from a bench pmos diode at the corner's 1 MHz IREF (the core bench's deck). The core alone stands
 in for the whole generator: at tt and code 5 it reads 7.367 (the model bench's core run in the CI
-run at e681ce1) against the whole generator's 7.376 (trim bench, same run).
+run at a955922) against the whole generator's 7.376 (trim bench, same run).
 
 **Period jitter is an estimate from .noise**, since ngspice has no periodic noise analysis and its
 devices are silent in transient: at the model's V_CTRL one VCO stage is held at the crossing of
@@ -160,7 +160,7 @@ low; one stage stands for the larger first and last ones, which puts it high.
 | V_CTRL at 100 kHz, model | 0.406 V | 0.443 V | 0.357 V |
 | period jitter of CLK, estimate from .noise | 247 ps | 240 ps | 220 ps |
 
-From the model bench in `.ci/run` on a fresh clone at e681ce1. At tt the rise the model predicts
+From the model bench in `.ci/run` on a fresh clone at a955922. At tt the rise the model predicts
 (32.6%) sits beside the trim bench's on transistors (31.8%, same run). Back-annotation matters: the same model on the schematic blocks alone missed the
 extracted core by 3.2% at tt, 4.5% at ss_cold and 5.8% at ff_hot (design notes, model).
 
@@ -277,7 +277,7 @@ state of R21 and has not been repeated on it.
 
 TRIM3..0 add 1, 2, 4 and 8 units to C_UP's base of 10 (C_DN is 6 units). On the drawn core each
 bit's plate also carries its wiring, so the weights are not exactly binary; every step rises at
-every corner. Ratio at a 1 MHz canary against code (model bench in the CI run at e681ce1,
+every corner. Ratio at a 1 MHz canary against code (model bench in the CI run at a955922,
 back-annotated with the extracted core):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
@@ -317,7 +317,7 @@ cycle runs above 1.007 of its final value.
 
 ## Layout
 
-gt_core is CORE_AREA um2 (bounding box, core_area in the CI run at e681ce1; 27 466 um2 with the
+gt_core is CORE_AREA um2 (bounding box, core_area in the CI run at a955922; 27 466 um2 with the
 first-edge ramp in place of the start preset): the C_UP and C_DN units in one array with a ring of
 dummies over the switches, C_CTRL's ten 31 x 31 um MIM plates below, the VCO's starver and its
 mirror interdigitated, the blocks in six regions (the start preset the last, at the right end),
