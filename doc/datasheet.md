@@ -85,52 +85,57 @@ current) and the pfets that are off asleep are drawn at L = 0.2 against subthres
 
 ## Results
 
-| row (specification) | limit | tt | ss_cold | ff_hot | source | status |
+From `bash .ci/run` on a fresh clone at a955922 (README, results), each corner at its own trim
+code (5 / 13 / 2), found in each bench's own run as a tester would:
+
+| row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.387 (code 5) | 7.557 (code 13) | 7.640 (code 2) | extracted (trim) | met |
-| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.8 % (9.736, code 5) | - | - | extracted (trim) | met |
-| wake_settle: within 10% of final after a cold wake | <= 100 us | 6.93 us (5) | 15.1 us (13) | 4.83 us (2) | extracted (wake) | met |
-| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.05 % | 0.73 % | 0.66 % | extracted (wake) | met |
-| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | - | 37 of 37 measured held (codes 13 x35, 12 x2; 7.332 .. 7.674); 3 samples stopped | - | mismatch bench | 37 of 40 run at 038b1c3; the deck fix of ebedd45 not yet run on all 40 |
-| untrimmed_spread (reported) | - | - | sigma/mean 0.28 % (37 samples) | - | mismatch bench | reported |
-| vco_low: f at VCTRL = 0 | <= 100 kHz | <= 10 kHz | <= 10 kHz | <= 10 kHz | schematic (vco) | met |
-| vco_high: f at VCTRL = VDD | >= 10 MHz | 220 MHz | 105 MHz | 324 MHz | schematic (vco) | met |
-| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.06 uA (5) | (7.42, 13) | (12.39, 2) | extracted (clock) | met at tt (the row's corner) |
-| model_agreement: model against transistors, same code | <= 5 % | 0.87 % (code 5: 7.435 / 7.371) | 1.19 % (13: 7.643 / 7.553) | 0.87 % (2: 7.729 / 7.662) | model / core alone (model) | met |
-| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.377 | (5.232) | (9.429) | extracted (clock) | met at tt (the row's corner) |
-| clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.1 % (5) | 45.4 % (13) | 44.9 % (2) | extracted (clock) | met |
-| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.368 nA (5) | (0.314) | (5.78) | extracted (sleep) | met |
-| jitter (stretch): period jitter, estimate from .noise | reported | 248 ps | 240 ps | 221 ps | model (.noise estimate) | reported |
-| core_area (stretch) | reported | 27 466 um2 | | | layout | reported |
-| logic_bench, logic_checks: test-mode bench | 0 failures, >= 10 checks | 0 of 162 | | | RTL (Icarus), `make logic_tb` at dae93e9 (0 of 117 in the CI run, before R21) | met |
-| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus), `make logic_reset` at dae93e9 | met |
-| flow_violations: routed test mode | 0 | 0 (route DRC, antenna, KLayout DRC) | | | ORFS sky130hd, `make flow` at 8684c2e | met |
-| flow_slack_slow, flow_slack_fast, flow_derate | >= 0 ns, >= 0 ns, >= 5 % | 1.085 ns (ss, 1.44 V, -40 C), 0.218 ns (ff, 1.95 V, -40 C), 5 % | | | OpenSTA on the routed block, `make flow` at 8684c2e (1.078 and 0.216 ns in the CI run, before R21) | met |
-| sleep_stop (project row, R4) | <= 1000 ns | 456 ns | 760 ns | 345 ns | extracted (sleep) | met |
-| sleep_early_stop (project row) | <= 15 us | 1.71 us | 4.86 us | 0.73 us | extracted (sleep_early) | met |
-| sleep_total (project row): every pin asleep | <= 50 nA | 0.370 nA | 0.314 nA | 5.76 nA | extracted (sleep) | met |
-| wake_fast (project row): settle from a cold sleep | <= 20 us | 6.93 us | 15.1 us | 4.83 us | extracted (wake) | met |
-| wake_min_pulse (project row): narrowest CLK pulse after a cold wake | >= 40 % | 41.0 % | **37.6 %** | **38.7 %** | extracted (wake) | pending (signoff/pending) |
-| testmode_count (project row) | <= 1 count | 0.57 (472 against 472.57, gated SCK) | | | extracted + RTL in d_cosim (testmode) | met |
-| model_rise (project row) | 10 .. 60 % | 32.5 % | (31.5) | (38.2) | model | met |
-| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.371 (code 5) | 7.553 (code 13) | 7.662 (code 2) | core alone | met |
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.376 | 7.551 | 7.649 | extracted (trim) | met |
+| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.8 % |  |  | extracted (trim) | met |
+| wake_settle: within 10% of final after a cold wake | <= 100 us | 11.07 us | 10.29 us | 12.93 us | extracted (wake) | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.90 % | 0.63 % | 0.63 % | extracted (wake) | met |
+| mismatch_yield: held after own trim, 40 seeds | >= 0.975 |  | 1.000 |  | mismatch bench | met |
+| untrimmed_spread (reported): sigma/mean | - |  | 0.39% |  | mismatch bench | reported |
+| vco_low: f at VCTRL = 0 | <= 100 kHz | 1e+04 Hz | 1e+04 Hz | 1e+04 Hz | schematic (vco) | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 2.201e+08 Hz | 1.049e+08 Hz | 3.225e+08 Hz | schematic (vco) | met |
+| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.05 uA |  |  | extracted (clock) | met |
+| model_agreement: model against transistors, same code | <= 5 % | 0.84 % | 1.19 % | 0.72 % | model / core alone (model) | met |
+| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.367 |  |  | extracted (clock) | met |
+| clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.3 % | 45.7 % | 45.1 % | extracted (clock) | met |
+| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.419 nA |  |  | extracted (sleep) | met (stretch) |
+| jitter (stretch): period jitter, estimate from .noise | reported | 247 ps | 240 ps | 220 ps | model (.noise estimate) | reported |
+| core_area (stretch) | reported | 28928 um2 |  |  | layout | reported |
+| logic_bench: test-mode bench failures | 0 | 0 |  |  | RTL (Icarus) | met |
+| logic_checks | >= 10 | 162 |  |  | RTL (Icarus) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 |  |  | RTL (Icarus) | met |
+| flow_violations: routed test mode | 0 | 0 |  |  | ORFS sky130hd | met |
+| flow_slack_slow | >= 0 ns | 1.085 ns |  |  | OpenSTA, routed | met |
+| flow_slack_fast | >= 0 ns | 0.217 ns |  |  | OpenSTA, routed | met |
+| flow_derate | >= 5 % | 5 % |  |  | OpenSTA | met |
+| sleep_stop (project row, R4) | <= 1000 ns | - | - | - | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | - | - | - | extracted (sleep) | met |
+| sleep_total (project row): every pin asleep | <= 50 nA | - | - | - | extracted (sleep) | met |
+| wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 11.07 us | 10.29 us | 12.93 us | extracted (wake) | met |
+| wake_slow (project row, R17): settle from a cold sleep, 100 kHz | <= 20 cycles | 10.9 | 9.1 | 12.8 | extracted (wake) | met |
+| wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.007 | 1.007 | 1.007 | extracted (wake) | met |
+| wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 39.9 % | 35.9 % | 39.3 % | extracted (wake) | met |
+| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.5 % | 37.8 % | 39.3 % | extracted (wake) | pending (signoff/pending): 37.8 and 39.3 % at ss_cold and ff_hot |
+| glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 1.007 | 0.988 | 1.002 | extracted (wake, glitch deck) | met |
+| glitch_runt (project row, R19) | >= 30 % | 41.9 % | 38.7 % | 39.5 % | extracted (wake, glitch deck) | met |
+| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | - | - | - | extracted (sleep) | met |
+| powerup_runt (project row, R20) | >= 30 % | - | - | - | extracted (sleep) | met |
+| testmode_count (project row) | <= 1 count | 0.42 |  |  | extracted + RTL in d_cosim (testmode) | met |
+| model_rise (project row) | 10 .. 60 % | 32.6 % |  |  | model | met |
+| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.367 | 7.557 | 7.668 | core alone | met |
+| core_settled (project row, gt_core.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.089 % | 0.017 % | 0.025 % | core alone | met |
 
-Figures in brackets come from a bench at a corner where the row does not apply. Every
-whole-generator bench picks its corner's trim code in its own run (the ratio over ten canary
-cycles from the count of CLK edges, the code from R ~ (C_UP/C_DN)^0.9, two steps from code 5) and
-measures at it; the trim bench searched codes 5, 6, 7 at tt (7.387, 7.763, 8.180), 7, 12, 13 at
-ss_cold (5.799, 7.226, 7.557) and 7, 1, 2 at ff_hot (10.429, 7.152, 7.640), none clamped, and ran
-its 100 kHz segment at its printed code (review R15). The model compares at its own code, which is the trim bench's at every corner (5 / 13 / 2).
+The trim bench searched codes 5, 6, 7 at tt (7.376, 7.762, 8.139), 7, 12, 13 at ss_cold (5.793,
+7.221, 7.551) and 7, 1, 2 at ff_hot (10.449, 7.157, 7.649), none clamped, and ran its 100 kHz cold
+wake at its printed code (review R15). CLK edge into 150 fF over the clock bench's last canary
+cycles: rise 0.088 / 0.157 / 0.073 ns, fall 0.055 / 0.077 / 0.051 ns. The narrowest CLK pulse after
+a cold wake misses 40% of the settled period at ss_cold and ff_hot, in steady state (the start
+stops below balance and gives no narrower pulse).
 
-Other figures of the same runs: supply current at the VDD pin 9.06 / 7.42 / 12.39 uA at codes 5 /
-13 / 2 (clock bench; the row holds tt); CLK edge into 150 fF over the clock bench's last three
-canary cycles at a tolerance that resolves it (about 11 ps a step at the edge): rise 0.088 /
-0.157 / 0.073 ns, fall 0.055 / 0.077 / 0.051 ns (the 1.35..1.50 ns printed before was the 2 ns
-step, review R13); VCTRL for 7.5 MHz on the VCO alone 0.450 / 0.489 / 0.401 V (vco bench,
-schematic) and 0.479 / 0.519 / 0.433 V in the extracted core at its code (core bench); every pin
-asleep 0.37 / 0.31 / 5.8 nA, the reference pins under 0.005 nA each (sleep bench, review R14);
-the narrowest CLK pulse after a cold wake 41.0 / 37.6 / 38.7% of the settled period, in steady
-state (wake bench; the start stops below balance and gives no narrower pulse).
 
 ## Model and jitter
 
