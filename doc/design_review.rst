@@ -269,7 +269,7 @@ from its matched extraction and the other blocks as hand-written netlists.
      - sleep bench at every corner: VDD from 0 in 10 us with WAKE, TRIM and the references on
        (powerup_settle, powerup_runt)
      - The same run, sleep bench: within 10% 8.8 / 9.5 / 10.2 us after VDD reached 90%
-       (powerup_settle <= 30 us), the narrowest CLK pulse 40.9 / 37.1 / 38.8% of the settled period
+       (powerup_settle <= 30 us), the narrowest CLK pulse 40.9 / 37.2 / 39.2% of the settled period
        (powerup_runt >= 30%). Met.
    * - R21
      - Test mode: START held the datasheet's two canary periods with the canary a little slow can

@@ -322,7 +322,7 @@ cycle runs above 1.007 of its final value.
 
 ## Layout
 
-gt_core is CORE_AREA um2 (bounding box, core_area in the CI run at a955922; 27 466 um2 with the
+gt_core is 28 928 um2 (bounding box, core_area in the CI run at a955922; 27 466 um2 with the
 first-edge ramp in place of the start preset): the C_UP and C_DN units in one array with a ring of
 dummies over the switches, C_CTRL's ten 31 x 31 um MIM plates below, the VCO's starver and its
 mirror interdigitated, the blocks in six regions (the start preset the last, at the right end),
