@@ -54,7 +54,7 @@ and an estimate of period jitter.
 
 Figures from `bash .ci/run` on a fresh clone of main at commit a955922 (2026-12-21 from 22:33
 UTC, empty HOME, shared/ copied beside the clone): `signoff run signoff/gt_core.toml` ended
-CI_GTCORE and `signoff run signoff/gyrotrack.toml` ended CI_GYRO; the commits after a955922 change
+SIGNOFF PASS and `signoff run signoff/gyrotrack.toml` ended SIGNOFF OPEN (only wake_min_pulse open, on signoff/pending); the commits after a955922 change
 documents only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot (ff,
 1.98 V, 70 C, passives low). Every whole-generator bench finds its corner's trim code in its own
 run, as a tester would (two steps from code 5), and measures there: codes 5 / 13 / 2. Sources:
@@ -95,18 +95,18 @@ run, as a tester would (two steps from code 5), and measures there: codes 5 / 13
 | flow_slack_slow | >= 0 ns | 1.085 ns |  |  | OpenSTA, routed | met |
 | flow_slack_fast | >= 0 ns | 0.217 ns |  |  | OpenSTA, routed | met |
 | flow_derate | >= 5 % | 5 % |  |  | OpenSTA | met |
-| sleep_stop (project row, R4) | <= 1000 ns | - | - | - | extracted (sleep) | met |
-| sleep_early_stop (project row) | <= 15 us | - | - | - | extracted (sleep) | met |
-| sleep_total (project row): every pin asleep | <= 50 nA | - | - | - | extracted (sleep) | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 460 ns | 774 ns | 340 ns | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | 3.92 us | 11.23 us | 1.36 us | extracted (sleep) | met |
+| sleep_total (project row): every pin asleep | <= 50 nA | 0.422 nA | 0.343 nA | 4.168 nA | extracted (sleep) | met |
 | wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 11.07 us | 10.29 us | 12.93 us | extracted (wake) | met |
 | wake_slow (project row, R17): settle from a cold sleep, 100 kHz | <= 20 cycles | 10.9 | 9.1 | 12.8 | extracted (wake) | met |
 | wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.007 | 1.007 | 1.007 | extracted (wake) | met |
 | wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 39.9 % | 35.9 % | 39.3 % | extracted (wake) | met |
-| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.5 % | 37.8 % | 39.3 % | extracted (wake) | pending (signoff/pending): 37.8 and 39.3 % at ss_cold and ff_hot |
+| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.5 % | 37.8 % | 39.3 % | extracted (wake) | pending (signoff/pending) |
 | glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 1.007 | 0.988 | 1.002 | extracted (wake, glitch deck) | met |
 | glitch_runt (project row, R19) | >= 30 % | 41.9 % | 38.7 % | 39.5 % | extracted (wake, glitch deck) | met |
-| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | - | - | - | extracted (sleep) | met |
-| powerup_runt (project row, R20) | >= 30 % | - | - | - | extracted (sleep) | met |
+| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | 8.81 us | 9.50 us | 10.24 us | extracted (sleep) | met |
+| powerup_runt (project row, R20) | >= 30 % | 40.9 % | 37.2 % | 39.2 % | extracted (sleep) | met |
 | testmode_count (project row) | <= 1 count | 0.42 |  |  | extracted + RTL in d_cosim (testmode) | met |
 | model_rise (project row) | 10 .. 60 % | 32.6 % |  |  | model | met |
 | core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.367 | 7.557 | 7.668 | core alone | met |
@@ -181,6 +181,20 @@ Time of each run in `bash .ci/run` on a fresh clone at a955922, as CI printed it
 runs at once on eight cores, so about the run's CPU time), against each bench's time-out
 (`minutes` in the configuration, at least twice the run):
 
-CPU_TABLE
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| clock | 2.8 min | 2.6 min | 3.0 min |
+| core | 1.3 min | 1.3 min | 1.3 min |
+| flow | 1.5 min | - | - |
+| logic_reset | 0.0 min | - | - |
+| logic_tb | 0.0 min | - | - |
+| mismatch | - | 21.9 min (40 runs) | - |
+| model | 1.8 min | 1.8 min | 2.0 min |
+| sleep | 4.2 min | 4.0 min | 4.4 min |
+| testmode | 10.4 min | - | - |
+| trim | 5.6 min | 3.0 min | 3.5 min |
+| vco | 0.1 min | 0.1 min | 0.1 min |
+| wake | 10.7 min | 10.4 min | 10.9 min |
 
-CPU_SUMMARY
+The whole `.ci/run` took 26.1 minutes of wall time and 115.2 CPU-minutes (user + sys of
+the script and its children, bash's `times`), against 45 minutes and 180 CPU-minutes on eight cores.

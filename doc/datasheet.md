@@ -112,18 +112,18 @@ code (5 / 13 / 2), found in each bench's own run as a tester would:
 | flow_slack_slow | >= 0 ns | 1.085 ns |  |  | OpenSTA, routed | met |
 | flow_slack_fast | >= 0 ns | 0.217 ns |  |  | OpenSTA, routed | met |
 | flow_derate | >= 5 % | 5 % |  |  | OpenSTA | met |
-| sleep_stop (project row, R4) | <= 1000 ns | - | - | - | extracted (sleep) | met |
-| sleep_early_stop (project row) | <= 15 us | - | - | - | extracted (sleep) | met |
-| sleep_total (project row): every pin asleep | <= 50 nA | - | - | - | extracted (sleep) | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 460 ns | 774 ns | 340 ns | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | 3.92 us | 11.23 us | 1.36 us | extracted (sleep) | met |
+| sleep_total (project row): every pin asleep | <= 50 nA | 0.422 nA | 0.343 nA | 4.168 nA | extracted (sleep) | met |
 | wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 11.07 us | 10.29 us | 12.93 us | extracted (wake) | met |
 | wake_slow (project row, R17): settle from a cold sleep, 100 kHz | <= 20 cycles | 10.9 | 9.1 | 12.8 | extracted (wake) | met |
 | wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.007 | 1.007 | 1.007 | extracted (wake) | met |
 | wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 39.9 % | 35.9 % | 39.3 % | extracted (wake) | met |
-| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.5 % | 37.8 % | 39.3 % | extracted (wake) | pending (signoff/pending): 37.8 and 39.3 % at ss_cold and ff_hot |
+| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.5 % | 37.8 % | 39.3 % | extracted (wake) | pending (signoff/pending) |
 | glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 1.007 | 0.988 | 1.002 | extracted (wake, glitch deck) | met |
 | glitch_runt (project row, R19) | >= 30 % | 41.9 % | 38.7 % | 39.5 % | extracted (wake, glitch deck) | met |
-| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | - | - | - | extracted (sleep) | met |
-| powerup_runt (project row, R20) | >= 30 % | - | - | - | extracted (sleep) | met |
+| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | 8.81 us | 9.50 us | 10.24 us | extracted (sleep) | met |
+| powerup_runt (project row, R20) | >= 30 % | 40.9 % | 37.2 % | 39.2 % | extracted (sleep) | met |
 | testmode_count (project row) | <= 1 count | 0.42 |  |  | extracted + RTL in d_cosim (testmode) | met |
 | model_rise (project row) | 10 .. 60 % | 32.6 % |  |  | model | met |
 | core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.367 | 7.557 | 7.668 | core alone | met |
