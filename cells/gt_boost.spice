@@ -117,8 +117,8 @@ XMPD4 upm upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.
 * holds the diode's gate at VDD asleep
 XMPH upm VRUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output: one unit against the diode's five; asleep and after any VRUN low XMPH parks upm at VDD
-* and IUPREF's copy brings it down in about 14 us (no kick: its flag was cleared by a WAKE glitch
-* and its release put up to 10 mV on VCTRL, review R18, R19)
+* and IUPREF's copy brings it down, about 12 us in a run before the kick (design notes); no kick:
+* a WAKE glitch cleared its flag and its release put up to 10 mV on VCTRL (review R18, R19)
 XMPO VCTRL upm VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stopping (WAKE low, VRUN still high): a weak pull-up on VCTRL, so a ring stalled early in the
 * ramp reaches its last edge in microseconds, not by I_UP alone in a millisecond (design notes);

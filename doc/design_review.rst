@@ -242,7 +242,7 @@ from its matched extraction and the other blocks as hand-written netlists.
      - the same 100 kHz and 1 MHz wakes (wake_peak)
      - The kick is gone (its flag was cleared by a WAKE glitch, and its release put up to 10 mV on
        VCTRL: glitch_peak 1.35 at ff_hot in the fresh-clone run at fac3592); I_UP's mirror comes on
-       by IUPREF's copy in about 14 us. The same runs as R17: no cycle after either cold wake above
+       by IUPREF's copy in about 12 us (a run before the kick; not measured again). The same runs as R17: no cycle after either cold wake above
        1.007 of its final value (wake_peak). Met.
    * - R19
      - A WAKE glitch in a settled loop cleared the assist's flags while VCTRL was barely reset, and

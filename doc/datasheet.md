@@ -64,7 +64,7 @@ the canary's rate and the replica's trip alike, so the preset stops some 20..40 
 balance of the canary rate in use, at 100 kHz as at 1 MHz, and the loop closes the rest without
 running past its final rate (rows wake_fast, wake_slow, wake_peak, wake_runt). The preset has no
 state: it acts whenever V_CTRL is under its trip and the canary runs, and adds nothing above it.
-I_UP's mirror rests at VDD asleep and comes on by IUPREF's own copy in about 14 us after the wake
+I_UP's mirror rests at VDD asleep and comes on by IUPREF's own copy about 12 us after the wake (a run before the kick, design notes, whole generator 6; not measured again)
 (about 1% of the charge at 1 MHz, a tenth at 100 kHz), with no kick to add charge.
 **Glitches and the shortest sleep.** WAKE low for any time while CLK is low reaches the VCO's
 enable latch: the clock stops low, VRUN falls and V_CTRL's reset starts; when WAKE returns the ring

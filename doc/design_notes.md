@@ -269,7 +269,7 @@ name the run that showed them; "block bench" means a block simulated alone in a 
 
 21. **Without the kick the power-up run ended before the loop settled at ff_hot** (`.ci/run` at
    e681ce1: fVCO still rising 1.25% over the last ten canary cycles of the 35 us run, so the sleep
-   bench gave no figure there). I_UP now comes on by IUPREF's copy about 14 us after the supply is
+   bench gave no figure there). I_UP now comes on by IUPREF's copy about 12 us (a run before the kick; not measured again) after the supply is
    up and lifts VCTRL late in the run. Fix: the power-up run is 50 us.
 
 ## Start preset (cells/gt_start.spice, review R17-R20)
