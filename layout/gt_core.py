@@ -103,6 +103,8 @@ def core():
     for n in ("xboost/X", "xdis/Y") + tuple(f"xboost/B{k}" for k in range(4)):
         home[n].add(ARRAY_OVER)
     home["VCTRL"] |= {ARRAY_OVER}          # C_CTRL's drop
+    for k in range(4):                     # the trim inputs run on beyond the array, where the
+        home[f"TRIM{k}"].add(ARRAY_OVER + 1)   # top level lands on them from met3
     cross = lambda b: sorted(n for n, h in home.items()
                              if n not in ("VDD", "VSS") and min(h) <= b < max(h))
 
@@ -276,7 +278,8 @@ def core():
         for k, n in enumerate(through):
             track[(ri, n)] = (-0.6 - k * TRK - 0.5) / TRK
         left -= set(through)
-        assert not through or -0.6 - (len(through) - 1) * TRK > LANE + TRK - 0.01, (ri, through)
+        assert not through or not PIN.get(ri, {}).get("lane") or -0.6 - (len(through) - 1) * TRK > LANE + TRK - 0.01, \
+            (ri, through)
         pin = PIN.get(ri, {})
         for n in pin.get("lane", []):
             track[(ri, n)] = (LANE - 0.5) / TRK
@@ -323,6 +326,10 @@ def core():
             for r, xj in ((b, xl), (b + 1, xr)):
                 pins[(r, n)] = [v for v in pins[(r, n)] if abs(v - gx - len(nets) * TRK) > 1e-6] + [xj]
                 span[(r, n)] = (min(pins[(r, n)]) - 0.25, max(pins[(r, n)]) + 0.25)
+
+    for k in range(4):                     # the trim inputs' stubs beyond the array, staggered so
+        a, b = span[(ARRAY_OVER + 1, f"TRIM{k}")]   # that the top level's met3 columns on them
+        span[(ARRAY_OVER + 1, f"TRIM{k}")] = (a, b + 0.2 + k * 1.0)   # keep their spacing
 
     # rows: one n row, a p row for each region at its own height, the p rails joined over the top
     row_frame(lay, 1, 0.0, 0.5, xend, "n")
@@ -384,6 +391,11 @@ def core():
         else:
             ri, n = min(k for k in track if k[1] == net)
             lay.label("m2", net, span[(ri, n)][0] + 0.1, ytrk(ri, n))
+    # every met2 track, (region, net) -> (x0, x1, y), and the array's reach: the top level lands
+    # on a port's track from met3 only where no met3 of the core lies above it
+    lay.tracks = {k: (span[k][0], span[k][1], ytrk(*k)) for k in track}
+    lay.array_x = (ax - 3.84, ax + arr["colx"][-1] + 2.5)
+    lay.rows_top = vbus + 0.3
     return lay
 
 
