@@ -1,8 +1,23 @@
-# layout: the gt_core GDS (build/gds/gt_core.gds) from its gdstk script
+# layout: each block's GDS from its gdstk script, the whole IP (gyrotrack) from layout/gyrotrack.py,
+# which places the four blocks and routes them; its LEF written by Magic from that GDS
 PY ?= python3
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
+.PHONY: layout lef
 
 layout:
 	$(PY) -m pip install --quiet --disable-pip-version-check gdstk
 	$(PY) layout/gt_core.py
+	$(PY) layout/gt_canary.py
+	$(PY) layout/gt_buffer.py
+	$(PY) layout/gt_oscout.py
+	$(PY) layout/gyrotrack.py
+
+# the macro's abstract: pins from the top cell's pin shapes (met3, 70/16), every layer under
+# them hidden as obstruction (-hide)
+lef: layout
+	@mkdir -p build/lef
+	@rm -f build/lef/gyrotrack.lef
+	cd build/lef && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/lef.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; echo "lef: magic failed" >&2; exit 1; }
+	@test -s build/lef/gyrotrack.lef || { echo "lef: magic wrote no build/lef/gyrotrack.lef" >&2; exit 1; }
