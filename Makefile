@@ -8,6 +8,7 @@
 #                 build/extracted/gt_core.spice, the netlist every whole-generator bench simulates
 #   make plots    the datasheet's curves from simulation (doc/plots/*.png and their captions)
 #   make logic_tb, make logic_reset, make flow   the test mode's bench, reset test and flow
+#   make beh_tb   the behavioural view of the whole IP (rtl/gyrotrack_beh.sv) in its bench
 CONFIG := signoff/gyrotrack.toml
 PY ?= python3
 

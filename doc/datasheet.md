@@ -298,6 +298,35 @@ below 6.75 at tt / ss_cold / ff_hot. The test mode's count is 64 x the ratio, so
 whose count lies nearest 480.
 
 
+## Behavioural view
+
+rtl/gyrotrack_beh.sv is a behavioural model of the whole macro for the digital side's simulations
+(module gyrotrack, pins in cells/gyrotrack.spice's order; Icarus, `-g2012 -I rtl`; not
+synthesisable). The canary's period cannot come from IREF there: it is the parameter T_OSC_NS
+(default 1000 ns, `+gyrotrack_t_osc_ns=N` for every instance), held to the specification's
+100 kHz .. 1 MHz (outside it the model stops with $fatal); CORNER (tt, ss_cold, ff_hot,
+`+gyrotrack_corner=`) picks a corner's figures. CLK runs at the model's ratio for the TRIM code and
+canary rate: the balance of "Operation", solved by bisection, with f_VCO exponential in V_CTRL and
+each code's C_UP/C_DN and I_UP/C_DN fitted by tools/beh_table.py to the model and trim tables
+above (run a955922) into rtl/gyrotrack_beh_table.svh (tests/test_beh.py holds it equal to the
+generator's output and the Verilog's ratio to the Python model's): 7.429 at 1 MHz and 9.854 at
+100 kHz at tt, code 5. After a cold wake CLK's frequency rises exponentially from zero and comes
+within 10% of its final value after the wake bench's settle time (11.07 canary cycles at 1 MHz and
+10.9 at 100 kHz at tt, linear in log fOSC between); the duty is clock_duty's (48.3% at tt); WAKE
+falling lets the running CLK phase and the canary's high half finish, then both rest low; WAKE low
+for under 2 us restarts from the frequency held; OSCT is OSC AND TEST. VDD, VSS, IREF and IUPREF
+are not read. Not modelled: supply and temperature inside a corner, V_CTRL, the boost ripple
+(fVCO +-15..20% within a canary cycle: CLK's period is even here), jitter, mismatch, the part's
+later first edges (after 2.5..4 canary cycles of preset ramp; here within about one), a canary
+that changes rate while awake, power-up, sleep current, and the test mode (rtl/gt_testmode.sv).
+Its bench, benches/logic/tb_gyrotrack_beh.sv (`make beh_tb`, bench beh, row beh_failures),
+checks it against the transistor figures of run a955922: the settled ratio within 2% of
+ratio_1mhz at each corner's code and of 7.376 x 1.318 = 9.72 at 100 kHz (ratio_1mhz times
+ratio_rise: the manual gives no 100 kHz ratio on transistors itself), duty and settle times, the
+wake_fast and wake_slow limits, CLK low asleep, the stop within 1 us, no pulse under 40% of the
+period after settling or around a WAKE glitch, OSCT low with TEST low and at the canary's rate
+with TEST high; it printed checks = 25, failures = 0 (`make beh_tb` on branch beh at d1860c7).
+
 ## Curves
 
 Each plot names its run in doc/plots/README.md. The ratio, fVCO and mismatch curves were made by

@@ -662,6 +662,20 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    235.8 MHz against 219.9 MHz from whole periods. Fix: edges found on the whole run, then kept
    after the window's start (220.1 MHz at tt, `signoff sim` after the fix).
 
+## Behavioural view (rtl/gyrotrack_beh.sv, beh_tb)
+
+1. **The first CLK edge came 48 ns after every wake.** With the frequency at zero the loop took
+   the time to the next edge as one step and toggled CLK at its end. Fix: an edge is taken only
+   when the phase left is under frequency x step; the first edge now comes 0.87 us after a 1 MHz
+   wake (about 0.8 us from the exponential start).
+2. **The bench's passing lines showed no figures.** Icarus refused a ternary between a string
+   literal and $sformatf at elaboration; the same ternary inside a string function compiled but
+   returned empty strings. Fix: pick() chooses with if/else.
+3. **The canary's stop check passed without testing the stop.** WAKE fell in OSC's low half, so
+   the last OSCT change came 126 ns before it. Fix: WAKE falls inside both CLK's and the canary's
+   high phase, and the check wants OSCT to fall after WAKE, within half a canary period, after a
+   whole 500 ns high half.
+
 ## Open observations
 
 1. **Idle current at ff_hot was about 1 uA** (sleep bench at 39637b8: 1031 nA), mostly
