@@ -398,6 +398,25 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    wider spacing in the middle channel (B0's coupling moved to ground, +0.28 fF on X). Step 0 to 1
    stays +10.3..10.7%: one track with its drop and switch costs about 5 fF however small the bit.
 
+## Layout of the buffer and the test-clock gate (layout/gt_buffer.py, layout/gt_oscout.py)
+
+Both cells on one pair of rows, 10.0 um from the VSS rail's bottom to the VDD rail's top, so they
+abut on their rails; gt_buffer's fingers are at most 2.5 um (n) and 3.6 um (p), its last stage
+6 x 2.5 um and 10 x 3.6 um, its stages left to right in signal order on one met2 line in the channel.
+
+1. **gt_oscout: a met1 notch of 0.135 um** (KLayout m1.2, Magic met1.2) where the TEST pfet's
+   gate pad (bottom 0.645 um below the p diffusion) sat over the via pad of TEST's own line 0.46 um
+   higher than OSC's, joined by the 0.14 um column: one net, but a notch under 0.14. Fix: the OSC
+   and TEST lines 0.05 um lower (OSC 1.65 um over the n rows' line, its stub still 0.14 um clear of
+   gt_buffer's OUT strap when the cells abut), and the script asserts the 0.14 um.
+2. Checked once, outside CI: both orders of the two cells abutted (a scratch cell of each, flat)
+   pass both DRC decks and LVS, so no port stub of one touches the other's. The buffer bench
+   (`signoff sim` on a scratch configuration, tt) on the extracted gt_buffer against its
+   schematic: duty 50.074 / 50.075%, rise 0.0944 / 0.0894 ns, fall 0.0655 / 0.0578 ns, delay
+   0.329 / 0.286 ns, supply current 4.50 / 4.18 uA. The wire adds about 24 fF of switched
+   capacitance (OUT 10.1, n3 8.7, n2 3.6, n1 1.4, IN 0.8 fF), 0.33 uA at 7.5 MHz, on top of the
+   4.18 uA that already misses the 4 uA budget (pending crossings_budgets).
+
 ## Mismatch bench (benches/mismatch.py)
 
 1. **The share switch was near cut-off at ss_cold.** In one sample at VCTRL 0.51 V the share did
