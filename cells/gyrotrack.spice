@@ -4,7 +4,5 @@ xcan VDD VSS WAKE IREF OSC IBP gt_canary
 xcore VDD VSS WAKE OSC TRIM0 TRIM1 TRIM2 TRIM3 IUPREF VCTRL VCO VRUN IBP gt_core
 xbuf VDD VSS VCO CLK gt_buffer
 xosct VDD VSS TEST OSC OSCT gt_oscout
-* estimated wire loads: OSC, canary to core, about 100 um of met2; VCO to the buffer, about 50 um
-cw_osc OSC VSS 10f
-cw_vcob VCO VSS 5f
+* drawn as one macro by layout/gyrotrack.py: its wires come from the extraction of that layout
 .ends gyrotrack
