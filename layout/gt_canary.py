@@ -1,85 +1,103 @@
-# gt_canary layout: one region, an nfet row, a met2 channel and a pfet row, in the style of gt_core.py.
-# Left to right: the IREF switch, the sleep gate nor(WAKE, OSC) and its inverter, then the 11 ring
-# stages in ring order, each an n series stack (starver, switch, and the odd stages' parking nfet on
-# the output strip) and a p series stack (starver, switch, and the even stages' parking pfet) lined
-# up on their output strip and their input gate, so each ring node is two straight met1 bars across
-# the channel and one met2 link to the next stage; then the Schmitt restore and the output buffer.
+# gt_canary layout: the ring folded over two regions, each an nfet row, a met2 channel and a pfet
+# row as in gt_core.py. The lower region runs the ring's first half (stages 5 down to 0) right to
+# left after the IREF switch and the RUN inverter; the upper one runs the second half (6 to 10)
+# left to right after the reference diodes, then holds the Schmitt restore, the output buffer and
+# the sleep gate nor(WAKE, OSC). Each stage is an n series stack (starver, switch, and the odd
+# stages' parking nfet on the output strip) and a p series stack (starver, switch, and the even
+# stages' parking pfet), lined up on their output strip and input gate, so a ring node is two
+# straight met1 bars across the channel and one met2 link of about one stage to the next stage.
 #
-# Matching: every 0.42/2 nmos unit (the ring's starvers XMNkS, the Schmitt's XMSNS1/2 and XMSFN1,
-# the reference diode XMNREF and its copy XMNPM) sits in the n row with its gate across the row and
-# its source on the left, the 1/1 pmos units (XMPkS, XMSPS1/2, XMSFP1 and the diode XMPD) likewise
-# in the p row. XMNREF, XMNPM and XMPD sit between stages 5 and 6, the middle of the ring, so the
-# diodes see the same gradient as the mean of the units they set (a diode at one end is off the
-# ring's mean by half the row's gradient); the Schmitt's units are the same unit a few um further.
+# Why folded: in one row the wrap N10 ran the ring's length (55 um of met2: 9..12 fF against about
+# 2.3 fF on each other node, and it crossed every other node's two bars). Folded, the turn N5 and
+# the wrap N10 each climb one region's height in met1 at the row ends (3.1 and 4.6 fF), and the
+# channel holds only the two alternating link tracks and one free track. Extracted at tt with 147
+# nA of IREF the one-row cut ran at 0.66 of the schematic's rate, this one at 0.73; every fF on
+# every node costs about 13% (the nodes carry about 7 fF of devices).
 #
-# Ring nodes: each output bar and the next stage's input bar are about one stage pitch apart (4 um)
-# on one of two alternating channel tracks; the channel holds only those two tracks and N10's wrap,
-# so the bars are short. The bias and sleep lines run as met2 lanes over the rows (IRD and SLP over
-# the n row, PB and RUN over the p row), reached from each gate through its own pad, not through
-# the channel; OSC's return to the sleep gate runs over the n row too. IRD and PB run beside quiet
-# nets only. The wrap N10 runs the ring's length once (a folded ring would shorten it but split
-# the starvers and the diode over two rows; the wrap is one link of eleven).
+# Matching: every 0.42/2 nmos unit (the starvers XMNkS, the Schmitt's XMSNS1/2 and XMSFN1, the
+# reference diode XMNREF and its copy XMNPM) has its gate across its row and its source on the
+# left, and every 1/1 pmos unit (XMPkS, XMSPS1/2, XMSFP1 and the diode XMPD) likewise; both rows
+# of units are the same drawing. The diodes sit in the ring's middle, where its halves meet: at the
+# upper region's left end, beside stage 6, over the IREF switch and stage 5's starver.
+# A diode at the block's centroid instead would put its 5.7 um on one ring link (about 0.6 fF);
+# the 16 um from the centroid matter far less than a unit's own random mismatch.
+#
+# Nodes: the input bar of a stage is its gates' poly run across the channel (no met1 beside the
+# output bar), met2 runs are at min. width, and the lanes keep 0.6 um from the channel's tracks.
+# Bias and sleep lines run as met2 lanes over the rows (WAKE, IRD and SLP over the n rows, PB and
+# RUN over the p rows), each reached from its gates through their own pads, IRD and PB beside
+# quiet nets only; they and the supplies pass between the regions in met1 in one column at the
+# left end, through gaps in the two inner rails (the rails' tap li joins the pieces).
 # Devices and nets are read from the schematic; placement and levels are fixed here.
 # Run from the project's root: python3 layout/gt_canary.py
 import math
 import os
 import sys
 import gdstk
-from prims import TRK, TW, snap, Layout, read_subckts, flatten, row_frame
+from prims import TRK, snap, Layout, read_subckts, flatten
 
 OUT = "build/gds/gt_canary.gds"
 FILES = ["cells/gt_canary.spice"]
 PORTS = "VDD VSS WAKE IREF OSC PB".split()
 LEFT_PINS, RIGHT_PINS = ("WAKE", "IREF"), ("OSC", "PB")
 
-K = 5                  # channel tracks: the ring's links on 0 and 4, N10 on 2, 1 and 3 empty beside it
+K = 3                  # channel tracks: the ring's links on 0 and 2, 1 for the rest
 DGAP = 0.27            # diffusion to diffusion between stacks
 WMAX = {1: 0.84, -1: 1.0}   # wider devices are drawn as fingers of at most this width
 X0 = 0.6               # first diffusion from the cell's left edge
 XEND = 0.6             # last diffusion to the right edge
+RGAP = 0.3             # the lower region's VDD rail to the upper one's VSS rail
+XP = 0.4               # pitch of the met1 verticals in a crossing
+LP = 0.4               # lane pitch over a row
+MW = 0.14              # met2 runs at min. width, 0.32 apart: less coupling than gt_core's 0.26 tracks
 
-# slots left to right: "nstack|pstack@strip@gate"; a stack is "A+B+..." (series, on one
-# diffusion, in the order written); "@strip" lines the two stacks up on that net's strip (its gate
-# if it has no strip there), "@gate" then on that gate, widening an inner strip where needed;
-# "&NET" joins the gates of NET in each stack with poly (one contact column serves them);
-# "riser:NET:a:b" leaves a clear column joining NET's levels a and b.
-LEFT = ["XMNIS+XMNIRS|XMPBS@RUN",
-        "XMRN|XMRP@RUN@SLP"]
-RING = ["XMN0S+XMN0B+XMN0A|XMP0S+XMP0A+XMP0B@N0@N10",
-        "XMN1S+XMN1+XMK1|XMP1S+XMP1@N1@N0",
-        "XMN2S+XMN2|XMP2S+XMP2+XMK2@N2@N1",
-        "XMN3S+XMN3+XMK3|XMP3S+XMP3@N3@N2",
-        "XMN4S+XMN4|XMP4S+XMP4+XMK4@N4@N3",
-        "XMN5S+XMN5+XMK5|XMP5S+XMP5@N5@N4",
-        "XMNREF|", "XMNPM|XMPD@PB",
-        "XMN6S+XMN6|XMP6S+XMP6+XMK6@N6@N5",
-        "XMN7S+XMN7+XMK7|XMP7S+XMP7@N7@N6",
-        "XMN8S+XMN8|XMP8S+XMP8+XMK8@N8@N7",
-        "XMN9S+XMN9+XMK9|XMP9S+XMP9@N9@N8",
-        "XMN10S+XMN10|XMP10S+XMP10+XMK10@N10@N9"]
-RIGHT = ["XMSN1+XMSN2+XMKS+XMSNS2|XMSP1+XMSP2@S&N10",
-         "XMSNS1|XMSPS1", "|XMSPS2",
-         "XMSFN1|XMSPF@SFN", "XMSNF|XMSFP1@SFP",
-         "XMB1N+XMB2N|XMB1P+XMB2P@B1@B1",
-         "XMGN2+XMGN1|XMGP1+XMGP2@SLP@OSC"]
-SLOTS = LEFT + RING + RIGHT
 
-# levels: y = 0.5 + 0.46 i; 0..K-1 the channel, -1..-3 lanes over the n row, K..K+2 over the p row.
-# A lane's via lands on a strip, or on a gate through its pad and over the gate.
+def stage(k):
+    n = f"XMN{k}S+XMN{k}" + (f"+XMK{k}" if k % 2 else "")
+    p = f"XMP{k}S+XMP{k}" + ("" if k % 2 else f"+XMK{k}")
+    if k == 0:
+        n, p = "XMN0S+XMN0B+XMN0A", "XMP0S+XMP0A+XMP0B"
+    return f"{n}|{p}@N{k}@N{(k - 1) % 11}"
+
+
+# slots left to right in each region: "nstack|pstack@strip@gate"; a stack is "A+B+..." (series,
+# on one diffusion, in the order written); "@strip" lines the two stacks up on that net's strip
+# (its gate if it has no strip there), "@gate" then on that gate, widening an inner strip where
+# needed; "&NET" joins the gates of NET in each stack with poly (one contact column serves them);
+# "xing:NAME" is a crossing between the regions at the same x in both.
+SLOTS = {
+    "L": ["xing:left", "XMNIS+XMNIRS|XMPBS@RUN", "XMRN|XMRP@RUN@SLP", stage(5), "xing:turn",
+          stage(4), stage(3), stage(2), stage(1), stage(0), "xing:wrap"],
+    "U": ["xing:left", "XMNREF|", "XMNPM|XMPD@PB", stage(6), "xing:turn",
+          stage(7), stage(8), stage(9), stage(10), "xing:wrap",
+          "XMSN1+XMSN2+XMKS+XMSNS2|XMSP1+XMSP2@S&N10", "XMSNS1|XMSPS1", "|XMSPS2",
+          "XMSFN1|XMSPF@SFN", "XMSNF|XMSFP1@SFP",
+          "XMB1N+XMB2N|XMB1P+XMB2P@B1@B1",
+          "XMGN2+XMGN1|XMGP1+XMGP2@SLP@OSC"]}
+# crossings: met1 verticals XP apart, left to right, each joining its net's levels in the two
+# regions (VDD and VSS: the inner rails to the outer ones); rows: those the verticals pass
+XINGS = {"left": dict(nets=["VDD", "RUN", "PB", "WAKE", "SLP", "IRD", "VSS"],
+                      rows=[("L", 1), ("L", -1), ("U", 1), ("U", -1)]),
+         "turn": dict(nets=["N5"], rows=[("L", -1), ("U", 1)]),
+         "wrap": dict(nets=["N10"], rows=[("L", -1), ("U", 1)])}
+
+# levels: the channel's tracks 0..K-1 at y = 0.5 + 0.46 i over a region's n diffusion edge, lanes
+# -1..-3 over the n row and K..K+2 over the p row, 0.4 apart from 0.1 um inside the diffusion.
+# A lane's via lands on a strip, or on a gate through its pad and a column over the gate.
 RINGNETS = [f"N{k}" for k in range(11)]
-LEVEL = {"IREF": 0, "N10": 2, "SLP": -1, "IRD": -2, "WAKE": -3, "PB": K + 1, "RUN": K + 2}
-LEVEL.update({f"N{k}": K - 1 if k % 2 == 0 else 0 for k in range(10)})
-# WAKE runs over the n row and comes up to track 1 at each end for its pfet gates
-GROUP_LEVEL = {("WAKE", "XMN0B"): (1, -3), ("WAKE", "XMP0B"): (1,),
-               ("WAKE", "XMGN1"): (1, -3), ("WAKE", "XMGP1"): (1,)}
-PIN_LEVEL = {"WAKE": 1, "IREF": 0, "PB": K + 1}
+LEVEL = {"IREF": 0, "WAKE": -1, "IRD": -2, "SLP": -3, "PB": K + 1, "RUN": K + 2}
+LEVEL.update({f"N{k}": 2 if k % 2 == 0 else 0 for k in range(11)})
+LEVEL["N10"] = {"L": 0, "U": 2}           # N0 holds track 2 over stage 0, where N10 comes in
+# WAKE runs over the n rows and comes up to track 1 at stage 0 and at the sleep gate, for the
+# pfet gates there
+GROUP_LEVEL = {("WAKE", "XMN0B"): (1, -1), ("WAKE", "XMP0B"): (1,),
+               ("WAKE", "XMGN1"): (1, -1), ("WAKE", "XMGP1"): (1,)}
+PIN_LEVEL = {"WAKE": ("L", -1), "IREF": ("L", 0), "PB": ("U", K + 1)}
 SPLIT = 5.0
 QUIET = ("IRD", "PB")                      # bias lines: switching nets kept off their neighbours
-PREFER = [0, 1, 2, -1, -2, -3, K, K + 1, K + 2]   # levels tried for the other nets, in this order
+PREFER = [1, 0, 2, -1, -2, -3, K, K + 1, K + 2]   # levels tried for the other nets, in this order
 
-ylev = lambda i: 0.5 + i * TRK
-YP = 0.5 + (K - 1) * TRK + 0.5             # p diffusion's channel edge
-YMID = (YP) / 2
+YP = 0.5 + (K - 1) * TRK + 0.5             # p diffusion's channel edge over the n one
 
 
 def units_of(mos, name, d):
@@ -110,6 +128,8 @@ def chain_of(us, rail):
 
 
 def plan(us, d, terms):
+    """A stack's strips: nets, widths, and which are contacted (the ends, and inner nodes that go
+    elsewhere); a contacted strip keeps its contact column 0.4 from each gate's centre."""
     rail = "VSS" if d == 1 else "VDD"
     chain = chain_of(us, rail)
     Ls, Ws = [u["L"] for u in us], [u["W"] for u in us]
@@ -160,11 +180,11 @@ def contacts(W):
     return [W / 2 + (k - (n - 1) / 2) * 0.36 for k in range(n)]
 
 
-def draw_stack(lay, x, yc, st, m1, terms_out):
+def draw_stack(lay, x, yc, st, m1, terms_out, region):
     """A series stack as prims.stack draws it (each gate's pad above itself on the channel side),
     with the contacts of a strip between two gates of unequal width kept within the narrower, so
     that a strip of 0.3 needs no step of its own. Appends the met1 shapes (net, box) to m1 and the
-    terminals (net, x, d, kind, box, name) to terms_out."""
+    terminals (net, x, d, kind, box, name, region) to terms_out."""
     d, rail = st["d"], st["rail"]
     Y = lambda u: yc - d * u
     box = lambda x0, u0, x1, u1: (min(x0, x1), min(Y(u0), Y(u1)), max(x0, x1), max(Y(u0), Y(u1)))
@@ -204,12 +224,12 @@ def draw_stack(lay, x, yc, st, m1, terms_out):
         else:
             bx = box(xc - 0.13, us[0] - 0.145, xc + 0.13, us[-1] + 0.145)
             m1.append((chain[i], bx))
-            terms_out.append((chain[i], xc, d, "s", bx, st["units"][min(i, len(Ls) - 1)]["name"]))
+            terms_out.append((chain[i], xc, d, "s", bx, st["units"][min(i, len(Ls) - 1)]["name"], region))
     br = st["bridge"]
     first = {}
     for k, (g, L, W, net) in enumerate(zip(gx, Ls, Ws, st["gates"])):
         xg = g + L / 2
-        pw = max(0.33, L)
+        pw = 0.33                          # the pad no wider than its contact needs
         B("diff", g, 0, g + L, W)
         B("poly", g, -0.33, g + L, W + 0.13)
         B("poly", xg - pw / 2, -0.67, xg + pw / 2, -0.33)
@@ -226,9 +246,9 @@ def draw_stack(lay, x, yc, st, m1, terms_out):
         B("m1", xg - 0.13, -0.645, xg + 0.13, -0.355)
         bx = box(xg - 0.13, -0.645, xg + 0.13, -0.355)
         m1.append((net, bx))
-        terms_out.append((net, xg, d, "g", bx, st["units"][k]["name"]))
+        terms_out.append((net, xg, d, "g", bx, st["units"][k]["name"], region))
     g0, g1 = gx[0] + Ls[0] / 2, gx[-1] + Ls[-1] / 2
-    B("npc", g0 - max(0.33, Ls[0]) / 2 - 0.02, -0.69, g1 + max(0.33, Ls[-1]) / 2 + 0.02, -0.31)
+    B("npc", g0 - 0.185, -0.69, g1 + 0.185, -0.31)
     return xx
 
 
@@ -240,6 +260,44 @@ def gap(a, b):
 def clash(a, b, s=0.14):
     gx, gy = gap(a, b)
     return gx < s - 1e-6 and gy < s - 1e-6
+
+
+def frame(lay, d, yc, x0, x1, kind, gaps):
+    """prims.row_frame's tap strip, rail, implants (and nwell) of one row, the met1 rail and its
+    mcons left out over the gaps (x ranges) where a crossing passes; the tap's li joins the pieces."""
+    Y = lambda u: yc - d * u
+    B = lambda layer, u0, u1, a=x0, b=x1: lay.box(layer, a, Y(u0), b, Y(u1))
+    w = lay.wmax[d]
+    dev_imp, tap_imp = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    B("tap", w + 0.46, w + 0.80)
+    B(tap_imp, w + 0.335, w + 0.925)
+    B(dev_imp, -0.125, w + 0.335)
+    if kind == "p":
+        lay.box("nwell", x0 - 0.2, Y(-1.0), x1 + 0.2, Y(w + 0.98))
+    B("li", w + 0.545, w + 0.715)
+    pieces, a = [], x0 - (0.2 if kind == "p" else 0)
+    for g0, g1 in sorted(gaps):
+        pieces.append((a, g0))
+        a = g1
+    pieces.append((a, x1 + (0.2 if kind == "p" else 0)))
+    for a, b in pieces:
+        if b - a > 0.3:
+            B("m1", w + 0.40, w + 1.0, a, b)
+    k = int((x1 - x0 - 0.4) / 0.36)
+    for i in range(k + 1):
+        xc = x0 + 0.2 + 0.085 + i * 0.36
+        if xc + 0.085 > x1 - 0.12:
+            break
+        lay.sq("licon", xc, Y(w + 0.63), 0.17)
+        if all(xc + 0.085 + 0.03 < g0 or xc - 0.085 - 0.03 > g1 for g0, g1 in gaps) and \
+                any(a + 0.115 <= xc <= b - 0.115 for a, b in pieces):
+            lay.sq("mcon", xc, Y(w + 0.63), 0.17)
+    return [(a, Y(w + 0.40), b, Y(w + 1.0)) for a, b in pieces if b - a > 0.3]
+
+
+def lev(net, r):
+    v = LEVEL[net]
+    return v[r] if isinstance(v, dict) else v
 
 
 def canary():
@@ -257,20 +315,25 @@ def canary():
     for p in PORTS:
         terms[p] = terms.get(p, 0) + 1
 
-    # placement
-    placed, used, risers, bridges = [], [], [], []
-    cur = {1: X0, -1: X0}
-    for slot in SLOTS:
-        if slot.startswith("riser:"):
-            _, net, a, b = slot.split(":")
-            xr = snap(max(cur.values()) + 0.15)
-            risers.append((net, xr, (int(a), int(b))))
-            cur = {1: xr + 0.27, -1: xr + 0.27}
-            continue
+    # placement: the regions side by side in x, in step at each crossing
+    regions = list(SLOTS)
+    order = [[s[5:] for s in SLOTS[r] if s.startswith("xing:")] for r in regions]
+    assert all(o == order[0] for o in order), "crossings in another order"
+    parts = {r: [[]] for r in regions}
+    for r in regions:
+        for s in SLOTS[r]:
+            if s.startswith("xing:"):
+                parts[r].append([])
+            else:
+                parts[r][-1].append(s)
+    placed, used, xpos = [], [], {}
+    cur = {(r, d): X0 for r in regions for d in (1, -1)}
+
+    def place(r, slot):
         body, _, br = slot.partition("&")
-        parts = body.split("@")
-        sides = parts[0].split("|")
-        align = parts[1:]
+        pieces = body.split("@")
+        sides = pieces[0].split("|")
+        align = pieces[1:]
         sts = {}
         for d, s in zip((1, -1), sides):
             if not s:
@@ -297,65 +360,132 @@ def canary():
                     rel[short] = where(st, align[0])[0]
                 g = {d: where(st, align[1], strip=False)[0] - rel[d] for d, st in sts.items()}
                 assert abs(g[1] - g[-1]) < 0.0051, (slot, g)
-            base = max(cur[d] + rel[d] for d in sts)
+            base = max(cur[(r, d)] + rel[d] for d in sts)
             x0s = {d: base - rel[d] for d in sts}
         else:
-            x0s = {d: max(cur[e] for e in sts) for d in sts}
+            x0s = {d: max(cur[(r, e)] for e in sts) for d in sts}
         for d, st in sts.items():
-            placed.append((snap(x0s[d]), st))
-            cur[d] = x0s[d] + offsets(st)[2] + DGAP
+            placed.append((snap(x0s[d]), st, r))
+            cur[(r, d)] = x0s[d] + offsets(st)[2] + DGAP
+
+    for k in range(len(order[0]) + 1):
+        for r in regions:
+            for slot in parts[r][k]:
+                place(r, slot)
+        if k < len(order[0]):
+            X = XINGS[order[0][k]]
+            xa = max(cur[rd] for rd in X["rows"]) - DGAP + 0.4
+            xs = [xa]                      # a strap 0.9 from its neighbour: the rail's gap stops short of it
+            for a, b in zip(X["nets"], X["nets"][1:]):
+                xs.append(snap(xs[-1] + (0.9 if {a, b} & {"VDD", "VSS"} else XP)))
+            xpos[order[0][k]] = xs
+            for rd in X["rows"]:
+                cur[rd] = xs[-1] + 0.26
     assert sorted(used) == sorted(mos), "placed: " + " ".join(sorted(set(mos) ^ set(used)))
     assert len(used) == len(set(used)), "a device placed twice"
     W = snap(max(cur.values()) - DGAP + XEND)
 
     lay = Layout("gt_canary")
-    lay.wmax = {d: max(max(st["Ws"]) for _, st in placed if st["d"] == d) for d in (1, -1)}
-    nrail = -(lay.wmax[1] + 0.7)
-    prail = YP + lay.wmax[-1] + 0.7
+    lay.wmax = {d: max(max(st["Ws"]) for _, st, _ in placed if st["d"] == d) for d in (1, -1)}
+    wn, wp = lay.wmax[1], lay.wmax[-1]
+    Y0 = {"L": 0.0}
+    Y0["U"] = snap(YP + wp + 1.0 + RGAP + wn + 1.0)
+    def ylev(r, i):                        # lanes 0.4 apart from 0.1 um inside the row: 0.6 from the channel's tracks
+        if i < 0:
+            return Y0[r] - (0.1 + LP * (-i - 1))
+        if i >= K:
+            return Y0[r] + YP + 0.1 + LP * (i - K)
+        return Y0[r] + 0.5 + i * TRK
+    ymid = lambda r: Y0[r] + YP / 2
+    rail_y = {("L", 1): -(wn + 0.7), ("L", -1): YP + wp + 0.7,
+              ("U", 1): Y0["U"] - (wn + 0.7), ("U", -1): Y0["U"] + YP + wp + 0.7}
     m1, tms = [], []
-    for x0, st in placed:
-        draw_stack(lay, x0, 0.0 if st["d"] == 1 else YP, st, m1, tms)
-    m1.append(("VSS", (0, nrail - 0.3, W, nrail + 0.3)))
-    m1.append(("VDD", (0, prail - 0.3, W, prail + 0.3)))
+    for x0, st, r in placed:
+        draw_stack(lay, x0, Y0[r] if st["d"] == 1 else Y0[r] + YP, st, m1, tms, r)
+
+    # the crossings: straps between the rails, and for each other net a riser between its levels
+    verticals, risers = [], []             # (net, x, y0, y1, half width)
+    for name, xs in xpos.items():
+        for net, x in zip(XINGS[name]["nets"], xs):
+            if net == "VDD":
+                verticals.append((net, x, rail_y[("L", -1)], rail_y[("U", -1)], 0.13))
+            elif net == "VSS":
+                verticals.append((net, x, rail_y[("L", 1)], rail_y[("U", 1)], 0.13))
+            else:
+                lv = (("L", lev(net, "L")), ("U", lev(net, "U")))
+                risers.append((net, x, lv))
+                verticals.append((net, x, ylev(*lv[0]), ylev(*lv[1]), 0.07))
+    inner = {("L", -1): "VDD", ("U", 1): "VSS"}
+    gaps = {k: [] for k in rail_y}
+    for net, x, y0, y1, hw in verticals:
+        for k, rn in inner.items():
+            if net != rn and y0 < rail_y[k] < y1:
+                gaps[k].append((x - hw - 0.3, x + hw + 0.3))     # the rail clear of a signal
+    for k in gaps:                          # merged
+        gs = []
+        for a, b in sorted(gaps[k]):
+            if gs and a <= gs[-1][1] + 0.3:
+                gs[-1] = (gs[-1][0], max(gs[-1][1], b))
+            else:
+                gs.append((a, b))
+        gaps[k] = gs
+    rails = {}
+    for (r, d), y in rail_y.items():
+        yc = Y0[r] if d == 1 else Y0[r] + YP
+        rails[(r, d)] = frame(lay, d, yc, 0.0 if d == 1 else 0.2, W if d == 1 else W - 0.2,
+                              "n" if d == 1 else "p", gaps[(r, d)])
+        for bx in rails[(r, d)]:
+            m1.append(("VSS" if d == 1 else "VDD", bx))
+    for net, x, y0, y1, hw in verticals:
+        if net in ("VDD", "VSS"):
+            lay.box("m1", x - hw, y0, x + hw, y1)
+            m1.append((net, (x - hw, y0, x + hw, y1)))
 
     # groups: a net's terminals; an nfet's and a pfet's within 0.4 um make one bar across the channel
     groups = []
     for net in sorted({t[0] for t in tms}):
-        ts = sorted((t for t in tms if t[0] == net), key=lambda t: t[1])
-        used_t = set()
+        ts = sorted((t for t in tms if t[0] == net), key=lambda t: (t[6], t[1]))
+        taken = set()
         for i, t in enumerate(ts):
-            if i in used_t:
+            if i in taken:
                 continue
             g = [t]
             for j in range(i + 1, len(ts)):
-                if j not in used_t and ts[j][2] != t[2] and abs(ts[j][1] - t[1]) < 0.4 and len(g) == 1:
+                if j not in taken and ts[j][6] == t[6] and ts[j][2] != t[2] and abs(ts[j][1] - t[1]) < 0.4 \
+                        and len(g) == 1:
                     g.append(ts[j])
-                    used_t.add(j)
-            groups.append(dict(net=net, ts=g, names={u[5] for u in g}))
-    for net, xr, lv in risers:
-        groups.append(dict(net=net, ts=[], riser=xr, levels=lv, names=set()))
+                    taken.add(j)
+            poly = net in RINGNETS and len(g) == 2 and all(u[3] == "g" for u in g) and abs(g[0][1] - g[1][1]) < 1e-6
+            groups.append(dict(net=net, ts=g, names={u[5] for u in g}, region=t[6], poly=poly))
+    for net, x, lv in risers:
+        groups.append(dict(net=net, ts=[], riser=x, levels=lv, names=set(), region=None))
 
     def shapes(g, levels):
-        """met1 of a group joined to its levels: bar, columns and via pads; and the via x per level."""
+        """met1 of a group joined to its levels: bar, columns and via pads; and its vias."""
         out, vias = [], []
         ts = g["ts"]
-        if not ts:                          # a riser: a bare column between its levels
+        if not ts:                          # a crossing: a bare column between its levels
             xr = g["riser"]
-            ys = [ylev(i) for i in levels]
+            ys = [ylev(*k) for k in levels]
             out.append((xr - 0.07, min(ys) - 0.16, xr + 0.07, max(ys) + 0.16))
-            for i in levels:
-                out.append((xr - 0.13, ylev(i) - 0.16, xr + 0.13, ylev(i) + 0.16))
-                vias.append((i, xr))
+            for k in levels:
+                out.append((xr - 0.13, ylev(*k) - 0.16, xr + 0.13, ylev(*k) + 0.16))
+                vias.append((k, xr))
             return out, vias
         tn = [t for t in ts if t[2] == 1]
         tp = [t for t in ts if t[2] == -1]
-        if tn and tp:                        # the bar
+        if g.get("poly"):                    # a ring node's input: the gates' poly runs across; the pad
+            for t in ts:                     # without a via keeps its met1 at min. area
+                if not any((ylev(*k) < ymid(k[0])) == (t[2] == 1) for k in levels):
+                    b = t[4]
+                    out.append((b[0], (b[1] + b[3]) / 2 - 0.16, b[2], (b[1] + b[3]) / 2 + 0.16))
+        elif tn and tp:                      # the bar
             a, b = tn[0][4], tp[0][4]
             xa, xb = min(tn[0][1], tp[0][1]), max(tn[0][1], tp[0][1])
             out.append((xa - 0.07, (a[1] + a[3]) / 2, xb + 0.07, (b[1] + b[3]) / 2))
-        for i in levels:
-            y = ylev(i)
-            t = (tn or tp)[0] if y < YMID else (tp or tn)[0]
+        for k in levels:
+            y = ylev(*k)
+            t = (tn or tp)[0] if y < ymid(k[0]) else (tp or tn)[0]
             x, bx = t[1], t[4]
             pad = (x - 0.13, y - 0.16, x + 0.13, y + 0.16)
             lo, hi = min(bx[1], pad[1]), max(bx[3], pad[3])
@@ -366,7 +496,7 @@ def canary():
             hw = 0.13 if 0 < gy < 0.14 + 1e-6 else 0.07          # no notch between them
             out.append((x - hw, lo, x + hw, hi))
             out.append(pad)
-            vias.append((i, x))
+            vias.append((k, x))
         return out, vias
 
     committed = list(m1)                     # (net, box)
@@ -377,44 +507,45 @@ def canary():
         """met2 runs of a net, per level, over its vias there; a run is broken where two vias are more
         than SPLIT apart if the net stays in one piece through its columns that join levels; a
         pin's run stretched to its edge."""
-        lvs = sorted({i for i, _ in vias})
-        xs = {i: sorted(x for j, x in vias if j == i) for i in lvs}
-        joins = [x for x in {x for _, x in vias} if len({i for i, y in vias if abs(y - x) < 1e-6}) > 1]
-        cuts = {i: set() for i in lvs}
+        lvs = sorted({k for k, _ in vias})
+        xs = {k: sorted(x for j, x in vias if j == k) for k in lvs}
+        joins = [(x, {k for k, y in vias if abs(y - x) < 1e-6}) for x in {x for _, x in vias}]
+        joins = [j for j in joins if len(j[1]) > 1]
+        cuts = {k: set() for k in lvs}
 
         def runs_of(cuts):
             out = []
-            for i in lvs:
-                r = [xs[i][0], xs[i][0]]
-                for k, x in enumerate(xs[i][1:], 1):
-                    if k in cuts[i]:
-                        out.append([i, r[0], r[1]])
+            for k in lvs:
+                r = [xs[k][0], xs[k][0]]
+                for n, x in enumerate(xs[k][1:], 1):
+                    if n in cuts[k]:
+                        out.append([k, r[0], r[1]])
                         r = [x, x]
                     else:
                         r[1] = x
-                out.append([i, r[0], r[1]])
+                out.append([k, r[0], r[1]])
             return out
 
         def whole(runs):
             seen, todo = {0}, [0]
             while todo:
                 a = runs[todo.pop()]
-                for k, b in enumerate(runs):
-                    if k not in seen and any(a[1] - 1e-6 <= x <= a[2] + 1e-6 and b[1] - 1e-6 <= x <= b[2] + 1e-6
-                                             for x in joins):
-                        seen.add(k)
-                        todo.append(k)
+                for n, b in enumerate(runs):
+                    if n not in seen and any(a[0] in ks and b[0] in ks and a[1] - 1e-6 <= x <= a[2] + 1e-6
+                                             and b[1] - 1e-6 <= x <= b[2] + 1e-6 for x, ks in joins):
+                        seen.add(n)
+                        todo.append(n)
             return len(seen) == len(runs)
 
-        home = LEVEL.get(net)                # broken first elsewhere: the net keeps its own level whole
-        gaps = sorted(((i != home, xs[i][k] - xs[i][k - 1], i, k) for i in lvs for k in range(1, len(xs[i]))),
-                      reverse=True)
-        for _, g, i, k in gaps:
+        home = lambda k: net in LEVEL and k[1] == lev(net, k[0])   # broken first elsewhere
+        gaps_ = sorted(((not home(k), xs[k][n] - xs[k][n - 1], k, n) for k in lvs for n in range(1, len(xs[k]))),
+                       reverse=True)
+        for _, g, k, n in gaps_:
             if g > SPLIT:
-                cuts[i].add(k)
+                cuts[k].add(n)
                 if not whole(runs_of(cuts)):
-                    cuts[i].discard(k)
-        out = [[i, a - 0.25, b + 0.25] for i, a, b in runs_of(cuts)]
+                    cuts[k].discard(n)
+        out = [[k, a - 0.25, b + 0.25] for k, a, b in runs_of(cuts)]
         if net in LEFT_PINS + RIGHT_PINS:
             cand = [r for r in out if PIN_LEVEL.get(net, r[0]) == r[0]]
             if net in LEFT_PINS:
@@ -435,14 +566,14 @@ def canary():
                 if n2 != net and clash(bx, b2):
                     return f"met1 {bx} meets {n2} {b2}"
         runs = segments(net, vias)
-        for i, a, b in runs:
-            for (c0, c1, n2) in segs.get(i, []):
+        for k, a, b in runs:
+            for (c0, c1, n2) in segs.get(k, []):
                 if n2 != net and a < c1 + 0.2 and c0 < b + 0.2:
-                    return f"level {i}: {net} {a:.2f}..{b:.2f} meets {n2} {c0:.2f}..{c1:.2f}"
+                    return f"level {k}: {net} {a:.2f}..{b:.2f} meets {n2} {c0:.2f}..{c1:.2f}"
         if commit:
             committed.extend(new)
-            for i, a, b in runs:
-                segs.setdefault(i, []).append((a, b, net))
+            for k, a, b in runs:
+                segs.setdefault(k, []).append((a, b, net))
             chosen[net] = (assign, vias, runs)
         return runs if not commit else None
 
@@ -454,15 +585,15 @@ def canary():
             if "riser" in g:
                 out[gi] = g["levels"]
                 continue
-            lv = level
+            lv = level[g["region"]] if isinstance(level, dict) else level
             for (n, dev), l in GROUP_LEVEL.items():
                 if n == net and dev in g["names"]:
                     lv = l
-            out[gi] = lv if isinstance(lv, tuple) else (lv,)
+            out[gi] = tuple((g["region"], i) for i in (lv if isinstance(lv, tuple) else (lv,)))
         return out
 
-    rails = ("VDD", "VSS")
-    nets = sorted({g["net"] for g in groups} - set(rails))
+    rails_ = ("VDD", "VSS")
+    nets = sorted({g["net"] for g in groups} - set(rails_))
     fixed = [n for n in nets if n in LEVEL]
     for net in sorted(fixed, key=lambda n: (n not in RINGNETS, n)):
         err = try_net(net, assign_for(net, LEVEL[net]), True)
@@ -470,9 +601,9 @@ def canary():
 
     def quiet_cost(net, runs):
         c = 0.0
-        for i, a, b in runs:
+        for (r, i), a, b in runs:
             for j in (i - 1, i + 1):
-                for (c0, c1, n2) in segs.get(j, []):
+                for (c0, c1, n2) in segs.get((r, j), []):
                     if n2 in QUIET:
                         c += max(0.0, min(b, c1) - max(a, c0))
         return c
@@ -500,14 +631,14 @@ def canary():
         opts = {n: options(n) for n in left}
         net = min(left, key=lambda n: (len(opts[n]), n))
         for _, _, lv in opts[net]:
-            mark = (len(committed), {i: len(v) for i, v in segs.items()})
+            mark = (len(committed), {k: len(v) for k, v in segs.items()})
             try_net(net, assign_for(net, lv), True)
             LEVEL[net] = lv
             if search([n for n in left if n != net]):
                 return True
             del committed[mark[0]:]
-            for i in list(segs):
-                segs[i] = segs[i][:mark[1].get(i, 0)]
+            for k in list(segs):
+                segs[k] = segs[k][:mark[1].get(k, 0)]
             del chosen[net], LEVEL[net]
         return False
 
@@ -516,49 +647,58 @@ def canary():
                  " ".join(f"{n}: " + "; ".join(str(try_net(n, assign_for(n, lv), False)) for lv in PREFER)
                           for n in rest if not options(n)))
 
-    # draw: rows, columns and vias, tracks, pins
-    row_frame(lay, 1, 0.0, 0.0, W, "n")
-    row_frame(lay, -1, YP, 0.2, W - 0.2, "p")
-    lay.box("m1", 0, prail - 0.3, W, prail + 0.3)
+    # draw: columns and vias, tracks, pins
     for net, (assign, vias, runs) in sorted(chosen.items()):
         for gi, lv in assign.items():
             for b in shapes(groups[gi], lv)[0]:
                 lay.box("m1", *b)
-        for i, x in vias:
-            lay.sq("via1", x, ylev(i), 0.15)
-            lay.box("m2", x - 0.16, ylev(i) - 0.13, x + 0.16, ylev(i) + 0.13)
-        for i, a, b in runs:
-            lay.box("m2", a, ylev(i) - TW / 2, b, ylev(i) + TW / 2)
-    # met1 pads of one net on one level closer than 0.4: joined (no notch)
+            g = groups[gi]
+            if g.get("poly"):
+                bn, bp = [t[4] for t in sorted(g["ts"], key=lambda t: -t[2])]
+                x = g["ts"][0][1]
+                lay.box("poly", x - 0.165, bn[3] + 0.025, x + 0.165, bp[1] - 0.025)
+        for k, x in vias:
+            lay.sq("via1", x, ylev(*k), 0.15)
+            lay.box("m2", x - 0.16, ylev(*k) - 0.13, x + 0.16, ylev(*k) + 0.13)
+        for k, a, b in runs:
+            lay.box("m2", a, ylev(*k) - MW / 2, b, ylev(*k) + MW / 2)
+    # met1 pads of one net on one level closer than 0.66: joined (no notch)
     for net, (assign, vias, runs) in chosen.items():
-        for i in {i for i, _ in vias}:
-            xs = sorted(x for j, x in vias if j == i)
+        for k in {k for k, _ in vias}:
+            xs = sorted(x for j, x in vias if j == k)
             for a, b in zip(xs, xs[1:]):
                 if b - a < 0.4 + 0.26:
-                    lay.box("m1", a - 0.13, ylev(i) - 0.16, b + 0.13, ylev(i) + 0.16)
+                    lay.box("m1", a - 0.13, ylev(*k) - 0.16, b + 0.13, ylev(*k) + 0.16)
     pins = {}
     for net in PORTS:
         if net == "VDD":
-            lay.label("m1", net, 0.3, prail)
-            pins[net] = (0.0, snap(prail), "met1")
+            y = rail_y[("U", -1)]
+            lay.label("m1", net, 0.3, y)
+            pins[net] = (0.0, round(snap(y), 3), "met1")
         elif net == "VSS":
-            lay.label("m1", net, 0.3, nrail)
-            pins[net] = (0.0, snap(nrail), "met1")
+            y = rail_y[("L", 1)]
+            lay.label("m1", net, 0.3, y)
+            pins[net] = (0.0, round(snap(y), 3), "met1")
         else:
             runs = chosen[net][2]
-            i = [r for r in runs if r[1] == 0.0 or r[2] == W][0][0]
-            y = ylev(i)
+            k = [r for r in runs if r[1] == 0.0 or r[2] == W][0][0]
+            y = ylev(*k)
             xe = 0.0 if net in LEFT_PINS else W
             xi = 1.0 if net in LEFT_PINS else W - 1.0
             lay.box("m2", min(xe, xi), y - 0.15, max(xe, xi), y + 0.15)   # the stub, 0.3 wide
             lay.label("m2", net, (xe + xi) / 2, y)
-            pins[net] = (xe, snap(y), "met2")
+            pins[net] = (xe, round(snap(y), 3), "met2")
     lay.levels = dict(LEVEL)
     return lay, pins
 
 
 def draw():
-    lay, pins = canary()
+    saved = dict(LEVEL)                    # the search adds the other nets' levels: not kept
+    try:
+        lay, pins = canary()
+    finally:
+        LEVEL.clear()
+        LEVEL.update(saved)
     return lay.cell, pins
 
 

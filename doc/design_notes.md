@@ -398,6 +398,44 @@ ss_cold / ff_hot; each corner's 1 MHz code 5 / 13 / 2; not committed), then the 
    wider spacing in the middle channel (B0's coupling moved to ground, +0.28 fF on X). Step 0 to 1
    stays +10.3..10.7%: one track with its drop and switch costs about 5 fF however small the bit.
 
+## Layout of the canary (layout/gt_canary.py)
+
+Figures from `signoff extract` on a scratch configuration and one ngspice run each at tt, 1.8 V,
+27 C, 147 nA of IREF, OSC loaded as in the trim bench's canary deck (two gt_oscout inputs, 10 fF):
+the schematic runs at 1.002 MHz.
+
+1. **Contacts of 0.165 um** (licon.3, ct.1, li.1 in both decks) in the output buffer: lining its
+   gates up widened a strip by 0.105 um, its centre fell off the 5 nm grid and snapping drew the
+   squares short. Fix: strips widen in 0.01 um steps.
+2. **Diffusion 0.19 um past the switch's gate** (Magic poly.7, 22 places): a contacted output strip
+   of 0.3 um between the 0.84 um switch and the 0.42 um parking device, whose step left too little
+   of the wider diffusion. Fix: a contacted strip between gates of unequal width is 0.36 um at
+   least, its contacts within the narrower width.
+3. **Met1 notches at lane vias** (m1.2 in both decks): a via pad 0.055 um from its own strip's met1,
+   joined by a 0.14 um column. Fix: the column as wide as the pad where the two are closer than
+   0.14 um.
+4. **WAKE's sleep-gate inputs open in LVS** (1 nfet and 1 pfet gate on a net of their own): a net's
+   run on one level is broken where its vias are far apart if the net stays in one piece through
+   the columns that join its levels, but the check took two runs sharing an x as joined whatever
+   their levels, and cut WAKE's lane. Fix: a join links only the levels its column has vias on.
+5. **The lower p row's well and one stage's VSS strip open in LVS** (VDD lacked 17 pfet bodies):
+   the gaps cut in the inner rails for the crossing columns, 0.5 um each side, swallowed the VDD
+   strap and reached a rail strip. Fix: gaps 0.3 um each side, the straps 0.9 um from the next
+   column.
+6. **The first cut ran at 0.66 of the schematic's rate** (DRC and LVS clean: 645..662 kHz with
+   the channel at 3 or 5 tracks). The ring in one 80 um row: the wrap N10 ran 55 um (9..12 fF) and
+   crossed every node's two bars, and the lanes beside the link tracks added 0.5 fF a node, against
+   about 7 fF of devices a node (the schematic with 1 fF more on every node: 875 kHz, -12.7%).
+   Fix: the ring folded over two regions, the turn N5 and the wrap N10 each one region's height in
+   met1 at the row ends; then each input bar in gate poly, met2 runs at min. width and lanes 0.6
+   um from the tracks: 730 kHz (0.728), nodes 1.9..2.3 fF, N5 3.1, N10 4.6 fF; the extracted
+   canary reaches 1.006 MHz at 202 nA. Tried and dropped: a 4-track channel with the links clear of
+   the gate pads (704 kHz: the longer bars cost more), the even links on the middle track (724 kHz).
+7. Open: PB's lane runs to its right-edge pin past the Schmitt, 2.8 fF from SSP, SY and S (the
+   Schmitt's p-only nets have no free track there); the extracted rate moves 0.1% without these
+   couplings, but each Schmitt edge kicks PB, which the core also takes. The lower region's right
+   third is empty (the halves of the ring set the width; 58.2 x 11.8 um).
+
 ## Mismatch bench (benches/mismatch.py)
 
 1. **The share switch was near cut-off at ss_cold.** In one sample at VCTRL 0.51 V the share did
