@@ -4,8 +4,10 @@
 #   make test     the project's own tests (measurement code, trim search logic, sweep parsing)
 #   make signoff  signoff run on every configuration in signoff/ (minutes; CI does this)
 #   make tables   the gm/ID and delay sweeps the blocks are sized from (doc/plots/sizing_*.png)
-#   make layout   the drawn core, build/gds/gt_core.gds; make extract matches it and writes
-#                 build/extracted/gt_core.spice, the netlist every whole-generator bench simulates
+#   make layout   every block's GDS and the whole IP's, build/gds/gyrotrack.gds (layout/gyrotrack.py);
+#                 make lef writes its abstract, build/lef/gyrotrack.lef (Magic); make extract matches
+#                 each drawing and writes build/extracted/*.spice: the whole IP's is the netlist every
+#                 whole-generator bench simulates
 #   make plots    the datasheet's curves from simulation (doc/plots/*.png and their captions)
 #   make logic_tb, make logic_reset, make flow   the test mode's bench, reset test and flow
 #   make beh_tb   the behavioural view of the whole IP (rtl/gyrotrack_beh.sv) in its bench
@@ -25,8 +27,9 @@ run: pydeps extract
 test: pydeps
 	$(PY) -m pytest -q tests
 
-extract: layout
+extract: lef
 	signoff extract signoff/gt_core.toml gt_core
+	signoff extract signoff/gyrotrack_macro.toml gyrotrack gt_canary gt_buffer gt_oscout
 
 signoff: extract
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

@@ -1,5 +1,5 @@
 clock: the whole generator with a 1 MHz canary: the default code, then the corner's own code as a tester picks it, then a few settled cycles at a step that resolves the CLK edges
-.param iref0=150n twake=1u
+.param iref0=200n twake=1u
 * default trim code 5 = 0101
 .param b0=1 b1=0 b2=1 b3=0
 .include $ROOT/benches/fixture.inc

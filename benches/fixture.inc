@@ -1,5 +1,5 @@
-* whole-generator fixture; the deck sets iref0, twake and the code bits b0..b3
-.include $ROOT/cells/gyrotrack.spice
+* whole-generator fixture; the deck sets iref0, twake and the code bits b0..b3. gyrotrack is the
+* drawn macro's extraction (flat), which signoff puts in the bench's netlist
 vdd vdd 0 {vdd}
 * bench references from their own sources, not the VDD pin (review R7); the deck calibrates IREF.
 * Each source ends at its compliance: a diode to the bench's reference rail vrs, VDD - 0.5 V, takes
@@ -32,4 +32,4 @@ cosct osct 0 50f
 * the converter's switch-driver input
 cload clk 0 150f
 * start asleep, the VCO's enable latch at 0 (review R10)
-.ic v(xdut.xcore.xvco_en)=0
+.ic v(xdut.xcore_xvco_en)=0

@@ -1,5 +1,5 @@
 macro: the drawn whole IP (its extraction) at the corner's trim code, 1 MHz canary set in the run
-.param iref0=150n twake=1u
+.param iref0=200n twake=1u
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 .include $ROOT/benches/fixture.inc
 .tran 10n 45u 0 2n

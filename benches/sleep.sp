@@ -1,5 +1,5 @@
 sleep: the trimmed part; WAKE falls from the running clock once with CLK high and once with CLK low, the current of every pin asleep, a wake from that fresh sleep with WAKE falling 1 us later, before the VCO's first edge; then a power-up from 0 V with WAKE high
-.param iref0=150n twake=1u
+.param iref0=200n twake=1u
 * default trim code 5 = 0101 until the tester's steps
 .param b0=1 b1=0 b2=1 b3=0
 .include $ROOT/benches/fixture.inc

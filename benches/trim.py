@@ -32,7 +32,7 @@ canary calibration
 .include {hdr}
 .include {net}
 vdd vdd 0 {{vdd}}
-iref 0 iref pwl(0 150n 1 150n)
+iref 0 iref pwl(0 200n 1 200n)
 * the source ends at its compliance: a diode to the bench's reference rail vrs (VDD - 0.5 V)
 * takes its current while the IP holds the pin open, before the wake (review R14)
 vrs rs 0 {{vdd-0.5}}
@@ -49,7 +49,7 @@ cw osc 0 10f
 .control
 set num_threads=1
 let vh = @vdd[dc]/2
-let ir = 150e-9
+let ir = 200e-9
 let ir1 = 0
 let ir2 = 0
 {cal1}

@@ -1,5 +1,7 @@
 * gt_canary: 11-stage ring starved both sides from IREF, Schmitt restore; stops with OSC low.
-* IREF sets the frequency close to proportionally (1 MHz at about 147 nA at tt).
+* IREF sets the frequency close to proportionally: 1 MHz at about 147 nA at tt on this netlist,
+* about 202 nA as drawn (layout/gt_canary.py: each ring node carries about 2 fF of wire on about
+* 7 fF of devices)
 .subckt gt_canary VDD VSS WAKE IREF OSC PB
 * sleep gate slp = nor(WAKE, OSC): a high phase always ends at its own edge, no runt on OSC;
 * run = its complement, L = 0.5 pmos against nA of leakage at ff_hot

@@ -172,8 +172,11 @@ def build():
 
     # signals: (net, [(x, y) landings on met2 at the bottom of a column]) and tracks
     ytop = max(cy1, row_top) + 1.5                  # the corridor's first track
-    corridor = {"WAKE": ytop, "OSC": ytop + CORR, "IBP": ytop + 2 * CORR}
-    edge = ytop + 3 * CORR + 1.0                     # the macro's top edge: pins end here
+    # OSC and the canary's pmos bias IBP with a VSS line between: side by side 0.6 um apart they
+    # coupled 11.7 fF, and each OSC edge kicked the canary's own bias (design notes, top 2)
+    corridor = {"OSC": ytop, "IBP": ytop + 2 * CORR, "WAKE": ytop + 3 * CORR}
+    shield = ytop + CORR
+    edge = ytop + 4 * CORR + 1.0                     # the macro's top edge: pins end here
     cols = []                                        # (net, x, y0, y1, width)
 
     def stub(p, dx):
@@ -208,8 +211,9 @@ def build():
     x, y = stub(cp["IREF"], -2.5)
     column("IREF", x, y, edge)
     pins["IREF"] = x
-    # OSC: canary out, over to the core's OSC and the test-clock gate's input
-    x, y = stub(cp["OSC"], 1.5)
+    # OSC: canary out, over to the core's OSC and the test-clock gate's input; its column 3 um
+    # beyond the bias's, whose track lies above OSC's
+    x, y = stub(cp["OSC"], 4.5)
     column("OSC", x, y, corridor["OSC"] + 0.2)
     osc_x = x
     ox, oy = land("OSC")
@@ -217,7 +221,7 @@ def build():
     top.box("m2", ox, op["OSC"][1] - 0.16, op["OSC"][0], op["OSC"][1] + 0.16)
     top.via2(ox, op["OSC"][1])
     # IBP: the canary's pmos bias to the core's start preset
-    x, y = stub(cp["PB"], 2.5)
+    x, y = stub(cp["PB"], 1.5)
     column("IBP", x, y, corridor["IBP"] + 0.2)
     ibp_x = x
     bx, by = land("IBP")
@@ -264,8 +268,15 @@ def build():
     top.box("m2", VDD_X - 1.0, vbus - 0.3, VDD_X + 1.0, vbus + 0.3)          # VDD: m1 spine to
     top.via12_array(VDD_X - 1.0, vbus - 0.3, VDD_X + 1.0, vbus + 0.3)       # met3 at the edge
     top.via23_array(VDD_X - 1.0, vbus - 0.3, VDD_X + 1.0, vbus + 0.3)
-    top.pin("VDD", VDD_X - 1.0, vbus - 0.3, VDD_X + 1.0, vbus + 0.3)
-    top.box("m3", VSS_X - 1.0, cy0, VSS_X + 1.0, vss_top)                   # VSS spine, its pin
+    top.via12_array(VDD_X - 1.0, row_top - 0.6, VDD_X + 1.0, row_top)
+    top.via23_array(VDD_X - 1.0, row_top - 0.6, VDD_X + 1.0, row_top)
+    top.pin("VDD", VDD_X - 1.0, vbus - 0.3, VDD_X + 1.0, row_top)           # along the spine
+    top.box("m3", VSS_X - 1.0, cy0, VSS_X + 1.0, shield + 0.5)              # VSS spine, its pin
+    top.box("m4", VSS_X - 1.0, shield - 0.2, max(c[1] for c in cols if c[0] == "IBP") + 1.0,
+            shield + 0.2)                                                   # the shield, on
+    for k in range(4):                                                      # via3s at the spine
+        top.box("via3", VSS_X - 0.9 + k * 0.45, shield - 0.1, VSS_X - 0.7 + k * 0.45, shield + 0.1)
+    top.box("m4", VSS_X - 1.0, shield - 0.2, VSS_X + 1.0, shield + 0.5)
     top.pin("VSS", VSS_X - 1.0, cy0, VSS_X + 1.0, cy0 + 1.0)                 # at the bottom
     assert set(pins) | {"VDD", "VSS"} == set(PORTS), set(PORTS) ^ set(pins)
     for c in (can, buf, osc):

@@ -2,7 +2,9 @@
 * the const plot (a vector first made after a run is lost with that run's plot)
 let vd = @vdd[dc]
 let vh = vd/2
-let ir = 150e-9
+let ir = 200e-9
+* (IREF's start: the drawn canary runs at 1 MHz on about 202 nA at tt, 0.73 of its schematic's
+* rate at the same current; each deck then calibrates it)
 let ftarget = 1e6
 let tcal = 10e-6
 let k = 0
