@@ -454,6 +454,36 @@ the schematic runs at 1.002 MHz.
    couplings, but each Schmitt edge kicks PB, which the core also takes. The lower region's right
    third is empty (the halves of the ring set the width; 58.2 x 11.8 um).
 
+## Layout of the whole IP (layout/gyrotrack.py)
+
+The top cell places the drawn core, the canary, the mirrored buffer and the test-clock gate and
+routes them (met2 stubs, met3 columns, met4 corridor, power spines, met3 pins at the edges). Its
+first cut passed both DRC decks and LVS (329 devices, 12 ports) under `signoff run
+signoff/gyrotrack_macro.toml --only drc,lvs`; what went wrong was access and coupling.
+
+1. **The trim inputs could not be reached**: the core's TRIM0..3 tracks lay wholly under the
+   C_UP/C_DN array, whose met3 sheets and drops leave no way down from above. Fix: gt_core.py runs
+   them on across the next gap into the boost's region, where they end on staggered stubs (the
+   top's met3 columns 1.46 um apart); the gap widened and the core grew from 28 928 to 29 574 um2
+   (`signoff run signoff/gt_core.toml --only drc,lvs,pex` passed on it).
+2. **The canary ran 3.3% slow in the macro at ss_cold** (967 kHz with IREF calibrated to 1 MHz on
+   the canary's own extraction; trim bench, `signoff sim` at ss_cold): OSC's and IBP's corridor
+   tracks ran side by side 0.6 um apart over 120 um and coupled 11.7 fF, so every OSC edge kicked
+   the canary's pmos bias. Fix: IBP's track two pitches above OSC's with a VSS line between, and
+   the canary's PB column 3 um from its OSC column: 0.54 fF; the canary in the macro then reads
+   1 MHz within 1% at every corner (trim bench at 5541ccf). WAKE's track, above IBP's, couples
+   6.4 fF to it; WAKE is held by its driver while the clock runs.
+3. **IREF for 1 MHz rose by 37%**: the drawn canary runs at 0.73 of its netlist's rate at the same
+   current (canary layout, 6). Every bench calibrates IREF in its own run, so no row moved with
+   it; the benches start from 200 nA instead of 150 nA (a start at 150 nA left the first in-run
+   correction at 5 us with only two canary edges, and the clock and macro decks failed), and the
+   core bench's IBP takes the drawn canary's 1 MHz currents: 200.8, 168.8 and 244.4 nA at tt,
+   ss_cold and ff_hot (trim bench's calibration at 5541ccf).
+4. The estimated wire loads of the old top netlist (OSC 10 fF, VCO 5 fF) are gone: in the
+   macro's extraction OSC carries 27.9 fF in all (the core's OSC wiring, its corridor and the
+   columns), VCO 8.9 fF, CLK 13.7 fF, IBP 58.2 fF with the VSS line beside it (`make extract` at
+   5541ccf).
+
 ## Mismatch bench (benches/mismatch.py)
 
 1. **The share switch was near cut-off at ss_cold.** In one sample at VCTRL 0.51 V the share did
