@@ -12,8 +12,12 @@ from C_UP (precharged to VDD) onto C_CTRL, each VCO cycle removes C_DN x VCTRL f
 
 with the VCO's starving NMOS in subthreshold, so a slower canary settles VCTRL lower and the
 ratio grows. C_UP is 10 cap_mim_m3_1 units plus a 4-bit binary array of the same unit (TRIM3..0),
-C_DN is 6 units: C_UP/C_DN spans 1.67 to 4.17. The boost cell, discharge cell and VCO are drawn
-as one core (gt_core) by a gdstk script; every whole-generator bench simulates its extraction.
+C_DN is 6 units: C_UP/C_DN spans 1.67 to 4.17. The whole IP is drawn as one macro, gyrotrack,
+282 x 114 um (layout/gyrotrack.py): the loop core gt_core (boost cell, discharge cell, VCO and
+start preset), the canary, the output buffer and the test-clock gate, each drawn by its own gdstk
+script, placed and routed in one top cell with every port on a met3 pin at its edge; Magic writes
+its LEF. Every whole-generator bench simulates the macro's extraction, and a behavioural model
+(rtl/gyrotrack_beh.sv) stands in for it in the digital side's simulations.
 A start-up preset (gt_start) lifts VCTRL from a cold sleep to a few tens of mV under the balance
 of the canary rate in use, set by the same IREF that sets the canary, so the clock comes within
 10% of its final rate in a dozen canary cycles at 100 kHz as at 1 MHz without running past it,
@@ -25,8 +29,11 @@ and an estimate of period jitter.
 
 ## Block diagram
 
+Everything above the test mode is the macro gyrotrack, drawn and extracted as one layout
+(doc/plots/layout_gyrotrack.png); the test mode is logic on the digital side.
+
 ```
- IREF ─►┌───────────┐ OSC  ┌──────────────── gt_core (drawn, extracted) ───────────┐
+ IREF ─►┌───────────┐ OSC  ┌──────────────────────── gt_core ──────────────────────┐
  WAKE ─►│ gt_canary │──┬──►│ gt_boost: φ1 MP1 VDD→X ; φ2 TG X→VCTRL                │
         │ 11-stage  │  │   │   C_UP = (10+TRIM)·Cu   C_CTRL 19.4 pF                │
         │ starved   │  │   │   I_UP = IUPREF/5 ≈ 2 nA; VCTRL reset while VRUN=0     │
@@ -130,13 +137,16 @@ result.
 
 Two commands do all the set-up and the work (needs the tools below):
 
-    make run     # the main job: draws and extracts the core, runs the whole generator at typical
+    make run     # the main job: draws and extracts the macro, runs the whole IP at typical
                  # (clock bench), prints the ratio and writes build/plots/wake_tt.png
     make test    # the project's own tests (measurement code, model and its bench logic, mismatch
                  # bench logic, trim search, test-mode bench decoding, flow report, plots, sweeps)
 
-Other targets: `make layout` (build/gds/gt_core.gds from layout/gt_core.py), `make extract` (its
-matched extraction, build/extracted/gt_core.spice, which the whole-generator benches simulate),
+Other targets: `make layout` (each block's GDS and the macro's, build/gds/gyrotrack.gds, from the
+scripts in layout/), `make lef` (the macro's abstract, build/lef/gyrotrack.lef, written by Magic),
+`make extract` (the matched extractions, build/extracted/*.spice: the macro's is what the
+whole-generator benches simulate), `python3 tools/lef_pins.py` (the datasheet's pin table from the
+LEF),
 `make signoff` (every configuration in signoff/, as CI does), `make logic_tb`, `make logic_reset`
 and `make flow` (the test mode's bench, reset test and OpenROAD flow), `make plots` (the
 datasheet's curves, doc/plots/, outside CI), `make crossings` (each block's bench at the crossings
@@ -150,9 +160,11 @@ figures from the datasheet.
 **Sign-off.** The project's sign-off is the `signoff` command installed on the machine
 (`signoff help`); the project needs it, and writes no check of its own for what it judges. CI
 (`bash .ci/run`) runs `make test`, `make extract`, prints signoff/pending, then `signoff run` on
-signoff/gyrotrack.toml (every row of the specification, kind models, with the planted faults) and
-on signoff/gt_core.toml (the drawn core: DRC, LVS, extraction, its own row, kind analog); the last
-line of each is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean
+signoff/gt_core.toml (the drawn core: DRC, LVS, extraction, its own rows, kind analog),
+signoff/gyrotrack.toml (every row of the specification, kind models, on the macro's extraction,
+with the planted faults) and signoff/gyrotrack_macro.toml (the macro and each block's drawing: DRC
+in both decks, LVS, extraction, the LEF, its own rows, kind analog); the last line of each is its
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean
 that every failure stands on signoff/pending, the list of what is not met or not built yet.
 
 Tools: `signoff`, ngspice 45 (with its d_cosim Icarus shim), Magic and netgen (through signoff),
@@ -166,15 +178,15 @@ with pip first.
 
 | path | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: gt_canary, gt_boost, gt_discharge, gt_vco, gt_start, gt_buffer, gt_oscout; gt_core (the drawn core's schematic) and gyrotrack (the top, with estimated wire loads on OSC and VCO) |
-| layout/ | gt_core.py, the gdstk script that draws the core (devices and nets read from the five schematic files, placement and tracks fixed in the script); layout.mk |
+| cells/ | one block a file, hand-written SPICE: gt_canary, gt_boost, gt_discharge, gt_vco, gt_start, gt_buffer, gt_oscout; gt_core (the drawn core's schematic) and gyrotrack (the top) |
+| layout/ | the gdstk scripts (devices and nets read from the schematic files, placement and tracks fixed in each script): gt_core.py, gt_canary.py, gt_buffer.py, gt_oscout.py, and gyrotrack.py, the macro (places the four, routes them, pins); prims.py, the drawing primitives they share; lef.tcl (Magic's LEF); layout.mk |
 | rtl/ | gt_testmode.sv, the production test mode; gyrotrack_beh.sv, the behavioural view of the whole IP, with gyrotrack_beh_table.svh (generated by tools/beh_table.py); logic.mk (logic_tb, logic_reset, beh_tb) |
 | flow/ | the test mode through ORFS sky130hd: config.mk, corners.mk, constraint.sdc, sta.tcl (slack at each corner alone under a 5% derate), flow_report.py, flow.mk |
 | model/ | gyrotrack_model.py: the charge balance (C_UP, C_DN, V_CTRL, I_UP), the code choice and the period jitter conversion, with block results as its parameters |
-| benches/ | plain ngspice decks (vco, clock, sleep, core, canary, buffer), their fixture and post scripts, and ctl/ the control-language snippets they include (vectors, IREF calibration runs, an IREF correction inside a run, the tester's trim step); the command benches trim, wake (its figures in wake_post.py), mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
-| signoff/ | gyrotrack.toml and gt_core.toml (the configurations), gyrotrack.limits.toml (the locked specification rows, copied unchanged), pending |
+| benches/ | plain ngspice decks (vco, clock, sleep, core, macro, canary, buffer), their fixture and post scripts, and ctl/ the control-language snippets they include (vectors, IREF calibration runs, an IREF correction inside a run, the tester's trim step); the command benches trim, wake (its figures in wake_post.py), mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
+| signoff/ | gyrotrack.toml, gt_core.toml and gyrotrack_macro.toml (the configurations), gyrotrack.limits.toml (the locked specification rows, copied unchanged), pending |
 | crossings/ | crossings.toml: the block benches at the crossings (outside CI) |
-| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), plot_start.py (the cold wakes at 1 MHz and 100 kHz), crossings.mk and crossings_table.py, cpu_table.py (each bench run's time, printed by CI), beh_table.py (the behavioural view's figures from the datasheet) |
+| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), plot_start.py (the cold wakes at 1 MHz and 100 kHz), crossings.mk and crossings_table.py, cpu_table.py (each bench run's time, printed by CI), beh_table.py (the behavioural view's figures from the datasheet), lef_pins.py (the datasheet's pin table from the macro's LEF) |
 | tests/ | pytest tests of the project's own code; tests/cases/ inputs written here; tests/faults/ the planted faults |
 | doc/ | datasheet.md (reference manual), design_review.rst (review findings, their tests and results; the planted faults), design_notes.md (failures met), crossings.md, plots/ |
 

@@ -7,10 +7,12 @@ processor clock, by canary-synchronized V_CTRL boosting used as a charge-balance
 loop, and raises the multiple as the canary slows. A production test mode counts CLK over 64
 canary cycles so that a tester can pick the trim code.
 
-The loop core (boost cell, discharge cell, VCO and start preset: gt_core) is drawn by
-layout/gt_core.py and checked in Magic and netgen; the canary, the output buffer and the test
-output gate are hand-written netlists (not drawn); the test mode is RTL taken through the kit's
-stock OpenROAD flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run`
+The whole IP is drawn as one macro, gyrotrack (layout/gyrotrack.py; "Macro" below): the loop core
+(boost cell, discharge cell, VCO and start preset: gt_core, layout/gt_core.py), the canary, the
+output buffer and the test output gate, each by its own script, placed and routed in one top cell,
+checked in both DRC decks and in Magic and netgen, and simulated as its extraction (capacitance
+only) in every whole-generator bench; the test mode is RTL taken through the kit's stock OpenROAD
+flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run`
 on a fresh clone of main at commit a955922 (2026-12-21 from 22:33 UTC: `signoff run
 signoff/gt_core.toml` and `signoff run signoff/gyrotrack.toml`, README, results) and names its
 source:
@@ -34,7 +36,7 @@ Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 .. 1.98 V | one ground; the substrate is VSS |
 | WAKE | in | CMOS, VDD | high: run; low: stop with CLK low, VCTRL reset, leakage only |
-| IREF | in (current) | into an NMOS diode through a switch, near 0.6 V awake; open asleep | canary reference: 147 / 116 / 184 nA give 1 MHz at tt / ss_cold / ff_hot, 14.8 / 10.8 / 18.7 nA give 100 kHz (canary bench, schematic, before the switch); asleep the pin is open and rises to its source's compliance, so the source must tolerate an open load (any current mirror output does) |
+| IREF | in (current) | into an NMOS diode through a switch, near 0.6 V awake; open asleep | canary reference: 200.8 / 168.8 / 244.4 nA give 1 MHz at tt / ss_cold / ff_hot, 20.1 nA gives 100 kHz at tt (the drawn canary's extraction, calibrated alone in the trim and wake benches at 5541ccf; its netlist needs 147 / 116 / 184 nA: each ring node carries about 2 fF of wire); asleep the pin is open and rises to its source's compliance, so the source must tolerate an open load (any current mirror output does) |
 | IUPREF | in (current) | into an NMOS diode through a switch; open asleep | 10 nA; I_UP = IUPREF / 5; open asleep as IREF |
 | TRIM3..0 | in | CMOS, VDD, static | C_UP = 10 units + the code's bits against C_DN = 6 units |
 | CLK | out | rail to rail | converter clock into 150 fF; low while stopped |
@@ -349,6 +351,46 @@ cycle runs above 1.007 of its final value.
 
 ![Layout of gt_core](plots/layout_gt_core.png)
 
+## Macro
+
+gyrotrack as one hard macro: build/gds/gyrotrack.gds (`make layout`, layout/gyrotrack.py), its
+abstract build/lef/gyrotrack.lef (`make lef`: Magic's `lef write -hide`, so every layer under the
+pins is one obstruction), its extraction build/extracted/gyrotrack.spice (`make extract`, flat,
+capacitance only, the schematic's port order). None of these is committed; the make targets
+rebuild them from the scripts. Every port is a met3 pin at the macro's edge: the signals at the
+top, VDD along the left edge, VSS at the bottom. The table below is printed by `python3
+tools/lef_pins.py` from the LEF that `make lef` wrote at 5541ccf (generated, not edited; LEF
+coordinates, origin at the macro's lower left):
+
+Macro 282.235 x 114.340 um (32271 um2), origin at its lower left.
+
+| pin | what | layer | x0 .. x1 (um) | y0 .. y1 (um) |
+|---|---|---|---|---|
+| VDD | supply | met3 | 0.000 .. 2.000 | 80.820 .. 94.860 |
+| VSS | ground | met3 | 3.500 .. 5.500 | 0.000 .. 65.885 |
+| WAKE | input, run while high | met3 | 27.700 .. 28.300 | 113.340 .. 114.340 |
+| IREF | reference current in | met3 | 26.700 .. 27.300 | 113.340 .. 114.340 |
+| IUPREF | reference current in (I_UP) | met3 | 21.385 .. 21.985 | 113.340 .. 114.340 |
+| TRIM0 | input, trim bit 0 | met3 | 209.855 .. 210.455 | 113.340 .. 114.340 |
+| TRIM1 | input, trim bit 1 | met3 | 211.315 .. 211.915 | 113.340 .. 114.340 |
+| TRIM2 | input, trim bit 2 | met3 | 212.775 .. 213.375 | 113.340 .. 114.340 |
+| TRIM3 | input, trim bit 3 | met3 | 214.235 .. 214.835 | 113.340 .. 114.340 |
+| CLK | output, converter clock | met3 | 144.670 .. 145.670 | 87.815 .. 114.340 |
+| TEST | input, test mode | met3 | 217.700 .. 218.300 | 113.340 .. 114.340 |
+| OSCT | output, canary while TEST is high | met3 | 225.270 .. 225.870 | 113.340 .. 114.340 |
+
+Floorplan (doc/plots/layout_gyrotrack.png): the core across the macro with C_CTRL's plates below
+its rows and the C_UP/C_DN array over its switches; one row of blocks over the core's left part,
+clear of the array, on shared rails: the canary (58 x 12 um, its ring folded over two regions),
+then the output buffer mirrored so that its input faces the core's VCO track; the test-clock gate
+over the core's right part beside OSC. VSS runs on a met3 spine at the left edge (the core's n
+rail and the block row's VSS rail), VDD on a met1 spine beside it. Signals leave the blocks on
+met2 stubs, rise on met3 columns (the core's ports are landed on from above where none of its
+met3 lies) and cross on met4 in a corridor over everything, OSC and the canary's bias IBP with a
+VSS line between them. Wires in the extraction (at 5541ccf): OSC 27.9 fF, VCO 8.9 fF, CLK 13.7 fF.
+
+![the macro as drawn](plots/layout_gyrotrack.png)
+
 ## Layout
 
 gt_core is 28 928 um2 (bounding box, core_area in the CI run at a955922; 27 466 um2 with the
@@ -366,8 +408,12 @@ LVS, capacitance extraction). Its wiring lowers the ratio at a given code agains
 
 ## Not characterised
 
-- The canary, the output buffer, the test output gate and the test mode's cells are not drawn
-  into one layout with the core; their wire loads are estimates.
+- The test mode's cells are not drawn into the macro: it is placed and routed on its own (the
+  flow bench), beside the macro on the digital side.
+- Wire resistance: the extraction is capacitance only (Magic's "c"). Not simulated: by the sheet
+  resistance in Magic's sky130A technology file (0.047 ohm a square on met3 and met4) a 0.4 um track has about 0.12 ohm a
+  micron, some 30 ohm along OSC's 250 um against drivers of kilohms; via resistance is not
+  estimated.
 - No periodic noise analysis: jitter is the estimate above; ngspice's transient has no noise.
 - The canary's own mismatch is not in the mismatch row: once IREF is calibrated to 1 MHz only
   OSC's duty is left, which scratch runs found to move the ratio by under 0.1%.
