@@ -193,10 +193,22 @@ ENV = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.5
        "SIGNOFF_TEMP": "0"}
 
 
-def test_core_iref_is_the_core_benchs_own_corner_param():
-    assert mo.core_iref(ENV) == pytest.approx(115.7e-9)
+def test_core_iref_is_the_core_benchs_own_corner_param(tmp_path):
+    cfg = tmp_path / "core.toml"
+    cfg.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+                   'params = {code = 5, iref = 200.8e-9}\n'
+                   '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.5\ntemp = 0\n'
+                   'params = {code = 13, iref = 168.8e-9}\n')
+    assert mo.core_iref(ENV, str(cfg)) == pytest.approx(168.8e-9)
     assert mo.core_iref(dict(ENV, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8",
-                             SIGNOFF_TEMP="27")) == pytest.approx(146.6e-9)
+                             SIGNOFF_TEMP="27"), str(cfg)) == pytest.approx(200.8e-9)
+
+
+def test_the_project_config_gives_every_locked_corner_an_iref():
+    for env in (ENV, dict(ENV, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27"),
+                dict(ENV, SIGNOFF_CORNER="ff_hot", SIGNOFF_PROCESS="ff", SIGNOFF_VDD="1.98",
+                     SIGNOFF_TEMP="70")):
+        assert 50e-9 < mo.core_iref(env) < 500e-9
 
 
 @pytest.mark.parametrize("change", [{"SIGNOFF_CORNER": "nosuch"}, {"SIGNOFF_VDD": "1.8"},

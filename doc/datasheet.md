@@ -393,8 +393,14 @@ VSS line between them. Wires in the extraction (at 5541ccf): OSC 27.9 fF, VCO 8.
 
 ## Layout
 
-gt_core is 28 928 um2 (bounding box, core_area in the CI run at a955922; 27 466 um2 with the
-first-edge ramp in place of the start preset): the C_UP and C_DN units in one array with a ring of
+Areas (bounding boxes, signoff's area figures in the CI run at CIRUN1): the macro gyrotrack 32 271 um2
+(282.2 x 114.3 um), gt_core 29 574 um2, gt_canary 688 um2 (58.2 x 11.8 um, its ring folded over
+two regions so that each ring node carries about 2 fF of wire), gt_buffer 154 um2 (15.4 x 10.0 um,
+the last stage 6 x 2.5 um nmos and 10 x 3.6 um pmos fingers, OUT on a 0.8 um strap), gt_oscout 46
+um2 (4.6 x 10.0 um). Each block is checked alone and in the macro.
+
+gt_core (28 928 um2 before its trim inputs were run on past the array for the macro's pins;
+27 466 um2 with the first-edge ramp in place of the start preset): the C_UP and C_DN units in one array with a ring of
 dummies over the switches, C_CTRL's ten 31 x 31 um MIM plates below, the VCO's starver and its
 mirror interdigitated, the blocks in six regions (the start preset the last, at the right end),
 every port labelled in the top cell. The array is
