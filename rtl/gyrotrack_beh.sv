@@ -11,7 +11,7 @@
 //        fOSC C_UP (VDD - V_CTRL) + I_UP = f_VCO(V_CTRL) C_DN V_CTRL,   ratio = f_VCO(V_CTRL) / fOSC
 //    solved by bisection, with f_VCO exponential in V_CTRL (subthreshold) and C_UP/C_DN of each
 //    code and I_UP/C_DN fitted by tools/beh_table.py to the model bench's figures in the
-//    datasheet (run a955922), at the corner chosen by CORNER;
+//    datasheet (run 165242e), at the corner chosen by CORNER;
 //  - the start: after WAKE rises CLK's frequency rises EXPONENTIALLY from zero toward its final
 //    value, within 10% of it after the wake bench's settle time (11.07 canary cycles at 1 MHz and
 //    10.9 at 100 kHz at tt, linear in log fOSC between them); WAKE low for less than 2 us

@@ -36,9 +36,9 @@ def test_fit_gives_back_the_datasheet_through_the_model():
     p, f = fits["tt"]
     assert f["code"] == 5
     b = bt.blocks(p)
-    assert gm.ratio(b, 5, 1e6) == pytest.approx(7.429, rel=1e-4)
-    assert gm.ratio(b, 5, 1e5) == pytest.approx(9.854, rel=1e-4)
-    assert gm.V_CTRL(b, 5, 1e6) == pytest.approx(0.477, abs=1e-4)
+    assert gm.ratio(b, 5, 1e6) == pytest.approx(7.402, rel=1e-4)
+    assert gm.ratio(b, 5, 1e5) == pytest.approx(9.835, rel=1e-4)
+    assert gm.V_CTRL(b, 5, 1e6) == pytest.approx(0.476, abs=1e-4)
     assert gm.V_CTRL(b, 5, 1e5) == pytest.approx(0.406, abs=1e-4)
     for c, (p, f) in fits.items():
         assert all(a < b for a, b in zip(p["k_up"], p["k_up"][1:])), c
@@ -48,12 +48,12 @@ def test_fit_gives_back_the_datasheet_through_the_model():
 def test_a_missing_datasheet_row_fails():
     with open(bt.DATASHEET) as fh:
         text = fh.read()
-    for row in ("| V_CTRL at 100 kHz, model", "| ff_hot | 6.553", "| wake_slow"):
+    for row in ("| V_CTRL at 100 kHz, model", "| ff_hot | 6.586", "| wake_slow"):
         assert row in text
         with pytest.raises(bt.TableError):
             bt.read_datasheet(text.replace(row, "| gone"))
     with pytest.raises(bt.TableError):
-        bt.read_datasheet(text.replace("| tt | 5.113 |", "| tt | 5.113x |"))
+        bt.read_datasheet(text.replace("| tt | 5.134 |", "| tt | 5.134x |"))
 
 
 def run_probe(tmp_path, *plusargs):

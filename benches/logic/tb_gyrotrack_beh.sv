@@ -102,17 +102,17 @@ endmodule
 module tb_gyrotrack_beh;
 
   // ---- figures of the transistor runs: README and doc/datasheet.md, results of the CI run at
-  // a955922 (bash .ci/run on a fresh clone); the maintainer updates them after the next
-  // whole-IP run ----
-  localparam real RATIO_TT = 7.376;       // ratio_1mhz, tt, code 5 (trim bench, extracted), a955922
-  localparam real RISE_TT = 0.318;        // ratio_rise, tt, code 5: 100 kHz over 1 MHz (trim bench), a955922
+  // 165242e (bash .ci/run on a fresh clone, the drawn macro's extraction); updated after each
+  // whole-IP run that moves them ----
+  localparam real RATIO_TT = 7.357;       // ratio_1mhz, tt, code 5 (trim bench, extracted), 165242e
+  localparam real RISE_TT = 0.317;        // ratio_rise, tt, code 5: 100 kHz over 1 MHz (trim bench), 165242e
   // the datasheet gives no 100 kHz ratio on transistors itself: the same run's two figures give it
-  localparam real RATIO_100K_TT = RATIO_TT * (1.0 + RISE_TT);   // 9.722
-  localparam real RATIO_SS = 7.551;       // ratio_1mhz, ss_cold, code 13 (trim bench), a955922
-  localparam real RATIO_FF = 7.649;       // ratio_1mhz, ff_hot, code 2 (trim bench), a955922
-  localparam real DUTY_TT = 0.483;        // clock_duty, tt (clock bench, extracted), a955922
-  localparam real SETTLE_TT_US = 11.07;   // wake_fast, tt (wake bench, extracted), a955922
-  localparam real SETTLE_100K_TT = 10.9;  // wake_slow, tt, canary cycles (wake bench), a955922
+  localparam real RATIO_100K_TT = RATIO_TT * (1.0 + RISE_TT);   // 9.689
+  localparam real RATIO_SS = 7.595;       // ratio_1mhz, ss_cold, code 13 (trim bench), 165242e
+  localparam real RATIO_FF = 7.687;       // ratio_1mhz, ff_hot, code 2 (trim bench), 165242e
+  localparam real DUTY_TT = 0.486;        // clock_duty, tt (clock bench, extracted), 165242e
+  localparam real SETTLE_TT_US = 8.31;    // wake_fast, tt (wake bench, extracted), 165242e
+  localparam real SETTLE_100K_TT = 9.08;  // wake_slow, tt, canary cycles (wake bench), 165242e
   // limits of the specification's rows (signoff/gyrotrack.toml, gyrotrack.limits.toml)
   localparam real WAKE_FAST_MAX_NS = 20000.0;  // wake_fast: settle at 1 MHz <= 20 us
   localparam real WAKE_SLOW_MAX_CYC = 20.0;    // wake_slow: settle at 100 kHz <= 20 canary cycles
@@ -140,7 +140,7 @@ module tb_gyrotrack_beh;
     .VDD(), .VSS(), .WAKE(wake_s), .IREF(), .IUPREF(),
     .TRIM0(1'b1), .TRIM1(1'b0), .TRIM2(1'b1), .TRIM3(1'b0),
     .CLK(clk_s), .TEST(1'b0), .OSCT(osct_s));
-  // ss_cold at 1 MHz, code 13; ff_hot at 1 MHz, code 2 (each corner's own code, a955922)
+  // ss_cold at 1 MHz, code 13; ff_hot at 1 MHz, code 2 (each corner's own code, 165242e)
   gyrotrack #(.T_OSC_NS(T_FAST), .CORNER("ss_cold")) dut_ss (
     .VDD(), .VSS(), .WAKE(wake), .IREF(), .IUPREF(),
     .TRIM0(1'b1), .TRIM1(1'b0), .TRIM2(1'b1), .TRIM3(1'b1),
@@ -232,15 +232,15 @@ module tb_gyrotrack_beh;
     // settled: the ratio over the last 40 us of the wake (canary at the instance's parameter,
     // whose rate OSCT has just shown)
     p_fast = log_clk.period(t_wake1 + 60_000.0, t_wake1 + 100_000.0);
-    check_ratio("tt 1 MHz, code 5: settled ratio against ratio_1mhz (a955922)", p_fast, T_FAST,
+    check_ratio("tt 1 MHz, code 5: settled ratio against ratio_1mhz (165242e)", p_fast, T_FAST,
                 RATIO_TT);
-    check_ratio("ss_cold 1 MHz, code 13: settled ratio against ratio_1mhz (a955922)",
+    check_ratio("ss_cold 1 MHz, code 13: settled ratio against ratio_1mhz (165242e)",
                 log_clk_ss.period(t_wake1 + 60_000.0, t_wake1 + 100_000.0), T_FAST, RATIO_SS);
-    check_ratio("ff_hot 1 MHz, code 2: settled ratio against ratio_1mhz (a955922)",
+    check_ratio("ff_hot 1 MHz, code 2: settled ratio against ratio_1mhz (165242e)",
                 log_clk_ff.period(t_wake1 + 60_000.0, t_wake1 + 100_000.0), T_FAST, RATIO_FF);
     d = log_clk.duty(t_wake1 + 60_000.0, t_wake1 + 100_000.0);
     check(d > DUTY_TT - DUTY_TOL && d < DUTY_TT + DUTY_TOL, "tt 1 MHz: CLK duty",
-          $sformatf("%.1f%% +- %.0f points (clock_duty, a955922)", 100.0 * DUTY_TT, 100.0 * DUTY_TOL),
+          $sformatf("%.1f%% +- %.0f points (clock_duty, 165242e)", 100.0 * DUTY_TT, 100.0 * DUTY_TOL),
           $sformatf("%.2f%%", 100.0 * d));
 
     // the cold wake's settle
@@ -252,7 +252,7 @@ module tb_gyrotrack_beh;
     check(ts > 0.0 && w > (1.0 - SETTLE_TOL) * SETTLE_TT_US * 1000.0
           && w < (1.0 + SETTLE_TOL) * SETTLE_TT_US * 1000.0,
           "tt 1 MHz: settle against the transistors",
-          $sformatf("%.2f us +- %.0f%% (wake_fast, a955922)", SETTLE_TT_US, 100.0 * SETTLE_TOL),
+          $sformatf("%.2f us +- %.0f%% (wake_fast, 165242e)", SETTLE_TT_US, 100.0 * SETTLE_TOL),
           pick(ts > 0.0, $sformatf("%.2f us", w / 1000.0), "no CLK edge"));
 
     // sleep inside a CLK high phase and a canary high half (OSCT, TEST high): each runs to its
@@ -320,7 +320,7 @@ module tb_gyrotrack_beh;
     wake_s = 1'b1;
     #(800_000.0);
     p_slow = log_clk_s.period(tw + 400_000.0, $realtime);
-    check_ratio("tt 100 kHz, code 5: settled ratio against ratio_1mhz x (1 + ratio_rise) (a955922)",
+    check_ratio("tt 100 kHz, code 5: settled ratio against ratio_1mhz x (1 + ratio_rise) (165242e)",
                 p_slow, T_SLOW, RATIO_100K_TT);
     ts = log_clk_s.settled_at(tw, $realtime, p_slow, BAND);
     n = (ts - tw) / T_SLOW;
@@ -329,7 +329,7 @@ module tb_gyrotrack_beh;
           pick(ts > 0.0, $sformatf("%.2f cycles", n), "no CLK edge"));
     check(ts > 0.0 && n > (1.0 - SETTLE_TOL) * SETTLE_100K_TT && n < (1.0 + SETTLE_TOL) * SETTLE_100K_TT,
           "tt 100 kHz: settle against the transistors",
-          $sformatf("%.1f cycles +- %.0f%% (wake_slow, a955922)", SETTLE_100K_TT, 100.0 * SETTLE_TOL),
+          $sformatf("%.1f cycles +- %.0f%% (wake_slow, 165242e)", SETTLE_100K_TT, 100.0 * SETTLE_TOL),
           pick(ts > 0.0, $sformatf("%.2f cycles", n), "no CLK edge"));
     // sleep inside a CLK high phase (about 490 ns long here)
     @(posedge clk_s) #(20.0);

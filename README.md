@@ -59,20 +59,23 @@ Everything above the test mode is the macro gyrotrack, drawn and extracted as on
 
 ## Results
 
-Figures from `bash .ci/run` on a fresh clone of main at commit a955922 (2026-12-21 from 22:33
-UTC, empty HOME, shared/ copied beside the clone): `signoff run signoff/gt_core.toml` ended
-SIGNOFF PASS and `signoff run signoff/gyrotrack.toml` ended SIGNOFF OPEN (only wake_min_pulse open, on signoff/pending); the commits after a955922 change
-documents only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot (ff,
-1.98 V, 70 C, passives low). Every whole-generator bench finds its corner's trim code in its own
-run, as a tester would (two steps from code 5), and measures there: codes 5 / 13 / 2. Sources:
+Figures from `bash .ci/run` on a fresh clone of main at commit 165242e (2026-12-22 from 01:05
+UTC, empty HOME, shared/ copied beside the clone; exit 0, 30.3 minutes, 133 CPU-minutes):
+`signoff run signoff/gt_core.toml` ended SIGNOFF PASS, `signoff run signoff/gyrotrack.toml`
+SIGNOFF OPEN (only wake_min_pulse open, on signoff/pending) and `signoff run
+signoff/gyrotrack_macro.toml` SIGNOFF PASS; the commits after 165242e change documents, the
+behavioural view's figures and its bench's constants only. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Every whole-generator
+bench finds its corner's trim code in its own run, as a tester would (two steps from code 5), and
+measures there: codes 5 / 13 / 2. Sources:
 
-- **extracted**: the whole generator with gt_core from its matched extraction (C only, Magic) and
-  the canary, buffer and test output as hand-written netlists (signoff labels these rows
-  "schematic" because those three blocks have no layout yet);
+- **extracted**: the whole IP as drawn: the macro's matched extraction (flat, capacitance only,
+  Magic), the canary calibrated to its rate on the canary's own extraction;
 - **core alone**: the extracted gt_core with OSC from a 1 MHz source through 1 kOhm, IBP from a
-  bench pmos diode at the corner's 1 MHz IREF, and the buffer into 150 fF (core bench; the model
-  bench's transistor run);
-- **schematic**: the vco bench, which keeps gt_vco's own netlist;
+  bench pmos diode at the drawn canary's 1 MHz IREF, and the buffer's extraction into 150 fF (core
+  bench; the model bench's transistor run);
+- **schematic**: the vco bench, which keeps gt_vco's own netlist, as the specification's VCO row
+  sets it (its buffer load is the buffer's extraction);
 - **model**: model/gyrotrack_model.py fed from block runs at the corner, back-annotated with every
   capacitor of the extracted core (model bench);
 - **mismatch bench**: the same model fed from block runs of one mismatch sample each, 40 fixed
@@ -80,53 +83,63 @@ run, as a tester would (two steps from code 5), and measures there: codes 5 / 13
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.376 | 7.551 | 7.649 | extracted (trim) | met |
-| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.8 % |  |  | extracted (trim) | met |
-| wake_settle: within 10% of final after a cold wake | <= 100 us | 11.07 us | 10.29 us | 12.93 us | extracted (wake) | met |
-| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.90 % | 0.63 % | 0.63 % | extracted (wake) | met |
-| mismatch_yield: held after own trim, 40 seeds | >= 0.975 |  | 1.000 |  | mismatch bench | met |
-| untrimmed_spread (reported): sigma/mean | - |  | 0.39% |  | mismatch bench | reported |
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.357 | 7.595 | 7.687 | extracted (trim) | met |
+| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.7 % | | | extracted (trim) | met |
+| wake_settle: within 10% of final after a cold wake | <= 100 us | 8.31 us | 9.55 us | 11.13 us | extracted (wake) | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.30 % | 0.58 % | 0.66 % | extracted (wake) | met |
+| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | | 1.000 | | mismatch bench | met |
+| untrimmed_spread (reported): sigma/mean | - | | 0.41% | | mismatch bench | reported |
 | vco_low: f at VCTRL = 0 | <= 100 kHz | 1e+04 Hz | 1e+04 Hz | 1e+04 Hz | schematic (vco) | met |
-| vco_high: f at VCTRL = VDD | >= 10 MHz | 2.201e+08 Hz | 1.049e+08 Hz | 3.225e+08 Hz | schematic (vco) | met |
-| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.05 uA |  |  | extracted (clock) | met |
-| model_agreement: model against transistors, same code | <= 5 % | 0.84 % | 1.19 % | 0.72 % | model / core alone (model) | met |
-| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.367 |  |  | extracted (clock) | met |
-| clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.3 % | 45.7 % | 45.1 % | extracted (clock) | met |
-| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.419 nA |  |  | extracted (sleep) | met (stretch) |
-| jitter (stretch): period jitter, estimate from .noise | reported | 247 ps | 240 ps | 220 ps | model (.noise estimate) | reported |
-| core_area (stretch) | reported | 28928 um2 |  |  | layout | reported |
-| logic_bench: test-mode bench failures | 0 | 0 |  |  | RTL (Icarus) | met |
-| logic_checks | >= 10 | 162 |  |  | RTL (Icarus) | met |
-| logic_reset: unknown outputs after reset | 0 | 0 |  |  | RTL (Icarus) | met |
-| flow_violations: routed test mode | 0 | 0 |  |  | ORFS sky130hd | met |
-| flow_slack_slow | >= 0 ns | 1.085 ns |  |  | OpenSTA, routed | met |
-| flow_slack_fast | >= 0 ns | 0.217 ns |  |  | OpenSTA, routed | met |
-| flow_derate | >= 5 % | 5 % |  |  | OpenSTA | met |
-| sleep_stop (project row, R4) | <= 1000 ns | 460 ns | 774 ns | 340 ns | extracted (sleep) | met |
-| sleep_early_stop (project row) | <= 15 us | 3.92 us | 11.23 us | 1.36 us | extracted (sleep) | met |
-| sleep_total (project row): every pin asleep | <= 50 nA | 0.422 nA | 0.343 nA | 4.168 nA | extracted (sleep) | met |
-| wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 11.07 us | 10.29 us | 12.93 us | extracted (wake) | met |
-| wake_slow (project row, R17): settle from a cold sleep, 100 kHz | <= 20 cycles | 10.9 | 9.1 | 12.8 | extracted (wake) | met |
-| wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.007 | 1.007 | 1.007 | extracted (wake) | met |
-| wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 39.9 % | 35.9 % | 39.3 % | extracted (wake) | met |
-| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.5 % | 37.8 % | 39.3 % | extracted (wake) | pending (signoff/pending) |
-| glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 1.007 | 0.988 | 1.002 | extracted (wake, glitch deck) | met |
-| glitch_runt (project row, R19) | >= 30 % | 41.9 % | 38.7 % | 39.5 % | extracted (wake, glitch deck) | met |
-| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | 8.81 us | 9.50 us | 10.24 us | extracted (sleep) | met |
-| powerup_runt (project row, R20) | >= 30 % | 40.9 % | 37.2 % | 39.2 % | extracted (sleep) | met |
-| testmode_count (project row) | <= 1 count | 0.42 |  |  | extracted + RTL in d_cosim (testmode) | met |
-| model_rise (project row) | 10 .. 60 % | 32.6 % |  |  | model | met |
-| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.367 | 7.557 | 7.668 | core alone | met |
-| core_settled (project row, gt_core.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.089 % | 0.017 % | 0.025 % | core alone | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 2.200e+08 Hz | 1.048e+08 Hz | 3.235e+08 Hz | schematic (vco) | met |
+| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.47 uA | | | extracted (clock) | met |
+| model_agreement: model against transistors, same code | <= 5 % | 0.82 % | 1.27 % | 0.95 % | model / core alone (model) | met |
+| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.335 | | | extracted (clock) | met |
+| clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.6 % | 45.3 % | 44.7 % | extracted (clock) | met |
+| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.400 nA | | | extracted (sleep) | met (stretch) |
+| jitter (stretch): period jitter, estimate from .noise | reported | 248 ps | 252 ps | 234 ps | model (.noise estimate) | reported |
+| core_area (stretch) | reported | 29574 um2 | | | layout | reported |
+| logic_bench: test-mode bench failures | 0 | 0 | | | RTL (Icarus) | met |
+| logic_checks | >= 10 | 162 | | | RTL (Icarus) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus) | met |
+| flow_violations: routed test mode | 0 | 0 | | | ORFS sky130hd | met |
+| flow_slack_slow | >= 0 ns | 1.085 ns | | | OpenSTA, routed | met |
+| flow_slack_fast | >= 0 ns | 0.217 ns | | | OpenSTA, routed | met |
+| flow_derate | >= 5 % | 5 % | | | OpenSTA | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 467 ns | 764 ns | 431 ns | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | 3.92 us | 11.23 us | 2.04 us | extracted (sleep) | met |
+| sleep_total (project row): every pin asleep | <= 50 nA | 0.406 nA | 0.405 nA | 4.505 nA | extracted (sleep) | met |
+| wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 8.31 us | 9.55 us | 11.13 us | extracted (wake) | met |
+| wake_slow (project row, R17): settle from a cold sleep, 100 kHz | <= 20 cycles | 9.1 | 8.3 | 10.9 | extracted (wake) | met |
+| wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.007 | 1.006 | 1.010 | extracted (wake) | met |
+| wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 40.1 % | 35.0 % | 39.1 % | extracted (wake) | met |
+| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.2 % | 37.3 % | 39.1 % | extracted (wake) | pending (signoff/pending) |
+| glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 0.956 | 1.006 | 0.992 | extracted (wake, glitch deck) | met |
+| glitch_runt (project row, R19) | >= 30 % | 44.7 % | 37.8 % | 40.2 % | extracted (wake, glitch deck) | met |
+| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | 7.08 us | 8.67 us | 8.71 us | extracted (sleep) | met |
+| powerup_runt (project row, R20) | >= 30 % | 40.4 % | 36.9 % | 39.3 % | extracted (sleep) | met |
+| testmode_count (project row) | <= 1 count | 0.26 | | | extracted + RTL in d_cosim (testmode) | met |
+| model_rise (project row) | 10 .. 60 % | 32.9 % | | | model | met |
+| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.336 | 7.591 | 7.673 | core alone | met |
+| core_settled (project row, gt_core.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.300 % | 0.058 % | 0.102 % | core alone | met |
+| macro_ratio (project row, gyrotrack_macro.toml): fCLK/fOSC of the drawn macro, 1 MHz set in the run, own code | 6.75 .. 8.25 | 7.355 | 7.603 | 7.681 | extracted (macro) | met |
+| macro_settled (project row, gyrotrack_macro.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.167 % | 0.003 % | 0.133 % | extracted (macro) | met |
+| macro area (reported) | - | 32271 um2 | | | layout (gyrotrack_macro.toml) | reported |
+| beh_failures (project row): behavioural view against the transistor figures | 0 | 0 | | | behavioural model (Icarus) | met |
 
 The CLK edge into 150 fF over the clock bench's last canary cycles, where a tighter tolerance
-resolves it (design notes, set-up 6): rise 0.088 / 0.157 / 0.073 ns, fall 0.055 / 0.077 / 0.051
+resolves it (design notes, set-up 6): rise 0.096 / 0.171 / 0.078 ns, fall 0.064 / 0.090 / 0.057
 ns. The narrowest CLK pulse misses 40% of the settled period at ss_cold and ff_hot in steady state,
 not during the start: the technique's boost ripple on a loop duty of 45..46% (pending, three
-attempts recorded). The planted faults, all caught in that run: the VCO's starving NMOS at a
-tenth of its width (core_ratio, gt_core.toml) and one VCTRL via left out of the layout (LVS,
-gt_core.toml); the I_UP mirror's output drawn at the starver's length (model_rise) and a
-63-cycle test window (logic_bench), gyrotrack.toml.
+attempts recorded). glitch_peak under 1 (0.956 at tt) marks a dip: over the 7 us after each
+glitch no canary cycle runs as fast as the settled clock, and after the 20 ns glitch the fastest
+runs at 0.862 / 0.963 / 0.720 of it (the wake bench's glitch20_peak): a glitch of 10 ns or more in
+OSC's low phase stops the canary through its sleep gate, that canary cycle lasts about two periods
+while the VCO discharges VCTRL, and the loop climbs back over about 7 cycles. No row bounds a dip
+(signoff/pending, glitch_dip). The planted faults, all caught in that run: the VCO's starving NMOS at a tenth of its width
+(core_ratio, gt_core.toml) and one VCTRL via left out of the layout (LVS, gt_core.toml); the I_UP
+mirror's output drawn at the starver's length (model_rise) and a 63-cycle test window
+(logic_bench), gyrotrack.toml; the macro's OSC column left without its via onto the core (LVS,
+gyrotrack_macro.toml).
 doc/datasheet.md is the reference manual (pins, the test mode's frame and sequence, the model, the
 trim table, curves); doc/design_review.rst holds each review finding with its covering test and
 result.
@@ -192,25 +205,29 @@ with pip first.
 
 ## CPU time of each bench
 
-Time of each run in `bash .ci/run` on a fresh clone at a955922, as CI printed it
+Time of each run in `bash .ci/run` on a fresh clone at 165242e, as CI printed it
 (tools/cpu_table.py: the wall time of each run's folder, one ngspice thread a run and up to eight
 runs at once on eight cores, so about the run's CPU time), against each bench's time-out
-(`minutes` in the configuration, at least twice the run):
+(`minutes` in the configuration, at least twice the run). Every whole-generator bench simulates
+the macro's extraction; macro is signoff/gyrotrack_macro.toml's own bench:
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| clock | 2.8 min | 2.6 min | 3.0 min |
-| core | 1.3 min | 1.3 min | 1.3 min |
-| flow | 1.5 min | - | - |
-| logic_reset | 0.0 min | - | - |
-| logic_tb | 0.0 min | - | - |
-| mismatch | - | 21.9 min (40 runs) | - |
-| model | 1.8 min | 1.8 min | 2.0 min |
-| sleep | 4.2 min | 4.0 min | 4.4 min |
-| testmode | 10.4 min | - | - |
-| trim | 5.6 min | 3.0 min | 3.5 min |
-| vco | 0.1 min | 0.1 min | 0.1 min |
-| wake | 10.7 min | 10.4 min | 10.9 min |
+| bench | tt | ss_cold | ff_hot | time-out |
+|---|---|---|---|---|
+| beh | 0.0 min | - | - | 5 min |
+| clock | 3.3 min | 3.0 min | 3.4 min | 20 min |
+| core | 1.3 min | 1.3 min | 1.3 min | 15 min |
+| flow | 1.6 min | - | - | 30 min |
+| logic_reset | 0.0 min | - | - | 5 min |
+| logic_tb | 0.0 min | - | - | 5 min |
+| macro | 1.9 min | 1.7 min | 1.9 min | 15 min |
+| mismatch | - | 23.3 min (40 runs) | - | 8 min a run |
+| model | 2.0 min | 2.0 min | 2.1 min | 12 min |
+| sleep | 4.8 min | 4.4 min | 5.1 min | 30 min |
+| testmode | 11.3 min | - | - | 50 min |
+| trim | 6.3 min | 3.5 min | 4.0 min | 30 min |
+| vco | 0.1 min | 0.1 min | 0.2 min | 30 min |
+| wake | 12.0 min | 11.8 min | 12.2 min | 45 min |
 
-The whole `.ci/run` took 26.1 minutes of wall time and 115.2 CPU-minutes (user + sys of
-the script and its children, bash's `times`), against 45 minutes and 180 CPU-minutes on eight cores.
+The whole `.ci/run` took 30.3 minutes of wall time and 133.0 CPU-minutes (user + sys of the
+script and its children, bash's `times`: 131m25s + 1m33s), against 45 minutes and 180 CPU-minutes
+on eight cores.

@@ -13,14 +13,13 @@ output buffer and the test output gate, each by its own script, placed and route
 checked in both DRC decks and in Magic and netgen, and simulated as its extraction (capacitance
 only) in every whole-generator bench; the test mode is RTL taken through the kit's stock OpenROAD
 flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run`
-on a fresh clone of main at commit a955922 (2026-12-21 from 22:33 UTC: `signoff run
-signoff/gt_core.toml` and `signoff run signoff/gyrotrack.toml`, README, results) and names its
-source:
+on a fresh clone of main at commit 165242e (2026-12-22 from 01:05 UTC: `signoff run` on
+signoff/gt_core.toml, signoff/gyrotrack.toml and signoff/gyrotrack_macro.toml, README, results)
+and names its source:
 
-- **extracted**: the whole generator with gt_core from its matched extraction (C only) and the
-  other blocks as netlists;
-- **core alone**: the extracted gt_core with OSC from a source through 1 kOhm and the buffer into
-  150 fF;
+- **extracted**: the whole IP as drawn, the macro's matched extraction (flat, C only);
+- **core alone**: the extracted gt_core with OSC from a source through 1 kOhm and the buffer's
+  extraction into 150 fF;
 - **schematic**: gt_vco's own netlist (vco bench);
 - **model**: model/gyrotrack_model.py fed from block runs at the corner, back-annotated with every
   capacitor of the extracted core (model bench);
@@ -87,54 +86,61 @@ current) and the pfets that are off asleep are drawn at L = 0.2 against subthres
 
 ## Results
 
-From `bash .ci/run` on a fresh clone at a955922 (README, results), each corner at its own trim
+From `bash .ci/run` on a fresh clone at 165242e (README, results), each corner at its own trim
 code (5 / 13 / 2), found in each bench's own run as a tester would:
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.376 | 7.551 | 7.649 | extracted (trim) | met |
-| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.8 % |  |  | extracted (trim) | met |
-| wake_settle: within 10% of final after a cold wake | <= 100 us | 11.07 us | 10.29 us | 12.93 us | extracted (wake) | met |
-| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.90 % | 0.63 % | 0.63 % | extracted (wake) | met |
-| mismatch_yield: held after own trim, 40 seeds | >= 0.975 |  | 1.000 |  | mismatch bench | met |
-| untrimmed_spread (reported): sigma/mean | - |  | 0.39% |  | mismatch bench | reported |
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.357 | 7.595 | 7.687 | extracted (trim) | met |
+| ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.7 % | | | extracted (trim) | met |
+| wake_settle: within 10% of final after a cold wake | <= 100 us | 8.31 us | 9.55 us | 11.13 us | extracted (wake) | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.30 % | 0.58 % | 0.66 % | extracted (wake) | met |
+| mismatch_yield: held after own trim, 40 seeds | >= 0.975 | | 1.000 | | mismatch bench | met |
+| untrimmed_spread (reported): sigma/mean | - | | 0.41% | | mismatch bench | reported |
 | vco_low: f at VCTRL = 0 | <= 100 kHz | 1e+04 Hz | 1e+04 Hz | 1e+04 Hz | schematic (vco) | met |
-| vco_high: f at VCTRL = VDD | >= 10 MHz | 2.201e+08 Hz | 1.049e+08 Hz | 3.225e+08 Hz | schematic (vco) | met |
-| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.05 uA |  |  | extracted (clock) | met |
-| model_agreement: model against transistors, same code | <= 5 % | 0.84 % | 1.19 % | 0.72 % | model / core alone (model) | met |
-| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.367 |  |  | extracted (clock) | met |
-| clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.3 % | 45.7 % | 45.1 % | extracted (clock) | met |
-| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.419 nA |  |  | extracted (sleep) | met (stretch) |
-| jitter (stretch): period jitter, estimate from .noise | reported | 247 ps | 240 ps | 220 ps | model (.noise estimate) | reported |
-| core_area (stretch) | reported | 28928 um2 |  |  | layout | reported |
-| logic_bench: test-mode bench failures | 0 | 0 |  |  | RTL (Icarus) | met |
-| logic_checks | >= 10 | 162 |  |  | RTL (Icarus) | met |
-| logic_reset: unknown outputs after reset | 0 | 0 |  |  | RTL (Icarus) | met |
-| flow_violations: routed test mode | 0 | 0 |  |  | ORFS sky130hd | met |
-| flow_slack_slow | >= 0 ns | 1.085 ns |  |  | OpenSTA, routed | met |
-| flow_slack_fast | >= 0 ns | 0.217 ns |  |  | OpenSTA, routed | met |
-| flow_derate | >= 5 % | 5 % |  |  | OpenSTA | met |
-| sleep_stop (project row, R4) | <= 1000 ns | 460 ns | 774 ns | 340 ns | extracted (sleep) | met |
-| sleep_early_stop (project row) | <= 15 us | 3.92 us | 11.23 us | 1.36 us | extracted (sleep) | met |
-| sleep_total (project row): every pin asleep | <= 50 nA | 0.422 nA | 0.343 nA | 4.168 nA | extracted (sleep) | met |
-| wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 11.07 us | 10.29 us | 12.93 us | extracted (wake) | met |
-| wake_slow (project row, R17): settle from a cold sleep, 100 kHz | <= 20 cycles | 10.9 | 9.1 | 12.8 | extracted (wake) | met |
-| wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.007 | 1.007 | 1.007 | extracted (wake) | met |
-| wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 39.9 % | 35.9 % | 39.3 % | extracted (wake) | met |
-| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.5 % | 37.8 % | 39.3 % | extracted (wake) | pending (signoff/pending) |
-| glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 1.007 | 0.988 | 1.002 | extracted (wake, glitch deck) | met |
-| glitch_runt (project row, R19) | >= 30 % | 41.9 % | 38.7 % | 39.5 % | extracted (wake, glitch deck) | met |
-| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | 8.81 us | 9.50 us | 10.24 us | extracted (sleep) | met |
-| powerup_runt (project row, R20) | >= 30 % | 40.9 % | 37.2 % | 39.2 % | extracted (sleep) | met |
-| testmode_count (project row) | <= 1 count | 0.42 |  |  | extracted + RTL in d_cosim (testmode) | met |
-| model_rise (project row) | 10 .. 60 % | 32.6 % |  |  | model | met |
-| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.367 | 7.557 | 7.668 | core alone | met |
-| core_settled (project row, gt_core.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.089 % | 0.017 % | 0.025 % | core alone | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 2.200e+08 Hz | 1.048e+08 Hz | 3.235e+08 Hz | schematic (vco) | met |
+| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.47 uA | | | extracted (clock) | met |
+| model_agreement: model against transistors, same code | <= 5 % | 0.82 % | 1.27 % | 0.95 % | model / core alone (model) | met |
+| clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.335 | | | extracted (clock) | met |
+| clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.6 % | 45.3 % | 44.7 % | extracted (clock) | met |
+| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.400 nA | | | extracted (sleep) | met (stretch) |
+| jitter (stretch): period jitter, estimate from .noise | reported | 248 ps | 252 ps | 234 ps | model (.noise estimate) | reported |
+| core_area (stretch) | reported | 29574 um2 | | | layout | reported |
+| logic_bench: test-mode bench failures | 0 | 0 | | | RTL (Icarus) | met |
+| logic_checks | >= 10 | 162 | | | RTL (Icarus) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL (Icarus) | met |
+| flow_violations: routed test mode | 0 | 0 | | | ORFS sky130hd | met |
+| flow_slack_slow | >= 0 ns | 1.085 ns | | | OpenSTA, routed | met |
+| flow_slack_fast | >= 0 ns | 0.217 ns | | | OpenSTA, routed | met |
+| flow_derate | >= 5 % | 5 % | | | OpenSTA | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 467 ns | 764 ns | 431 ns | extracted (sleep) | met |
+| sleep_early_stop (project row) | <= 15 us | 3.92 us | 11.23 us | 2.04 us | extracted (sleep) | met |
+| sleep_total (project row): every pin asleep | <= 50 nA | 0.406 nA | 0.405 nA | 4.505 nA | extracted (sleep) | met |
+| wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 8.31 us | 9.55 us | 11.13 us | extracted (wake) | met |
+| wake_slow (project row, R17): settle from a cold sleep, 100 kHz | <= 20 cycles | 9.1 | 8.3 | 10.9 | extracted (wake) | met |
+| wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.007 | 1.006 | 1.010 | extracted (wake) | met |
+| wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 40.1 % | 35.0 % | 39.1 % | extracted (wake) | met |
+| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.2 % | 37.3 % | 39.1 % | extracted (wake) | pending (signoff/pending) |
+| glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 0.956 | 1.006 | 0.992 | extracted (wake, glitch deck) | met |
+| glitch_runt (project row, R19) | >= 30 % | 44.7 % | 37.8 % | 40.2 % | extracted (wake, glitch deck) | met |
+| powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | 7.08 us | 8.67 us | 8.71 us | extracted (sleep) | met |
+| powerup_runt (project row, R20) | >= 30 % | 40.4 % | 36.9 % | 39.3 % | extracted (sleep) | met |
+| testmode_count (project row) | <= 1 count | 0.26 | | | extracted + RTL in d_cosim (testmode) | met |
+| model_rise (project row) | 10 .. 60 % | 32.9 % | | | model | met |
+| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.336 | 7.591 | 7.673 | core alone | met |
+| core_settled (project row, gt_core.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.300 % | 0.058 % | 0.102 % | core alone | met |
+| macro_ratio (project row, gyrotrack_macro.toml): fCLK/fOSC of the drawn macro, 1 MHz set in the run, own code | 6.75 .. 8.25 | 7.355 | 7.603 | 7.681 | extracted (macro) | met |
+| macro_settled (project row, gyrotrack_macro.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.167 % | 0.003 % | 0.133 % | extracted (macro) | met |
+| macro area (reported) | - | 32271 um2 | | | layout (gyrotrack_macro.toml) | reported |
+| beh_failures (project row): behavioural view against the transistor figures | 0 | 0 | | | behavioural model (Icarus) | met |
 
-The trim bench searched codes 5, 6, 7 at tt (7.376, 7.762, 8.139), 7, 12, 13 at ss_cold (5.793,
-7.221, 7.551) and 7, 1, 2 at ff_hot (10.449, 7.157, 7.649), none clamped, and ran its 100 kHz cold
+The trim bench searched codes 5, 6, 7 at tt (7.357, 7.735, 8.160), 7, 12, 13 at ss_cold (5.784,
+7.262, 7.595) and 7, 1, 2 at ff_hot (10.400, 7.199, 7.687), none clamped, and ran its 100 kHz cold
 wake at its printed code (review R15). CLK edge into 150 fF over the clock bench's last canary
-cycles: rise 0.088 / 0.157 / 0.073 ns, fall 0.055 / 0.077 / 0.051 ns. The narrowest CLK pulse after
+cycles: rise 0.096 / 0.171 / 0.078 ns, fall 0.064 / 0.090 / 0.057 ns. glitch_peak under 1 marks a
+dip: over the 7 us after a 20 ns WAKE glitch no canary cycle reaches the settled fVCO, the fastest
+at 0.862 / 0.963 / 0.720 of it: the glitch stops the canary through its sleep gate for one cycle
+(signoff/pending, glitch_dip). The narrowest CLK pulse after
 a cold wake misses 40% of the settled period at ss_cold and ff_hot, in steady state (the start
 stops below balance and gives no narrower pulse).
 
@@ -148,8 +154,8 @@ capacitor of the extracted core placed on its own nets; it solves the balance by
 the code nearest 7.5 (clamped to 0..15), predicts the ratio at 1 MHz and at 100 kHz, and in the
 same run simulates the extracted core alone at that code with OSC from a 1 MHz source and IBP
 from a bench pmos diode at the corner's 1 MHz IREF (the core bench's deck). The core alone stands
-in for the whole generator: at tt and code 5 it reads 7.367 (the model bench's core run in the CI
-run at a955922) against the whole generator's 7.376 (trim bench, same run).
+in for the whole generator: at tt and code 5 it reads 7.342 (the model bench's core run in the CI
+run at 165242e) against the whole IP's 7.357 (trim bench, same run).
 
 **Period jitter is an estimate from .noise**, since ngspice has no periodic noise analysis and its
 devices are silent in transient: at the model's V_CTRL one VCO stage is held at the crossing of
@@ -160,15 +166,17 @@ low; one stage stands for the larger first and last ones, which puts it high.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code (model's choice) | 5 | 13 | 2 |
-| ratio at 1 MHz: model / extracted core alone | 7.429 / 7.367 | 7.646 / 7.557 | 7.723 / 7.668 |
-| V_CTRL at 1 MHz: model / core | 0.477 / 0.479 V | 0.515 / 0.519 V | 0.431 / 0.433 V |
-| ratio at 100 kHz, model (rise over 1 MHz) | 9.854 (+32.6%) | 10.039 (+31.3%) | 10.724 (+38.9%) |
-| V_CTRL at 100 kHz, model | 0.406 V | 0.443 V | 0.357 V |
-| period jitter of CLK, estimate from .noise | 247 ps | 240 ps | 220 ps |
+| code (model's choice) | 5 | 12 | 1 |
+| ratio at 1 MHz: model / extracted core alone | 7.402 / 7.342 | 7.338 / 7.246 | 7.251 / 7.183 |
+| V_CTRL at 1 MHz: model / core | 0.476 / 0.479 V | 0.514 / 0.518 V | 0.428 / 0.431 V |
+| ratio at 100 kHz, model (rise over 1 MHz) | 9.835 (+32.9%) | 9.659 (+31.6%) | 10.181 (+40.4%) |
+| V_CTRL at 100 kHz, model | 0.406 V | 0.441 V | 0.355 V |
+| period jitter of CLK, estimate from .noise | 248 ps | 252 ps | 234 ps |
 
-From the model bench in `.ci/run` on a fresh clone at a955922. At tt the rise the model predicts
-(32.6%) sits beside the trim bench's on transistors (31.8%, same run). Back-annotation matters: the same model on the schematic blocks alone missed the
+From the model bench in `.ci/run` on a fresh clone at 165242e. The model picks the code nearest
+7.5 by its own ratios, 12 at ss_cold and 1 at ff_hot, where the whole IP's trim bench picks 13 and
+2 from its transistor runs (the two lie either side of 7.5). At tt the rise the model predicts
+(32.9%) sits beside the trim bench's on transistors (31.7%, same run). Back-annotation matters: the same model on the schematic blocks alone missed the
 extracted core by 3.2% at tt, 4.5% at ss_cold and 5.8% at ff_hot (design notes, model).
 
 
@@ -284,18 +292,18 @@ state of R21 and has not been repeated on it.
 
 TRIM3..0 add 1, 2, 4 and 8 units to C_UP's base of 10 (C_DN is 6 units). On the drawn core each
 bit's plate also carries its wiring, so the weights are not exactly binary; every step rises at
-every corner. Ratio at a 1 MHz canary against code (model bench in the CI run at a955922,
+every corner. Ratio at a 1 MHz canary against code (model bench in the CI run at 165242e,
 back-annotated with the extracted core):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.113 | 5.643 | 6.041 | 6.479 | 6.913 | 7.429 | 7.818 | 8.238 | 8.553 | 9.064 | 9.442 | 9.858 | 10.233 | 10.725 | 11.095 | 11.497 |
-| ss_cold | 3.652 | 4.019 | 4.310 | 4.619 | 4.934 | 5.293 | 5.575 | 5.871 | 6.112 | 6.464 | 6.738 | 7.030 | 7.306 | 7.646 | 7.916 | 8.199 |
-| ff_hot | 6.553 | 7.226 | 7.723 | 8.281 | 8.824 | 9.492 | 9.980 | 10.516 | 10.878 | 11.533 | 11.996 | 12.522 | 12.974 | 13.609 | 14.062 | 14.569 |
+| tt | 5.134 | 5.660 | 6.059 | 6.495 | 6.887 | 7.402 | 7.789 | 8.207 | 8.647 | 9.156 | 9.526 | 9.939 | 10.289 | 10.777 | 11.135 | 11.536 |
+| ss_cold | 3.667 | 4.032 | 4.322 | 4.629 | 4.914 | 5.272 | 5.554 | 5.848 | 6.174 | 6.523 | 6.792 | 7.083 | 7.338 | 7.678 | 7.942 | 8.225 |
+| ff_hot | 6.586 | 7.251 | 7.759 | 8.310 | 8.788 | 9.457 | 9.964 | 10.506 | 10.997 | 11.651 | 12.103 | 12.623 | 13.043 | 13.678 | 14.120 | 14.628 |
 
-Steps run from +3.3% to +7.6% except 0 to 1 (+10.2..10.7%), whose bit carries about 5 fF of
+Steps run from +3.2% to +7.6% except 0 to 1 (+10.0..10.2%), whose bit carries about 5 fF of
 fixed wiring. The trim's room (how far every code's ratio may still move before an end code leaves
-the window): up 61 / 126 / 26% before code 0 passes 8.25, down 41 / 18 / 54% before code 15 falls
+the window): up 61 / 125 / 25% before code 0 passes 8.25, down 41 / 18 / 54% before code 15 falls
 below 6.75 at tt / ss_cold / ff_hot. The test mode's count is 64 x the ratio, so the tester picks the code
 whose count lies nearest 480.
 
@@ -310,11 +318,11 @@ synthesisable). The canary's period cannot come from IREF there: it is the param
 `+gyrotrack_corner=`) picks a corner's figures. CLK runs at the model's ratio for the TRIM code and
 canary rate: the balance of "Operation", solved by bisection, with f_VCO exponential in V_CTRL and
 each code's C_UP/C_DN and I_UP/C_DN fitted by tools/beh_table.py to the model and trim tables
-above (run a955922) into rtl/gyrotrack_beh_table.svh (tests/test_beh.py holds it equal to the
-generator's output and the Verilog's ratio to the Python model's): 7.429 at 1 MHz and 9.854 at
+above (run 165242e) into rtl/gyrotrack_beh_table.svh (tests/test_beh.py holds it equal to the
+generator's output and the Verilog's ratio to the Python model's): 7.402 at 1 MHz and 9.835 at
 100 kHz at tt, code 5. After a cold wake CLK's frequency rises exponentially from zero and comes
-within 10% of its final value after the wake bench's settle time (11.07 canary cycles at 1 MHz and
-10.9 at 100 kHz at tt, linear in log fOSC between); the duty is clock_duty's (48.3% at tt); WAKE
+within 10% of its final value after the wake bench's settle time (8.31 canary cycles at 1 MHz and
+9.08 at 100 kHz at tt, linear in log fOSC between); the duty is clock_duty's (48.6% at tt); WAKE
 falling lets the running CLK phase and the canary's high half finish, then both rest low; WAKE low
 for under 2 us restarts from the frequency held; OSCT is OSC AND TEST. VDD, VSS, IREF and IUPREF
 are not read. Not modelled: supply and temperature inside a corner, V_CTRL, the boost ripple
@@ -322,12 +330,13 @@ are not read. Not modelled: supply and temperature inside a corner, V_CTRL, the 
 later first edges (after 2.5..4 canary cycles of preset ramp; here within about one), a canary
 that changes rate while awake, power-up, sleep current, and the test mode (rtl/gt_testmode.sv).
 Its bench, benches/logic/tb_gyrotrack_beh.sv (`make beh_tb`, bench beh, row beh_failures),
-checks it against the transistor figures of run a955922: the settled ratio within 2% of
-ratio_1mhz at each corner's code and of 7.376 x 1.318 = 9.72 at 100 kHz (ratio_1mhz times
+checks it against the transistor figures of run 165242e: the settled ratio within 2% of
+ratio_1mhz at each corner's code and of 7.357 x 1.317 = 9.69 at 100 kHz (ratio_1mhz times
 ratio_rise: the manual gives no 100 kHz ratio on transistors itself), duty and settle times, the
 wake_fast and wake_slow limits, CLK low asleep, the stop within 1 us, no pulse under 40% of the
 period after settling or around a WAKE glitch, OSCT low with TEST low and at the canary's rate
-with TEST high; it printed checks = 25, failures = 0 (`make beh_tb` on branch beh at d1860c7).
+with TEST high; it printed checks = 25, failures = 0 (`make beh_tb` with the figures of 165242e,
+before the next CI run; beh_failures in that run read 0 on the figures of a955922).
 
 ## Curves
 
@@ -393,7 +402,7 @@ VSS line between them. Wires in the extraction (at 5541ccf): OSC 27.9 fF, VCO 8.
 
 ## Layout
 
-Areas (bounding boxes, signoff's area figures in the CI run at CIRUN1): the macro gyrotrack 32 271 um2
+Areas (bounding boxes, signoff's area figures in the CI run at 165242e): the macro gyrotrack 32 271 um2
 (282.2 x 114.3 um), gt_core 29 574 um2, gt_canary 688 um2 (58.2 x 11.8 um, its ring folded over
 two regions so that each ring node carries about 2 fF of wire), gt_buffer 154 um2 (15.4 x 10.0 um,
 the last stage 6 x 2.5 um nmos and 10 x 3.6 um pmos fingers, OUT on a 0.8 um strap), gt_oscout 46
