@@ -13,11 +13,11 @@
 //    code and I_UP/C_DN fitted by tools/beh_table.py to the model bench's figures in the
 //    datasheet (run 165242e), at the corner chosen by CORNER;
 //  - the start: after WAKE rises CLK's frequency rises EXPONENTIALLY from zero toward its final
-//    value, within 10% of it after the wake bench's settle time (11.07 canary cycles at 1 MHz and
-//    10.9 at 100 kHz at tt, linear in log fOSC between them); WAKE low for less than 2 us
+//    value, within 10% of it after the wake bench's settle time (8.31 canary cycles at 1 MHz and
+//    9.08 at 100 kHz at tt, run 165242e, linear in log fOSC between them); WAKE low for less than 2 us
 //    restarts from the frequency CLK had when it stopped; a TRIM change while awake moves toward
 //    the new code's value with the same time constant;
-//  - CLK's duty (clock_duty: 48.3% at tt); CLK low asleep; when WAKE falls CLK ends the phase it
+//  - CLK's duty (clock_duty: 48.6% at tt); CLK low asleep; when WAKE falls CLK ends the phase it
 //    is in and rests low (a high phase runs to its full width; WAKE low at any time in a low
 //    phase stops it there), so no runt; a WAKE pulse inside a high phase that ends before the
 //    high phase does stops nothing;
@@ -35,8 +35,9 @@
 // Parameters, each overridden for every instance by a plusarg:
 //   T_OSC_NS  canary period in ns, 1000 (1 MHz) .. 10000 (100 kHz), the specification's range;
 //             +gyrotrack_t_osc_ns=2500. Outside it the model stops the simulation ($fatal).
-//   CORNER    "tt", "ss_cold" or "ff_hot"; +gyrotrack_corner=ss_cold. At ss_cold the model's
-//             1 MHz code is 13, at ff_hot 2, at tt 5 (datasheet, trim).
+//   CORNER    "tt", "ss_cold" or "ff_hot"; +gyrotrack_corner=ss_cold. The trim bench's 1 MHz
+//             codes are 5 at tt, 13 at ss_cold and 2 at ff_hot (the model's own choice is 12 and
+//             1 there: the two codes lie either side of 7.5; datasheet, results and model).
 `timescale 1ns/1ps
 
 module gyrotrack #(
