@@ -22,9 +22,7 @@ def figures(d, vdd):
     fosc = m.frequency(oe, NCYC)
     if abs(fosc / 1e6 - 1) > 0.001:
         raise m.MeasureError(f"OSC at {fosc:.6g} Hz, not 1 MHz")
-    ratio, t0, t1 = m.mean_ratio(oe, ve, NCYC)
-    before = m.mean_ratio([e for e in oe if e <= t0], ve, NCYC)[0]
-    drift = abs(ratio / before - 1) * 100
+    ratio, drift, t0, t1 = m.settled_ratio(oe, ve, NCYC)
     return [("ratio", f"{ratio:.5f}"),
             ("drift_pct", f"{drift:.3f}"),
             ("vctrl_v", f"{m.mean_over(t, d['v(vctrl)'], t0, t1):.5f}"),

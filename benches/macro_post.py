@@ -18,10 +18,9 @@ def figures(d, vdd):
     fosc = m.frequency(oe, NCYC)
     if abs(fosc / 1e6 - 1) > 0.01:
         raise m.MeasureError(f"canary at {fosc:.5g} Hz, not 1 MHz within 1%")
-    ratio, t0, _ = m.mean_ratio(oe, ce, NCYC)
-    before = m.mean_ratio([e for e in oe if e <= t0], ce, NCYC)[0]
+    ratio, drift, _, _ = m.settled_ratio(oe, ce, NCYC)
     return [("ratio", f"{ratio:.5f}"),
-            ("drift_pct", f"{abs(ratio / before - 1) * 100:.3f}"),
+            ("drift_pct", f"{drift:.3f}"),
             ("fosc_mhz", f"{fosc / 1e6:.5f}")]
 
 

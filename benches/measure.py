@@ -141,6 +141,14 @@ def mean_ratio(osc_edges, vco_edges, ncycles):
     return sum(r for _, _, r in last) / ncycles, last[0][0], last[-1][1]
 
 
+def settled_ratio(osc_edges, edges, ncycles):
+    """mean_ratio over the last `ncycles` canary cycles, and how far it lies from the `ncycles`
+    before them in %: (ratio, drift_pct, t0, t1)."""
+    ratio, t0, t1 = mean_ratio(osc_edges, edges, ncycles)
+    before = mean_ratio([e for e in osc_edges if e <= t0], edges, ncycles)[0]
+    return ratio, abs(ratio / before - 1) * 100, t0, t1
+
+
 def frequency(edges, nperiods):
     """Mean frequency over the last `nperiods` whole periods between rising edges."""
     if len(edges) < nperiods + 1:

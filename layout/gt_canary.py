@@ -34,7 +34,7 @@ import math
 import os
 import sys
 import gdstk
-from prims import TRK, snap, Layout, read_subckts, flatten
+from prims import TRK, snap, Layout, read_subckts, flatten, offsets, row_base
 
 OUT = "build/gds/gt_canary.gds"
 FILES = ["cells/gt_canary.spice"]
@@ -152,17 +152,6 @@ def plan(us, d, terms):
                 units=us, d=d, rail=rail, bridge=None)
 
 
-def offsets(st):
-    xs, gs, xx = [], [], 0.0
-    for i, w in enumerate(st["ws"]):
-        xs.append(xx + w / 2)
-        xx += w
-        if i < len(st["Ls"]):
-            gs.append(xx + st["Ls"][i] / 2)
-            xx += st["Ls"][i]
-    return xs, gs, xx
-
-
 def where(st, net, strip=True):
     xs, gs, _ = offsets(st)
     if strip and net in st["chain"]:
@@ -268,13 +257,7 @@ def frame(lay, d, yc, x0, x1, kind, gaps):
     Y = lambda u: yc - d * u
     B = lambda layer, u0, u1, a=x0, b=x1: lay.box(layer, a, Y(u0), b, Y(u1))
     w = lay.wmax[d]
-    dev_imp, tap_imp = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    B("tap", w + 0.46, w + 0.80)
-    B(tap_imp, w + 0.335, w + 0.925)
-    B(dev_imp, -0.125, w + 0.335)
-    if kind == "p":
-        lay.box("nwell", x0 - 0.2, Y(-1.0), x1 + 0.2, Y(w + 0.98))
-    B("li", w + 0.545, w + 0.715)
+    row_base(lay, d, yc, x0, x1, kind)
     pieces, a = [], x0 - (0.2 if kind == "p" else 0)
     for g0, g1 in sorted(gaps):
         pieces.append((a, g0))

@@ -6,7 +6,8 @@
 import sys
 import gdstk
 from prims import (LAYER, TEXT, SD, SDI, GAP, PADX, TRK, TW, CU, snap, Layout,  # noqa: F401
-                   read_subckts, flatten, mos, stack_plan, stack, width, row_frame, mim_unit, column)
+                   read_subckts, flatten, mos, stack_plan, stack, width, row_frame, mim_unit, column,
+                   offsets)
 
 OUT = "build/gds/gt_core.gds"
 FILES = ["cells/gt_core.spice", "cells/gt_boost.spice", "cells/gt_discharge.spice", "cells/gt_vco.spice",
@@ -132,17 +133,6 @@ def core():
         ws = stack_plan(chain, Ls, Ws, contacted, towards)
         chain = [n if c else None for n, c in zip(chain, contacted)]
         return dict(chain=chain, gates=[t["pins"][1] for t in ts], Ls=Ls, Ws=Ws, ws=ws, names=ts)
-
-    def offsets(st):
-        """centre of each strip and gate from the diffusion's left edge"""
-        xs, gs, xx = [], [], 0.0
-        for i, w in enumerate(st["ws"]):
-            xs.append(xx + w / 2)
-            xx += w
-            if i < len(st["Ls"]):
-                gs.append(xx + st["Ls"][i] / 2)
-                xx += st["Ls"][i]
-        return xs, gs, xx
 
     arr = array_plan(caps)
     placed, stacks, ties, used, bounds, gaps = [], [], [], [], [], []

@@ -59,25 +59,24 @@ class Top:
         self.box("m3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
         self.box("m4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
-    def via12_array(self, x0, y0, x1, y1):
-        """via1s filling a met1/met2 overlap (0.15 square, 0.17 apart, 0.085 in from its edges)."""
-        self.box("m1", x0, y0, x1, y1)
-        self.box("m2", x0, y0, x1, y1)
-        nx, ny = int((x1 - x0 - 0.32) / 0.32) + 1, int((y1 - y0 - 0.32) / 0.32) + 1
+    def via_array(self, lower, via, upper, size, pitch, x0, y0, x1, y1):
+        """vias of one size filling the overlap of two metals, 0.085 in from its edges."""
+        self.box(lower, x0, y0, x1, y1)
+        self.box(upper, x0, y0, x1, y1)
+        nx = int((x1 - x0 - 0.17 - size) / pitch) + 1
+        ny = int((y1 - y0 - 0.17 - size) / pitch) + 1
         for i in range(nx):
             for j in range(ny):
-                x, y = x0 + 0.085 + i * 0.32, y0 + 0.085 + j * 0.32
-                self.box("via1", x, y, x + 0.15, y + 0.15)
+                x, y = x0 + 0.085 + i * pitch, y0 + 0.085 + j * pitch
+                self.box(via, x, y, x + size, y + size)
+
+    def via12_array(self, x0, y0, x1, y1):
+        """via1s in a met1/met2 overlap: 0.15 square, 0.17 apart."""
+        self.via_array("m1", "via1", "m2", 0.15, 0.32, x0, y0, x1, y1)
 
     def via23_array(self, x0, y0, x1, y1):
-        """via2s filling a met2/met3 overlap (0.2 square, 0.2 apart, 0.085 in from its edges)."""
-        self.box("m2", x0, y0, x1, y1)
-        self.box("m3", x0, y0, x1, y1)
-        nx, ny = int((x1 - x0 - 0.37) / 0.4) + 1, int((y1 - y0 - 0.37) / 0.4) + 1
-        for i in range(nx):
-            for j in range(ny):
-                x, y = x0 + 0.085 + i * 0.4, y0 + 0.085 + j * 0.4
-                self.box("via2", x, y, x + 0.2, y + 0.2)
+        """via2s in a met2/met3 overlap: 0.2 square, 0.2 apart."""
+        self.via_array("m2", "via2", "m3", 0.2, 0.4, x0, y0, x1, y1)
 
     def pin(self, name, x0, y0, x1, y1):
         """A port: met3 drawn, the same rectangle on the pin purpose, its label on both."""

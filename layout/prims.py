@@ -201,8 +201,8 @@ def width(L, nf):
     return 2 * SD + nf * L + (nf - 1) * SDI
 
 
-def row_frame(lay, d, yc, x0, x1, kind):
-    """Tap strip, rail, implants (and nwell for pfets) of one row from x0 to x1."""
+def row_base(lay, d, yc, x0, x1, kind):
+    """Tap strip with its li, implants (and nwell for pfets) of one row from x0 to x1."""
     Y = lambda u: yc - d * u
     B = lambda layer, u0, u1: lay.box(layer, x0, Y(u0), x1, Y(u1))
     w = lay.wmax[d]
@@ -213,7 +213,14 @@ def row_frame(lay, d, yc, x0, x1, kind):
     if kind == "p":
         lay.box("nwell", x0 - 0.2, Y(-1.0), x1 + 0.2, Y(w + 0.98))
     B("li", w + 0.545, w + 0.715)
-    B("m1", w + 0.40, w + 1.0)
+
+
+def row_frame(lay, d, yc, x0, x1, kind):
+    """Tap strip, rail, implants (and nwell for pfets) of one row from x0 to x1."""
+    Y = lambda u: yc - d * u
+    w = lay.wmax[d]
+    row_base(lay, d, yc, x0, x1, kind)
+    lay.box("m1", x0, Y(w + 0.40), x1, Y(w + 1.0))
     k = int((x1 - x0 - 0.4) / 0.36)
     for i in range(k + 1):
         xc = x0 + 0.2 + 0.085 + i * 0.36
@@ -248,3 +255,16 @@ def column(lay, x, y0, yt, vias):
     vias.append(x)
     lay.sq("via1", x, yt, 0.15)
     lay.box("m2", x - 0.16, yt - 0.13, x + 0.16, yt + 0.13)
+
+
+def offsets(st):
+    """A series stack's strip and gate centres from its diffusion's left edge, and its length:
+    st holds the strip widths ws and the gate lengths Ls."""
+    xs, gs, xx = [], [], 0.0
+    for i, w in enumerate(st["ws"]):
+        xs.append(xx + w / 2)
+        xx += w
+        if i < len(st["Ls"]):
+            gs.append(xx + st["Ls"][i] / 2)
+            xx += st["Ls"][i]
+    return xs, gs, xx
