@@ -335,8 +335,8 @@ ratio_1mhz at each corner's code and of 7.357 x 1.317 = 9.69 at 100 kHz (ratio_1
 ratio_rise: the manual gives no 100 kHz ratio on transistors itself), duty and settle times, the
 wake_fast and wake_slow limits, CLK low asleep, the stop within 1 us, no pulse under 40% of the
 period after settling or around a WAKE glitch, OSCT low with TEST low and at the canary's rate
-with TEST high; it printed checks = 25, failures = 0 (`make beh_tb` with the figures of 165242e,
-before the next CI run; beh_failures in that run read 0 on the figures of a955922).
+with TEST high; it printed checks = 25, failures = 0 on the figures of 165242e (beh_failures 0 in
+the fresh-clone CI run at 8a93b30).
 
 ## Curves
 

@@ -416,6 +416,7 @@ abut on their rails; gt_buffer's fingers are at most 2.5 um (n) and 3.6 um (p), 
    0.329 / 0.286 ns, supply current 4.50 / 4.18 uA. The wire adds about 24 fF of switched
    capacitance (OUT 10.1, n3 8.7, n2 3.6, n1 1.4, IN 0.8 fF), 0.33 uA at 7.5 MHz, on top of the
    4.18 uA that already misses the 4 uA budget (pending crossings_budgets).
+
 ## Layout of the canary (layout/gt_canary.py)
 
 Figures from `signoff extract` on a scratch configuration and one ngspice run each at tt, 1.8 V,
