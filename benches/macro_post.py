@@ -1,6 +1,4 @@
-"""macro bench figures: ratio fCLK/fOSC of the drawn whole IP over its last 10 canary cycles at the
-corner's trim code, drift_pct against the 10 before them (row macro_settled), and the canary's
-frequency (1 MHz within 1%, set in the run)."""
+"""macro bench: the drawn whole IP's ratio at the corner's code, settled and at 1 MHz."""
 import os
 import sys
 

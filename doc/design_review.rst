@@ -232,7 +232,9 @@ from its matched extraction and the other blocks as hand-written netlists.
        10.9 / 9.1 / 12.8 canary cycles at 100 kHz (wake_fast <= 20 us, wake_slow <= 20 cycles);
        the largest per-cycle fVCO 1.007 / 1.007 / 1.007 of its final value, the worse of the two
        rates (wake_peak <= 1.2); the narrowest CLK pulse 39.9 / 35.9 / 39.3% of the settled period
-       (wake_runt >= 30%), in steady state, not in the start. Met.
+       (wake_runt >= 30%), in steady state, not in the start. Met. On the drawn macro (fresh-clone
+       ``.ci/run`` at 165242e, every figure equal at 0a5e184): 8.31 / 9.55 / 11.13 us, 9.1 / 8.3 /
+       10.9 cycles, 1.007 / 1.006 / 1.010, 40.1 / 35.0 / 39.1%. Met.
    * - R18
      - The I_UP kick pulled the mirror's diode down until the canary's first high phase, so I_UP
        ran at a fifth of the kick's microamps and lifted VCTRL 36..84 mV before the first boost.
@@ -261,6 +263,10 @@ from its matched extraction and the other blocks as hand-written netlists.
        and the cold wake after it gives R17's figures. Met, after two repairs the first fresh-clone
        run (fac3592: 1.29 / 1.35, 27.6% at ff_hot) called for: the kick removed, and the boost's
        phases taken from OSC alone (a glitch inside OSC's high phase had started a second share).
+       On the drawn macro (CI at 165242e): glitch_peak 0.956 / 1.006 / 0.992, glitch_runt 44.7 /
+       37.8 / 40.2%. Met; the 10 and 20 ns glitches stop the canary for one cycle and the clock
+       runs slow for about 7 cycles after them, down to 0.720 of its settled rate at ff_hot (pending
+       observation glitch_dip: no row bounds a dip).
    * - R20
      - Power-up with WAKE high left the assist's flags set, so the clock settled 38..69 us after
        VDD reached 90%; XQR2 at L = 0.15 was off asleep with VDD across it.
@@ -270,7 +276,8 @@ from its matched extraction and the other blocks as hand-written netlists.
        (powerup_settle, powerup_runt)
      - The same run, sleep bench: within 10% 8.8 / 9.5 / 10.2 us after VDD reached 90%
        (powerup_settle <= 30 us), the narrowest CLK pulse 40.9 / 37.2 / 39.2% of the settled period
-       (powerup_runt >= 30%). Met.
+       (powerup_runt >= 30%). Met. On the drawn macro (CI at 165242e): 7.08 / 8.67 / 8.71 us and
+       40.4 / 36.9 / 39.3%. Met.
    * - R21
      - Test mode: START held the datasheet's two canary periods with the canary a little slow can
        be seen on one OSCT edge only; the SCK side's copy of START from OSCT (the second

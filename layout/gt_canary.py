@@ -34,7 +34,7 @@ import math
 import os
 import sys
 import gdstk
-from prims import TRK, snap, Layout, read_subckts, flatten, offsets, row_base
+from prims import TRK, snap, Layout, read_subckts, flatten, offsets, row_base, stack_strips
 
 OUT = "build/gds/gt_canary.gds"
 FILES = ["cells/gt_canary.spice"]
@@ -179,29 +179,12 @@ def draw_stack(lay, x, yc, st, m1, terms_out, region):
     box = lambda x0, u0, x1, u1: (min(x0, x1), min(Y(u0), Y(u1)), max(x0, x1), max(Y(u0), Y(u1)))
     B = lambda layer, x0, u0, x1, u1: lay.box(layer, x0, Y(u0), x1, Y(u1))
     Ls, Ws, ws, chain = st["Ls"], st["Ws"], st["ws"], st["chain"]
-    xx, xs, gx = x, [], []
-    for i, w in enumerate(ws):
-        xs.append((xx, xx + w))
-        xx += w
-        if i < len(Ls):
-            gx.append(xx)
-            xx += Ls[i]
-    for i, (a, b) in enumerate(xs):
-        nb = [Ws[j] for j in (i - 1, i) if 0 <= j < len(Ls)]
-        lo, hi = min(nb), max(nb)
-        B("diff", a, 0, b, lo)
-        if hi > lo:
-            nar = i - 1 if Ws[i - 1] == lo else i
-            if len(nb) == 1:
-                B("diff", a, 0, b, hi)
-            elif nar == i - 1:
-                B("diff", a + 0.11, 0, b, hi)
-            else:
-                B("diff", a, 0, b - 0.11, hi)
+    strips, gx, xx = stack_strips(lay, x, yc, d, Ls, Ws, ws)
+    for i, (a, b, lo, hi, nb) in enumerate(strips):
         if not st["cont"][i]:
             continue
         xc = (a + b) / 2
-        us = contacts(lo if len(nb) == 2 else hi)
+        us = contacts(lo if nb == 2 else hi)
         for u in us:
             lay.sq("licon", xc, Y(u), 0.17)
             lay.sq("mcon", xc, Y(u), 0.17)

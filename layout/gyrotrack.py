@@ -1,13 +1,5 @@
-# gyrotrack layout: the whole IP as one macro. The loop core (layout/gt_core.py) as drawn; over
-# its left part, clear of the C_UP/C_DN array, one row of blocks on shared rails: the canary, then
-# the output buffer mirrored so that its input faces the core's VCO track; the test-clock gate
-# over its right part, beside OSC. Power: VSS on a met3 spine at the left edge (the core's n rail
-# and the block row's VSS rail), VDD on a met1 spine beside it (the core's VDD bus and the block
-# row's VDD line). Signals: met2 stubs out of the blocks' sides, met3 columns (the core's ports are
-# landed on from above, where no met3 of the core lies), and met4 tracks in a corridor over
-# everything. Every port is a met3 pin at the macro's edge: the signals at the top, VDD at the
-# left, VSS at the bottom.
-# Run from the project's root: python3 layout/gyrotrack.py (writes build/gds/gyrotrack.gds).
+# gyrotrack: the core, a block row over its left part (canary, mirrored buffer), the test-clock
+# gate over its right part; met3 pins at the edges. Run from the project's root.
 import math
 import os
 import sys
@@ -123,8 +115,8 @@ def build():
     (cx0, cy0), (cx1, cy1) = core.cell.bounding_box()
 
     def land(net, lo=None, hi=None):
-        """A point on one of the core's met2 tracks of this net with no core met3 above it: x
-        between lo and hi if given, else the track's end farthest from the array."""
+        """A point on one of the core's met2 tracks of this net with no core met3 above it, x
+        between lo and hi if given: a track's right end left of the array, its left end right of it."""
         ax0, ax1 = core.array_x
         for (ri, n), (x0, x1, y) in sorted(core.tracks.items()):
             if n != net:
@@ -139,7 +131,7 @@ def build():
             if b < ax0 - 1.0:
                 return snap(b), y
             if a > ax1 + 1.0:
-                return snap(a if lo is None else a), y
+                return snap(a), y
         sys.exit(f"no place to land on the core's {net} clear of its array")
 
     # the block row
@@ -181,7 +173,7 @@ def build():
     def stub(p, dx):
         """met2 from a block's side pin dx outward; returns the column's landing point."""
         x, y = p
-        top.box("m2", min(x, x + dx) - 0.0, y - 0.16, max(x, x + dx), y + 0.16)
+        top.box("m2", min(x, x + dx), y - 0.16, max(x, x + dx), y + 0.16)
         return (snap(x + dx), y)
 
     def column(net, x, y0, y1, w=W3, landed=True):
@@ -214,7 +206,6 @@ def build():
     # beyond the bias's, whose track lies above OSC's
     x, y = stub(cp["OSC"], 4.5)
     column("OSC", x, y, corridor["OSC"] + 0.2)
-    osc_x = x
     ox, oy = land("OSC")
     column("OSC", ox, oy, corridor["OSC"] + 0.2)
     top.box("m2", ox, op["OSC"][1] - 0.16, op["OSC"][0], op["OSC"][1] + 0.16)
@@ -222,7 +213,6 @@ def build():
     # IBP: the canary's pmos bias to the core's start preset
     x, y = stub(cp["PB"], 1.5)
     column("IBP", x, y, corridor["IBP"] + 0.2)
-    ibp_x = x
     bx, by = land("IBP")
     column("IBP", bx, by, corridor["IBP"] + 0.2)
     # VCO: the core's track up to the mirrored buffer's input
@@ -278,9 +268,6 @@ def build():
     top.box("m4", VSS_X - 1.0, shield - 0.2, VSS_X + 1.0, shield + 0.5)
     top.pin("VSS", VSS_X - 1.0, cy0, VSS_X + 1.0, cy0 + 1.0)                 # at the bottom
     assert set(pins) | {"VDD", "VSS"} == set(PORTS), set(PORTS) ^ set(pins)
-    for c in (can, buf, osc):
-        assert c.name in ("gt_canary", "gt_buffer", "gt_oscout")
-    del osc_x, ibp_x
     return top, [core.cell, can, buf, osc]
 
 

@@ -140,10 +140,10 @@ def stack_plan(chain, Ls, Ws, contacted, towards):
     return ws
 
 
-def stack(lay, x, yc, d, chain, gates, Ls, Ws, ws, rail):
-    """Series devices on one diffusion, diffusion left edge at x: strips of widths ws between gates
-    of lengths Ls and widths Ws; each gate has its pad above itself on the channel side, the
-    uncontacted strips (inner nodes) none. Returns the columns (x, y, net)."""
+def stack_strips(lay, x, yc, d, Ls, Ws, ws):
+    """A series stack's strip diffusion, left edge at x: each strip as wide as its narrower gate,
+    the wider part 0.11 from the narrower gate. Returns the strips (x0, x1, narrow, wide, gates
+    beside it), the gates' left edges and the stack's right end."""
     Y = lambda u: yc - d * u
     B = lambda layer, x0, u0, x1, u1: lay.box(layer, x0, Y(u0), x1, Y(u1))
     xx, xs, gx = x, [], []
@@ -153,12 +153,12 @@ def stack(lay, x, yc, d, chain, gates, Ls, Ws, ws, rail):
         if i < len(Ls):
             gx.append(xx)
             xx += Ls[i]
-    cols = []
-    for i, (a, b) in enumerate(xs):           # strips
+    strips = []
+    for i, (a, b) in enumerate(xs):
         nb = [Ws[j] for j in (i - 1, i) if 0 <= j < len(Ls)]
         lo, hi = min(nb), max(nb)
         B("diff", a, 0, b, lo)
-        if hi > lo:                            # the wider part stays 0.11 from the narrower gate
+        if hi > lo:
             nar = i - 1 if Ws[i - 1] == lo else i
             if len(nb) == 1:
                 B("diff", a, 0, b, hi)
@@ -166,6 +166,19 @@ def stack(lay, x, yc, d, chain, gates, Ls, Ws, ws, rail):
                 B("diff", a + 0.11, 0, b, hi)
             else:
                 B("diff", a, 0, b - 0.11, hi)
+        strips.append((a, b, lo, hi, len(nb)))
+    return strips, gx, xx
+
+
+def stack(lay, x, yc, d, chain, gates, Ls, Ws, ws, rail):
+    """Series devices on one diffusion, diffusion left edge at x: strips of widths ws between gates
+    of lengths Ls and widths Ws; each gate has its pad above itself on the channel side, the
+    uncontacted strips (inner nodes) none. Returns the columns (x, y, net)."""
+    Y = lambda u: yc - d * u
+    B = lambda layer, x0, u0, x1, u1: lay.box(layer, x0, Y(u0), x1, Y(u1))
+    strips, gx, _ = stack_strips(lay, x, yc, d, Ls, Ws, ws)
+    cols = []
+    for i, (a, b, lo, hi, _) in enumerate(strips):
         if chain[i] is None:
             continue
         xc = (a + b) / 2

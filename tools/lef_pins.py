@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""The macro's pin table for the datasheet, from its LEF (build/lef/gyrotrack.lef, written by Magic
-from the GDS by `make lef`): each pin's direction as the schematic uses it, layer and rectangle in
-the LEF's coordinates (origin at the macro's lower left), and the macro's size. Prints markdown.
-Usage: python3 tools/lef_pins.py [LEF]"""
+"""The datasheet's pin table from the macro's LEF: python3 tools/lef_pins.py [LEF]"""
 import re
 import sys
 
