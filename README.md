@@ -63,10 +63,10 @@ Figures from `bash .ci/run` on a fresh clone of main at commit 165242e (2026-12-
 UTC, empty HOME, shared/ copied beside the clone; exit 0, 30.3 minutes, 133 CPU-minutes):
 `signoff run signoff/gt_core.toml` ended SIGNOFF PASS, `signoff run signoff/gyrotrack.toml`
 SIGNOFF OPEN (only wake_min_pulse open, on signoff/pending) and `signoff run
-signoff/gyrotrack_macro.toml` SIGNOFF PASS. A second fresh-clone run at 8a93b30 (the behavioural
-view refitted to these figures, repeated code mended with every GDS unchanged) ended with the same
-three verdicts and every figure equal (exit 0, 31.3 minutes, 136.2 CPU-minutes); the commits after
-8a93b30 change documents only. Corners: tt (1.8 V, 27 C), ss_cold
+signoff/gyrotrack_macro.toml` SIGNOFF PASS. Later fresh-clone runs, after the behavioural view
+was refitted to these figures and repeated code was mended with every GDS unchanged, ended with the
+same three verdicts and every figure equal: at 8a93b30 (31.3 minutes, 136.2 CPU-minutes) and at
+79ff235 (33.0 minutes, 145.7 CPU-minutes); the commits after 79ff235 change documents only. Corners: tt (1.8 V, 27 C), ss_cold
 (ss, 1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Every whole-generator
 bench finds its corner's trim code in its own run, as a tester would (two steps from code 5), and
 measures there: codes 5 / 13 / 2. Sources:

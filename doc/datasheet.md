@@ -336,7 +336,7 @@ ratio_rise: the manual gives no 100 kHz ratio on transistors itself), duty and s
 wake_fast and wake_slow limits, CLK low asleep, the stop within 1 us, no pulse under 40% of the
 period after settling or around a WAKE glitch, OSCT low with TEST low and at the canary's rate
 with TEST high; it printed checks = 25, failures = 0 on the figures of 165242e (beh_failures 0 in
-the fresh-clone CI run at 8a93b30).
+the fresh-clone CI runs at 8a93b30 and 79ff235).
 
 ## Curves
 
