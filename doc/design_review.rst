@@ -299,6 +299,13 @@ from its matched extraction and the other blocks as hand-written netlists.
        testmode_window63 still applies and gives 36 failures. ``make flow`` at 8684c2e: 0
        violations, slack 1.085 ns slow and 0.218 ns fast under the 5% derate. The testmode bench
        (whole generator, d_cosim) was not rerun on the new RTL. Met in the logic bench.
+   * - R22
+     - A code picked once and held over supply and temperature can leave 7.5 +- 10%; no document
+       said so.
+     - minor
+     - Datasheet and README: pick the code at the supply and temperature of use.
+     - none (documents only)
+     - Not measured.
 
 Planted faults
 --------------

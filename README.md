@@ -22,10 +22,11 @@ A start-up preset (gt_start) lifts VCTRL from a cold sleep to a few tens of mV u
 of the canary rate in use, set by the same IREF that sets the canary, so the clock comes within
 10% of its final rate in a dozen canary cycles at 100 kHz as at 1 MHz without running past it,
 and a WAKE glitch or a supply ramp leaves nothing armed; asleep the IP opens its reference pins
-and every node rests at a rail. A production test mode in SystemVerilog (gt_testmode) counts CLK over 64 canary cycles and shifts
-the count out, so that a tester can pick the trim code; a Python model of the balance, fed from
-block runs at each corner, predicts the ratio at 1 MHz and 100 kHz, the mismatch spread after trim
-and an estimate of period jitter.
+and every node rests at a rail. A production test mode in SystemVerilog (gt_testmode) counts CLK
+over 64 canary cycles and shifts the count out, so that a tester can pick the trim code at the
+supply and temperature of use; a Python model of the balance, fed from block runs at each corner,
+predicts the ratio at 1 MHz and 100 kHz, the mismatch spread after trim and an estimate of period
+jitter.
 
 ## Block diagram
 

@@ -250,7 +250,7 @@ SCK has run since the reset). A LOAD over fewer edges shifts an all-zero frame.
   OSCT edge saw for three OSCT edges; with the canary 20% slow a START 4.01 us after such a
   one fell restarted the window (logic bench).
 - After each code change, wait for the loop to settle before the next START. The code to pick is
-  the one whose COUNT lies nearest 480.
+  the one whose COUNT lies nearest 480 at the supply and temperature at which the part will run.
 
 **Verification.** The self-checking bench (benches/logic/tb_testmode.sv, Icarus, around a model of
 the ratio with asynchronous clocks, LOAD over five SCK edges) makes 162 checks (`make logic_tb` at
@@ -305,7 +305,10 @@ Steps run from +3.2% to +7.6% except 0 to 1 (+10.0..10.2%), whose bit carries ab
 fixed wiring. The trim's room (how far every code's ratio may still move before an end code leaves
 the window): up 61 / 125 / 25% before code 0 passes 8.25, down 41 / 18 / 54% before code 15 falls
 below 6.75 at tt / ss_cold / ff_hot. The test mode's count is 64 x the ratio, so the tester picks the code
-whose count lies nearest 480.
+whose count lies nearest 480. A code holds the ratio within 7.5 +- 10% only at the supply and
+temperature at which it was picked. With a held code the ratio moves with supply and temperature
+and can leave that window at either end of the supply range. The code must therefore be picked at
+the supply and temperature of use.
 
 
 ## Behavioural view

@@ -734,6 +734,14 @@ signoff/gyrotrack_macro.toml --only drc,lvs`; what went wrong was access and cou
    with that cause. The same bench after the fix, in a folder with capitals: VALID 1, count 472
    against 472.62 (count_error 0.62), window_drift_pct 0.058, 640 CPU-s. signoff's own folders
    (build/signoff/...) are lower case, so the runs of notes 6 and 12 were not touched.
+14. **The documents did not say that a trim code holds only where it was picked.** Every bench
+   picks its code in its own corner's run, so none holds a code across supply and temperature, and
+   the README and datasheet gave the tester's pick with no condition. A user trimming once at
+   production test and keeping that code over the supply and temperature range can see the ratio
+   leave 7.5 +- 10%. Cause: the balance carries VDD - VCTRL, and VCTRL's subthreshold point moves
+   with temperature, so the ratio at a held code follows both. Fix, in the documents only: the
+   datasheet's Trim section and test mode sequence and the README say that the code is picked at
+   the supply and temperature of use. No run of the project measures a held code's drift.
 
 ## Datasheet plots (make plots)
 
