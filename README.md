@@ -234,3 +234,9 @@ the macro's extraction; macro is signoff/gyrotrack_macro.toml's own bench:
 The whole `.ci/run` took 30.3 minutes of wall time and 133.0 CPU-minutes (user + sys of the
 script and its children, bash's `times`: 131m25s + 1m33s), against 45 minutes and 180 CPU-minutes
 on eight cores.
+
+A later fresh-clone run at bb8cb9c (documents changed only), on a machine where the core bench at
+tt run alone (`signoff sim signoff/gt_core.toml core --corner tt`) took 3.5 minutes against 1.3 in
+the run above, gave every figure equal and the same verdicts but took 104.3 minutes of wall time and 433.1 CPU-minutes (430m01s + 3m08s), over that budget; its
+testmode run took 49.9 minutes against the 50-minute time-out. Simulated time has not been cut
+for it.
