@@ -237,6 +237,6 @@ on eight cores.
 
 A later fresh-clone run at bb8cb9c (documents changed only), on a machine where the core bench at
 tt run alone (`signoff sim signoff/gt_core.toml core --corner tt`) took 3.5 minutes against 1.3 in
-the run above, gave every figure equal and the same verdicts but took 104.3 minutes of wall time and 433.1 CPU-minutes (430m01s + 3m08s), over that budget; its
-testmode run took 49.9 minutes against the 50-minute time-out. Simulated time has not been cut
-for it.
+the run above, gave every figure equal and the same verdicts but took 104.3 minutes of wall time
+and 433.1 CPU-minutes (430m01s + 3m08s), over that budget; its testmode run took 49.9 minutes
+against the 50-minute time-out. Simulated time has not been cut for it.
