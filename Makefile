@@ -18,7 +18,7 @@ PY ?= python3
 
 # The Python packages that the project's scripts import (from PyPI).
 pydeps:
-	$(PY) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk
+	$(PY) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk klayout
 
 run: pydeps extract
 	signoff sim $(CONFIG) clock --corner tt

@@ -352,3 +352,9 @@ deliberate test bug. Each was caught in the signoff runs at 39637b8 (gyrotrack.t
      - logic_bench (logic_tb failures)
      - the counts at 6.75, 7.5 and 8.25 fall by about one ratio's worth of edges (425, 473, 520
        against 432, 480, 528 +- 1): failures 12 on a patched copy
+   * - implant_flush_tap
+     - every row's tap as long as its implant, flush with it at the row's ends
+     - tools/implants.py (psd.5a); tests/test_implants.py applies the patch to a copy of layout/,
+       not signoff
+     - gt_buffer's n row ends on the block's edges with no psdm past its tap: two misses of psd.5a
+       (``make test``)

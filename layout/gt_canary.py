@@ -34,7 +34,7 @@ import math
 import os
 import sys
 import gdstk
-from prims import TRK, snap, Layout, read_subckts, flatten, offsets, row_base, stack_strips
+from prims import TRK, snap, Layout, read_subckts, flatten, offsets, row_base, stack_strips, tap_contacts
 
 OUT = "build/gds/gt_canary.gds"
 FILES = ["cells/gt_canary.spice"]
@@ -249,11 +249,7 @@ def frame(lay, d, yc, x0, x1, kind, gaps):
     for a, b in pieces:
         if b - a > 0.3:
             B("m1", w + 0.40, w + 1.0, a, b)
-    k = int((x1 - x0 - 0.4) / 0.36)
-    for i in range(k + 1):
-        xc = x0 + 0.2 + 0.085 + i * 0.36
-        if xc + 0.085 > x1 - 0.12:
-            break
+    for xc in tap_contacts(x0, x1):
         lay.sq("licon", xc, Y(w + 0.63), 0.17)
         if all(xc + 0.085 + 0.03 < g0 or xc - 0.085 - 0.03 > g1 for g0, g1 in gaps) and \
                 any(a + 0.115 <= xc <= b - 0.115 for a, b in pieces):

@@ -3,7 +3,7 @@
 PY ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout lef
+.PHONY: layout lef implants
 
 layout:
 	$(PY) -m pip install --quiet --disable-pip-version-check gdstk
@@ -13,9 +13,16 @@ layout:
 	$(PY) layout/gt_oscout.py
 	$(PY) layout/gyrotrack.py
 
+# nsd.5a and psd.5a, implant around diffusion and tap, which the sign-off's KLayout deck does not
+# hold: each block's GDS and the whole IP's (tools/implants.py); any miss stops the build
+GDS := gt_core gt_canary gt_buffer gt_oscout gyrotrack
+implants: layout
+	$(PY) -m pip install --quiet --disable-pip-version-check klayout
+	$(PY) tools/implants.py $(GDS:%=build/gds/%.gds)
+
 # the macro's abstract: pins from the top cell's pin shapes (met3, 70/16), every layer under
 # them hidden as obstruction (-hide)
-lef: layout
+lef: layout implants
 	@mkdir -p build/lef
 	@rm -f build/lef/gyrotrack.lef
 	cd build/lef && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/lef.tcl > magic.log 2>&1 \

@@ -19,6 +19,7 @@ PADX = -0.315      # gate contact column, left of the diffusion
 TRK = 0.46         # met2 track pitch
 TW = 0.26          # met2 track width (0.20 apart), as the via1 pads across
 CU = 2.0           # MIM unit
+TAP_IN = 0.125     # a row's tap strip inside its implant's ends (nsd.5a, psd.5a)
 
 
 def snap(v):
@@ -220,12 +221,24 @@ def row_base(lay, d, yc, x0, x1, kind):
     B = lambda layer, u0, u1: lay.box(layer, x0, Y(u0), x1, Y(u1))
     w = lay.wmax[d]
     dev_imp, tap_imp = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    B("tap", w + 0.46, w + 0.80)
+    # the tap TAP_IN inside its implant at the ends too (nsd.5a, psd.5a), so that the implant
+    # need not pass the row's ends, which lie on the block's edges for the n rows of gt_canary,
+    # gt_buffer and gt_oscout
+    lay.box("tap", x0 + TAP_IN, Y(w + 0.46), x1 - TAP_IN, Y(w + 0.80))
     B(tap_imp, w + 0.335, w + 0.925)
     B(dev_imp, -0.125, w + 0.335)
     if kind == "p":
         lay.box("nwell", x0 - 0.2, Y(-1.0), x1 + 0.2, Y(w + 0.98))
     B("li", w + 0.545, w + 0.715)
+
+
+def tap_contacts(x0, x1):
+    """Centres of a row's tap licons, 0.36 apart: each 0.12 inside the tap's ends (licon.7)."""
+    xs, xc = [], x0 + TAP_IN + 0.12 + 0.085
+    while xc + 0.085 <= x1 - TAP_IN - 0.12 + 1e-9:
+        xs.append(snap(xc))
+        xc += 0.36
+    return xs
 
 
 def row_frame(lay, d, yc, x0, x1, kind):
@@ -234,11 +247,7 @@ def row_frame(lay, d, yc, x0, x1, kind):
     w = lay.wmax[d]
     row_base(lay, d, yc, x0, x1, kind)
     lay.box("m1", x0, Y(w + 0.40), x1, Y(w + 1.0))
-    k = int((x1 - x0 - 0.4) / 0.36)
-    for i in range(k + 1):
-        xc = x0 + 0.2 + 0.085 + i * 0.36
-        if xc + 0.085 > x1 - 0.12:
-            break
+    for xc in tap_contacts(x0, x1):
         lay.sq("licon", xc, Y(w + 0.63), 0.17)
         lay.sq("mcon", xc, Y(w + 0.63), 0.17)
 

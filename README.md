@@ -182,13 +182,18 @@ with the planted faults) and signoff/gyrotrack_macro.toml (the macro and each bl
 in both decks, LVS, extraction, the LEF, its own rows, kind analog); the last line of each is its
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean
 that every failure stands on signoff/pending, the list of what is not met or not built yet.
+Two rules of the kit that the sign-off's KLayout deck does not hold, nsd.5a and psd.5a (nsdm and
+psdm 0.125 um around diffusion and tap, but across a butting edge), are checked by
+tools/implants.py on every block's GDS and the whole IP's in `make extract`, so in CI before the
+sign-off; a miss stops it. `make test` plants a tap drawn flush with its implant
+(tests/faults/implant_flush_tap.patch, on a copy of layout/) and expects two misses in gt_buffer.
 
 Tools: `signoff`, ngspice 45 (with its d_cosim Icarus shim), Magic and netgen (through signoff),
 the SKY130 kit under `$PDK_ROOT` (sky130A), Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD
 with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), KLayout (the flow's DRC;
 its Python module under `$PYTHON_EXE` for the layout picture), GNU make and patch, Python 3; the
-make targets install the Python packages the project imports (numpy, matplotlib, pytest, gdstk)
-with pip first.
+make targets install the Python packages the project imports (numpy, matplotlib, pytest, gdstk,
+klayout) with pip first.
 
 ## Layout of the repository
 
@@ -202,7 +207,7 @@ with pip first.
 | benches/ | plain ngspice decks (vco, clock, sleep, core, macro, canary, buffer), their fixture and post scripts, and ctl/ the control-language snippets they include (vectors, IREF calibration runs, an IREF correction inside a run, the tester's trim step); the command benches trim, wake (its figures in wake_post.py), mismatch, model and testmode, the block decks they share (blocks.py) and the measurement code (measure.py); logic/ the test mode's benches; plots/ the decks of make plots |
 | signoff/ | gyrotrack.toml, gt_core.toml and gyrotrack_macro.toml (the configurations), gyrotrack.limits.toml (the locked specification rows, copied unchanged), pending |
 | crossings/ | crossings.toml: the block benches at the crossings (outside CI) |
-| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), plot_start.py (the cold wakes at 1 MHz and 100 kHz), crossings.mk and crossings_table.py, cpu_table.py (each bench run's time, printed by CI), beh_table.py (the behavioural view's figures from the datasheet), lef_pins.py (the datasheet's pin table from the macro's LEF) |
+| tools/ | header.py, sweep_devices.py (sizing tables), plots.py with plot_wake.py and plot_layout.py (make plots), plot_start.py (the cold wakes at 1 MHz and 100 kHz), crossings.mk and crossings_table.py, cpu_table.py (each bench run's time, printed by CI), beh_table.py (the behavioural view's figures from the datasheet), lef_pins.py (the datasheet's pin table from the macro's LEF), implants.py (nsd.5a and psd.5a on the drawn GDS) |
 | tests/ | pytest tests of the project's own code; tests/cases/ inputs written here; tests/faults/ the planted faults |
 | doc/ | datasheet.md (reference manual), design_review.rst (review findings, their tests and results; the planted faults), design_notes.md (failures met), crossings.md, plots/ |
 

@@ -10,7 +10,8 @@ canary cycles so that a tester can pick the trim code.
 The whole IP is drawn as one macro, gyrotrack (layout/gyrotrack.py; "Macro" below): the loop core
 (boost cell, discharge cell, VCO and start preset: gt_core, layout/gt_core.py), the canary, the
 output buffer and the test output gate, each by its own script, placed and routed in one top cell,
-checked in both DRC decks and in Magic and netgen, and simulated as its extraction (capacitance
+checked in both DRC decks and in Magic and netgen (the kit's implant enclosures nsd.5a and psd.5a,
+which the KLayout deck lacks, by tools/implants.py), and simulated as its extraction (capacitance
 only) in every whole-generator bench; the test mode is RTL taken through the kit's stock OpenROAD
 flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run`
 on a fresh clone of main at commit 165242e (2026-12-22 from 01:05 UTC: `signoff run` on
@@ -420,7 +421,7 @@ common-centroid by index (each group symmetric about B0); in microns the columns
 wide as their tracks, so the centroids lie off B0's centre in x by B2 +1.20, B3 +1.60, X +0.80 and
 Y +0.27 um, B0 and B1 0, every group 0 in y (printed by the layout script on each build, held
 within 2 um; review R16). Checked by signoff (KLayout's and Magic's DRC decks, Magic and netgen
-LVS, capacitance extraction). Its wiring lowers the ratio at a given code against the schematic
+LVS, capacitance extraction), and for nsd.5a and psd.5a by tools/implants.py. Its wiring lowers the ratio at a given code against the schematic
 (X carries about 22.6 fF of wire against the plan's 3.8 fF); the trim takes it up.
 
 

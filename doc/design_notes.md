@@ -484,6 +484,15 @@ signoff/gyrotrack_macro.toml --only drc,lvs`; what went wrong was access and cou
    macro's extraction OSC carries 27.9 fF in all (the core's OSC wiring, its corridor and the
    columns), VCO 8.9 fF, CLK 13.7 fF, IBP 58.2 fF with the VSS line beside it (`make extract` at
    5541ccf).
+5. **Every row's tap ended flush with its implant** at the row's ends, 0 of nsd.5a's and psd.5a's
+   0.125 um (nsdm and psdm around diffusion and tap): 14 ends in gt_core, 8 in gt_canary, 2 each
+   in gt_buffer and gt_oscout. The sign-off's KLayout deck has no such rule, and Magic's holds it
+   only across a butted junction. Cause: prims.row_base drew the tap and its implant over the same
+   x range, and for the n rows of gt_canary, gt_buffer and gt_oscout that range ends at the
+   block's edges. Fix:
+   the tap 0.125 um inside its implant's ends, its licons 0.12 um inside the tap's ends
+   (prims.tap_contacts, licon.7); tools/implants.py checks both rules on each GDS in `make
+   extract`. The extractions moved in the fifth digit of a few wire capacitances.
 
 ## Mismatch bench (benches/mismatch.py)
 
