@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Implant enclosure of diffusion and tap in drawn GDS: python3 tools/implants.py GDS...
-
-The kit's rules nsd.5a and psd.5a: nsdm (psdm) encloses n-type (p-type) diffusion and tap by
-0.125 um, but across a butting edge, where n- and p-type diffusion or tap meet. The sign-off's
-KLayout deck has no such rule, so this stands in. It reads each file's top cell flattened
-(klayout.db) and prints, for each rule, the edges whose implant ends nearer, as
-CELL/RULE: COUNT at (x, y) ... in the cell's own um. Exit 1 if any, 2 if a file can't be read.
-"""
+"""nsd.5a and psd.5a, which the sign-off's KLayout deck lacks: nsdm (psdm) 0.125 um around n-type
+(p-type) diffusion and tap, but across a butting edge. python3 tools/implants.py GDS..."""
 import sys
 
 import klayout.db as db
@@ -23,7 +17,8 @@ def region(layout, cell, layer):
 
 
 def misses(path):
-    """{rule: [(x, y), ...]}: the centre of each piece of missing implant beside an edge."""
+    """{"cell": the top cell's name, rule: [(x, y), ...]}: the centre of each piece of missing
+    implant beside an edge, in um."""
     layout = db.Layout()
     layout.read(path)
     tops = layout.top_cells()
