@@ -33,7 +33,7 @@ def misses(path):
         mine, other = (active & imp).merged(), (active & opp).merged()
         edges = mine.edges() - other.edges()          # butting edges are exempt
         bare = (edges.extended_out(d) - imp).merged()
-        corner = ((mine.sized(d) - imp) - other.sized(d)).merged()   # the corners, round
+        corner = ((mine.sized(d) - imp) - other.sized(d)).merged()   # the corners too
         pieces = list(bare.each()) + [p for p in corner.each() if not bare.interacting(db.Region(p)).count()]
         out[rule] = sorted((round(p.bbox().center().x * layout.dbu, 3), round(p.bbox().center().y * layout.dbu, 3))
                            for p in pieces)

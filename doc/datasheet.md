@@ -421,8 +421,9 @@ common-centroid by index (each group symmetric about B0); in microns the columns
 wide as their tracks, so the centroids lie off B0's centre in x by B2 +1.20, B3 +1.60, X +0.80 and
 Y +0.27 um, B0 and B1 0, every group 0 in y (printed by the layout script on each build, held
 within 2 um; review R16). Checked by signoff (KLayout's and Magic's DRC decks, Magic and netgen
-LVS, capacitance extraction), and for nsd.5a and psd.5a by tools/implants.py. Its wiring lowers the ratio at a given code against the schematic
-(X carries about 22.6 fF of wire against the plan's 3.8 fF); the trim takes it up.
+LVS, capacitance extraction), and for nsd.5a and psd.5a by tools/implants.py. Its wiring lowers
+the ratio at a given code against the schematic (X carries about 22.6 fF of wire against the
+plan's 3.8 fF); the trim takes it up.
 
 
 ## Not characterised
