@@ -74,18 +74,24 @@ end
 let {name} = ir
 """
 
-# Estimate of the ratio over the 10 canary cycles before time {t} from the count of CLK rising
-# edges (+-1 edge: +-1.3%, enough to choose the next code; the figures come from this script).
+# Estimate of the ratio over the 10 canary cycles est_a..est_b that end before {t}: the CLK
+# periods from the first CLK rise after est_a (est_c) to the first after est_b (est_d), over
+# their time, times the canary period. Timed, as the figures are, so that both pick one code; a
+# count of CLK edges in the window is good to +-1 edge (1.3%) only. The window starts 11.5 us
+# before {t}, so that est_d comes before {t} with a canary 1% slow.
 ESTIMATE = """\
-let tw = {t} - 11.2e-6
+let tw = {t} - 11.5e-6
 meas tran est_a when v(xdut.osc)=$&vh rise=1 td=$&tw
 meas tran est_b when v(xdut.osc)=$&vh rise=11 td=$&tw
+meas tran est_c when v(clk)=$&vh rise=1 td=$&est_a
+meas tran est_d when v(clk)=$&vh rise=1 td=$&est_b
 let hi = v(clk) gt vh
 let n = length(hi)
 let up = (hi[1,n-1] - hi[0,n-2]) gt 0.5
 let tn = time[1,n-1]
-let inwin = (tn gt est_a)*(tn lt est_b)
-let rr = mean(up*inwin)*(n-1)/10
+let inwin = (tn gt est_c)*(tn lt est_d)
+let rr = mean(up*inwin)*(n-1)/(est_d - est_c)*(est_b - est_a)/10
+echo "estimate before {t} s: $&rr"
 """
 
 SETCODE = """\

@@ -200,11 +200,14 @@ from its matched extraction and the other blocks as hand-written netlists.
        1 MHz code from timed edges: rise_pct could belong to another code than the one printed.
      - minor
      - The trim bench fails when the 100 kHz segment's code is not the code it prints
-       (benches/trim.py, report).
+       (benches/trim.py, report); its in-run estimate is timed as the figures are (design
+       notes, whole generator 22).
      - trim bench at tt; tests/test_trim.py (a mismatch in both directions must fail)
      - ``.ci/run`` on a fresh clone at 581e2f8: the trim bench at tt ran its 100 kHz segment at
        code 5, the code it printed from the timed edges (7.387 at 1 MHz, 9.736 at 100 kHz, rise
-       31.8%); the report's tests pass. Met.
+       31.8%); the report's tests pass. At 28c2cfd the check stopped the bench at tt (code 6
+       in-run, 5 from the timed edges); with the timed estimate both pick code 5 (``signoff sim``
+       at tt). Met.
    * - R16
      - Claims beyond the files: the unit array's groups are symmetric by index, but the columns'
        uneven pitch puts the centroids of X, B3 and Y right of B0's centre; the model bench's

@@ -271,6 +271,17 @@ name the run that showed them; "block bench" means a block simulated alone in a 
    e681ce1: fVCO still rising 1.25% over the last ten canary cycles of the 35 us run, so the sleep
    bench gave no figure there). I_UP now comes on by IUPREF's copy about 12 us (a run before the kick; not measured again) after the supply is
    up and lifts VCTRL late in the run. Fix: the power-up run is 50 us.
+22. **The trim bench at tt ran its 100 kHz segment at code 6 where the timed edges pick code 5**
+   (`.ci/run` at 28c2cfd, after the taps were redrawn: 7.359 at code 5 and 7.742 at code 6, so
+   the bench stopped on review R15's check and ratio_1mhz and ratio_rise had no figure at tt).
+   Cause: the in-run pick read each code's ratio from a count of CLK edges over 10 canary cycles,
+   good to one edge (1.3%), while the codes' log distances from 7.5 differ by 0.013. Fix: the
+   in-run estimate is timed, the whole CLK periods between the first CLK rises after the window's
+   two ends over their time (benches/trim.py, ESTIMATE): it read 8.158 / 7.349 / 7.734 at codes
+   7 / 5 / 6 against the figures' 8.147 / 7.359 / 7.742, and picked code 5 (`signoff sim
+   signoff/gyrotrack.toml trim --corner tt`). The clock, sleep and wake benches' trim step
+   (benches/ctl/trimcode.inc) still counts edges: it sets one code from the balance's formula,
+   and no check compares it with a timed pick.
 
 ## Start preset (cells/gt_start.spice, review R17-R20)
 
