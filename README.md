@@ -60,15 +60,19 @@ Everything above the test mode is the macro gyrotrack, drawn and extracted as on
 
 ## Results
 
-Figures from `bash .ci/run` on a fresh clone of main at commit 165242e (2026-12-22 from 01:05
-UTC, empty HOME, shared/ copied beside the clone; exit 0, 30.3 minutes, 133 CPU-minutes):
-`signoff run signoff/gt_core.toml` ended SIGNOFF PASS, `signoff run signoff/gyrotrack.toml`
-SIGNOFF OPEN (only wake_min_pulse open, on signoff/pending) and `signoff run
-signoff/gyrotrack_macro.toml` SIGNOFF PASS. Later fresh-clone runs, after the behavioural view
-was refitted to these figures and repeated code was mended with every GDS unchanged, ended with the
-same three verdicts and every figure equal: at 8a93b30 (31.3 minutes, 136.2 CPU-minutes) and at
-79ff235 (33.0 minutes, 145.7 CPU-minutes); the commits after 79ff235 change documents only. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Every whole-generator
+Figures from `bash .ci/run` on fresh clones of main with an empty HOME on the present layout,
+whose row taps were redrawn at 9283122 (nsd.5a, psd.5a): at 98a9740 (2026-12-25 from 01:28 UTC,
+95 minutes, 441 CPU-minutes) every row but the wake bench's, which reached its 45-minute time-out
+at tt and ff_hot; those rows from the run at 28c2cfd (23:46 UTC, 84 minutes, 421 CPU-minutes),
+whose netlists and wake bench are the same and whose other figures are equal, but for the trim
+bench, which stopped at tt there (design notes, whole generator 22). In those runs
+`signoff run signoff/gt_core.toml` and `signoff run signoff/gyrotrack_macro.toml` ended SIGNOFF
+PASS, and `signoff run signoff/gyrotrack.toml` SIGNOFF FAIL on the errors named, with
+wake_min_pulse, which is on signoff/pending, its only row out of its limits. The figures before
+the redraw, from the run at 165242e, are in the datasheet where it names that run; on the
+redrawn layout, whose wire capacitances moved by under 0.4%, supply_current read 9.73 uA against
+9.47, the narrowest pulses moved by up to 0.8 points and the settle time at tt by one canary
+cycle (8.31 to 9.31 us). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Every whole-generator
 bench finds its corner's trim code in its own run, as a tester would (two steps from code 5), and
 measures there: codes 5 / 13 / 2. Sources:
 
@@ -86,19 +90,19 @@ measures there: codes 5 / 13 / 2. Sources:
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.357 | 7.595 | 7.687 | extracted (trim) | met |
+| ratio_1mhz: fVCO/fOSC at 1 MHz, own code | 6.75 .. 8.25 | 7.359 | 7.598 | 7.700 | extracted (trim) | met |
 | ratio_rise: 100 kHz over 1 MHz, same code | 10 .. 60 % | 31.7 % | | | extracted (trim) | met |
-| wake_settle: within 10% of final after a cold wake | <= 100 us | 8.31 us | 9.55 us | 11.13 us | extracted (wake) | met |
-| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.30 % | 0.58 % | 0.66 % | extracted (wake) | met |
+| wake_settle: within 10% of final after a cold wake | <= 100 us | 9.31 us | 9.55 us | 11.13 us | extracted (wake) | met |
+| loop_stability: overshoot after 1 MHz -> 500 kHz | <= 20 % | 0.04 % | 0.62 % | 0.86 % | extracted (wake) | met |
 | mismatch_yield: held after own trim, 40 seeds | >= 0.975 | | 1.000 | | mismatch bench | met |
-| untrimmed_spread (reported): sigma/mean | - | | 0.41% | | mismatch bench | reported |
+| untrimmed_spread (reported): sigma/mean | - | | 0.40% | | mismatch bench | reported |
 | vco_low: f at VCTRL = 0 | <= 100 kHz | 1e+04 Hz | 1e+04 Hz | 1e+04 Hz | schematic (vco) | met |
-| vco_high: f at VCTRL = VDD | >= 10 MHz | 2.200e+08 Hz | 1.048e+08 Hz | 3.235e+08 Hz | schematic (vco) | met |
-| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.47 uA | | | extracted (clock) | met |
-| model_agreement: model against transistors, same code | <= 5 % | 0.82 % | 1.27 % | 0.95 % | model / core alone (model) | met |
+| vco_high: f at VCTRL = VDD | >= 10 MHz | 2.200e+08 Hz | 1.049e+08 Hz | 3.245e+08 Hz | schematic (vco) | met |
+| supply_current: VDD pin, 1 MHz canary, trimmed | <= 12 uA | 9.73 uA | | | extracted (clock) | met |
+| model_agreement: model against transistors, same code | <= 5 % | 0.79 % | 1.26 % | 0.95 % | model / core alone (model) | met |
 | clock_tt: ratio at the default code 5 | 6.75 .. 8.25 | 7.335 | | | extracted (clock) | met |
 | clock_duty: CLK duty into 150 fF, trimmed | 40 .. 60 % | 48.6 % | 45.3 % | 44.7 % | extracted (clock) | met |
-| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.400 nA | | | extracted (sleep) | met (stretch) |
+| sleep_current (stretch): VDD pin asleep | <= 50 nA | 0.406 nA | | | extracted (sleep) | met (stretch) |
 | jitter (stretch): period jitter, estimate from .noise | reported | 248 ps | 252 ps | 234 ps | model (.noise estimate) | reported |
 | core_area (stretch) | reported | 29574 um2 | | | layout | reported |
 | logic_bench: test-mode bench failures | 0 | 0 | | | RTL (Icarus) | met |
@@ -108,29 +112,29 @@ measures there: codes 5 / 13 / 2. Sources:
 | flow_slack_slow | >= 0 ns | 1.085 ns | | | OpenSTA, routed | met |
 | flow_slack_fast | >= 0 ns | 0.217 ns | | | OpenSTA, routed | met |
 | flow_derate | >= 5 % | 5 % | | | OpenSTA | met |
-| sleep_stop (project row, R4) | <= 1000 ns | 467 ns | 764 ns | 431 ns | extracted (sleep) | met |
+| sleep_stop (project row, R4) | <= 1000 ns | 466 ns | 764 ns | 430 ns | extracted (sleep) | met |
 | sleep_early_stop (project row) | <= 15 us | 3.92 us | 11.23 us | 2.04 us | extracted (sleep) | met |
-| sleep_total (project row): every pin asleep | <= 50 nA | 0.406 nA | 0.405 nA | 4.505 nA | extracted (sleep) | met |
-| wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 8.31 us | 9.55 us | 11.13 us | extracted (wake) | met |
+| sleep_total (project row): every pin asleep | <= 50 nA | 0.412 nA | 0.401 nA | 4.491 nA | extracted (sleep) | met |
+| wake_fast (project row): settle from a cold sleep, 1 MHz | <= 20 us | 9.31 us | 9.55 us | 11.13 us | extracted (wake) | met |
 | wake_slow (project row, R17): settle from a cold sleep, 100 kHz | <= 20 cycles | 9.1 | 8.3 | 10.9 | extracted (wake) | met |
-| wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.007 | 1.006 | 1.010 | extracted (wake) | met |
-| wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 40.1 % | 35.0 % | 39.1 % | extracted (wake) | met |
-| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 41.2 % | 37.3 % | 39.1 % | extracted (wake) | pending (signoff/pending) |
-| glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 0.956 | 1.006 | 0.992 | extracted (wake, glitch deck) | met |
+| wake_peak (project row, R17/R18): largest per-cycle fVCO over final, 1 MHz and 100 kHz | <= 1.2 | 1.008 | 1.007 | 1.006 | extracted (wake) | met |
+| wake_runt (project row, R17): narrowest CLK pulse after a cold wake | >= 30 % | 40.1 % | 35.8 % | 38.7 % | extracted (wake) | met |
+| wake_min_pulse (project row): narrowest CLK pulse after a cold wake, 1 MHz | >= 40 % | 40.9 % | 37.2 % | 38.7 % | extracted (wake) | pending (signoff/pending) |
+| glitch_peak (project row, R19): WAKE low 3, 10, 20 ns | <= 1.2 | 0.956 | 1.006 | 0.994 | extracted (wake, glitch deck) | met |
 | glitch_runt (project row, R19) | >= 30 % | 44.7 % | 37.8 % | 40.2 % | extracted (wake, glitch deck) | met |
 | powerup_settle (project row, R20): VDD from 0 in 10 us, WAKE high | <= 30 us | 7.08 us | 8.67 us | 8.71 us | extracted (sleep) | met |
-| powerup_runt (project row, R20) | >= 30 % | 40.4 % | 36.9 % | 39.3 % | extracted (sleep) | met |
+| powerup_runt (project row, R20) | >= 30 % | 41.2 % | 37.1 % | 38.8 % | extracted (sleep) | met |
 | testmode_count (project row) | <= 1 count | 0.26 | | | extracted + RTL in d_cosim (testmode) | met |
-| model_rise (project row) | 10 .. 60 % | 32.9 % | | | model | met |
-| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.336 | 7.591 | 7.673 | core alone | met |
-| core_settled (project row, gt_core.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.300 % | 0.058 % | 0.102 % | core alone | met |
-| macro_ratio (project row, gyrotrack_macro.toml): fCLK/fOSC of the drawn macro, 1 MHz set in the run, own code | 6.75 .. 8.25 | 7.355 | 7.603 | 7.681 | extracted (macro) | met |
-| macro_settled (project row, gyrotrack_macro.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.167 % | 0.003 % | 0.133 % | extracted (macro) | met |
+| model_rise (project row) | 10 .. 60 % | 32.8 % | | | model | met |
+| core_ratio (project row, gt_core.toml) | 6.75 .. 8.25 | 7.340 | 7.590 | 7.664 | core alone | met |
+| core_settled (project row, gt_core.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.119 % | 0.065 % | 0.250 % | core alone | met |
+| macro_ratio (project row, gyrotrack_macro.toml): fCLK/fOSC of the drawn macro, 1 MHz set in the run, own code | 6.75 .. 8.25 | 7.355 | 7.602 | 7.682 | extracted (macro) | met |
+| macro_settled (project row, gyrotrack_macro.toml): last 10 cycles against the 10 before | <= 0.5 % | 0.106 % | 0.018 % | 0.168 % | extracted (macro) | met |
 | macro area (reported) | - | 32271 um2 | | | layout (gyrotrack_macro.toml) | reported |
 | beh_failures (project row): behavioural view against the transistor figures | 0 | 0 | | | behavioural model (Icarus) | met |
 
 The CLK edge into 150 fF over the clock bench's last canary cycles, where a tighter tolerance
-resolves it (design notes, set-up 6): rise 0.096 / 0.171 / 0.078 ns, fall 0.064 / 0.090 / 0.057
+resolves it (design notes, set-up 6): rise 0.096 / 0.170 / 0.078 ns, fall 0.064 / 0.090 / 0.057
 ns. The narrowest CLK pulse misses 40% of the settled period at ss_cold and ff_hot in steady state,
 not during the start: the technique's boost ripple on a loop duty of 45..46% (pending, three
 attempts recorded). glitch_peak under 1 (0.956 at tt) marks a dip: over the 7 us after each
@@ -138,7 +142,7 @@ glitch no canary cycle runs as fast as the settled clock, and after the 20 ns gl
 runs at 0.862 / 0.963 / 0.720 of it (the wake bench's glitch20_peak): a glitch of 10 ns or more in
 OSC's low phase stops the canary through its sleep gate, that canary cycle lasts about two periods
 while the VCO discharges VCTRL, and the loop climbs back over about 7 cycles. No row bounds a dip
-(signoff/pending, glitch_dip). The planted faults, all caught in that run: the VCO's starving NMOS at a tenth of its width
+(signoff/pending, glitch_dip). The planted faults, all caught in both runs: the VCO's starving NMOS at a tenth of its width
 (core_ratio, gt_core.toml) and one VCTRL via left out of the layout (LVS, gt_core.toml); the I_UP
 mirror's output drawn at the starver's length (model_rise) and a 63-cycle test window
 (logic_bench), gyrotrack.toml; the macro's OSC column left without its via onto the core (LVS,
@@ -245,3 +249,10 @@ tt run alone (`signoff sim signoff/gt_core.toml core --corner tt`) took 3.5 minu
 the run above, gave every figure equal and the same verdicts but took 104.3 minutes of wall time
 and 433.1 CPU-minutes (430m01s + 3m08s), over that budget; its testmode run took 49.9 minutes
 against the 50-minute time-out. Simulated time has not been cut for it.
+
+On the same kind of machine the fresh-clone runs on the present layout took 83.5 minutes and
+420.6 CPU-minutes (417m36s + 3m00s) at 28c2cfd, and 94.9 minutes and 440.9 CPU-minutes
+(437m38s + 3m14s) at 98a9740, both over the budget. Their wake runs took 39.0 / 41.1 / 41.9
+minutes at 28c2cfd; at 98a9740, with a separate clock bench run beside the CI for its first 17
+minutes, the wake runs at tt and ff_hot reached the 45-minute time-out and the one at ss_cold took
+44.7 minutes. Simulated time has not been cut for it, and no time-out was raised.

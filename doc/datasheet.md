@@ -15,8 +15,13 @@ which the KLayout deck lacks, by tools/implants.py), and simulated as its extrac
 only) in every whole-generator bench; the test mode is RTL taken through the kit's stock OpenROAD
 flow on its own. Unless a line says otherwise, each figure comes from `bash .ci/run`
 on a fresh clone of main at commit 165242e (2026-12-22 from 01:05 UTC: `signoff run` on
-signoff/gt_core.toml, signoff/gyrotrack.toml and signoff/gyrotrack_macro.toml, README, results)
-and names its source:
+signoff/gt_core.toml, signoff/gyrotrack.toml and signoff/gyrotrack_macro.toml), on the layout
+before its row taps were redrawn at 9283122 (nsd.5a, psd.5a); the behavioural view is fitted to
+these figures. The README's results give the runs on the present layout: there the ratios,
+currents, times and pulse widths move by under 3% (supply_current 9.73 against 9.47 uA), but for
+the settle time at tt (9.31 against 8.31 us, one canary cycle); the overshoot and drift figures,
+all under 0.9%, and model_agreement (0.79 against 0.82% at tt) move more. Each figure names its
+source:
 
 - **extracted**: the whole IP as drawn, the macro's matched extraction (flat, C only);
 - **core alone**: the extracted gt_core with OSC from a source through 1 kOhm and the buffer's
