@@ -253,6 +253,6 @@ against the 50-minute time-out. Simulated time has not been cut for it.
 On the same kind of machine the fresh-clone runs on the present layout took 83.5 minutes and
 420.6 CPU-minutes (417m36s + 3m00s) at 28c2cfd, and 94.9 minutes and 440.9 CPU-minutes
 (437m38s + 3m14s) at 98a9740, both over the budget. Their wake runs took 39.0 / 41.1 / 41.9
-minutes at 28c2cfd; at 98a9740, with a separate clock bench run beside the CI for its first 17
+minutes at 28c2cfd; at 98a9740, with a separate clock bench run beside the CI for its first 10
 minutes, the wake runs at tt and ff_hot reached the 45-minute time-out and the one at ss_cold took
 44.7 minutes. Simulated time has not been cut for it, and no time-out was raised.
