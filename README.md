@@ -72,8 +72,8 @@ wake_min_pulse, which is on signoff/pending, its only row out of its limits. The
 the redraw, from the run at 165242e, are in the datasheet where it names that run; on the
 redrawn layout, whose wire capacitances moved by under 0.4%, supply_current read 9.73 uA against
 9.47, the narrowest pulses moved by up to 0.8 points and the settle time at tt by one canary
-cycle (8.31 to 9.31 us). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low). Every whole-generator
-bench finds its corner's trim code in its own run, as a tester would (two steps from code 5), and
+cycle (8.31 to 9.31 us). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, passives high),
+ff_hot (ff, 1.98 V, 70 C, passives low). Every whole-generator bench finds its corner's trim code in its own run, as a tester would (two steps from code 5), and
 measures there: codes 5 / 13 / 2. Sources:
 
 - **extracted**: the whole IP as drawn: the macro's matched extraction (flat, capacitance only,
