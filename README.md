@@ -255,4 +255,6 @@ On the same kind of machine the fresh-clone runs on the present layout took 83.5
 (437m38s + 3m14s) at 98a9740, both over the budget. Their wake runs took 39.0 / 41.1 / 41.9
 minutes at 28c2cfd; at 98a9740, with a separate clock bench run beside the CI for its first 10
 minutes, the wake runs at tt and ff_hot reached the 45-minute time-out and the one at ss_cold took
-44.7 minutes. Simulated time has not been cut for it, and no time-out was raised.
+44.7 minutes. A third run at 98a9740, from 03:03 UTC with nothing beside it, ran the wake bench
+from 03:12: tt and ss_cold ended at 03:56 (44 minutes, figures equal), and ff_hot was stopped at
+the 45-minute time-out. Simulated time has not been cut for it, and no time-out was raised.
