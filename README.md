@@ -61,9 +61,9 @@ Everything above the test mode is the macro gyrotrack, drawn and extracted as on
 ## Results
 
 Figures from `bash .ci/run` on fresh clones of main with an empty HOME on the present layout,
-whose row taps were redrawn at 9283122 (nsd.5a, psd.5a): at 98a9740 (2026-12-25 from 01:28 UTC,
-95 minutes, 441 CPU-minutes) every row but the wake bench's, which reached its 45-minute time-out
-at tt and ff_hot; those rows from the run at 28c2cfd (23:46 UTC, 84 minutes, 421 CPU-minutes),
+whose row taps were redrawn at 9283122 (nsd.5a, psd.5a): at 98a9740 (2026-12-25 from 01:28 UTC)
+every row but the wake bench's, which reached its 45-minute time-out at tt and ff_hot; those rows
+from the run at 28c2cfd (2026-12-24 from 23:46 UTC; run times under "CPU time of each bench"),
 whose netlists and wake bench are the same and whose other figures are equal, but for the trim
 bench, which stopped at tt there (design notes, whole generator 22). In those runs
 `signoff run signoff/gt_core.toml` and `signoff run signoff/gyrotrack_macro.toml` ended SIGNOFF
