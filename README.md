@@ -258,3 +258,10 @@ minutes, the wake runs at tt and ff_hot reached the 45-minute time-out and the o
 44.7 minutes. A third run at 98a9740, from 03:03 UTC with nothing beside it, ran the wake bench
 from 03:12: tt and ss_cold ended at 03:56 (44 minutes, figures equal), and ff_hot was stopped at
 the 45-minute time-out. Simulated time has not been cut for it, and no time-out was raised.
+
+A fresh-clone run at 638951a (documents changed only since 98a9740), on the same kind of machine
+with nothing beside it, ended with exit 0 in 69.8 minutes and 312.0 CPU-minutes (309m25s + 2m35s),
+still over the budget: SIGNOFF PASS gt_core, SIGNOFF OPEN gyrotrack (wake_min_pulse, on
+signoff/pending), SIGNOFF PASS gyrotrack_macro, every figure equal to the results table above. Its
+wake runs took 29.9 / 29.4 / 30.5 minutes, its testmode run 29.0 minutes and its 40 mismatch runs
+50.5 minutes. The project's CI at landing passed on 638951a in 5244 s; its output is not kept here.
