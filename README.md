@@ -264,4 +264,7 @@ with nothing beside it, ended with exit 0 in 69.8 minutes and 312.0 CPU-minutes 
 still over the budget: SIGNOFF PASS gt_core, SIGNOFF OPEN gyrotrack (wake_min_pulse, on
 signoff/pending), SIGNOFF PASS gyrotrack_macro, every figure equal to the results table above. Its
 wake runs took 29.9 / 29.4 / 30.5 minutes, its testmode run 29.0 minutes and its 40 mismatch runs
-50.5 minutes. The project's CI at landing passed on 638951a in 5244 s; its output is not kept here.
+50.5 minutes. A second fresh-clone run, at 654e9bf (this paragraph added), ended with exit 0 in
+73.7 minutes and 345.5 CPU-minutes (342m48s + 2m44s), with the same verdicts and every figure
+equal. The project's CI at landing passed on 638951a in 5244 s; its output is not kept here. The
+overrun stands in signoff/pending as ci_cpu_time.
